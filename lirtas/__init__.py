@@ -1,0 +1,11 @@
+# ==============================================================================
+#  __init__.py    lirtas sizing tool package
+# ==============================================================================
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class InputError(Exception):
+    """Bad input: the message names the file and the field."""

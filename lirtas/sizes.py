@@ -1,0 +1,87 @@
+# ==============================================================================
+#  sizes.py    start and sized device tables of a block
+# ==============================================================================
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT, InputError
+
+KINDS   = ("nfet", "pfet")
+GRID_UM = 0.005
+W_MIN   = 0.42
+L_MIN   = 0.5
+L_MAX   = 20.0
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    series: int = 1
+
+
+def blocks_dir(root=ROOT):
+    return Path(root) / "blocks"
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise InputError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def _on_grid(value, key, where):
+    steps = round(value / GRID_UM)
+    if abs(steps * GRID_UM - value) > 1e-9:
+        raise InputError(f"{where}: '{key}' = {value} is off the {GRID_UM} um grid")
+    return round(steps * GRID_UM, 3)
+
+
+def parse(text, source):
+    """Device table from the text of a start.toml or sizes.toml."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{source}: not valid TOML: {error}") from None
+    if not isinstance(data.get("block"), str):
+        raise InputError(f"{source}: missing key 'block'")
+    table = data.get("device")
+    if not isinstance(table, dict) or not table:
+        raise InputError(f"{source}: missing table 'device'")
+    devices = {}
+    for name, entry in table.items():
+        where = f"{source}: device.{name}"
+        if not isinstance(entry, dict):
+            raise InputError(f"{where}: must be a table")
+        unknown = set(entry) - {"type", "w", "l", "series"}
+        if unknown:
+            raise InputError(f"{where}: unknown key '{sorted(unknown)[0]}'")
+        kind = entry.get("type")
+        if kind not in KINDS:
+            raise InputError(f"{where}: 'type' must be one of {', '.join(KINDS)}, not {kind!r}")
+        w = _on_grid(_number(entry, "w", where), "w", where)
+        l = _on_grid(_number(entry, "l", where), "l", where)
+        if w < W_MIN:
+            raise InputError(f"{where}: 'w' = {w} is below the {W_MIN} um minimum")
+        if not L_MIN <= l <= L_MAX:
+            raise InputError(f"{where}: 'l' = {l} is outside {L_MIN} to {L_MAX} um, where the kit has model bins")
+        series = entry.get("series", 1)
+        if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+            raise InputError(f"{where}: 'series' must be a whole number of 1 or more, not {series!r}")
+        devices[name] = Device(name, kind, w, l, series)
+    return data["block"], devices
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    return parse(path.read_text(), str(path))

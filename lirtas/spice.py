@@ -1,0 +1,116 @@
+# ==============================================================================
+#  spice.py    ngspice batch runs of project decks
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+from . import ROOT, InputError
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+OPTIONS_FILE = ROOT / "signoff" / "spice.toml"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(Exception):
+    """ngspice failed, or printed an error line."""
+
+
+def options(path=OPTIONS_FILE):
+    """The one options line that every project simulation uses."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not valid TOML: {error}") from None
+    line = data.get("spice", {}).get("options")
+    if not isinstance(line, str) or not line.strip():
+        raise InputError(f"{path}: missing key 'spice.options'")
+    return line
+
+
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise InputError(f"PDK_ROOT: no model library at {path}")
+    return path
+
+
+def header(process, temp, seed=None, option_line=None):
+    """Models, options and temperature; a seed selects the mismatch section."""
+    if process not in PROCESSES:
+        raise InputError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    section = process + ("_mm" if seed else "")
+    line = options() if option_line is None else option_line
+    return "\n".join([
+        f".lib {library()} {section}",
+        f".option seed={seed or 1} {line}",
+        f".temp {temp}",
+    ]) + "\n"
+
+
+def body(deck_path):
+    """A bench deck less its title line and .end."""
+    path = Path(deck_path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such deck")
+    lines = path.read_text().split("\n")
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def values(text):
+    """{name: [numbers]} of every 'name = number' line; nan where the number does not parse."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            try:
+                number = float(match[2])
+            except ValueError:
+                number = math.nan
+            found.setdefault(match[1].lower(), []).append(number)
+    return found
+
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Undefined parameter", re.M)
+
+
+def run(text, folder=None, minutes=10):
+    """Run a whole deck in batch mode, one thread. Returns the log."""
+    with tempfile.TemporaryDirectory() as spare:
+        where = Path(folder or spare)
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "run.sp").write_text(text)
+        (where / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
+                                  timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(where)})
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice had not finished after {minutes} minutes") from None
+        log = done.stdout + done.stderr
+        (where / "run.log").write_text(log)
+    errors = ERROR.findall(log) and [line for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def run_bench(deck, cells, process="tt", temp=27, vdd=3.3, seed=None, params=None, folder=None, option_line=None):
+    """Figures of one bench deck with the given cell netlists, as sign-off assembles it."""
+    # The last .param wins, as in sign-off, so a deck's own defaults give way.
+    last = "".join(f".param {name}={value}\n" for name, value in {"vdd": vdd, **(params or {})}.items())
+    cell_text = "\n".join(Path(path).read_text() for path in ([cells] if isinstance(cells, (str, Path)) else cells))
+    text = f"* {Path(deck).stem}\n{header(process, temp, seed, option_line)}{cell_text}\n{body(deck)}\n{last}.end\n"
+    return values(run(text, folder))
