@@ -44,17 +44,18 @@ def text(block, source):
     return "\n".join([first, *body]).rstrip() + "\n"
 
 
-def write(block, root=ROOT):
+def write(block, target=None, root=ROOT):
     folder = Path(root) / "blocks" / block
     sized = folder / "sizes.toml"
     source = sized if sized.is_file() else folder / "start.toml"
-    target = folder / f"{block}.spice"
+    target = Path(target) if target else folder / f"{block}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text(block, source))
     return target
 
 
 if __name__ == "__main__":
     try:
-        print(write(sys.argv[1]))
+        print(write(*sys.argv[1:3]))
     except InputError as error:
         sys.exit(f"lirtas netlist: {error}")

@@ -14,7 +14,7 @@ from . import ROOT, InputError
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 OPTIONS_FILE = ROOT / "signoff" / "spice.toml"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(Exception):

@@ -1,0 +1,60 @@
+# ==============================================================================
+#  Makefile    build and sign-off of the lirtas blocks
+# ==============================================================================
+
+PYTHON ?= python3.11
+VENV   := .venv
+HDL    := .venv-hdl
+BLOCK  := tsense_n
+
+NETLIST := build/netlist/$(BLOCK).spice
+GDS     := build/layout/$(BLOCK).gds
+
+.PHONY: all venv netlist layout signoff test clean
+
+all: netlist layout signoff
+
+# ------------------------------------------------------------------------------
+#  Environments
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.done $(HDL)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+$(HDL)/.done:
+	$(PYTHON) -m venv $(HDL)
+	$(HDL)/bin/pip install --quiet --disable-pip-version-check hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+# ------------------------------------------------------------------------------
+#  Netlist and layout
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLIST)
+
+# Built under build/ so that sign-off can hold the committed netlist to it.
+$(NETLIST): blocks/$(BLOCK)/start.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
+	$(VENV)/bin/lirtas netlist $(BLOCK) --out $@
+
+layout: $(GDS)
+
+$(GDS): blocks/$(BLOCK)/start.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
+	$(VENV)/bin/python -m layout.$(BLOCK)
+
+# ------------------------------------------------------------------------------
+#  Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: netlist layout
+	signoff run signoff/$(BLOCK).toml
+
+test: netlist layout
+	$(VENV)/bin/python -m pytest -q
+	signoff run signoff/$(BLOCK).toml
+
+clean:
+	rm -rf build

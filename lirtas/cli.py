@@ -1,0 +1,56 @@
+# ==============================================================================
+#  cli.py    lirtas command line
+# ==============================================================================
+
+import argparse
+import os
+import subprocess
+import sys
+
+from . import ROOT, InputError
+from .spice import SimulationError
+
+HDL_PYTHON = ROOT / ".venv-hdl" / "bin" / "python"
+
+
+def netlist(args):
+    # hdl21 lives in a venv of its own, so the netlister runs there.
+    if not HDL_PYTHON.is_file():
+        raise InputError(f"{HDL_PYTHON}: no hdl21 venv; run 'make venv'")
+    target = [os.path.abspath(args.out)] if args.out else []
+    done = subprocess.run([str(HDL_PYTHON), "-m", "lirtas.netlist", args.block, *target], cwd=ROOT,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)})
+    return done.returncode
+
+
+def oppoint(args):
+    from .oppoint import report
+    text, _, _ = report(args.block, args.corner, args.temp, args.vdd, args.sizes)
+    print(text)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lirtas", description="Sizing tool of the threshold-extraction temperature sensor")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("netlist", help="write blocks/BLOCK/BLOCK.spice from its sizes")
+    one.add_argument("block")
+    one.add_argument("--out", help="write here instead (the build copy that sign-off compares)")
+    one.set_defaults(run=netlist)
+    one = commands.add_parser("op", help="operating point of every device at one condition")
+    one.add_argument("block")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--temp", type=float, default=27.0)
+    one.add_argument("--vdd", type=float, default=3.3)
+    one.add_argument("--sizes", help="size table (default: the block's start.toml)")
+    one.set_defaults(run=oppoint)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (InputError, SimulationError) as error:
+        print(f"lirtas {args.command}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+# ==============================================================================
+#  oppoint.py    operating point report of every device
+# ==============================================================================
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT, InputError
+from . import spice
+from .sizes import load
+from .topology import units
+
+QUANTITIES = ("id", "vgs", "vds", "vth", "vdsat")
+SATURATION_MARGIN = 0.05     # V above VDSAT
+M1_HEADROOM       = 0.2      # V above Vov1 at the drain of M1
+STRONG_INVERSION  = 0.1      # V of VGS - Vth for M2 and M3
+LEAKAGE_SHARE     = 1e-3     # start-up injector current over I2
+
+# Devices held to saturation; series chains are judged as a whole elsewhere.
+SATURATED = ("M2", "M3", "M4", "M5", "M4C", "M5C")
+
+
+@dataclass
+class Unit:
+    name: str
+    kind: str
+    id: float
+    vgs: float
+    vds: float
+    vth: float
+    vdsat: float
+
+    @property
+    def overdrive(self):
+        return abs(self.vgs) - abs(self.vth)
+
+    @property
+    def margin(self):
+        return abs(self.vds) - abs(self.vdsat)
+
+
+def probe(instance, kind, quantity):
+    return f"@m.xdut.x{instance.lower()}.msky130_fd_pr__{kind}_g5v0d10v5[{quantity}]"
+
+
+def deck(block, netlist, found):
+    saves = " ".join(probe(name, kind, quantity) for name, kind, *_ in found for quantity in QUANTITIES)
+    echoes = "\n".join(f"echo {name.lower()}.{quantity} = $&{probe(name, kind, quantity)}"
+                       for name, kind, *_ in found for quantity in QUANTITIES)
+    return f"""Vdd vdd 0 {{vdd}}
+Xdut vdd 0 out {block}
+Cload out 0 1p
+.nodeset v(out)=0.9
+.control
+save all {saves}
+op
+echo idd = $&i(vdd)
+echo out = $&v(out)
+echo vo2 = $&v(xdut.vo2)
+echo vo3 = $&v(xdut.vo3)
+echo vbp = $&v(xdut.vbp)
+echo x4 = $&v(xdut.x4)
+{echoes}
+.endc
+"""
+
+
+def parse(log, found):
+    """Units and node voltages from the log; a value that is missing or not a number is an error."""
+    values = spice.values(log)
+
+    def one(name):
+        numbers = values.get(name)
+        if not numbers or not math.isfinite(numbers[-1]):
+            raise spice.SimulationError(f"the operating point printed no value for {name}")
+        return numbers[-1]
+
+    nodes = {name: one(name) for name in ("idd", "out", "vo2", "vo3", "vbp", "x4")}
+    result = [Unit(name, kind, *(one(f"{name.lower()}.{quantity}") for quantity in QUANTITIES)) for name, kind, *_ in found]
+    return nodes, result
+
+
+def measure(block, process, temp, vdd, sizes=None, folder=None):
+    source = Path(sizes) if sizes else ROOT / "blocks" / block / "start.toml"
+    name, devices = load(source)
+    found = units(block, devices)
+    netlist = ROOT / "blocks" / block / f"{block}.spice"
+    if not netlist.is_file():
+        raise InputError(f"{netlist}: no such file; run 'lirtas netlist {block}' first")
+    text = f"* op report\n{spice.header(process, temp)}{netlist.read_text()}\n{deck(block, netlist, found)}.param vdd={vdd}\n.end\n"
+    return parse(spice.run(text, folder), found)
+
+
+def branches(nodes, result):
+    """Branch currents in A: I1, I2, cascode bias, start-up, and the injector into VO2."""
+    by_name = {unit.name: unit for unit in result}
+    return {
+        "total":    -nodes["idd"],
+        "i1":       abs(by_name[_first(by_name, "M1")].id),
+        "i2":       abs(by_name["M3"].id),
+        "bias":     abs(by_name[_first(by_name, "MBN")].id),
+        "startup":  abs(by_name[_first(by_name, "MSP")].id),
+        "injector": abs(by_name["MSI"].id),
+    }
+
+
+def _first(by_name, device):
+    return device if device in by_name else f"{device}_0"
+
+
+def judge(nodes, result):
+    """(check, value, limit, passed) for the headroom and inversion budgets."""
+    by_name = {unit.name: unit for unit in result}
+    checks = [(f"{name} VDS - VDSAT", by_name[name].margin, SATURATION_MARGIN, by_name[name].margin >= SATURATION_MARGIN)
+              for name in SATURATED]
+    bottom = by_name[_last(by_name, "M1")]
+    room = nodes["vo3"] - (bottom.overdrive + M1_HEADROOM)
+    checks.append(("M1 VDS - (Vov1 + 0.2 V)", room, 0.0, room >= 0.0))
+    for name in ("M2", "M3"):
+        checks.append((f"{name} VGS - Vth", by_name[name].overdrive, STRONG_INVERSION, by_name[name].overdrive >= STRONG_INVERSION))
+    current = branches(nodes, result)
+    share = current["injector"] / current["i2"] if current["i2"] > 0 else math.inf
+    checks.append(("MSI current / I2", share, LEAKAGE_SHARE, share <= LEAKAGE_SHARE))
+    return checks
+
+
+def _last(by_name, device):
+    chain = sorted((name for name in by_name if re.fullmatch(rf"{device}(_\d+)?", name)), key=lambda name: int(name.rpartition("_")[2]) if "_" in name else 0)
+    return chain[-1]
+
+
+def report(block, process, temp, vdd, sizes=None):
+    nodes, result = measure(block, process, temp, vdd, sizes)
+    lines = [f"{block} at {process}, {temp:g} C, {vdd:g} V",
+             f"{'unit':8s} {'id nA':>10s} {'vgs':>7s} {'vds':>7s} {'vth':>7s} {'vgs-vth':>8s} {'vdsat':>7s} {'vds-vdsat':>10s}"]
+    for unit in result:
+        lines.append(f"{unit.name:8s} {abs(unit.id) * 1e9:10.2f} {unit.vgs:7.3f} {unit.vds:7.3f} {unit.vth:7.3f} "
+                     f"{unit.overdrive:8.3f} {unit.vdsat:7.3f} {unit.margin:10.3f}")
+    lines.append("")
+    lines.append("nodes: " + "  ".join(f"{name} {value:.4f} V" for name, value in nodes.items() if name != "idd"))
+    lines.append("branches: " + "  ".join(f"{name} {value * 1e9:.2f} nA" for name, value in branches(nodes, result).items()))
+    lines.append("")
+    for check, value, limit, passed in judge(nodes, result):
+        lines.append(f"{check:28s} {value:10.4g}  limit {limit:g}  {'met' if passed else 'MISSED'}")
+    return "\n".join(lines), nodes, result

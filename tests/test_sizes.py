@@ -1,0 +1,69 @@
+# ==============================================================================
+#  test_sizes.py    size tables and their input errors
+# ==============================================================================
+
+import pytest
+
+from lirtas import InputError
+from lirtas.sizes import load, parse
+from lirtas.topology import units
+
+GOOD = """
+block = "tsense_n"
+[device.M1]
+type = "nfet"
+w = 0.42
+l = 15
+series = 2
+"""
+
+
+def test_start_point_reads(root):
+    block, devices = load(root / "blocks/tsense_n/start.toml")
+    assert block == "tsense_n"
+    assert devices["M1"].series == 2
+    assert devices["MBN"].series == 4 * devices["M1"].series
+    assert devices["MBN"].l == devices["M1"].l
+
+
+def test_series_units_chain(root):
+    _, devices = load(root / "blocks/tsense_n/start.toml")
+    chain = [unit for unit in units("tsense_n", devices) if unit[0].startswith("M1")]
+    assert [unit[4] for unit in chain] == ["VO3", "M1_S1"]
+    assert [unit[6] for unit in chain] == ["M1_S1", "VSS"]
+
+
+@pytest.mark.parametrize("text, field", [
+    (GOOD.replace('block = "tsense_n"', ""), "'block'"),
+    (GOOD.replace("w = 0.42", ""), "'w'"),
+    (GOOD.replace("w = 0.42", 'w = "wide"'), "'w'"),
+    (GOOD.replace('"nfet"', '"nokit"'), "'type'"),
+    (GOOD.replace("series = 2", "series = 0"), "'series'"),
+    (GOOD.replace("l = 15", "l = 20.5"), "'l'"),
+    (GOOD.replace("l = 15", "l = 15.002"), "'l'"),
+    (GOOD.replace("w = 0.42", "w = 0.415"), "'w'"),
+    (GOOD + "colour = 1\n", "'colour'"),
+    ("block = [", "not valid TOML"),
+])
+def test_bad_table_names_field(text, field):
+    with pytest.raises(InputError, match=field):
+        parse(text, "case.toml")
+
+
+def test_limits_just_inside():
+    _, devices = parse(GOOD.replace("l = 15", "l = 20.0").replace("w = 0.42", "w = 0.42"), "case.toml")
+    assert devices["M1"].l == 20.0
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(InputError, match="no such file"):
+        load(tmp_path / "start.toml")
+
+
+def test_topology_wants_every_device(root):
+    _, devices = load(root / "blocks/tsense_n/start.toml")
+    del devices["M4C"]
+    with pytest.raises(InputError, match="device.M4C is missing"):
+        units("tsense_n", devices)
+    with pytest.raises(InputError, match="nokit"):
+        units("nokit", devices)

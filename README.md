@@ -1,0 +1,56 @@
+# lirtas
+
+lirtas sizes the self-biased threshold-extraction temperature sensor of "Highly Linear Very Compact
+Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Compensation" and proves
+the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is the NMOS sensor. Its
+start point, netlist, benches and first layout are in this repository; block B (tsense_p) and the
+sizing stages are not built yet, and signoff/pending lists every open item.
+
+## 1. Set-up
+
+The two commands below build and check the project from a clean clone.
+
+| command     | what it does                                                              |
+|-------------|---------------------------------------------------------------------------|
+| `make`      | builds block A from source (netlist, layout) and runs its sign-off        |
+| `make test` | builds the same, then runs pytest and the sign-off run                    |
+
+The Makefile makes a Python 3.11 virtual environment (.venv) for the tool and its tests, and a
+second one (.venv-hdl) for hdl21 and sky130-hdl21, which write the block netlists.
+
+## 2. Tools
+
+The tools below must be on PATH. .ci/run checks for them and fails when one is missing.
+
+| tool           | used for                                                        |
+|----------------|-----------------------------------------------------------------|
+| python3.11     | the sizing tool, netlisting and tests                           |
+| ngspice 45     | every simulation, with the kit's combined model library         |
+| magic, netgen  | layout, extraction and LVS                                      |
+| klayout        | DRC with the kit's deck                                         |
+| signoff        | the project's sign-off command                                  |
+
+The SKY130 PDK is expected at $PDK_ROOT/sky130A. `signoff` judges what the project has built. Its last
+line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands on signoff/pending.
+
+## 3. Repository
+
+The folders follow the flow.
+
+| folder          | content                                                          |
+|-----------------|------------------------------------------------------------------|
+| lirtas/         | the sizing tool: size tables, topology, netlister, op report     |
+| blocks/NAME/    | start.toml and the generated NAME.spice                          |
+| benches/NAME/   | ngspice bench decks of sign-off                                  |
+| layout/         | Python that writes the Magic Tcl of each block                   |
+| signoff/        | configurations, locked limits, the options line, pending         |
+| tests/          | pytest; tests/cases holds the project's own inputs               |
+| doc/            | start-point figures and the design review table                  |
+| build/          | everything generated and not committed                           |
+
+## 4. Commands
+
+`lirtas netlist tsense_n` writes blocks/tsense_n/tsense_n.spice from blocks/tsense_n/start.toml.
+`lirtas op tsense_n --corner ss --temp -20 --vdd 3.0` prints the operating point of every device with
+its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets.
