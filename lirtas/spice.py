@@ -91,7 +91,7 @@ def run(text, folder=None, minutes=10):
         where = Path(folder or spare)
         where.mkdir(parents=True, exist_ok=True)
         (where / "run.sp").write_text(text)
-        (where / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+        (where / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n")
         try:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
                                   timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(where)})
@@ -111,6 +111,10 @@ def run_bench(deck, cells, process="tt", temp=27, vdd=3.3, seed=None, params=Non
     """Figures of one bench deck with the given cell netlists, as sign-off assembles it."""
     # The last .param wins, as in sign-off, so a deck's own defaults give way.
     last = "".join(f".param {name}={value}\n" for name, value in {"vdd": vdd, **(params or {})}.items())
-    cell_text = "\n".join(Path(path).read_text() for path in ([cells] if isinstance(cells, (str, Path)) else cells))
+    paths = [Path(path) for path in ([cells] if isinstance(cells, (str, Path)) else cells)]
+    for path in paths:
+        if not path.is_file():
+            raise InputError(f"{path}: no such cell netlist")
+    cell_text = "\n".join(path.read_text() for path in paths)
     text = f"* {Path(deck).stem}\n{header(process, temp, seed, option_line)}{cell_text}\n{body(deck)}\n{last}.end\n"
     return values(run(text, folder))

@@ -1,9 +1,24 @@
-* current bench try
+* tsense_n current bench
+* ==============================================================================
+*  current.sp    supply current at the corner
+* ==============================================================================
+
 Vdd vdd 0 {vdd}
 Xdut vdd 0 out tsense_n
 Cload out 0 1p
+.nodeset v(out)=0.9
+
 .control
 op
 let idd = -i(vdd)
-echo "idd_ua = $&idd"
+let vout = v(out)
+
+* on-state check
+if (idd ge 20e-9) and (vout ge 0.3)
+  let idd_ua = idd * 1e6
+  echo "on_state = 1"
+  echo "idd_ua = $&idd_ua"
+else
+  echo "on_state = 0"
+end
 .endc

@@ -1,0 +1,16 @@
+* ==============================================================================
+*  bench_poly.spice    polynomial stand-in for the tsense_n benches
+* ==============================================================================
+
+* OUT is a cubic in temperature about 40 C plus a ripple that alternates at
+* every 1 C step, and both OUT and the supply current move with VDD.
+.param base=0.9 slope=-2m curve=0 cubic=0 ripple=0
+.param supply=0 supply_tilt=0
+.param idd=1u idd_tilt=0 idd_supply=0
+
+.subckt tsense_n VDD VSS OUT
+Bout OUT VSS V = {base} + {slope}*(temper-40) + {curve}*(temper-40)*(temper-40)
++ + {cubic}*(temper-40)*(temper-40)*(temper-40) + {ripple}*cos(3.14159265358979*temper)
++ + ({supply} + {supply_tilt}*(temper-40))*(V(VDD)-{vdd})
+Bidd VDD VSS I = {idd} + {idd_tilt}*(temper-40) + {idd_supply}*(V(VDD)-{vdd})
+.ends

@@ -1,0 +1,437 @@
+# ==============================================================================
+#  test_benches.py    bench decks of block A
+# ==============================================================================
+
+import math
+import re
+
+import pytest
+
+from lirtas import ROOT, InputError
+from lirtas.spice import SimulationError, run_bench
+
+BENCHES = ROOT / "benches" / "tsense_n"
+BLOCK = ROOT / "blocks" / "tsense_n" / "tsense_n.spice"
+POLY = ROOT / "tests" / "cases" / "bench_poly.spice"
+RC = ROOT / "tests" / "cases" / "bench_rc.spice"
+PORTS = ROOT / "tests" / "cases" / "bench_ports.spice"
+DECKS = ("tempsweep", "tempsweep_wide", "supply", "current", "startup", "startup_zero", "startup_slow")
+STARTUP_ENDS = {"startup": 300e-6, "startup_zero": 300e-6, "startup_slow": 10.3e-3}
+SWEEPS = {"tempsweep": (-20, 100), "tempsweep_wide": (-40, 125)}
+
+# stand-in defaults, as in bench_poly.spice and bench_rc.spice
+BASE, SLOPE, MIDDLE = 0.9, -2e-3, 40
+LEVEL, TAU, BAND = 0.9, 10e-6, 0.5e-3
+
+
+def figures(printed):
+    """One value per name; a deck that prints a figure twice is at fault."""
+    assert all(len(values) == 1 for values in printed.values()), printed
+    return {name: values[0] for name, values in printed.items()}
+
+
+def poly_out(curve=0.0, cubic=0.0):
+    return lambda celsius: BASE + SLOPE * (celsius - MIDDLE) + curve * (celsius - MIDDLE) ** 2 + cubic * (celsius - MIDDLE) ** 3
+
+
+def endpoint_gaps(out, low, high):
+    """Gaps from the line through both ends, by temperature at 1 C steps, and the line's slope."""
+    slope = (out(high) - out(low)) / (high - low)
+    return {celsius: abs(out(celsius) - out(low) - slope * (celsius - low)) for celsius in range(low, high + 1)}, slope
+
+
+# ------------------------------------------------------------------------------
+#  Runners
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def stub_root(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pdk")
+    library = folder / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    sections = [process + end for process in ("tt", "ss", "ff", "sf", "fs") for end in ("", "_mm")]
+    library.write_text("".join(f".lib {name}\n.endl {name}\n" for name in sections))
+    return folder
+
+
+@pytest.fixture
+def bench(stub_root, monkeypatch):
+    """Runs a deck on a stand-in cell. Stand-ins hold no kit device, so an empty
+    library replaces the kit's and saves its load of about 4 s a run."""
+    monkeypatch.setenv("PDK_ROOT", str(stub_root))
+    monkeypatch.setenv("PDK", "sky130A")
+
+    def run(deck, cell=POLY, **settings):
+        return figures(run_bench(BENCHES / f"{deck}.sp", cell, **settings))
+
+    return run
+
+
+def block(deck, cell=BLOCK, **settings):
+    return figures(run_bench(BENCHES / f"{deck}.sp", cell, **settings))
+
+
+@pytest.fixture(scope="module")
+def no_injector(tmp_path_factory):
+    """The block netlist with its start-up injector MSI taken out."""
+    copy, count = re.subn(r"(?m)^xMSI\n(?:\+.*\n)+", "", BLOCK.read_text())
+    assert count == 1
+    path = tmp_path_factory.mktemp("no_injector") / "tsense_n.spice"
+    path.write_text(copy)
+    return path
+
+
+def test_stub_library_changes_no_figure(stub_root, monkeypatch):
+    settings = {"params": {"curve": 1e-6, "ripple": 0.03e-6, "supply": 1e-3}}
+    kit = [figures(run_bench(BENCHES / f"{deck}.sp", POLY, **settings)) for deck in ("tempsweep", "supply")]
+    monkeypatch.setenv("PDK_ROOT", str(stub_root))
+    monkeypatch.setenv("PDK", "sky130A")
+    assert [figures(run_bench(BENCHES / f"{deck}.sp", POLY, **settings)) for deck in ("tempsweep", "supply")] == kit
+
+
+# ------------------------------------------------------------------------------
+#  Deck rules
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_rules(deck):
+    lines = (BENCHES / f"{deck}.sp").read_text().split("\n")
+    assert lines[0].startswith("* ")
+    assert "Xdut vdd 0 out tsense_n" in lines
+    assert "Cload out 0 1p" in lines
+    assert ".nodeset v(out)=0.9" in lines
+    assert re.match(r"Vdd vdd 0 (\{vdd\}|.*pwl\(.*\{vdd\}\))$", next(line for line in lines if line.startswith("Vdd")))
+    for line in lines:
+        assert not re.match(r"(?i)\s*\.(lib|model|include|inc|options?|temp|end)\b", line), line
+        assert not re.match(r"(?i)\s*(setseed|options?)\b", line) or re.match(r"\s*option temp=", line), line
+
+
+# ------------------------------------------------------------------------------
+#  tempsweep and tempsweep_wide
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", SWEEPS)
+def test_quadratic_by_hand(bench, deck):
+    curve = 1e-6
+    low, high = SWEEPS[deck]
+    found = bench(deck, params={"curve": curve})
+
+    # The chord of c (T - 40)^2 has slope c (low + high - 80), and its largest gap is
+    # c (range / 2)^2 at the middle; the 165 C range misses the middle by half a step.
+    # Hand values: -2.0 mV/C and 1.8 C, then -1.995 mV/C and 3.41153 C.
+    chord = SLOPE + curve * (low + high - 2 * MIDDLE)
+    half = (high - low) / 2
+    gap = curve * (half ** 2 - (0.5 ** 2 if (high - low) % 2 else 0))
+    assert found["on_state"] == 1
+    assert found["slope_mv_c"] == pytest.approx(chord * 1e3, rel=1e-5)
+    assert found["inl_c"] == pytest.approx(gap / abs(chord), rel=1e-5)
+    assert found["noise_uv"] < 1e-4
+
+
+def test_tempsweep_floors_by_hand(bench):
+    found = bench("tempsweep", params={"curve": 1e-6, "idd": 1.5e-6, "idd_tilt": 4e-9})
+
+    # least current at -20 C: 1.5 uA - 60 x 4 nA; least OUT at 100 C: 0.9 - 0.12 + 0.0036 V
+    assert found["idd_min_ua"] == pytest.approx(1.26, rel=1e-5)
+    assert found["out_min_v"] == pytest.approx(0.7836, rel=1e-5)
+
+
+@pytest.mark.parametrize("curve, cubic, side", [(0.2e-6, -20e-9, "cold"), (0.2e-6, 20e-9, "hot"), (-0.2e-6, 20e-9, "cold"), (-0.2e-6, -20e-9, "hot")])
+def test_inl_takes_the_largest_gap(bench, curve, cubic, side):
+    # the largest gap lies on the named side, with OUT below the line for a positive curve
+    out = poly_out(curve, cubic)
+    gaps, slope = endpoint_gaps(out, -20, 100)
+    worst = max(gaps, key=gaps.get)
+    other = max(value for celsius, value in gaps.items() if (celsius < MIDDLE) == (worst >= MIDDLE))
+    assert (worst < MIDDLE) == (side == "cold")
+    assert other < 0.6 * gaps[worst]
+    assert (out(worst) < out(-20) + slope * (worst + 20)) == (curve > 0)
+
+    found = bench("tempsweep", params={"curve": curve, "cubic": cubic})
+    assert found["inl_c"] == pytest.approx(gaps[worst] / abs(slope), rel=1e-5)
+
+
+def test_cubic_leaves_no_noise(bench):
+    cubic = 1e-6
+    gaps, slope = endpoint_gaps(poly_out(cubic=cubic), -20, 100)
+    found = bench("tempsweep", params={"cubic": cubic})
+    assert found["noise_uv"] < 1e-4
+    assert found["inl_c"] == pytest.approx(max(gaps.values()) / abs(slope), rel=1e-5)
+
+
+@pytest.mark.parametrize("deck", SWEEPS)
+@pytest.mark.parametrize("ripple, printed", [(0.050e-6, True), (0.055e-6, False)])
+def test_noise_bound(bench, deck, ripple, printed):
+    found = bench(deck, params={"curve": 1e-6, "ripple": ripple})
+
+    # A ripple of +-a alternating at every step gives a fourth difference of +-16 a, so
+    # 0.050 uV reads 0.0956 uV and 0.055 uV reads 0.1052 uV.
+    assert found["noise_uv"] == pytest.approx(16 * ripple / math.sqrt(70) * 1e6, rel=1e-3)
+    assert ("inl_c" in found) is printed
+    assert "slope_mv_c" in found
+
+
+@pytest.mark.parametrize("deck", SWEEPS)
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("least, on", [(19e-9, 0), (21e-9, 1)])
+def test_current_floor(bench, deck, end, least, on):
+    low, high = SWEEPS[deck]
+    tilt = (1e-6 - least) / (high - low) * (1 if end == "low" else -1)
+    idd = least - tilt * ((low if end == "low" else high) - MIDDLE)
+    found = bench(deck, params={"idd": idd, "idd_tilt": tilt})
+    assert found["on_state"] == on
+    if not on:
+        assert found == {"on_state": 0}
+    elif deck == "tempsweep":
+        assert found["idd_min_ua"] == pytest.approx(least * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("deck", SWEEPS)
+@pytest.mark.parametrize("slope", [-2e-3, 2e-3])
+@pytest.mark.parametrize("least, on", [(0.29, 0), (0.31, 1)])
+def test_out_check(bench, deck, slope, least, on):
+    low, high = SWEEPS[deck]
+    base = least - slope * ((high if slope < 0 else low) - MIDDLE)
+    found = bench(deck, params={"base": base, "slope": slope})
+    assert found["on_state"] == on
+    if not on:
+        assert found == {"on_state": 0}
+    elif deck == "tempsweep":
+        assert found["out_min_v"] == pytest.approx(least, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+#  supply
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tilt", [-10e-6, 10e-6], ids=["cold", "hot"])
+def test_supply_shift_by_hand(bench, tilt):
+    found = bench("supply", params={"supply": 1e-3, "supply_tilt": tilt})
+
+    # The coefficient 1 mV/V + tilt (T - 40) reaches 1.6 mV/V at the worst end, so 0.96 mV
+    # over 0.6 V and 0.48 C at 2 mV/C. A sweep left at 27 C would read 0.678 mV at most,
+    # and one left a step inside the range 0.954 mV.
+    assert found["on_state"] == 1
+    assert found["shift_mv"] == pytest.approx(0.96, rel=1e-4)
+    assert found["shift_c"] == pytest.approx(0.48, rel=1e-4)
+
+
+@pytest.mark.parametrize("curve", [-10e-6, 10e-6], ids=["cold", "hot"])
+def test_supply_shift_uses_local_slope(bench, curve):
+    found = bench("supply", params={"supply": 1e-3, "curve": curve})
+
+    # The slope -2 mV/C + 2 c (T - 40) falls to -0.8 mV/C at one end, so 0.6 mV reads 0.75 C.
+    assert found["shift_mv"] == pytest.approx(0.6, rel=1e-4)
+    assert found["shift_c"] == pytest.approx(0.75, rel=1e-4)
+
+
+@pytest.mark.parametrize("least, on", [(19e-9, 0), (21e-9, 1)])
+def test_supply_current_floor_at_low_supply(bench, least, on):
+    # 1 uA/V less current at 3.0 V
+    found = bench("supply", params={"idd": least + 0.3e-6, "idd_supply": 1e-6})
+    assert found["on_state"] == on
+    assert len(found) == 1 + 2 * on
+
+
+@pytest.mark.parametrize("least, on", [(0.29, 0), (0.31, 1)])
+def test_supply_out_check_at_low_supply(bench, least, on):
+    # least OUT at 100 C and 3.0 V: base - 6 mV - 30 mV; the slope points stay higher
+    found = bench("supply", params={"base": least + 0.036, "slope": -0.1e-3, "supply": 0.1})
+    assert found["on_state"] == on
+
+
+@pytest.mark.parametrize("least, on", [(0.29, 0), (0.31, 1)])
+def test_supply_out_check_at_slope_point(bench, least, on):
+    # least OUT at 101 C, a slope point: base - 1.22 V; every sweep point is 20 mV higher
+    found = bench("supply", params={"base": least + 1.22, "slope": -20e-3})
+    assert found["on_state"] == on
+
+
+@pytest.mark.parametrize("least, on", [(19e-9, 0), (21e-9, 1)])
+def test_supply_current_floor_at_slope_point(bench, least, on):
+    # least current at 101 C, a slope point; every sweep point draws 2 nA more
+    found = bench("supply", params={"idd": least + 61 * 2e-9, "idd_tilt": -2e-9})
+    assert found["on_state"] == on
+
+
+# ------------------------------------------------------------------------------
+#  current
+# ------------------------------------------------------------------------------
+
+def test_current_by_hand(bench):
+    found = bench("current", temp=85, params={"idd": 1.5e-6, "idd_tilt": -5e-9})
+
+    # 1.5 uA - 45 C x 5 nA/C at the corner's 85 C
+    assert found == {"on_state": 1, "idd_ua": pytest.approx(1.275, rel=1e-5)}
+
+
+@pytest.mark.parametrize("least, on", [(19e-9, 0), (21e-9, 1)])
+def test_current_floor_at_corner(bench, least, on):
+    found = bench("current", params={"idd": least})
+    if on:
+        assert found == {"on_state": 1, "idd_ua": pytest.approx(least * 1e6, rel=1e-5)}
+    else:
+        assert found == {"on_state": 0}
+
+
+@pytest.mark.parametrize("least, on", [(0.29, 0), (0.31, 1)])
+def test_current_out_check(bench, least, on):
+    # OUT at 27 C is base + 26 mV
+    found = bench("current", params={"base": least - 0.026})
+    assert found["on_state"] == on
+    assert len(found) == 1 + on
+
+
+# ------------------------------------------------------------------------------
+#  Start-up decks
+# ------------------------------------------------------------------------------
+
+def test_startup_ramp_by_hand(bench):
+    found = bench("startup", RC)
+
+    # At the end of the 10 us ramp the RC lags by level (tau / ramp) (1 - e^-1), then
+    # decays; hand value 10 + 10 ln(1137.8) = 80.37 us.
+    ramp = 10e-6
+    lag = LEVEL * TAU / ramp * (1 - math.exp(-ramp / TAU))
+    assert found["on_state"] == 1
+    assert found["settle_us"] == pytest.approx((ramp + TAU * math.log(lag / BAND)) * 1e6, rel=1e-3)
+
+
+def test_startup_zero_by_hand(bench):
+    found = bench("startup_zero", RC)
+
+    # OUT released from 0 V: 10 ln(1800) = 74.96 us
+    assert found["on_state"] == 1
+    assert found["settle_us"] == pytest.approx(TAU * math.log(LEVEL / BAND) * 1e6, rel=1e-3)
+
+
+def test_startup_slow_by_hand(bench):
+    tau, ramp = 20e-6, 10e-3
+    found = bench("startup_slow", RC, params={"resistance": "20meg"})
+
+    # lag of 1.8 mV at the end of the ramp: 20 ln(3.6) = 25.62 us after it
+    lag = LEVEL * tau / ramp
+    assert found["settle_us"] == pytest.approx(tau * math.log(lag / BAND) * 1e6, rel=1e-3)
+
+
+def test_startup_slow_settled_before_ramp_end(bench):
+    # a 1 us RC lags 0.09 mV, inside the band before the ramp ends
+    found = bench("startup_slow", RC, params={"resistance": "1meg"})
+    assert found == {"on_state": 1, "settle_us": 0}
+
+
+@pytest.mark.parametrize("deck", ["startup", "startup_zero"])
+def test_settling_is_the_last_exit_from_the_band(bench, deck):
+    # OUT and the current dip from 50 to 190 us, before the on-state window, and OUT
+    # recovers from 0.29 V: 190 + 10 ln(1220) = 261.07 us.
+    dip = {"dip_start": "50u", "dip_end": "190u", "level_dip": 0.29, "idd_dip": 19e-9}
+    found = bench(deck, RC, params=dip)
+    assert found["on_state"] == 1
+    assert found["settle_us"] == pytest.approx((190e-6 + TAU * math.log((LEVEL - 0.29) / BAND)) * 1e6, rel=1e-3)
+
+
+def late_dip(deck, place):
+    """A dip 70 us long, inside the last 100 us or ending 10 us before them."""
+    lead = {"inside": 90e-6, "before": 180e-6}[place]
+    return {"dip_start": STARTUP_ENDS[deck] - lead, "dip_end": STARTUP_ENDS[deck] - lead + 70e-6}
+
+
+@pytest.mark.parametrize("deck", STARTUP_ENDS)
+@pytest.mark.parametrize("place, least, on", [("inside", 19e-9, 0), ("inside", 21e-9, 1), ("before", 19e-9, 1)])
+def test_startup_current_floor_late(bench, deck, place, least, on):
+    # the current also starts from 0 A on the ramps
+    found = bench(deck, RC, params=late_dip(deck, place) | {"idd_dip": least})
+    assert found["on_state"] == on
+    assert ("settle_us" in found) is bool(on)
+
+
+@pytest.mark.parametrize("deck", STARTUP_ENDS)
+@pytest.mark.parametrize("place, least, on", [("inside", 0.29, 0), ("inside", 0.31, 1), ("before", 0.29, 1)])
+def test_startup_out_check_late(bench, deck, place, least, on):
+    # OUT comes within 7 time constants of the dip level, and is back in the band at
+    # the end only after a dip before the window
+    found = bench(deck, RC, params=late_dip(deck, place) | {"level_dip": least})
+    assert found["on_state"] == on
+    assert ("settle_us" in found) is (place == "before")
+
+
+@pytest.mark.parametrize("deck", STARTUP_ENDS)
+@pytest.mark.parametrize("setting, on", [({"level_dip": 0.29}, 0), ({"level_dip": 0.31}, 1), ({"idd_dip": 19e-9}, 0), ({"idd_dip": 21e-9}, 1)])
+def test_startup_reference_check(bench, deck, setting, on):
+    # A dip from 0 s holds the reference operating point alone and ends before the
+    # window, as a reference from the zero state would.
+    dip = {"dip_start": 0, "dip_end": STARTUP_ENDS[deck] - 110e-6}
+    found = bench(deck, RC, params=dip | setting)
+    assert found["on_state"] == on
+    assert ("settle_us" in found) is (bool(on) and "idd_dip" in setting)
+
+
+# ------------------------------------------------------------------------------
+#  Missing and garbled inputs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_no_cell_fails(bench, deck):
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        bench(deck, [])
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_wrong_ports_fail(bench, deck):
+    with pytest.raises(SimulationError):
+        bench(deck, PORTS)
+
+
+def test_missing_cell_file_fails(bench, tmp_path):
+    with pytest.raises(InputError, match="no such cell netlist"):
+        bench("current", tmp_path / "tsense_n.spice")
+
+
+# ------------------------------------------------------------------------------
+#  Block netlist
+# ------------------------------------------------------------------------------
+
+def test_block_noise_at_default_options():
+    found = block("tempsweep", option_line="")
+    assert found["on_state"] == 1
+    assert found["noise_uv"] > 0.1
+    assert "inl_c" not in found
+    assert found["slope_mv_c"] < 0
+
+
+def test_block_noise_at_project_options():
+    found = block("tempsweep")
+    assert found["on_state"] == 1
+    assert found["noise_uv"] < 0.1
+    assert found["inl_c"] > 0
+    assert found["idd_min_ua"] >= 0.02
+
+
+def test_block_floor_at_ff_hot():
+    # The tempsweep deck sweeps its own range whatever the corner temperature, so the
+    # wide range carries its figures to 125 C.
+    found = block("tempsweep", process="ff", temp=125)
+    assert found["on_state"] == 1
+    assert found["idd_min_ua"] >= 0.02
+
+    wide = block("tempsweep_wide", process="ff")
+    assert wide["on_state"] == 1
+    assert "inl_c" in wide
+
+    current = block("current", process="ff", temp=125)
+    assert current["on_state"] == 1
+    assert current["idd_ua"] >= 0.02
+
+
+def test_block_startup_settles():
+    found = block("startup")
+    assert found["on_state"] == 1
+    assert 0 < found["settle_us"] < 300
+
+
+def test_block_startup_without_injector(no_injector):
+    assert block("startup", no_injector) == {"on_state": 0}
+
+
+def test_block_startup_zero_without_injector(no_injector):
+    assert block("startup_zero", no_injector) == {"on_state": 0}
