@@ -1,0 +1,186 @@
+=====================================
+lirtas design review table, release 1
+=====================================
+
+1. Scope
+========
+
+This table answers every finding of the design review of the plan ("lirtas design review, first
+release", sections 1 to 4) and every case of the second review (cases 1 to 3). Each row gives the
+fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
+it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
+on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
+--schematic``, both of 2026-12-23 on the start point of blocks/tsense_n/start.toml.
+
+2. Ordinary operation
+=====================
+
+The findings of the ordinary-operation pass are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - O1
+     - high
+     - Cascoded mirror (M4C, M5C, 4/4) with VBP from a diode-connected PMOS (MBP) fed by a quarter
+       copy of I1 (MBN). The cascodes are 4 um long because at 2 um their impact-ionisation current
+       into VO2 moved OUT by 5 mV from 3.0 to 3.6 V at ff, 100 C. The engine's pair treatment waits
+       for the engine.
+     - Sign-off run, supply_shift at every corner (section 3 of doc/tsense_n_start.rst).
+       tests/test_cases.py runs the plain-mirror case (tests/cases/tsense_n_plain_mirror.spice):
+       1.41 to 1.85 C, kept as the listed misses lirtas:misses:plain_mirror_*. The engine part is
+       held by lirtas:engine.
+   * - O2
+     - medium
+     - One options line (reltol=1e-6 vntol=1e-9 abstol=1e-15) in signoff/spice.toml, which sign-off
+       includes and lirtas.spice reads. tempsweep and tempsweep_wide print noise_uv, the rms of the
+       fourth difference at 1 C steps over sqrt(70), and no inl_c above 0.1 uV.
+     - tests/test_benches.py: test_block_noise_at_default_options (19.3 uV, no inl_c),
+       test_block_noise_at_project_options (0.010 uV), test_noise_bound (0.096 and 0.105 uV on a
+       stand-in), test_cubic_leaves_no_noise.
+   * - O3
+     - high
+     - Every bench holds the on-state checks at every corner. Feasibility of a search candidate is
+       not built yet.
+     - lirtas:search.
+   * - O4
+     - high
+     - Absolute floor of 20 nA on the supply current in every bench, over the whole dc analysis and
+       over the last 100 us of each start-up run.
+     - tests/test_benches.py: test_block_floor_at_ff_hot (passes at ff, 125 C),
+       test_block_startup_without_injector (a core with no start-up gives no settle_us), and the
+       edge cases test_current_floor and test_startup_current_floor_late (19 and 21 nA).
+   * - O5
+     - medium
+     - Not built yet.
+     - lirtas:engine, lirtas:derivatives.
+
+3. Limits, errors and mode changes
+==================================
+
+The findings of the limits pass are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - L1
+     - high
+     - VDD-referred bias: MBP (0.42/17.5) at a lower current density than M5C sets VBP so that M4
+       keeps about 0.3 V of VSD at tt. ``lirtas op`` prints VDS - VDSAT of every device and judges
+       M4, M4C, M5, M5C, M2, M3 (50 mV) and M1 (VO3 at least Vov1 + 0.2 V).
+     - ``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (section 4 of
+       doc/tsense_n_start.rst); tests/test_oppoint.py.
+   * - L2
+     - high
+     - The start-up reference is an operating point seeded into the on state that must pass the
+       on-state checks, and the transient starts from every node at 0 V, with OUT reset by .ic
+       because ngspice starts a node from its nodeset under uic.
+     - tests/test_benches.py: test_startup_reference_check, test_block_startup_without_injector.
+       The startup_open fault is held by lirtas:fault:startup_open.
+   * - L3
+     - high
+     - Every bench seeds OUT with a nodeset. The search's second nodeset is not built yet.
+     - lirtas:search.
+   * - L4
+     - medium
+     - Not built yet.
+     - lirtas:search.
+   * - L5
+     - high
+     - M2 and M3 at 1.0/2.5 reach VGS - Vth of 0.15 V at ff, 100 C and 0.19 V at tt, 27 C.
+     - ``lirtas op`` at every corner (section 4 of doc/tsense_n_start.rst); tests/test_oppoint.py.
+
+4. Budgets
+==========
+
+The findings of the budgets pass are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - B1
+     - high
+     - MBN is eight 0.42/15 units in series against the two of M1, so the bias branch runs at I1/4.
+       The start-up branch draws only what MSP leaks through MSN in the on state.
+     - ``lirtas op tsense_n`` at tt, 27 C: I1 771 nA, bias 186 nA, start-up 12.8 nA, total 1.74 uA.
+       Sign-off run, supply_current.
+   * - B2
+     - high
+     - noise_uv from the fourth difference, bound 0.1 uV, as O2.
+     - As O2.
+   * - B3
+     - high
+     - Each bench refuses a figure unless both on-state checks hold. Feasibility to 125 C with
+       threshold shifts belongs to the search.
+     - lirtas:search.
+   * - B4
+     - medium
+     - Not built yet.
+     - lirtas:search.
+
+5. Findings after the review
+============================
+
+The finding below came from reading the fixed plan against a sized point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - R1
+     - medium
+     - Not built yet.
+     - lirtas:derivatives.
+
+6. Cases of the second review
+=============================
+
+The cases of the second review of the plan are listed below, each with its answer in block A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - case
+     - held for the plan
+     - fix as built, and the test or run that shows it
+   * - 1
+     - Yes. A total-current floor alone passes a dead core whose start-up branch draws more than
+       20 nA.
+     - Every bench also requires OUT of 0.3 V or more, the VGS of the diode M3 that carries the
+       core current, and the start-up reference is seeded into the on state and must pass both
+       checks. tests/test_benches.py: test_out_check, test_supply_out_check_at_low_supply,
+       test_startup_out_check_late and test_startup_reference_check (0.29 V fails, 0.31 V passes,
+       with the supply current above the floor).
+   * - 2
+     - Yes. The ramp from every node at 0 V credits a branch that starts the loop only through
+       supply coupling.
+     - Own rows startup_zero (constant VDD from the powered zero state) and startup_slow (10 ms
+       ramp), at every corner, -20 and 100 C, 3.0 and 3.6 V. Sign-off run of 2026-12-23 on the
+       extracted netlist: startup_zero settles within 16.9 us, startup_slow is settled before the
+       ramp ends. A copy without MSI stays dead in startup_zero
+       (test_block_startup_zero_without_injector).
+   * - 3
+     - Yes. Neither Monte Carlo form ran the start-up deck.
+     - Own row startup_mc: the startup deck on 10 mismatch samples at every corner, -20 and 100 C,
+       3.0 and 3.6 V, each held to 100 us. Sign-off run of 2026-12-23 on the extracted netlist:
+       worst 25.5 us (ss), every one of the 200 runs settled.

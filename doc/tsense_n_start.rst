@@ -1,0 +1,135 @@
+==================================
+tsense_n start point, block A
+==================================
+
+1. Circuit and sizes
+====================
+
+Block A is the NMOS threshold-extraction sensor with a cascoded PMOS mirror. M1 senses VO2 and sets
+I1, the diode stack M2 over M3 carries I2 = I1 from the mirror, and OUT is VO1, the gate-source
+voltage of M3. M2 sits in its own p-well over deep n-well with its bulk on OUT. MBN copies I1 at a
+quarter into the diode MBP, whose VSG sets VBP for the cascodes M4C and M5C. The start-up branch
+drives VO2 through MSI while VO2 is low, and MSN turns MSI off once the core runs.
+
+The hand-chosen start sizes of blocks/tsense_n/start.toml are listed below. Series devices are equal
+units of one gate, because nfet_g5v0d10v5 has no model bin above 20 um.
+
+=======  ======  ==========  ==========  ======  =====================================
+device   type    W (um)      L (um)      units   role
+=======  ======  ==========  ==========  ======  =====================================
+M1       nfet    0.42        15          2       senses VO2, sets I1
+M2       nfet    1.0         2.5         1       upper diode, own p-well
+M3       nfet    1.0         2.5         1       lower diode, OUT
+M4, M5   pfet    4.0         4           1       mirror, two fingers each, ABBA
+M4C, M5C pfet    4.0         4           1       cascodes
+MBN      nfet    0.42        15          8       I1/4 copy into the bias diode
+MBP      pfet    0.42        17.5        1       bias diode, sets VBP
+MSI      nfet    0.42        2           1       start-up injector into VO2
+MSN      nfet    0.42        15          1       holds SN low in the on state
+MSP      pfet    0.42        20          4       pulls SN high while VO2 is low
+=======  ======  ==========  ==========  ======  =====================================
+
+The cascodes are 4 um long because at 2 um their impact-ionisation current into VO2 reached 15 nA
+at ff, 100 C, 3.6 V and moved OUT by 5 mV between 3.0 and 3.6 V. At 4 um the same move is 0.2 mV.
+
+2. Operating point
+==================
+
+The branch currents and the overdrive of M2 and M3 at 3.3 V are listed below, from
+``lirtas op tsense_n --corner C --temp T --vdd 3.3`` (run 2026-12-23). M2 and M3 carry the same
+current at the same size and M2 has no body effect, so their VGS - Vth agree.
+
+======  =========  =========  =========  ==========  ==========  ==============  ===============
+corner  I1 (nA)    I2 (nA)    bias (nA)  start (nA)  total (uA)  M2, M3 27 C     M2, M3 100 C
+======  =========  =========  =========  ==========  ==========  ==============  ===============
+tt      771        771        186        12.8        1.741       0.187 V         0.146 V
+ss      690        690        168        7.7         1.557       0.179 V         0.141 V
+ff      841        841        201        20.1        1.904       0.192 V         0.148 V
+sf      655        655        157        19.9        1.486       0.169 V         0.124 V
+fs      893        893        216        7.2         2.009       0.204 V         0.166 V
+======  =========  =========  =========  ==========  ==========  ==============  ===============
+
+The bias branch runs at I1/4.1 and the start-up branch draws at most 20 nA at 27 C, against budgets
+of I1/4 and 0.2 uA. At ff, 100 C the injector MSI carries no channel current that ngspice resolves
+(below 1e-20 A against the 0.1 % of I2 allowed).
+
+3. Headroom at the slow and cold corners
+========================================
+
+VDS - VDSAT of the devices held to saturation at -20 C and 3.0 V is listed below, from
+``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (run 2026-12-23). For M1 the row gives
+VO3 - (Vov1 + 0.2 V), with Vov1 the overdrive of its bottom unit.
+
+=======================  ==========  ==========  ==========
+device                   ss (V)      fs (V)      budget (V)
+=======================  ==========  ==========  ==========
+M4                       0.164       0.186       0.05
+M5                       0.165       0.189       0.05
+M4C                      0.250       0.058       0.05
+M5C                      0.773       0.613       0.05
+M2, M3                   0.926       0.975       0.05
+M1 (VO3 - Vov1 - 0.2 V)  0.157       0.171       0
+=======================  ==========  ==========  ==========
+
+M4C at fs, -20 C is the tightest point, because VO2 is highest there. At sf, 125 C and 3.0 V, which
+is outside the specified range, M4 keeps only 0.041 V above VDSAT.
+
+4. Figures at the five corners
+==============================
+
+The worst figure of each bench at each corner is listed below, on the schematic
+(``signoff sim signoff/tsense_n.toml BENCH --schematic --samples 0``) and on the netlist that
+sign-off extracts with parasitics = "rc" (``signoff run signoff/tsense_n.toml``), both of 2026-12-23
+at 3.3 V unless the bench sweeps VDD. The start-up figures are the worst over -20 and 100 C and the
+supplies of each row.
+
+=========================  ======  =========  =========  =========  =========  =========  ========
+figure                     netlist tt         ss         ff         sf         fs         limit
+=========================  ======  =========  =========  =========  =========  =========  ========
+inl_c, -20 to 100 C (C)    schem.  1.720      1.791      1.681      2.057      1.489      0.5 tt, 1.0
+..                         extr.   1.719      1.762      1.713      2.058      1.487      0.5 tt, 1.0
+slope_mv_c (mV/C)          schem.  -1.779     -1.733     -1.823     -1.817     -1.748     -0.4
+..                         extr.   -1.779     -1.742     -1.814     -1.817     -1.748     -0.4
+shift_c (C)                schem.  0.151      0.160      0.140      0.139      0.171      0.5
+..                         extr.   0.146      0.158      0.133      0.134      0.168      0.5
+settle_us, startup (us)    schem.  21.7       24.7       19.4       22.4       21.5       100
+..                         extr.   21.6       24.7       19.3       22.4       21.3       100
+settle_us, startup_zero    schem.  12.4       15.1       10.6       13.0       12.1       100
+..                         extr.   13.7       16.9       11.3       14.4       13.4       100
+inl_c, -40 to 125 C (C)    schem.  3.395      3.513      3.346      4.095      2.920      stretch
+..                         extr.   3.394      3.461      3.406      4.100      2.917      stretch
+=========================  ======  =========  =========  =========  =========  =========  ========
+
+The supply current at tt, 27 C is 1.741 uA on both netlists (limit 4 uA, stretch 1 uA). The 40
+mismatch samples at each corner on the extracted netlist give inl_c of 1.41 to 2.17 C (cal_error_mc,
+worst at sf). The start point meets the supply, slope, current and start-up rows and misses the INL
+rows, which the sizing stages address. Every row that is missed stands on signoff/pending.
+
+5. Start-up
+===========
+
+Three start-up benches hold the block. The startup row of the specification ramps VDD from 0 V in
+10 us with every node at 0 V. The project's own startup_zero row starts at constant VDD from the
+powered zero state (VO3, VBP, X4 and X5 at VDD, VO2 and OUT at 0 V), where a branch that starts the
+loop only through supply coupling would stay dead. The startup_slow row ramps VDD in 10 ms and
+requires OUT settled within 100 us of the end of the ramp. On every corner the block is settled
+before the slow ramp ends (it starts at about 2.5 V), so that figure is 0 us and shows only that the
+block is on and settled at full supply. The startup_mc row runs the 10 us ramp on 10 mismatch
+samples at every corner, -20 and 100 C, 3.0 and 3.6 V. Its worst settling on the extracted netlist
+is 25.5 us (ss) in the sign-off run of 2026-12-23.
+
+Every bench prints its figures only when the supply current stays at 20 nA or more and OUT at
+0.3 V or more. OUT is the gate-source voltage of M3, which carries the core current, so the second
+check catches a dead core while the start-up branch still draws current. In the sign-off run of
+2026-12-23 the lowest OUT of the on state over -20 to 100 C was 0.769 V (sf) at the corners and
+0.744 V over the mismatch samples. The zero state holds OUT at a few mV.
+
+6. Layout
+=========
+
+The layout (build/layout/tsense_n.gds, written by ``python -m layout.tsense_n``) measures
+31.58 um by 31.75 um, 1002.8 um2 against the 2500 um2 stretch row. It is clean in the kit's
+KLayout DRC deck and in Magic's full rules, and matches blocks/tsense_n/tsense_n.spice in LVS, in
+the sign-off run of 2026-12-23. The PMOS row holds M4 and M5 as fingers in ABBA order with a dummy at
+each end, under one closed N+ ring to VDD. M2 lies in a p-well hole over deep n-well inside the same
+n-well. The NMOS devices lie inside one closed P+ ring to VSS, which is the only substrate tie.
