@@ -118,7 +118,9 @@ The findings of the budgets pass are listed below.
      - MBN is eight 0.42/15 units in series against the two of M1, so the bias branch runs at I1/4.
        The start-up branch draws only what MSP leaks through MSN in the on state.
      - ``lirtas op tsense_n`` at tt, 27 C: I1 771 nA, bias 186 nA, start-up 12.8 nA, total 1.74 uA.
-       Sign-off run, supply_current.
+       Devices are renumbered in the extracted netlist, so the branch currents come from the
+       schematic, and test_report_agrees_with_a_second_simulation holds their sum to the current
+       bench within 0.1 %. Sign-off run, supply_current (1.741 uA extracted).
    * - B2
      - high
      - noise_uv from the fourth difference, bound 0.1 uV, as O2.
