@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from lirtas import ROOT, InputError
-from lirtas.sizes import load
+from lirtas.sizes import load, source as size_table
 from lirtas.topology import units
 
 from .magic import (M2_WIDTH, M3_WIDTH, MCON, TAP, TAP_WELL, Device, MagicError, Script, Unit, run,
@@ -43,9 +43,7 @@ HVI_BELOW     = 0.30     # thick-oxide area below the P+ ring, grown by Magic to
 
 def source_file(root=ROOT):
     """The size table that the netlist was written from."""
-    folder = Path(root) / "blocks" / BLOCK
-    sized = folder / "sizes.toml"
-    return sized if sized.is_file() else folder / "start.toml"
+    return size_table(BLOCK, root)
 
 
 def chains(devices):

@@ -25,7 +25,7 @@ def netlist(args):
 
 def oppoint(args):
     from .oppoint import report
-    text, _, _ = report(args.block, args.corner, args.temp, args.vdd, args.sizes)
+    text, _, _ = report(args.block, args.corner, args.temp, args.vdd)
     print(text)
     return 0
 
@@ -42,7 +42,6 @@ def main(argv=None):
     one.add_argument("--corner", default="tt")
     one.add_argument("--temp", type=float, default=27.0)
     one.add_argument("--vdd", type=float, default=3.3)
-    one.add_argument("--sizes", help="size table (default: the block's start.toml)")
     one.set_defaults(run=oppoint)
     args = parser.parse_args(argv)
     try:

@@ -8,7 +8,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from . import ROOT, InputError
-from .sizes import load
+from .sizes import load, source as size_table
 from .topology import PORTS, units
 
 KIT = {"nfet": "NMOS_5p5V_D10_STD", "pfet": "PMOS_5p5V_D10_STD"}
@@ -45,12 +45,9 @@ def text(block, source):
 
 
 def write(block, target=None, root=ROOT):
-    folder = Path(root) / "blocks" / block
-    sized = folder / "sizes.toml"
-    source = sized if sized.is_file() else folder / "start.toml"
-    target = Path(target) if target else folder / f"{block}.spice"
+    target = Path(target) if target else Path(root) / "blocks" / block / f"{block}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text(block, source))
+    target.write_text(text(block, size_table(block, root)))
     return target
 
 

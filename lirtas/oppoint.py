@@ -5,11 +5,9 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
-
 from . import ROOT, InputError
 from . import spice
-from .sizes import load
+from .sizes import load, source
 from .topology import units
 
 QUANTITIES = ("id", "vgs", "vds", "vth", "vdsat")
@@ -45,7 +43,7 @@ def probe(instance, kind, quantity):
     return f"@m.xdut.x{instance.lower()}.msky130_fd_pr__{kind}_g5v0d10v5[{quantity}]"
 
 
-def deck(block, netlist, found):
+def deck(block, found):
     saves = " ".join(probe(name, kind, quantity) for name, kind, *_ in found for quantity in QUANTITIES)
     echoes = "\n".join(f"echo {name.lower()}.{quantity} = $&{probe(name, kind, quantity)}"
                        for name, kind, *_ in found for quantity in QUANTITIES)
@@ -82,14 +80,14 @@ def parse(log, found):
     return nodes, result
 
 
-def measure(block, process, temp, vdd, sizes=None, folder=None):
-    source = Path(sizes) if sizes else ROOT / "blocks" / block / "start.toml"
-    name, devices = load(source)
+def measure(block, process, temp, vdd, folder=None):
+    # The units come from the table that the committed netlist was written from.
+    name, devices = load(source(block))
     found = units(block, devices)
     netlist = ROOT / "blocks" / block / f"{block}.spice"
     if not netlist.is_file():
         raise InputError(f"{netlist}: no such file; run 'lirtas netlist {block}' first")
-    text = f"* op report\n{spice.header(process, temp)}{netlist.read_text()}\n{deck(block, netlist, found)}.param vdd={vdd}\n.end\n"
+    text = f"* op report\n{spice.header(process, temp)}{netlist.read_text()}\n{deck(block, found)}.param vdd={vdd}\n.end\n"
     return parse(spice.run(text, folder), found)
 
 
@@ -131,8 +129,8 @@ def _last(by_name, device):
     return chain[-1]
 
 
-def report(block, process, temp, vdd, sizes=None):
-    nodes, result = measure(block, process, temp, vdd, sizes)
+def report(block, process, temp, vdd):
+    nodes, result = measure(block, process, temp, vdd)
     lines = [f"{block} at {process}, {temp:g} C, {vdd:g} V",
              f"{'unit':8s} {'id nA':>10s} {'vgs':>7s} {'vds':>7s} {'vth':>7s} {'vgs-vth':>8s} {'vdsat':>7s} {'vds-vdsat':>10s}"]
     for unit in result:

@@ -29,6 +29,13 @@ def blocks_dir(root=ROOT):
     return Path(root) / "blocks"
 
 
+def source(block, root=ROOT):
+    """The sized table once the search has written it, the start point before."""
+    folder = blocks_dir(root) / block
+    sized = folder / "sizes.toml"
+    return sized if sized.is_file() else folder / "start.toml"
+
+
 def _number(table, key, where):
     if key not in table:
         raise InputError(f"{where}: missing key '{key}'")
