@@ -30,6 +30,12 @@ def oppoint(args):
     return 0
 
 
+def times(args):
+    from .runtimes import table
+    print(table(args.folder))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lirtas", description="Sizing tool of the threshold-extraction temperature sensor")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,6 +49,9 @@ def main(argv=None):
     one.add_argument("--temp", type=float, default=27.0)
     one.add_argument("--vdd", type=float, default=3.3)
     one.set_defaults(run=oppoint)
+    one = commands.add_parser("times", help="check and bench times of a sign-off run folder")
+    one.add_argument("folder", help="build/signoff/NAME")
+    one.set_defaults(run=times)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

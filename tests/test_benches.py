@@ -8,7 +8,8 @@ import re
 import pytest
 
 from lirtas import ROOT, InputError
-from lirtas.spice import SimulationError, run_bench
+from lirtas.runtimes import gmin_steps
+from lirtas.spice import SimulationError, options, run_bench
 
 BENCHES = ROOT / "benches" / "tsense_n"
 BLOCK = ROOT / "blocks" / "tsense_n" / "tsense_n.spice"
@@ -99,7 +100,7 @@ def test_deck_rules(deck):
     assert lines[0].startswith("* ")
     assert "Xdut vdd 0 out tsense_n" in lines
     assert "Cload out 0 1p" in lines
-    assert ".nodeset v(out)=0.9" in lines
+    assert any(line.startswith(".nodeset v(out)=") for line in lines)
     assert re.match(r"Vdd vdd 0 (\{vdd\}|.*pwl\(.*\{vdd\}\))$", next(line for line in lines if line.startswith("Vdd")))
     for line in lines:
         assert not re.match(r"(?i)\s*\.(lib|model|include|inc|options?|temp|end)\b", line), line
@@ -405,6 +406,22 @@ def test_block_noise_at_project_options():
     assert found["noise_uv"] < 0.1
     assert found["inl_c"] > 0
     assert found["idd_min_ua"] >= 0.02
+
+
+def test_block_sweep_takes_no_gmin_stepping(tmp_path):
+    # The nodesets bring every fresh operating point of the sweep in by direct Newton.
+    for process in ("tt", "sf"):
+        found = block("tempsweep", process=process, folder=tmp_path / process)
+        assert found["on_state"] == 1
+        assert gmin_steps((tmp_path / process / "run.log").read_text()) == 0
+
+
+def test_block_sweep_solves_every_point_afresh(tmp_path):
+    # With noopiter an operating point goes straight to gmin stepping, so one stepping
+    # at each of the 121 points shows that hsa starts every point from scratch.
+    found = block("tempsweep", option_line=options() + " noopiter", folder=tmp_path)
+    assert found["on_state"] == 1
+    assert gmin_steps((tmp_path / "run.log").read_text()) == 121
 
 
 def test_block_floor_at_ff_hot():

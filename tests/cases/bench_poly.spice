@@ -13,4 +13,8 @@ Bout OUT VSS V = {base} + {slope}*(temper-40) + {curve}*(temper-40)*(temper-40)
 + + {cubic}*(temper-40)*(temper-40)*(temper-40) + {ripple}*cos(3.14159265358979*temper)
 + + ({supply} + {supply_tilt}*(temper-40))*(V(VDD)-{vdd})
 Bidd VDD VSS I = {idd} + {idd_tilt}*(temper-40) + {idd_supply}*(V(VDD)-{vdd})
+
+* inner nets seeded by the dc decks
+Rvo2 VO2 VSS 1meg
+Rvo3 VO3 VSS 1meg
 .ends
