@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lirtas.runtimes import gmin_steps  # noqa: E402
-from lirtas.spice import values  # noqa: E402
+from lirtas.spice import ERROR, values  # noqa: E402
 
 
 def measure(run, repeat, hsa):
@@ -43,6 +43,8 @@ def measure(run, repeat, hsa):
             if done.returncode:
                 sys.exit(f"sweep_cost: ngspice failed on {run} (exit {done.returncode})")
         log = done.stdout + done.stderr
+    if ERROR.search(log):
+        sys.exit(f"sweep_cost: ngspice failed on {run}: {ERROR.search(log)[0]}")
 
     figures = values(log)
     inl = figures.get("inl_c", [None])[0]

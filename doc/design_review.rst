@@ -6,7 +6,8 @@ lirtas design review table, release 1
 ========
 
 This table answers every finding of the design review of the plan ("lirtas design review, first
-release", sections 1 to 4) and every case of the second review (cases 1 to 3). Each row gives the
+release", sections 1 to 4), every case of the second review (cases 1 to 3), and the findings of
+the review of block A's first cut (section 5 of that review, rows V1 and V2, and its CI time). Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -41,7 +42,7 @@ The findings of the ordinary-operation pass are listed below.
        includes and lirtas.spice reads. tempsweep and tempsweep_wide print noise_uv, the rms of the
        fourth difference at 1 C steps over sqrt(70), and no inl_c above 0.1 uV.
      - tests/test_benches.py: test_block_noise_at_default_options (19.3 uV, no inl_c),
-       test_block_noise_at_project_options (0.010 uV), test_noise_bound (0.096 and 0.105 uV on a
+       test_block_noise_at_project_options (0.0028 uV since the nodesets of section 7), test_noise_bound (0.096 and 0.105 uV on a
        stand-in), test_cubic_leaves_no_noise.
    * - O3
      - high
@@ -186,3 +187,47 @@ The cases of the second review of the plan are listed below, each with its answe
      - Own row startup_mc: the startup deck on 10 mismatch samples at every corner, -20 and 100 C,
        3.0 and 3.6 V, each held to 100 us. Sign-off run of 2026-12-23 on the extracted netlist:
        worst 25.5 us (ss), every one of the 200 runs settled.
+
+7. Review of block A's first cut
+================================
+
+The findings below came from running main at 2209fa2 on a fresh clone. Runs named here are those
+of section 7 of doc/tsense_n_start.rst, of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - V1
+     - medium
+     - lirtas:lef_a and lirtas:lef_b stand on signoff/pending, whose header states the rule that a
+       part sign-off reports N/A because it is not built keeps its project row. The other parts of
+       the first release were walked again. The faults stand as lirtas:fault rows, the sized
+       views as lirtas:tool_sized rows, and the LEF was the only part without a row.
+     - tests/test_pending.py: test_lef_row_stands_until_a_lef_is_configured, for both blocks.
+       ``signoff lock`` passes on the narrowed list.
+   * - V2
+     - high
+     - Under ``ngbehavior=hsa`` ngspice 45 solves every dc sweep point as a fresh operating point,
+       and its direct Newton needs more than itl1 iterations unless VO3 and VO2 start near the on
+       state. The dc benches seed OUT at 1.1 V, VO2 at 2.2 V and VO3 at VDD - 1.25 V. hsa and
+       the options line are unchanged. A fresh operating point still costs more than a step from
+       the last point, so the decks take 0.5 to 0.9 of their time when hsa is left out. That
+       remainder lies in the setting.
+     - Probe table and before/after table of doc/tsense_n_start.rst, section 7: extracted
+       tempsweep at tt from 73 gmin steppings and 7.07 s to 0 and 1.11 s, inl_c within 3e-5 C.
+       tests/test_benches.py: test_block_sweep_solves_every_point_afresh (121 steppings under
+       noopiter) and test_block_sweep_takes_no_gmin_stepping (tt and sf). The supply bench keeps
+       12 steppings a run at 3.0 V, because a nodeset holds one value while VDD sweeps.
+   * - CI
+     - high
+     - .ci/run prints the check and bench times of every sign-off run with ``lirtas times``
+       (report.json and the run folders). No sample, corner, temperature point or bench was
+       dropped.
+     - Sign-off run of block A on 2 cores: 390 s against 1106 s before, within the 12 minute aim.
+       README.md, section 5, gives the CI run and the projection for both blocks and their
+       faults. tests/test_runtimes.py holds the times against hand values.

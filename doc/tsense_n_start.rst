@@ -133,3 +133,89 @@ KLayout DRC deck and in Magic's full rules, and matches blocks/tsense_n/tsense_n
 the sign-off run of 2026-12-23. The PMOS row holds M4 and M5 as fingers in ABBA order with a dummy at
 each end, under one closed N+ ring to VDD. M2 lies in a p-well hole over deep n-well inside the same
 n-well. The NMOS devices lie inside one closed P+ ring to VSS, which is the only substrate tie.
+
+7. Simulation cost of the dc benches
+====================================
+
+The kit's ngspice set-up asserts ``ngbehavior=hsa``, and sign-off and the tool's own runs keep it.
+Under that setting ngspice 45 solves every point of a ``dc`` sweep as a fresh operating point from
+the devices' junction start values, instead of starting Newton from the previous point. A point
+whose direct Newton does not converge within 100 iterations (itl1) falls back to dynamic gmin
+stepping, which costs about 300 iterations. The probe runs below show this on the schematic
+tempsweep run deck at tt, each with one change (2026-12-24). They ran side by side, one thread
+each, so their times are rough. Nodesets other than OUT at 0.9 V take the on-state values at tt,
+27 C (OUT 0.99 V, VO2 1.98 V, VO3 2.10 V).
+
+==========================================  ====================  =================
+change to the run deck                      gmin steppings        time (s)
+==========================================  ====================  =================
+none (nodeset OUT at 0.9 V only)            70 of 121 points      1.01
+``ngbehavior`` left out, or ps or lt        1                     0.26 to 0.43
+sweep from 100 down to -20 C                70                    1.08
+step of 0.5 C (241 points)                  139                   1.69
+itl2 = 500                                  70                    1.13
+default tolerances                          70                    0.96
+option noopiter                             121                   0.88
+itl1 = 1000                                 2                     1.11
+no nodeset                                  76                    1.00
+nodesets OUT and VO2                        78                    0.98
+nodeset VO3 only                            26                    0.78
+nodesets OUT and VO3                        13                    0.70
+nodesets VO2 and VO3                        0                     0.30
+==========================================  ====================  =================
+
+The sweep direction, the step, itl2 and the tolerances leave the count as it is, while noopiter,
+which sends every operating point straight to gmin stepping, gives one stepping at each of the 121
+points, so each point is solved afresh. The same deck took 21564 Newton iterations in all under
+hsa and 657 without it. The failing points converge slowly rather than not at all, as itl1 = 1000
+shows. The node that decides is VO3, the gate of the mirror M4 and M5, which sits one VSG below
+VDD, and with VO2 it closes the loop. At sf, -40 C, with OUT and VO2 seeded at their on-state
+values, a fresh operating point took 13 to 27 iterations for nodesets of VO3 from 1.7 to 2.3 V,
+but 146 at 2.1 V, beyond itl1. The nodesets must therefore land close to the on state.
+
+The dc benches (tempsweep, tempsweep_wide, supply and current) therefore seed OUT at 1.1 V, VO2 at
+2.2 V and VO3 at VDD - 1.25 V. These values were chosen from a grid of operating points at every
+corner from -40 to 125 C in 5 C steps, at 3.3 V, where they left no point to gmin stepping. The
+start-up decks keep the nodeset of OUT alone, because their transient starts every node from its
+nodeset, and they solve only one or two operating points a run.
+
+The tempsweep run decks of two sign-off runs, re-run alone with ``taskset -c 6 python
+benchmarks/sweep_cost.py RUN ...`` (median of 3), are compared below. "Before" is the sign-off run
+of main at 2209fa2 and "after" the sign-off run of this change, both of 2026-12-24, with the
+schematic runs from ``signoff sim signoff/tsense_n.toml tempsweep --schematic --samples 0`` of each.
+
+=========  ======  ===============  ===============  ===================  =================
+netlist    corner  before: gmin, s  after: gmin, s   no hsa, after: s     inl_c before/after
+=========  ======  ===============  ===============  ===================  =================
+schematic  tt      70, 1.20         0, 0.33          0.29                 1.72030 / 1.72032
+schematic  sf      59, 1.04         0, 0.36          0.28                 2.05680 / 2.05681
+extracted  tt      73, 7.07         0, 1.11          0.75                 1.71942 / 1.71944
+extracted  sf      74, 6.47         0, 1.06          0.53                 2.05829 / 2.05830
+=========  ======  ===============  ===============  ===================  =================
+
+The figures agree within 3e-5 C. noise_uv at tt fell from 0.0101 to 0.0028 uV on the schematic
+and from 0.0062 to 0.0029 uV extracted. Without hsa the same decks run faster still,
+because a fresh operating point still needs more iterations than a step from the last point.
+They take 0.5 to 0.9 times as long.
+That remainder lies in the setting and stays.
+
+The time of each bench in the two sign-off runs, on 2 cores (``taskset -c 0,1``), is listed below
+from ``lirtas times build/signoff/tsense_n``. Each run's time is summed over its runs, which go two
+at a time.
+
+==============  =====  ==================  =================  =========================
+bench           runs   before (s)          after (s)          gmin steppings a run
+==============  =====  ==================  =================  =========================
+tempsweep       205    1599.5              215.9              72.6 before, 0 after
+tempsweep_wide  5      48.8                6.5                98.6 before, 0 after
+supply          5      52.1                13.1               113.4 before, 12.0 after
+current         1      0.4                 0.3                1 before, 0 after
+startup         230    305.1               329.8              0.6, unchanged deck
+startup_zero    20     27.7                27.5               0.6, unchanged deck
+startup_slow    20     155.8               165.4              0.6, unchanged deck
+==============  =====  ==================  =================  =========================
+
+The spec check took 1105 s before and 390 s after, nearly all of each sign-off run.
+
+The supply bench sweeps VDD from 3.0 to 3.6 V, while a nodeset holds one value, so its points at
+3.0 V still fall to gmin stepping at times.

@@ -46,6 +46,7 @@ The folders follow the flow.
 | layout/         | Python that writes the Magic Tcl of each block                   |
 | signoff/        | configurations, locked limits, the options line, pending         |
 | tests/          | pytest; tests/cases holds the project's own inputs               |
+| benchmarks/     | timing of run decks, outside the tests                           |
 | doc/            | start-point figures and the design review table                  |
 | build/          | everything generated and not committed                           |
 
@@ -54,3 +55,25 @@ The folders follow the flow.
 `lirtas netlist tsense_n` writes blocks/tsense_n/tsense_n.spice from blocks/tsense_n/start.toml.
 `lirtas op tsense_n --corner ss --temp -20 --vdd 3.0` prints the operating point of every device with
 its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets.
+`lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
+which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
+decks alone and prints their time, gmin steppings and inl_c.
+
+## 5. Run time
+
+The measured times of .ci/run on a fresh clone of this change, pinned to 2 cores with an empty
+HOME (2026-12-24), are listed below, with the projection for both blocks and the planted faults of
+the first release.
+
+| part                                   | block A, measured | both blocks, projected | basis of the projection                          |
+|----------------------------------------|-------------------|------------------------|--------------------------------------------------|
+| tools, venvs, netlist, layout          | 31 s              | 35 s                   | block B's netlist and layout as block A's        |
+| pytest                                 | 86 s              | 130 s                  | block B's block tests as block A's, about 45 s   |
+| sign-off run                           | 405 s             | 810 s                  | block B with the same benches and samples        |
+| planted faults, six of each block      | not built         | 160 s                  | from the per-run times of the benches they run   |
+| searches (two blocks, k22_sign_flip)   | not built         | not projected          | the search is not built, so its cost is unknown  |
+| whole CI                               | 522 s             | about 1140 s           | without the searches                             |
+
+One block's sign-off run took 390 s alone on 2 cores against 1106 s before the nodesets of the dc
+benches (doc/tsense_n_start.rst, section 7), within the aim of 12 minutes. The projection leaves
+about 40 minutes of the 60 minute limit for the searches.
