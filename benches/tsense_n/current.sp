@@ -6,9 +6,7 @@
 Vdd vdd 0 {vdd}
 Xdut vdd 0 out tsense_n
 Cload out 0 1p
-* Under ngbehavior=hsa, which the kit asserts, ngspice solves every point of a
-* dc sweep as a fresh operating point, and its direct Newton fails unless the
-* loop nodes start near the on state. VO3 sits one VSG of M5 below VDD.
+* loop nodes seeded as in tempsweep.sp
 .nodeset v(out)=1.1 v(xdut.vo2)=2.2 v(xdut.vo3)={vdd-1.25}
 
 .control
