@@ -61,7 +61,7 @@ decks alone and prints their time, gmin steppings and inl_c.
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone of this change, pinned to 2 cores with an empty
+The measured times of .ci/run on a fresh clone at cf59dcb, pinned to 2 cores with an empty
 HOME (2026-12-24), are listed below, with the projection for both blocks and the planted faults of
 the first release.
 
