@@ -10,7 +10,10 @@ BLOCK  := tsense_n
 NETLIST := build/netlist/$(BLOCK).spice
 GDS     := build/layout/$(BLOCK).gds
 
-.PHONY: all venv netlist layout signoff test clean
+# size tables of tests/cases drawn at other mirror ratios
+CASES   := mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
+
+.PHONY: all venv netlist layout cases signoff test clean
 
 all: netlist layout signoff
 
@@ -44,6 +47,14 @@ layout: $(GDS)
 
 $(GDS): blocks/$(BLOCK)/start.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
 	$(VENV)/bin/python -m layout.$(BLOCK)
+
+cases: $(foreach case,$(CASES),build/cases/$(case)/$(BLOCK).spice build/cases/$(case)/$(BLOCK).gds)
+
+build/cases/%/$(BLOCK).spice: tests/cases/%.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
+	$(VENV)/bin/lirtas netlist $(BLOCK) --sizes $< --out $@
+
+build/cases/%/$(BLOCK).gds: tests/cases/%.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
+	$(VENV)/bin/python -m layout.$(BLOCK) --sizes $< --out $(@D)
 
 # ------------------------------------------------------------------------------
 #  Sign-off and tests

@@ -7,7 +7,7 @@ lirtas design review table, release 1
 
 This table answers every finding of the design review of the plan ("lirtas design review, first
 release", sections 1 to 4), every case of the second review (cases 1 to 3), and the findings of
-the review of block A's first cut (section 5 of that review, rows V1 and V2, and its CI time). Each row gives the
+the review of block A's first cut (section 5 of that review, rows V1 to V3, and its CI time). Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -79,8 +79,11 @@ The findings of the limits pass are listed below.
      - VDD-referred bias: MBP (0.42/17.5) at a lower current density than M5C sets VBP so that M4
        keeps about 0.3 V of VSD at tt. ``lirtas op`` prints VDS - VDSAT of every device and judges
        M4, M4C, M5, M5C, M2, M3 (50 mV) and M1 (VO3 at least Vov1 + 0.2 V).
-     - ``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (section 4 of
-       doc/tsense_n_start.rst); tests/test_oppoint.py.
+     - ``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (section 3 of
+       doc/tsense_n_start.rst); tests/test_oppoint.py. Since the netlist writes the mirror as
+       the 2 um fingers that the layout draws (V3), M4C at fs, -20 C keeps 0.040 V against the
+       0.05 V budget (run 2026-12-24). The start point is not sized; the budget holds the sized
+       block through lirtas:search and lirtas:tool_sized_a.
    * - L2
      - high
      - The start-up reference is an operating point seeded into the on state that must pass the
@@ -231,3 +234,28 @@ of section 7 of doc/tsense_n_start.rst, of 2026-12-24.
      - Sign-off run of block A on 2 cores: 390 s against 1106 s before, within the 12 minute aim.
        README.md, section 5, gives the CI run and the projection for both blocks and their
        faults. tests/test_runtimes.py holds the times against hand values.
+   * - V3
+     - high
+     - The size table gives M4 and M5 as a and b fingers of one PMOS unit (``fingers``, 1 to 8),
+       and M4C and M5C at the same counts on a unit of their own. lirtas.topology holds the rule
+       and names the field of any table that breaks it. The netlist writes each finger as its own
+       kit device. The layout draws the fingers as a palindrome with a dummy at each end, each
+       cascode under its finger. Where a and b are both odd, each unit is drawn and netlisted as
+       two halves, since one row has no common-centroid order for two odd counts. X4, X5 and the
+       VO3 drains join on second metal, so any order can be wired. ``lirtas op --sizes`` and
+       ``make cases`` take any size table. The bias diode is left as it is, for the search.
+     - ``signoff run signoff/tsense_n_mirror.toml --only drc,lvs -D case=CASE`` of 2026-12-24 on
+       the size tables of tests/cases: mirror_1_1 (ABBA, 1002.8 um2), mirror_2_1 (ABAABA,
+       1320.4 um2) and mirror_3_2 (ABABA, 1161.6 um2) pass DRC and LVS, as do mirror_3_1 (two odd
+       counts) and mirror_8_7 (the widest row). A probe LVS of the 2:1 layout against the 3:2
+       netlist (2026-12-24) failed on the widths of M4 and M4C. tests/test_mirror.py builds and checks
+       all five in CI, holds the order of every a, b from 1 to 8 to a common centroid, and the
+       field names of bad tables. The op report at 2:1, -20 C, 3.0 V, with the bias branch of the
+       1:1 start point (``lirtas op tsense_n --sizes tests/cases/mirror_2_1.toml``, 2026-12-24):
+       at ss, M4C -0.276 V and M1 -0.232 V missed, M4 0.113 V met; at fs, M4 -0.022 V, M4C
+       -0.486 V and M1 -0.240 V missed; M5, M5C, M2 and M3 met at both. The total current is
+       5.23 uA at ss and 6.49 uA at fs. The doubled I2 lifts VO2 to 2.54 V (ss) and 2.68 V (fs),
+       which leaves M4 and M4C 0.46 V and 0.32 V of the 3.0 V supply and gives M1 a larger
+       overdrive, so the search must move the core and the bias branch with the ratio.
+       Block A's start point stays 1:1 with the same widths. Its netlist now writes two 2 um
+       fingers where it wrote one 4 um device, as the layout has always drawn.

@@ -12,22 +12,24 @@ quarter into the diode MBP, whose VSG sets VBP for the cascodes M4C and M5C. The
 drives VO2 through MSI while VO2 is low, and MSN turns MSI off once the core runs.
 
 The hand-chosen start sizes of blocks/tsense_n/start.toml are listed below. Series devices are equal
-units of one gate, because nfet_g5v0d10v5 has no model bin above 20 um.
+units of one gate, because nfet_g5v0d10v5 has no model bin above 20 um. The mirror devices are
+parallel fingers of one unit: M4 of a fingers and M5 of b, so that I2/I1 = a/b, with the cascodes at
+the same counts (section 6).
 
-=======  ======  ==========  ==========  ======  =====================================
-device   type    W (um)      L (um)      units   role
-=======  ======  ==========  ==========  ======  =====================================
-M1       nfet    0.42        15          2       senses VO2, sets I1
-M2       nfet    1.0         2.5         1       upper diode, own p-well
-M3       nfet    1.0         2.5         1       lower diode, OUT
-M4, M5   pfet    4.0         4           1       mirror, two fingers each, ABBA
-M4C, M5C pfet    4.0         4           1       cascodes
-MBN      nfet    0.42        15          8       I1/4 copy into the bias diode
-MBP      pfet    0.42        17.5        1       bias diode, sets VBP
-MSI      nfet    0.42        2           1       start-up injector into VO2
-MSN      nfet    0.42        15          1       holds SN low in the on state
-MSP      pfet    0.42        20          4       pulls SN high while VO2 is low
-=======  ======  ==========  ==========  ======  =====================================
+=======  ======  ==========  ==========  ==============  =====================================
+device   type    W (um)      L (um)      units           role
+=======  ======  ==========  ==========  ==============  =====================================
+M1       nfet    0.42        15          2 in series     senses VO2, sets I1
+M2       nfet    1.0         2.5         1               upper diode, own p-well
+M3       nfet    1.0         2.5         1               lower diode, OUT
+M4, M5   pfet    2.0         4           2 fingers each  mirror, 1:1, ABBA
+M4C, M5C pfet    2.0         4           2 fingers each  cascodes
+MBN      nfet    0.42        15          8 in series     I1/4 copy into the bias diode
+MBP      pfet    0.42        17.5        1               bias diode, sets VBP
+MSI      nfet    0.42        2           1               start-up injector into VO2
+MSN      nfet    0.42        15          1               holds SN low in the on state
+MSP      pfet    0.42        20          4 in series     pulls SN high while VO2 is low
+=======  ======  ==========  ==========  ==============  =====================================
 
 The cascodes are 4 um long because at 2 um their impact-ionisation current into VO2 reached 15 nA
 at ff, 100 C, 3.6 V and moved OUT by 5 mV between 3.0 and 3.6 V. At 4 um the same move is 0.2 mV.
@@ -36,8 +38,10 @@ at ff, 100 C, 3.6 V and moved OUT by 5 mV between 3.0 and 3.6 V. At 4 um the sam
 ==================
 
 The branch currents and the overdrive of M2 and M3 at 3.3 V are listed below, from
-``lirtas op tsense_n --corner C --temp T --vdd 3.3`` (run 2026-12-23). M2 and M3 carry the same
-current at the same size and M2 has no body effect, so their VGS - Vth agree.
+``lirtas op tsense_n --corner C --temp T --vdd 3.3`` (run 2026-12-23). The same runs on the netlist
+with the mirror in 2 um fingers (2026-12-24) gave the same currents and overdrives to the digits
+shown. M2 and M3 carry the same current at the same size and M2 has no body effect, so their
+VGS - Vth agree.
 
 ======  =========  =========  =========  ==========  ==========  ==============  ===============
 corner  I1 (nA)    I2 (nA)    bias (nA)  start (nA)  total (uA)  M2, M3 27 C     M2, M3 100 C
@@ -57,22 +61,30 @@ of I1/4 and 0.2 uA. At ff, 100 C the injector MSI carries no channel current tha
 ========================================
 
 VDS - VDSAT of the devices held to saturation at -20 C and 3.0 V is listed below, from
-``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (run 2026-12-23). For M1 the row gives
-VO3 - (Vov1 + 0.2 V), with Vov1 the overdrive of its bottom unit.
+``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (run 2026-12-24, on the netlist that
+writes each mirror finger as its own 2 um device). For M1 the row gives VO3 - (Vov1 + 0.2 V), with
+Vov1 the overdrive of its bottom unit. For a fingered device the row gives its least finger.
 
-=======================  ==========  ==========  ==========
-device                   ss (V)      fs (V)      budget (V)
-=======================  ==========  ==========  ==========
-M4                       0.164       0.186       0.05
-M5                       0.165       0.189       0.05
-M4C                      0.250       0.058       0.05
-M5C                      0.773       0.613       0.05
-M2, M3                   0.926       0.975       0.05
-M1 (VO3 - Vov1 - 0.2 V)  0.157       0.171       0
-=======================  ==========  ==========  ==========
+=======================  ==========  ==========  ==========  ===========================
+device                   ss (V)      fs (V)      budget (V)  run 2026-12-23, 4 um (ss, fs)
+=======================  ==========  ==========  ==========  ===========================
+M4                       0.174       0.196       0.05        0.164, 0.186
+M5                       0.176       0.199       0.05        0.165, 0.189
+M4C                      0.230       0.040       0.05        0.250, 0.058
+M5C                      0.733       0.575       0.05        0.773, 0.613
+M2, M3                   0.926       0.975       0.05        0.926, 0.975
+M1 (VO3 - Vov1 - 0.2 V)  0.177       0.189       0           0.157, 0.171
+=======================  ==========  ==========  ==========  ===========================
 
-M4C at fs, -20 C is the tightest point, because VO2 is highest there. At sf, 125 C and 3.0 V, which
-is outside the specified range, M4 keeps only 0.041 V above VDSAT.
+Up to 2026-12-23 the netlist wrote M4, M5 and their cascodes as one 4 um device each, while the
+layout drew two 2 um fingers. The kit's 5 V PMOS is not the same device in the two forms: in a
+probe at tt, 27 C, VSG 1.3 V and VSD 0.5 V (2026-12-24), two 2/4 fingers drew 13 % more current
+than one 4/4 device, with a threshold 25 mV lower and VDSAT 20 mV higher. At the same branch
+currents this moves each margin by up to 40 mV. As drawn, M4C at fs,
+-20 C keeps 0.040 V, which misses the 0.05 V budget by 10 mV. The start point is not sized, and the
+budget belongs to the search's feasibility test (lirtas:search, lirtas:tool_sized_a). At sf,
+125 C and 3.0 V, which is outside the specified range, M4 kept only 0.041 V above VDSAT in the
+run of 2026-12-23.
 
 4. Figures at the five corners
 ==============================
@@ -133,6 +145,28 @@ KLayout DRC deck and in Magic's full rules, and matches blocks/tsense_n/tsense_n
 the sign-off run of 2026-12-23. The PMOS row holds M4 and M5 as fingers in ABBA order with a dummy at
 each end, under one closed N+ ring to VDD. M2 lies in a p-well hole over deep n-well inside the same
 n-well. The NMOS devices lie inside one closed P+ ring to VSS, which is the only substrate tie.
+
+The layout writer draws any mirror that the size table can state: M4 of a and M5 of b fingers of
+one unit, a and b from 1 to 8. The row is a palindrome, so both centroids lie on the row centre,
+with the fingers of the rarer device spread evenly and a dummy at each end. Where a and b are both
+odd no palindrome exists, so each unit is drawn, and netlisted, as two fingers of half its width.
+Each cascode finger lies under its mirror finger. The inner nodes X4 and X5 join on one
+second-metal rail each, and VO3 from the cascode drains joins on a second-metal bar, so that the
+VO2 drains of any order cross it on first metal. The ring widens with the row, or with the
+start-up stack and the M2 island where they need more room. The drawn orders and areas of the size
+tables in tests/cases are listed below, from ``make cases`` (2026-12-24).
+
+==============  ==========  ==============================  ===========
+case            M4 : M5     drawn row (A is M4, B is M5)    area (um2)
+==============  ==========  ==============================  ===========
+mirror_1_1      2 : 2       ABBA                            1002.8
+mirror_2_1      4 : 2       ABAABA                          1320.4
+mirror_3_2      3 : 2       ABABA                           1161.6
+mirror_3_1      3 : 1       AABAABAA, 1 um halves           1534.8
+mirror_8_7      8 : 7       ABABABABABABABA                 2749.3
+==============  ==========  ==============================  ===========
+
+mirror_8_7 is above the 2500 um2 stretch row: a row of 2 um by 4 um fingers grows by 5 um a finger.
 
 7. Simulation cost of the dc benches
 ====================================

@@ -9,10 +9,10 @@ from pathlib import Path
 
 from lirtas import ROOT, InputError
 from lirtas.sizes import load, source as size_table
-from lirtas.topology import units
+from lirtas.topology import order, units
 
-from .magic import (M2_WIDTH, M3_WIDTH, MCON, TAP, TAP_WELL, Device, MagicError, Script, Unit, run,
-                    snap)
+from .magic import (GRID, M2_WIDTH, M3_WIDTH, MCON, TAP, TAP_WELL, Device, MagicError, Script, Unit,
+                    run, snap)
 
 BLOCK  = "tsense_n"
 FOLDER = ROOT / "build" / "layout"
@@ -56,20 +56,6 @@ def chains(devices):
     return found
 
 
-def same_size(devices, names, what):
-    first = devices[names[0]]
-    for name in names[1:]:
-        other = devices[name]
-        if (other.w, other.l) != (first.w, first.l):
-            raise InputError(f"{BLOCK}: {what} needs {' and '.join(names)} of one size, "
-                             f"not {first.w}/{first.l} and {other.w}/{other.l}")
-
-
-def rect_union(*rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
-
-
 # ------------------------------------------------------------------------------
 #  Floor plan
 # ------------------------------------------------------------------------------
@@ -88,15 +74,15 @@ class Floorplan:
 
     def size(self):
         d = self.devices
-        same_size(d, ["M4", "M5"], "the common-centroid mirror")
-        same_size(d, ["M4C", "M5C"], "the cascode row")
         for name in ("M1", "MBN", "MSN"):
             if d[name].l != d["M1"].l:
                 raise InputError(f"{BLOCK}: the NMOS stack shares one poly gate, so M1, MBN and MSN "
                                  f"need one length, not {d['M1'].l} and {d[name].l}")
 
-        self.mirror  = Unit("pfet", snap(d["M4"].w / 2), d["M4"].l, 40)
-        self.cascode = Unit("pfet", snap(d["M4C"].w / 2), d["M4C"].l, 60)
+        # drawn fingers, already halved where both counts are odd
+        finger, cascode = self.chains["M4"][0], self.chains["M4C"][0]
+        self.mirror  = Unit("pfet", finger["w"], finger["l"], 40)
+        self.cascode = Unit("pfet", cascode["w"], cascode["l"], 60)
         self.bias_p  = Unit("pfet", d["MBP"].w, d["MBP"].l, 60)
         self.start_p = Unit("pfet", d["MSP"].w, d["MSP"].l, 60)
         self.stack   = {name: Unit("nfet", d[name].w, d[name].l, 60) for name in ("MSN", "M1", "MBN")}
@@ -105,9 +91,24 @@ class Floorplan:
         self.lower   = Unit("nfet", d["M3"].w, d["M3"].l, 100)
         self.inject  = Unit("nfet", d["MSI"].w, d["MSI"].l, 60)
 
-        # mirror row pitch and ring width
+        # mirror row: A for M4, B for M5, a dummy at each end
+        self.row = order(len(self.chains["M4"]), len(self.chains["M5"]))
         self.pitch = snap(2 * max(self.mirror.diff_x, self.cascode.diff_x) + FINGER_GAP)
-        self.ring_x = snap(2.5 * self.pitch + self.mirror.diff_x + DIFF_TAP + TAP / 2)
+        half_row = (len(self.row) + 1) / 2 * self.pitch
+        ring_x = snap(half_row + self.mirror.diff_x + DIFF_TAP + TAP / 2)
+
+        # The ring is as wide as the mirror row, or wider where the start-up
+        # stack and the M2 island need it; each deficit closes at two per um.
+        for _ in range(4):
+            short = self.plan(ring_x)
+            if short <= 0:
+                return
+            ring_x = snap(ring_x + short / 2 + GRID)
+        raise InputError(f"{BLOCK}: no ring width fits the floor plan; {short:.2f} um short")
+
+    def plan(self, ring_x):
+        """Coordinates of every row at this ring width; returns the width still missing."""
+        self.ring_x = ring_x
         inner = self.ring_x - TAP / 2 - DIFF_TAP
 
         # PMOS rows, top down from the mirror at y = 0
@@ -139,9 +140,7 @@ class Floorplan:
         self.hole = (self.hole_left, snap(self.y_upper - hole_half), self.hole_right, snap(self.y_upper + hole_half))
         self.dnwell = (self.dnwell_left, snap(self.hole[1] - DNWELL_INSIDE), self.dnwell_right, self.dnwell_top)
         left_neighbour = max(self.x_start + self.start_p.diff_x, self.x_bias + self.bias_p.diff_x)
-        if self.dnwell_left < left_neighbour + 0.5:
-            raise InputError(f"{BLOCK}: the M2 island does not fit beside the start-up stack; "
-                             f"it needs {left_neighbour + 0.5 - self.dnwell_left:.2f} um more width")
+        short = left_neighbour + 0.5 - self.dnwell_left
 
         ring_bottom = self.y_start[0] - self.start_p.poly_y - POLY_TAP - TAP / 2
         well_bottom_for_island = self.dnwell[1] - DNWELL_OUT - 0.05
@@ -176,8 +175,7 @@ class Floorplan:
         self.x_inject = snap(self.x_stack + self.dummy_n.diff_x + HVI_GAP + self.inject.diff_x)
         self.y_lower = snap(edge - self.lower.poly_y)
         self.x_lower = self.x_upper
-        if self.x_lower - self.lower.diff_x < self.x_inject + self.inject.diff_x + 0.5:
-            raise InputError(f"{BLOCK}: M3 and MSI overlap in the NMOS row")
+        short = max(short, self.x_inject + self.inject.diff_x + 0.5 - (self.x_lower - self.lower.diff_x))
 
         # trunk columns
         self.x_vo3 = -self.ring_x
@@ -185,6 +183,7 @@ class Floorplan:
         self.x_vo2 = self.x_start
         self.x_sn = snap(self.x_stack + self.dummy_n.pad_x)
         self.x_out = snap(self.x_upper - self.upper.pad_x)
+        return short
 
     def bbox(self):
         well = TAP / 2 + TAP_WELL
@@ -266,30 +265,35 @@ class Floorplan:
         s.paint("nwell", -self.ring_x - well, self.y_ring_pmos - well, self.ring_x + well, self.y_ring_top + well)
         self.ring(-self.ring_x, self.y_ring_pmos, self.ring_x, self.y_ring_top, "mvnsd", "mvnsc")
 
-        s.comment("Mirror row, dummy A B B A dummy")
-        roles = [("DP0", "dummy"), ("M4", "A"), ("M5", "B"), ("M5", "B"), ("M4", "A"), ("DP1", "dummy")]
-        self.fingers = []
+        s.comment(f"Mirror row, dummy {' '.join(self.row)} dummy")
+        # drains face as in a mirror image about the row centre
+        n = len(self.row)
+        drain_left = [k % 2 == 0 for k in range(n // 2)]
+        drain_left = drain_left + [True] * (n % 2) + [not left for left in reversed(drain_left)]
+        names = {"A": "M4", "B": "M5"}
+        self.fingers = [self.place("DP0", mirror, -(n + 1) / 2 * self.pitch, 0, "VDD", "VDD", "VDD")]
         count = {"M4": 0, "M5": 0}
-        for k, (name, role) in enumerate(roles):
-            x = (k - 2.5) * self.pitch
-            if role == "dummy":
-                device = self.place(name, mirror, x, 0, "VDD", "VDD", "VDD")
-            else:
-                drain = "X4" if name == "M4" else "X5"
-                left, right = (drain, "VDD") if k in (1, 3) else ("VDD", drain)
-                device = self.place(f"{name}_{count[name]}", mirror, x, 0, left, right, "VO3")
-                count[name] += 1
-            self.fingers.append(device)
+        for k, letter in enumerate(self.row):
+            name = names[letter]
+            drain = "X4" if name == "M4" else "X5"
+            left, right = (drain, "VDD") if drain_left[k] else ("VDD", drain)
+            x = (k + 1 - (n + 1) / 2) * self.pitch
+            self.fingers.append(self.place(f"{name}_{count[name]}", mirror, x, 0, left, right, "VO3"))
+            count[name] += 1
+        self.fingers.append(self.place("DP1", mirror, (n + 1) / 2 * self.pitch, 0, "VDD", "VDD", "VDD"))
+        active = self.fingers[1:-1]
 
         s.comment("Cascode row under the mirror fingers")
         self.cascodes = []
-        for k, finger in enumerate(self.fingers[1:5], start=1):
+        count = {"M4C": 0, "M5C": 0}
+        for finger in active:
             name = "M4C" if finger.name.startswith("M4") else "M5C"
             inner_drain = "VO2" if name == "M4C" else "VO3"
             source = finger.left if finger.left != "VDD" else finger.right
             side = "left" if finger.left == source else "right"
             left, right = (source, inner_drain) if side == "left" else (inner_drain, source)
-            device = self.place(f"{name}_{k}", cascode, finger.x, self.y_cascode, left, right, "VBP")
+            device = self.place(f"{name}_{count[name]}", cascode, finger.x, self.y_cascode, left, right, "VBP")
+            count[name] += 1
             self.cascodes.append(device)
 
         s.comment("Mirror sources and dummies to the ring")
@@ -301,9 +305,12 @@ class Floorplan:
                 x0, y0, x1, y1 = finger.strip_rect("top")
                 self.m1(finger.x - 0.3, y0, finger.x + 0.3, self.y_ring_top)
 
-        s.comment("X4 and X5 jogs")
+        s.comment("X4 and X5 jogs, joined on a second-metal rail each")
+        # Fingers of one device share their inner node, or LVS sees parallel pairs.
+        rail_y = {"X4": snap(self.y_jog + 0.3), "X5": snap(self.y_jog - 0.3)}
         self.jogs = {}
-        for finger, device in zip(self.fingers[1:5], self.cascodes):
+        rails = {}
+        for finger, device in zip(active, self.cascodes):
             side = "left" if finger.left in ("X4", "X5") else "right"
             net = finger.left if side == "left" else finger.right
             fx, _ = finger.pad(side)
@@ -315,54 +322,55 @@ class Floorplan:
             self.m1(cx - WIRE / 2, bottom, cx + WIRE / 2, self.y_jog + WIRE / 2)
             self.jogs.setdefault(net, []).append((min(fx, cx) - WIRE / 2, self.y_jog - WIRE / 2,
                                                   max(fx, cx) + WIRE / 2, self.y_jog + WIRE / 2))
-
-        # Fingers of one device share their inner node, or LVS sees two parallel pairs.
-        for net, rects in self.jogs.items():
-            left, right = sorted(rects)
-            if net == self.fingers[2].right:
-                self.m1(*rect_union(left, right))
-            else:
-                x_left = snap((left[0] + left[2]) / 2)
-                x_right = snap((right[0] + right[2]) / 2)
-                s.via1(x_left, self.y_jog)
-                s.via1(x_right, self.y_jog)
-                s.wire("metal2", [(x_left, self.y_jog), (x_right, self.y_jog)], M2_WIDTH)
+            x_via = fx if rail_y[net] > self.y_jog else cx
+            s.via1(x_via, rail_y[net])
+            rails.setdefault(net, []).append(x_via)
+        for net, xs in rails.items():
+            if len(xs) > 1:
+                s.wire("metal2", [(min(xs), rail_y[net]), (max(xs), rail_y[net])], M2_WIDTH)
 
         s.comment("Cascode drains to the VO3 and VO2 bars")
+        # VO3 collects on second metal, so the VO2 straps cross it on first metal.
         vo3_x, vo2_x = [], []
         for device in self.cascodes:
             for side in ("left", "right"):
                 net = device.left if side == "left" else device.right
                 if net == "VO3":
                     self.strap(device, side, self.y_vo3)
-                    vo3_x.append(device.pad(side)[0])
+                    x, _ = device.pad(side)
+                    s.via1(x, self.y_vo3)
+                    vo3_x.append(x)
                 elif net == "VO2":
                     self.strap(device, side, self.y_vo2)
                     vo2_x.append(device.pad(side)[0])
         half = WIRE / 2
-        self.vo3_bar = (min(vo3_x) - half, self.y_vo3 - half, max(vo3_x) + half, self.y_vo3 + half)
-        self.m1(*self.vo3_bar)
+        s.wire("metal2", [(self.x_vo3, self.y_vo3), (max(vo3_x), self.y_vo3)], M2_WIDTH)
+        self.vo3_bar = (self.x_vo3, self.y_vo3 - M2_WIDTH / 2, max(vo3_x), self.y_vo3 + M2_WIDTH / 2)
         drain_upper = snap(self.x_upper + self.upper.pad_x)
-        self.vo2_bar = (min(vo2_x) - half, self.y_vo2 - half, drain_upper + half, self.y_vo2 + half)
+        self.vo2_bar = (min(vo2_x + [self.x_start]) - half, self.y_vo2 - half, drain_upper + half, self.y_vo2 + half)
         self.m1(*self.vo2_bar)
 
         s.comment("VO3 gate bar and VBP gate bar")
-        y_gate = self.fingers[1].strip("top")[1]
-        for finger in self.fingers[1:5]:
+        y_gate = active[0].strip("top")[1]
+        for finger in active:
             s.via1(*finger.strip("top"))
-        s.wire("metal2", [(self.x_vo3, y_gate), (self.fingers[4].x, y_gate)], M2_WIDTH)
+        s.wire("metal2", [(self.x_vo3, y_gate), (active[-1].x, y_gate)], M2_WIDTH)
         for device in self.cascodes:
             s.via1(*device.strip("bottom"))
-        s.wire("metal2", [(self.x_vbp, self.y_vbp), (self.cascodes[-1].x, self.y_vbp)], M2_WIDTH)
-        self.vbp_bar = (self.x_vbp, self.y_vbp - M2_WIDTH / 2, self.cascodes[-1].x, self.y_vbp + M2_WIDTH / 2)
+        x_riser = snap(self.x_bias + self.bias_p.pad_x)
+        x_end = max(self.cascodes[-1].x, x_riser)
+        s.wire("metal2", [(self.x_vbp, self.y_vbp), (x_end, self.y_vbp)], M2_WIDTH)
+        self.vbp_bar = (self.x_vbp, self.y_vbp - M2_WIDTH / 2, x_end, self.y_vbp + M2_WIDTH / 2)
 
         s.comment("Bias diode MBP")
         bias = self.place("MBP", self.bias_p, self.x_bias, self.y_bias, "VDD", "VBP", "VBP")
         self.stub(bias, "left", -self.ring_x)
         self.gate_to_pad(bias, "top", "right")
+        # third metal, over the VO3 and VO2 bars
         x_pad, y_pad = bias.pad("right")
-        s.via1(x_pad, y_pad)
-        s.wire("metal2", [(x_pad, self.y_vbp), (x_pad, y_pad)], M2_WIDTH)
+        s.stack(x_pad, y_pad)
+        s.wire("metal3", [(x_pad, self.y_vbp), (x_pad, y_pad)], M3_WIDTH)
+        s.via2(x_pad, self.y_vbp)
 
         s.comment("Start-up stack MSP")
         start = self.serpentine("MSP", self.start_p, self.x_start, self.y_start)
@@ -387,10 +395,7 @@ class Floorplan:
         self.sn_top = y_pad
         self.sn_label = (min(x_pad, self.x_sn) + 0.5, y_pad - 0.1, min(x_pad, self.x_sn) + 0.9, y_pad + 0.1)
 
-        s.comment("VO3 from the cascode drains to its trunk")
-        x_via = snap(self.vo3_bar[0] + 0.6)
-        s.via1(x_via, self.y_vo3)
-        s.wire("metal2", [(x_via, self.y_vo3), (self.x_vo3, self.y_vo3)], M2_WIDTH)
+        s.comment("VO3 bar and gate bar to the trunk")
         s.via2(self.x_vo3, self.y_vo3)
         s.via2(self.x_vo3, y_gate)
         self.vo3_top = y_gate
@@ -529,7 +534,7 @@ class Floorplan:
         x0, y0, x1, y1 = self.vo2_bar
         s.label("VO2", "metal1", (x0 + 0.5, y0 + 0.02, x0 + 0.9, y1 - 0.02))
         x0, y0, x1, y1 = self.vo3_bar
-        s.label("VO3", "metal1", (x0 + 1.0, y0 + 0.02, x0 + 1.4, y1 - 0.02))
+        s.label("VO3", "metal2", (x1 - 0.6, y0 + 0.05, x1 - 0.2, y1 - 0.05))
         x0, y0, x1, y1 = self.vbp_bar
         s.label("VBP", "metal2", (x0 + 1.0, y0 + 0.05, x0 + 1.4, y1 - 0.05))
         for net in ("X4", "X5"):

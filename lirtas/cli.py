@@ -17,15 +17,16 @@ def netlist(args):
     # hdl21 lives in a venv of its own, so the netlister runs there.
     if not HDL_PYTHON.is_file():
         raise InputError(f"{HDL_PYTHON}: no hdl21 venv; run 'make venv'")
-    target = [os.path.abspath(args.out)] if args.out else []
-    done = subprocess.run([str(HDL_PYTHON), "-m", "lirtas.netlist", args.block, *target], cwd=ROOT,
+    target = [os.path.abspath(args.out) if args.out else ""]
+    sizes = [os.path.abspath(args.sizes)] if args.sizes else []
+    done = subprocess.run([str(HDL_PYTHON), "-m", "lirtas.netlist", args.block, *target, *sizes], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)})
     return done.returncode
 
 
 def oppoint(args):
     from .oppoint import report
-    text, _, _ = report(args.block, args.corner, args.temp, args.vdd)
+    text, _, _ = report(args.block, args.corner, args.temp, args.vdd, sizes=args.sizes)
     print(text)
     return 0
 
@@ -42,12 +43,14 @@ def main(argv=None):
     one = commands.add_parser("netlist", help="write blocks/BLOCK/BLOCK.spice from its sizes")
     one.add_argument("block")
     one.add_argument("--out", help="write here instead (the build copy that sign-off compares)")
+    one.add_argument("--sizes", help="size table (default: sizes.toml, else start.toml)")
     one.set_defaults(run=netlist)
     one = commands.add_parser("op", help="operating point of every device at one condition")
     one.add_argument("block")
     one.add_argument("--corner", default="tt")
     one.add_argument("--temp", type=float, default=27.0)
     one.add_argument("--vdd", type=float, default=3.3)
+    one.add_argument("--sizes", help="size table to netlist and measure instead of the committed netlist")
     one.set_defaults(run=oppoint)
     one = commands.add_parser("times", help="check and bench times of a sign-off run folder")
     one.add_argument("folder", help="build/signoff/NAME")

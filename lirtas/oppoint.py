@@ -3,8 +3,13 @@
 # ==============================================================================
 
 import math
+import os
 import re
+import subprocess
+import tempfile
 from dataclasses import dataclass
+from pathlib import Path
+
 from . import ROOT, InputError
 from . import spice
 from .sizes import load, source
@@ -80,15 +85,37 @@ def parse(log, found):
     return nodes, result
 
 
-def measure(block, process, temp, vdd, folder=None):
-    # The units come from the table that the committed netlist was written from.
-    name, devices = load(source(block))
+def measure(block, process, temp, vdd, folder=None, sizes=None):
+    """Operating point of the committed netlist, or of a size table netlisted afresh."""
+    if sizes is None:
+        # The units come from the table that the committed netlist was written from.
+        name, devices = load(source(block))
+        netlist = ROOT / "blocks" / block / f"{block}.spice"
+        if not netlist.is_file():
+            raise InputError(f"{netlist}: no such file; run 'lirtas netlist {block}' first")
+        body = netlist.read_text()
+    else:
+        name, devices = load(sizes)
+        if name != block:
+            raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
+        body = netlisted(block, sizes)
     found = units(block, devices)
-    netlist = ROOT / "blocks" / block / f"{block}.spice"
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: no such file; run 'lirtas netlist {block}' first")
-    text = f"* op report\n{spice.header(process, temp)}{netlist.read_text()}\n{deck(block, found)}.param vdd={vdd}\n.end\n"
+    text = f"* op report\n{spice.header(process, temp)}{body}\n{deck(block, found)}.param vdd={vdd}\n.end\n"
     return parse(spice.run(text, folder), found)
+
+
+def netlisted(block, sizes):
+    """Netlist text of a size table, written by the hdl21 netlister in its own venv."""
+    from .cli import HDL_PYTHON
+    if not HDL_PYTHON.is_file():
+        raise InputError(f"{HDL_PYTHON}: no hdl21 venv; run 'make venv'")
+    with tempfile.TemporaryDirectory(prefix="lirtas-op-") as folder:
+        target = Path(folder) / f"{block}.spice"
+        done = subprocess.run([str(HDL_PYTHON), "-m", "lirtas.netlist", block, str(target), str(Path(sizes).resolve())],
+                              cwd=ROOT, capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(ROOT)})
+        if done.returncode != 0 or not target.is_file():
+            raise InputError(done.stderr.strip() or f"the netlister wrote no {target.name}")
+        return target.read_text()
 
 
 def branches(nodes, result):
@@ -111,8 +138,11 @@ def _first(by_name, device):
 def judge(nodes, result):
     """(check, value, limit, passed) for the headroom and inversion budgets."""
     by_name = {unit.name: unit for unit in result}
-    checks = [(f"{name} VDS - VDSAT", by_name[name].margin, SATURATION_MARGIN, by_name[name].margin >= SATURATION_MARGIN)
-              for name in SATURATED]
+    checks = []
+    for name in SATURATED:
+        # the least margin over the fingers of a device
+        margin = min(unit.margin for unit in members(by_name, name))
+        checks.append((f"{name} VDS - VDSAT", margin, SATURATION_MARGIN, margin >= SATURATION_MARGIN))
     bottom = by_name[_last(by_name, "M1")]
     room = nodes["vo3"] - (bottom.overdrive + M1_HEADROOM)
     checks.append(("M1 VDS - (Vov1 + 0.2 V)", room, 0.0, room >= 0.0))
@@ -124,14 +154,23 @@ def judge(nodes, result):
     return checks
 
 
+def members(by_name, device):
+    """Units of one device: the device itself, or its fingers or series units."""
+    found = [unit for name, unit in by_name.items() if re.fullmatch(rf"{device}(_\d+)?", name)]
+    if not found:
+        raise spice.SimulationError(f"the operating point has no unit of {device}")
+    return found
+
+
 def _last(by_name, device):
     chain = sorted((name for name in by_name if re.fullmatch(rf"{device}(_\d+)?", name)), key=lambda name: int(name.rpartition("_")[2]) if "_" in name else 0)
     return chain[-1]
 
 
-def report(block, process, temp, vdd):
-    nodes, result = measure(block, process, temp, vdd)
-    lines = [f"{block} at {process}, {temp:g} C, {vdd:g} V",
+def report(block, process, temp, vdd, sizes=None):
+    nodes, result = measure(block, process, temp, vdd, sizes=sizes)
+    table = f", {sizes}" if sizes else ""
+    lines = [f"{block}{table} at {process}, {temp:g} C, {vdd:g} V",
              f"{'unit':8s} {'id nA':>10s} {'vgs':>7s} {'vds':>7s} {'vth':>7s} {'vgs-vth':>8s} {'vdsat':>7s} {'vds-vdsat':>10s}"]
     for unit in result:
         lines.append(f"{unit.name:8s} {abs(unit.id) * 1e9:10.2f} {unit.vgs:7.3f} {unit.vds:7.3f} {unit.vth:7.3f} "

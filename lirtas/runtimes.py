@@ -78,12 +78,27 @@ def bench_times(spec_folder):
     return rows
 
 
+def spec_ran(report_path):
+    """Whether the run held the spec check; a run with --only may leave it out."""
+    report = json.loads(Path(report_path).read_text())
+    if "spec" in report["checks"]:
+        return True
+    not_run = report.get("not_run")
+    if not isinstance(not_run, list) or "spec" not in not_run:
+        raise InputError(f"{report_path}: the spec check is neither in 'checks' nor in 'not_run'")
+    return False
+
+
 def table(run_folder):
     """Printed times of one sign-off run folder (build/signoff/NAME)."""
     folder = Path(run_folder)
+    report = folder / "report.json"
     lines = [f"checks of {folder.name}", f"  {'check':14s} {'status':8s} {'seconds':>9s}"]
-    for name, status, seconds in check_times(folder / "report.json"):
+    for name, status, seconds in check_times(report):
         lines.append(f"  {name:14s} {status:8s} {seconds:9.1f}")
+    if not spec_ran(report):
+        lines.append(f"benches of {folder.name}: none, the spec check was not run")
+        return "\n".join(lines)
     lines += [f"benches of {folder.name}, run time summed over runs",
               f"  {'bench':16s} {'runs':>5s} {'seconds':>9s} {'per run':>8s} {'gmin steppings a run':>21s}"]
     for row in bench_times(folder / "spec"):

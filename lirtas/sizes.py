@@ -8,12 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, InputError
+from .topology import check
 
-KINDS   = ("nfet", "pfet")
-GRID_UM = 0.005
-W_MIN   = 0.42
-L_MIN   = 0.5
-L_MAX   = 20.0
+KINDS       = ("nfet", "pfet")
+GRID_UM     = 0.005
+W_MIN       = 0.42
+L_MIN       = 0.5
+L_MAX       = 20.0
+FINGERS_MAX = 8
 
 
 @dataclass(frozen=True)
@@ -23,6 +25,7 @@ class Device:
     w: float
     l: float
     series: int = 1
+    fingers: int | None = None
 
 
 def blocks_dir(root=ROOT):
@@ -68,7 +71,7 @@ def parse(text, source):
         where = f"{source}: device.{name}"
         if not isinstance(entry, dict):
             raise InputError(f"{where}: must be a table")
-        unknown = set(entry) - {"type", "w", "l", "series"}
+        unknown = set(entry) - {"type", "w", "l", "series", "fingers"}
         if unknown:
             raise InputError(f"{where}: unknown key '{sorted(unknown)[0]}'")
         kind = entry.get("type")
@@ -83,7 +86,12 @@ def parse(text, source):
         series = entry.get("series", 1)
         if isinstance(series, bool) or not isinstance(series, int) or series < 1:
             raise InputError(f"{where}: 'series' must be a whole number of 1 or more, not {series!r}")
-        devices[name] = Device(name, kind, w, l, series)
+        fingers = entry.get("fingers")
+        if fingers is not None and (isinstance(fingers, bool) or not isinstance(fingers, int)
+                                    or not 1 <= fingers <= FINGERS_MAX):
+            raise InputError(f"{where}: 'fingers' must be a whole number from 1 to {FINGERS_MAX}, not {fingers!r}")
+        devices[name] = Device(name, kind, w, l, series, fingers)
+    check(data["block"], devices, source)
     return data["block"], devices
 
 

@@ -95,5 +95,47 @@ def test_report_agrees_with_a_second_simulation(root):
     # VGS and VDS are the intrinsic ones, inside the source and drain resistance
     by_name = {unit.name: unit for unit in result}
     assert by_name["M3"].vgs == pytest.approx(second["out"][0], abs=1e-3)
-    assert by_name["M4"].vds == pytest.approx(3.3 - second["x4"][0], abs=1e-3)
+    assert by_name["M4_0"].vds == pytest.approx(3.3 - second["x4"][0], abs=1e-3)
     assert by_name["M2"].vgs == pytest.approx(second["vo2"][0] - second["out"][0], abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+#  Mirror fingers
+# ------------------------------------------------------------------------------
+
+def fingered(first, second):
+    """M4 as two fingers with VDS first and second; VDSAT 0.2 V."""
+    result = [unit for unit in units() if unit.name != "M4"]
+    return result + [Unit("M4_0", "pfet", -3.5e-7, 1.2, first, 1.0, 0.2),
+                     Unit("M4_1", "pfet", -3.5e-7, 1.2, second, 1.0, 0.2)]
+
+
+@pytest.mark.parametrize("first, second", [(0.24, 0.40), (0.40, 0.24)])
+def test_margin_is_the_least_finger_in_either_order(first, second):
+    checks = {check: (value, passed) for check, value, _, passed in judge(NODES, fingered(first, second))}
+    value, passed = checks["M4 VDS - VDSAT"]
+    assert value == pytest.approx(0.04)
+    assert passed is False
+
+
+def test_device_without_units_fails():
+    result = [unit for unit in units() if unit.name != "M5"]
+    with pytest.raises(spice.SimulationError, match="no unit of M5"):
+        judge(NODES, result)
+
+
+def test_ratio_table_measures_its_own_netlist(root):
+    """At 2:1 the mirror copies I1 twice into I2, as four fingers against two."""
+    nodes, result = measure("tsense_n", "tt", 27, 3.3, sizes=root / "tests/cases/mirror_2_1.toml")
+    current = branches(nodes, result)
+    assert current["i2"] / current["i1"] == pytest.approx(2.0, rel=0.03)
+    fingers = [unit for unit in result if unit.name.startswith("M4_")]
+    assert len(fingers) == 4
+    assert sum(abs(unit.id) for unit in fingers) == pytest.approx(current["i2"], rel=1e-5)
+
+
+def test_garbled_ratio_table_fails(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text('block = "tsense_n"\n[device.M4\n')
+    with pytest.raises(InputError, match="not valid TOML"):
+        measure("tsense_n", "tt", 27, 3.3, sizes=bad)

@@ -106,3 +106,23 @@ def test_bench_without_runs_fails(run_folder):
 def test_missing_spec_folder_fails(tmp_path):
     with pytest.raises(InputError, match="no such run folder"):
         bench_times(tmp_path / "spec")
+
+
+# ------------------------------------------------------------------------------
+#  Runs with --only
+# ------------------------------------------------------------------------------
+
+def test_layout_only_run_prints_no_benches(tmp_path):
+    report = {"checks": {"lvs": {"status": "pass", "seconds": 0.7}, "drc": {"status": "pass", "seconds": 4.2}},
+              "not_run": ["lock", "pex", "spec"]}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    text = table(tmp_path)
+    assert "  drc            pass           4.2" in text
+    assert "none, the spec check was not run" in text
+
+
+def test_spec_neither_run_nor_left_out_fails(tmp_path):
+    report = {"checks": {"drc": {"status": "pass", "seconds": 4.2}}, "not_run": ["lock"]}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(InputError, match="neither in 'checks' nor in 'not_run'"):
+        table(tmp_path)

@@ -2,12 +2,16 @@
 #  test_sizes.py    size tables and their input errors
 # ==============================================================================
 
+import re
+
 import pytest
 
-from lirtas import InputError
+from lirtas import ROOT, InputError
 from lirtas.sizes import load, parse
 from lirtas.topology import units
 
+# M1 written out plainly, the other devices as at the start point
+OTHERS = re.sub(r"^[\s\S]*?\[device\.M1\]\n(?:[a-z]+ *=.*\n)*", "", (ROOT / "blocks/tsense_n/start.toml").read_text())
 GOOD = """
 block = "tsense_n"
 [device.M1]
@@ -15,7 +19,7 @@ type = "nfet"
 w = 0.42
 l = 15
 series = 2
-"""
+""" + OTHERS
 
 
 def test_start_point_reads(root):
@@ -53,6 +57,12 @@ def test_bad_table_names_field(text, field):
 def test_limits_just_inside():
     _, devices = parse(GOOD.replace("l = 15", "l = 20.0").replace("w = 0.42", "w = 0.42"), "case.toml")
     assert devices["M1"].l == 20.0
+
+
+def test_partial_table_names_the_missing_device():
+    text = re.sub(r"\[device\.M2\]\n(?:[a-z]+ *=.*\n)*", "", GOOD)
+    with pytest.raises(InputError, match=r"case.toml: device\.M2 is missing"):
+        parse(text, "case.toml")
 
 
 def test_missing_file(tmp_path):

@@ -54,7 +54,10 @@ The folders follow the flow.
 
 `lirtas netlist tsense_n` writes blocks/tsense_n/tsense_n.spice from blocks/tsense_n/start.toml.
 `lirtas op tsense_n --corner ss --temp -20 --vdd 3.0` prints the operating point of every device with
-its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets.
+its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets. Both take
+`--sizes TABLE` for another size table, such as the mirror ratios of tests/cases. `make cases` draws
+and netlists those tables under build/cases/, and `signoff run signoff/tsense_n_mirror.toml --only
+drc,lvs -D case=mirror_2_1` checks one of them.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c.
