@@ -13,7 +13,7 @@ GDS     := build/layout/$(BLOCK).gds
 # size tables of tests/cases drawn at other mirror ratios
 CASES   := mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
 
-.PHONY: all venv netlist layout cases signoff test clean
+.PHONY: all venv netlist layout rules cases signoff test clean
 
 all: netlist layout signoff
 
@@ -40,18 +40,25 @@ $(HDL)/.done:
 netlist: $(NETLIST)
 
 # Built under build/ so that sign-off can hold the committed netlist to it.
+# python -m, not the lirtas script: the venv's editable install points at this
+# tree, so a copy of the project (as sign-off makes for its faults) would
+# otherwise run and write here.
 $(NETLIST): blocks/$(BLOCK)/start.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
-	$(VENV)/bin/lirtas netlist $(BLOCK) --out $@
+	$(VENV)/bin/python -m lirtas netlist $(BLOCK) --out $@
 
 layout: $(GDS)
 
 $(GDS): blocks/$(BLOCK)/start.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
 	$(VENV)/bin/python -m layout.$(BLOCK)
 
+# closed guard rings around every device
+rules: layout
+	$(VENV)/bin/python rules/guard_ring.py $(GDS)
+
 cases: $(foreach case,$(CASES),build/cases/$(case)/$(BLOCK).spice build/cases/$(case)/$(BLOCK).gds)
 
 build/cases/%/$(BLOCK).spice: tests/cases/%.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
-	$(VENV)/bin/lirtas netlist $(BLOCK) --sizes $< --out $@
+	$(VENV)/bin/python -m lirtas netlist $(BLOCK) --sizes $< --out $@
 
 build/cases/%/$(BLOCK).gds: tests/cases/%.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
 	$(VENV)/bin/python -m layout.$(BLOCK) --sizes $< --out $(@D)
@@ -63,7 +70,7 @@ build/cases/%/$(BLOCK).gds: tests/cases/%.toml lirtas/topology.py lirtas/sizes.p
 signoff: netlist layout
 	signoff run signoff/$(BLOCK).toml
 
-test: netlist layout
+test: netlist layout rules
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/$(BLOCK).toml
 

@@ -7,11 +7,13 @@ lirtas design review table, release 1
 
 This table answers every finding of the design review of the plan ("lirtas design review, first
 release", sections 1 to 4), every case of the second review (cases 1 to 3), and the findings of
-the review of block A's first cut (section 5 of that review, rows V1 to V3, and its CI time). Each row gives the
+the review of block A's first cut (section 5 of that review, rows V1 to V3, and its CI time), with
+the crossings and the planted faults of block A in sections 8 and 9. Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
---schematic``, both of 2026-12-23 on the start point of blocks/tsense_n/start.toml.
+--schematic``, on the start point of blocks/tsense_n/start.toml, of 2026-12-23 unless a row gives
+another date.
 
 2. Ordinary operation
 =====================
@@ -90,7 +92,11 @@ The findings of the limits pass are listed below.
        on-state checks, and the transient starts from every node at 0 V, with OUT reset by .ic
        because ngspice starts a node from its nodeset under uic.
      - tests/test_benches.py: test_startup_reference_check, test_block_startup_without_injector.
-       The startup_open fault is held by lirtas:fault:startup_open.
+       Sign-off run of 2026-12-24 (section 9): the planted fault startup_open, the injector's drain
+       left open in the layout, is caught by the startup row, with 26 of 30 runs giving no
+       settle_us. Its run deck at tt, -20 C, 3.0 V, re-run with the reference printed, took the
+       reference from the on state (OUT 1.072 V, both on-state checks met), and its transient
+       ended in the zero state (OUT 0.141 V, 0.11 nA), so no settling was credited.
    * - L3
      - high
      - Every bench seeds OUT with a nodeset. The search's second nodeset is not built yet.
@@ -259,3 +265,53 @@ of section 7 of doc/tsense_n_start.rst, of 2026-12-24.
        overdrive, so the search must move the core and the bias branch with the ratio.
        Block A's start point stays 1:1 with the same widths. Its netlist now writes two 2 um
        fingers where it wrote one 4 um device, as the layout has always drawn.
+
+8. Crossings
+============
+
+The crossings of process, temperature and supply ends ran once on the extracted netlist with the
+current bench, on 2026-12-24 (doc/crossings.rst). The block held its on state in all ten cases, from
+0.779 uA at sf, 100 C, 3.0 V to 2.984 uA at fs, -20 C, 3.6 V. No case was added as a bench row or
+to signoff/pending.
+
+9. Planted faults of block A
+============================
+
+The layout and netlist faults of the first release are listed below, each a patch in tests/faults
+whose build remakes what it touches. The results are from the faults check of ``signoff run
+signoff/tsense_n.toml`` on 2 cores, 2026-12-24, which took 66 s beside 511 s for the spec check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 18 30
+
+   * - fault
+     - patched
+     - must fail
+     - result
+   * - m2_bulk_ground
+     - M2 in the substrate, netlist and layout
+     - spec:inl_tt
+     - Not caught, because inl_tt fails without the fault (1.72 C at the unsized start point).
+       With M2's bulk on VSS, inl_tt reads 1.44 C, so at this point the body effect of M2 lowers
+       INL rather than raising it past 0.5 C. Listed as tsense_n:faults:m2_bulk_ground.
+   * - m2_bulk_ground_layout
+     - M2 in the substrate, layout only
+     - lvs
+     - Caught: port VSS has one more nfet body in the layout, OUT one fewer.
+   * - m2_bulk_ground_netlist
+     - M2 bulk on VSS, netlist only
+     - lvs
+     - Caught: the same body moved the other way.
+   * - startup_open
+     - drain of MSI left open, layout
+     - spec:startup
+     - Caught: 26 of 30 runs give no settle_us (row L2 above).
+   * - vo1_vo2_short
+     - first-metal bar across M2, layout
+     - lvs
+     - Caught: 19 nets in the layout against 20, VO2 unmatched.
+   * - guard_ring_removed
+     - P+ ring not drawn, layout
+     - rules/guard_ring.py
+     - Caught: the rule prints gates outside every closed ring and fails.

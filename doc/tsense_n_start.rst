@@ -91,24 +91,24 @@ run of 2026-12-23.
 
 The worst figure of each bench at each corner is listed below, on the schematic
 (``signoff sim signoff/tsense_n.toml BENCH --schematic --samples 0``) and on the netlist that
-sign-off extracts with parasitics = "rc" (``signoff run signoff/tsense_n.toml``), both of 2026-12-23
-at 3.3 V unless the bench sweeps VDD. The start-up figures are the worst over -20 and 100 C and the
-supplies of each row.
+sign-off extracts with parasitics = "rc" (``signoff run signoff/tsense_n.toml``), both of 2026-12-24
+on the netlist with the mirror in 2 um fingers, at 3.3 V unless the bench sweeps VDD. The start-up
+figures are the worst over -20 and 100 C and the supplies of each row.
 
 =========================  ======  =========  =========  =========  =========  =========  ========
 figure                     netlist tt         ss         ff         sf         fs         limit
 =========================  ======  =========  =========  =========  =========  =========  ========
-inl_c, -20 to 100 C (C)    schem.  1.720      1.791      1.681      2.057      1.489      0.5 tt, 1.0
+inl_c, -20 to 100 C (C)    schem.  1.721      1.791      1.683      2.060      1.489      0.5 tt, 1.0
 ..                         extr.   1.719      1.762      1.713      2.058      1.487      0.5 tt, 1.0
 slope_mv_c (mV/C)          schem.  -1.779     -1.733     -1.823     -1.817     -1.748     -0.4
 ..                         extr.   -1.779     -1.742     -1.814     -1.817     -1.748     -0.4
-shift_c (C)                schem.  0.151      0.160      0.140      0.139      0.171      0.5
-..                         extr.   0.146      0.158      0.133      0.134      0.168      0.5
-settle_us, startup (us)    schem.  21.7       24.7       19.4       22.4       21.5       100
-..                         extr.   21.6       24.7       19.3       22.4       21.3       100
-settle_us, startup_zero    schem.  12.4       15.1       10.6       13.0       12.1       100
-..                         extr.   13.7       16.9       11.3       14.4       13.4       100
-inl_c, -40 to 125 C (C)    schem.  3.395      3.513      3.346      4.095      2.920      stretch
+shift_c (C)                schem.  0.145      0.154      0.135      0.134      0.168      0.5
+..                         extr.   0.145      0.157      0.133      0.134      0.168      0.5
+settle_us, startup (us)    schem.  21.3       24.2       19.1       21.9       21.2       100
+..                         extr.   21.5       24.5       19.2       22.3       21.2       100
+settle_us, startup_zero    schem.  12.1       14.6       10.4       12.5       11.9       100
+..                         extr.   13.7       16.8       11.3       14.4       13.3       100
+inl_c, -40 to 125 C (C)    schem.  3.397      3.515      3.350      4.104      2.921      stretch
 ..                         extr.   3.394      3.461      3.406      4.100      2.917      stretch
 =========================  ======  =========  =========  =========  =========  =========  ========
 
@@ -128,13 +128,13 @@ requires OUT settled within 100 us of the end of the ramp. On every corner the b
 before the slow ramp ends (it starts at about 2.5 V), so that figure is 0 us and shows only that the
 block is on and settled at full supply. The startup_mc row runs the 10 us ramp on 10 mismatch
 samples at every corner, -20 and 100 C, 3.0 and 3.6 V. Its worst settling on the extracted netlist
-is 25.5 us (ss) in the sign-off run of 2026-12-23.
+is 25.3 us in the sign-off run of 2026-12-24 (25.5 us, ss, in that of 2026-12-23).
 
 Every bench prints its figures only when the supply current stays at 20 nA or more and OUT at
 0.3 V or more. OUT is the gate-source voltage of M3, which carries the core current, so the second
-check catches a dead core while the start-up branch still draws current. In the sign-off run of
-2026-12-23 the lowest OUT of the on state over -20 to 100 C was 0.769 V (sf) at the corners and
-0.744 V over the mismatch samples. The zero state holds OUT at a few mV.
+check catches a dead core while the start-up branch still draws current. In the sign-off runs of
+2026-12-23 and 2026-12-24 the lowest OUT of the on state over -20 to 100 C was 0.769 V (sf) at the
+corners and 0.744 V over the mismatch samples. The zero state holds OUT at a few mV.
 
 6. Layout
 =========
@@ -142,9 +142,12 @@ check catches a dead core while the start-up branch still draws current. In the 
 The layout (build/layout/tsense_n.gds, written by ``python -m layout.tsense_n``) measures
 31.58 um by 31.75 um, 1002.8 um2 against the 2500 um2 stretch row. It is clean in the kit's
 KLayout DRC deck and in Magic's full rules, and matches blocks/tsense_n/tsense_n.spice in LVS, in
-the sign-off run of 2026-12-23. The PMOS row holds M4 and M5 as fingers in ABBA order with a dummy at
+the sign-off runs of 2026-12-23 and 2026-12-24. The PMOS row holds M4 and M5 as fingers in ABBA order with a dummy at
 each end, under one closed N+ ring to VDD. M2 lies in a p-well hole over deep n-well inside the same
 n-well. The NMOS devices lie inside one closed P+ ring to VSS, which is the only substrate tie.
+``make rules`` runs rules/guard_ring.py, in KLayout Python, which fails unless every tap ring is
+closed and every gate lies inside the hole of one. On this layout it finds the closed P+ and N+
+rings and all 31 gates inside them.
 
 The layout writer draws any mirror that the size table can state: M4 of a and M5 of b fingers of
 one unit, a and b from 1 to 8. The row is a palindrome, so both centroids lie on the row centre,

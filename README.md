@@ -38,17 +38,18 @@ failing item stands on signoff/pending.
 
 The folders follow the flow.
 
-| folder          | content                                                          |
-|-----------------|------------------------------------------------------------------|
-| lirtas/         | the sizing tool: size tables, topology, netlister, op report     |
-| blocks/NAME/    | start.toml and the generated NAME.spice                          |
-| benches/NAME/   | ngspice bench decks of sign-off                                  |
-| layout/         | Python that writes the Magic Tcl of each block                   |
-| signoff/        | configurations, locked limits, the options line, pending         |
-| tests/          | pytest; tests/cases holds the project's own inputs               |
-| benchmarks/     | timing of run decks, outside the tests                           |
-| doc/            | start-point figures and the design review table                  |
-| build/          | everything generated and not committed                           |
+| folder        | content                                                               |
+|---------------|-----------------------------------------------------------------------|
+| lirtas/       | the sizing tool: size tables, topology, netlister, op report          |
+| blocks/NAME/  | start.toml and the generated NAME.spice                               |
+| benches/NAME/ | ngspice bench decks of sign-off                                       |
+| layout/       | Python that writes the Magic Tcl of each block                        |
+| rules/        | project layout rules in KLayout Python (closed guard rings)           |
+| signoff/      | configurations, locked limits, the options line, pending              |
+| tests/        | pytest; tests/cases holds own inputs, tests/faults the planted faults |
+| benchmarks/   | timing of run decks, outside the tests                                |
+| doc/          | start-point figures, crossings and the design review table            |
+| build/        | everything generated and not committed                                |
 
 ## 4. Commands
 
@@ -57,7 +58,8 @@ The folders follow the flow.
 its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets. Both take
 `--sizes TABLE` for another size table, such as the mirror ratios of tests/cases. `make cases` draws
 and netlists those tables under build/cases/, and `signoff run signoff/tsense_n_mirror.toml --only
-drc,lvs -D case=mirror_2_1` checks one of them.
+drc,lvs -D case=mirror_2_1` checks one of them. `make rules` runs rules/guard_ring.py on the layout of
+block A, which fails unless every guard ring is closed and every transistor lies inside one.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c.
