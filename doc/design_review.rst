@@ -99,8 +99,14 @@ The findings of the limits pass are listed below.
        ended in the zero state (OUT 0.141 V, 0.11 nA), so no settling was credited.
    * - L3
      - high
-     - Every bench seeds OUT with a nodeset. The search's second nodeset is not built yet.
-     - lirtas:search.
+     - Every bench seeds its loop nodes with a nodeset. Every operating point of the tool
+       (``lirtas op``, and the search to come) is seeded with the stage-1 solution of its corner,
+       temperature and supply, and a point under 20 nA or with OUT under 0.3 V is reported as the
+       zero state with no figure. The search's second nodeset is not built yet.
+     - tests/test_squarelaw.py: test_start_point_evaluation_reports_the_on_state (tt, 100 C,
+       3.0 V), test_core_without_start_up_or_nodeset_is_the_zero_state (the same point with MSI
+       held off and no nodeset, 0.023 nA) and test_stage1_seed_brings_the_bare_core_on. Section 4
+       of doc/sizing.rst. The second nodeset is held by lirtas:search.
    * - L4
      - medium
      - Not built yet.
@@ -108,7 +114,14 @@ The findings of the limits pass are listed below.
    * - L5
      - high
      - M2 and M3 at 1.0/2.5 reach VGS - Vth of 0.15 V at ff, 100 C and 0.19 V at tt, 27 C.
-     - ``lirtas op`` at every corner (section 4 of doc/tsense_n_start.rst); tests/test_oppoint.py.
+       Stage 1 fits the square law per device, corner and temperature around each device's own
+       current and solves (11) to (15) as corrected in doc/sizing.rst, section 2.
+     - ``lirtas op`` at every corner (section 2 of doc/tsense_n_start.rst); tests/test_oppoint.py.
+       ``lirtas squarelaw tsense_n --compare tt,ss,ff,sf,fs`` of 2026-12-24 (doc/sizing.rst,
+       section 3): stage 1 against ngspice within 7.7 mV on VO1, 15.4 mV on VO2, 8.0 mV on VO3 and
+       3.2 % on I1 at the five corners and -20, 27 and 100 C.
+       tests/test_squarelaw.py: test_stage1_against_ngspice_at_the_start_point and the hand case
+       test_solver_on_the_hand_case.
 
 4. Budgets
 ==========

@@ -9,6 +9,7 @@ import sys
 
 from . import ROOT, InputError
 from .spice import SimulationError
+from .squarelaw import NoOnState
 
 HDL_PYTHON = ROOT / ".venv-hdl" / "bin" / "python"
 
@@ -27,6 +28,19 @@ def netlist(args):
 def oppoint(args):
     from .oppoint import report
     text, _, _ = report(args.block, args.corner, args.temp, args.vdd, sizes=args.sizes)
+    print(text)
+    return 0
+
+
+def squarelaw(args):
+    from .sizes import source
+    from . import squarelaw as stage
+    sizes = args.sizes or source(args.block)
+    if args.compare:
+        rows = stage.compare(args.block, sizes, args.compare.split(","), args.temps)
+        print(stage.comparison_table(rows))
+        return 0
+    text, _, _ = stage.table(args.block, sizes, args.corner, args.temp, args.vdd)
     print(text)
     return 0
 
@@ -52,13 +66,22 @@ def main(argv=None):
     one.add_argument("--vdd", type=float, default=3.3)
     one.add_argument("--sizes", help="size table to netlist and measure instead of the committed netlist")
     one.set_defaults(run=oppoint)
+    one = commands.add_parser("squarelaw", help="stage 1: square-law fits and the core solution")
+    one.add_argument("block")
+    one.add_argument("--sizes", help="size table (default: sizes.toml, else start.toml)")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--temp", type=float, default=27.0)
+    one.add_argument("--vdd", type=float, default=3.3)
+    one.add_argument("--compare", metavar="CORNERS", help="against ngspice at these corners, with commas between them")
+    one.add_argument("--temps", type=float, nargs="+", default=[-20.0, 27.0, 100.0], help="temperatures of --compare")
+    one.set_defaults(run=squarelaw)
     one = commands.add_parser("times", help="check and bench times of a sign-off run folder")
     one.add_argument("folder", help="build/signoff/NAME")
     one.set_defaults(run=times)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (InputError, SimulationError) as error:
+    except (InputError, SimulationError, NoOnState) as error:
         print(f"lirtas {args.command}: {error}", file=sys.stderr)
         return 2
 

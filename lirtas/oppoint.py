@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, InputError
-from . import spice
+from . import spice, squarelaw
 from .sizes import load, source
 from .topology import units
 
@@ -20,6 +20,8 @@ SATURATION_MARGIN = 0.05     # V above VDSAT
 M1_HEADROOM       = 0.2      # V above Vov1 at the drain of M1
 STRONG_INVERSION  = 0.1      # V of VGS - Vth for M2 and M3
 LEAKAGE_SHARE     = 1e-3     # start-up injector current over I2
+CURRENT_FLOOR     = 20e-9    # A, on-state supply current
+OUT_FLOOR         = 0.3      # V, on-state OUT
 
 # Devices held to saturation; series chains are judged as a whole elsewhere.
 SATURATED = ("M2", "M3", "M4", "M5", "M4C", "M5C")
@@ -48,14 +50,14 @@ def probe(instance, kind, quantity):
     return f"@m.xdut.x{instance.lower()}.msky130_fd_pr__{kind}_g5v0d10v5[{quantity}]"
 
 
-def deck(block, found):
+def deck(block, found, seeds=""):
     saves = " ".join(probe(name, kind, quantity) for name, kind, *_ in found for quantity in QUANTITIES)
     echoes = "\n".join(f"echo {name.lower()}.{quantity} = $&{probe(name, kind, quantity)}"
                        for name, kind, *_ in found for quantity in QUANTITIES)
     return f"""Vdd vdd 0 {{vdd}}
 Xdut vdd 0 out {block}
 Cload out 0 1p
-.nodeset v(out)=0.9
+{seeds}
 .control
 save all {saves}
 op
@@ -85,23 +87,48 @@ def parse(log, found):
     return nodes, result
 
 
-def measure(block, process, temp, vdd, folder=None, sizes=None):
-    """Operating point of the committed netlist, or of a size table netlisted afresh."""
+def measure(block, process, temp, vdd, folder=None, sizes=None, seed=True, netlist=None):
+    """Operating point of the committed netlist, or of a size table netlisted afresh.
+
+    The loop nodes are seeded with the stage-1 solution unless seed is false; a
+    netlist text given replaces the block's own, for cases built from it.
+    """
     if sizes is None:
         # The units come from the table that the committed netlist was written from.
         name, devices = load(source(block))
-        netlist = ROOT / "blocks" / block / f"{block}.spice"
-        if not netlist.is_file():
-            raise InputError(f"{netlist}: no such file; run 'lirtas netlist {block}' first")
-        body = netlist.read_text()
+        path = ROOT / "blocks" / block / f"{block}.spice"
+        if netlist is None and not path.is_file():
+            raise InputError(f"{path}: no such file; run 'lirtas netlist {block}' first")
+        body = netlist if netlist is not None else path.read_text()
     else:
         name, devices = load(sizes)
         if name != block:
             raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
-        body = netlisted(block, sizes)
+        body = netlist if netlist is not None else netlisted(block, sizes)
     found = units(block, devices)
-    text = f"* op report\n{spice.header(process, temp)}{body}\n{deck(block, found)}.param vdd={vdd}\n.end\n"
-    return parse(spice.run(text, folder), found)
+    seeds = ""
+    if seed:
+        try:
+            _, solution = squarelaw.stage1(block, devices, process, temp, vdd)
+        except squarelaw.NoOnState as error:
+            raise ZeroState(f"stage 1 gives no seed: {error}") from None
+        seeds = squarelaw.nodeset(solution)
+    text = f"* op report\n{spice.header(process, temp)}{body}\n{deck(block, found, seeds)}.param vdd={vdd}\n.end\n"
+    nodes, result = parse(spice.run(text, folder), found)
+    on_state(nodes, f"{process}, {temp:g} C, {vdd:g} V")
+    return nodes, result
+
+
+class ZeroState(spice.SimulationError):
+    """The loop sits in its zero state, so the point has no figures."""
+
+
+def on_state(nodes, where):
+    """The on-state checks of the benches: 20 nA of supply current and OUT of 0.3 V."""
+    current, out = -nodes["idd"], nodes["out"]
+    if not (current >= CURRENT_FLOOR and out >= OUT_FLOOR):
+        raise ZeroState(f"zero state at {where}: supply current {current * 1e9:.3g} nA, OUT {out:.4f} V; "
+                        f"no figure is reported")
 
 
 def netlisted(block, sizes):

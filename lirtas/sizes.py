@@ -10,6 +10,7 @@ from pathlib import Path
 from . import ROOT, InputError
 from .topology import check
 
+KITS        = ("sky130",)
 KINDS       = ("nfet", "pfet")
 GRID_UM     = 0.005
 W_MIN       = 0.42
@@ -63,6 +64,10 @@ def parse(text, source):
         raise InputError(f"{source}: not valid TOML: {error}") from None
     if not isinstance(data.get("block"), str):
         raise InputError(f"{source}: missing key 'block'")
+    if "kit" not in data:
+        raise InputError(f"{source}: missing key 'kit'")
+    if data["kit"] not in KITS:
+        raise InputError(f"{source}: 'kit' must be one of {', '.join(KITS)}, not {data['kit']!r}")
     table = data.get("device")
     if not isinstance(table, dict) or not table:
         raise InputError(f"{source}: missing table 'device'")

@@ -14,6 +14,7 @@ from lirtas.topology import units
 OTHERS = re.sub(r"^[\s\S]*?\[device\.M1\]\n(?:[a-z]+ *=.*\n)*", "", (ROOT / "blocks/tsense_n/start.toml").read_text())
 GOOD = """
 block = "tsense_n"
+kit = "sky130"
 [device.M1]
 type = "nfet"
 w = 0.42
@@ -39,6 +40,9 @@ def test_series_units_chain(root):
 
 @pytest.mark.parametrize("text, field", [
     (GOOD.replace('block = "tsense_n"', ""), "'block'"),
+    (GOOD.replace('kit = "sky130"', ""), "'kit'"),
+    (GOOD.replace('kit = "sky130"', 'kit = "nokit"'), "'kit'"),
+    (GOOD.replace("w = 0.42", "w = -0.42"), "'w'"),
     (GOOD.replace("w = 0.42", ""), "'w'"),
     (GOOD.replace("w = 0.42", 'w = "wide"'), "'w'"),
     (GOOD.replace('"nfet"', '"nokit"'), "'type'"),

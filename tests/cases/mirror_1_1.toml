@@ -6,6 +6,7 @@
 # changed: 1:1, two fingers each, ABBA.
 
 block = "tsense_n"
+kit   = "sky130"
 
 # ------------------------------------------------------------------------------
 #  Core

@@ -6,6 +6,7 @@
 # changed: 2:1, M4 of four fingers against two.
 
 block = "tsense_n"
+kit   = "sky130"
 
 # ------------------------------------------------------------------------------
 #  Core

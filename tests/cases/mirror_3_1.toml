@@ -6,6 +6,7 @@
 # changed: 3:1, both counts odd, so each unit is drawn as two halves.
 
 block = "tsense_n"
+kit   = "sky130"
 
 # ------------------------------------------------------------------------------
 #  Core

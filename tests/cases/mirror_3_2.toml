@@ -6,6 +6,7 @@
 # changed: 3:2, M4 of three fingers against two.
 
 block = "tsense_n"
+kit   = "sky130"
 
 # ------------------------------------------------------------------------------
 #  Core

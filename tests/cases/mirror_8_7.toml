@@ -6,6 +6,7 @@
 # changed: 8:7, the widest row of one unit count up to 8.
 
 block = "tsense_n"
+kit   = "sky130"
 
 # ------------------------------------------------------------------------------
 #  Core

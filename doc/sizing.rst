@@ -1,0 +1,635 @@
+=======================
+lirtas sizing, stage 1
+=======================
+
+1. Scope
+========
+
+Stage 1 of the sizing tool solves the square-law model of the paper "Highly Linear Very Compact
+Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Compensation" by He,
+Zhao, Lee, Peterson, Geiger and Chen. In the circuit of this project M1 sets I1 from VO2, the stack
+of M2 over M3 carries I2, and the PMOS mirror of M5 and M4 gives I2 = M I1. This document lists
+where the derivation in lirtas/closedform.py and the printed equations of Sections II and III of the
+paper agree, where they disagree, and the corrected form of each disagreement.
+
+2. Closed forms and second-order terms
+======================================
+
+The module solves equations (1) to (4) with sympy on the branch where every device is saturated. It
+writes VO1 and VO2 as a linear form in the thresholds over a denominator whose term free of W2/L2
+is 1, as the printed forms (6) to (9) are written, and compares the denominator and the coefficient
+of each threshold with the printed ones. It then differentiates the currents of (11) to (15) twice
+in temperature, with the node voltages, the thresholds and the mobilities as functions of T, and
+collects the forcing terms of each row of (16) and (17). The thresholds are taken linear in T as in
+(10), so their second derivatives are zero. Each row of the table is decided twice, by sympy and by
+numeric evaluation at three points drawn from a fixed seed. A row where the two checks differ stops
+the run.
+
+In the table q1 stands for sqrt((W2/L2)/(M W1/L1)) and q3 for sqrt((W2/L2)/(W3/L3)). WLk is Wk/Lk
+of device Mk, VEBk is its excess bias, Idk is its drain current, and gmk and gok are its
+transconductance and output conductance. A leading d marks a derivative in T and d2 a second
+derivative, so dVO1 is dVO1/dT. Vp is the magnitude of the PMOS threshold, mun and mup are the
+mobilities, and lamn and lamp are the channel-length parameters. The rows of (16) and (17) are the
+current differences (12) minus (11), (13) minus (14) and (15) minus (14), the signs for which the
+derived K1, K2 and K3 equal the printed ones. The squared term of each device is split into its part
+free of lambda and its lambda part. A printed form of 0 marks a term that the paper does not print.
+
+The rows marked "at the numeric point" use W1/L1 = 0.02, W2/L2 = W3/L3 = 0.4 and W4/L4 = W5/L5 = 1,
+mun Cox = 100 uA/V2 and mup Cox = 40 uA/V2 at 300 K scaled as T^-1.5 and T^-1.2, NMOS thresholds
+of 0.8 V falling by 1.0 mV/K, a PMOS threshold of 0.9 V falling by 1.2 mV/K, lamn = lamp = 0.05 1/V
+and VDD = 3.3 V. These numbers serve the check and are not the sizes of block A. At that point (17)
+gives d2VO1/dT2 = -2.315233e-7 V/K2, and the second difference of three Newton solutions of (11) to
+(15), as corrected in 2.2 and 2.3, at 300 K and 1 mK to either side gives the same value to ten
+significant digits.
+
+The table below lists every compared term as printed by ``python -m lirtas.closedform`` on
+2026-12-24. The checks of tests/test_closedform.py ran on the same day and passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 17 30 28 7 9
+
+   * - equation
+     - term
+     - derived form
+     - printed form
+     - verdict
+     - decided by
+   * - \(6)
+     - denominator
+     - ``-q1 + q3 + 1``
+     - ``-q1 + q3 + 1``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(6)
+     - Vm1 coefficient
+     - ``q3``
+     - ``q3``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(6)
+     - Vm2 coefficient
+     - ``-q3``
+     - ``-q3``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(6)
+     - Vm3 coefficient
+     - ``1 - q1``
+     - ``1 - q3/sqrt(M)``
+     - disagrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(7)
+     - denominator
+     - ``-q1 + q3 + 1``
+     - ``-q1 + q3 + 1``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(7)
+     - Vm1 coefficient
+     - ``q3 + 1``
+     - ``q3 + 1``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(7)
+     - Vm2 coefficient
+     - ``-q1``
+     - ``-q1``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(7)
+     - Vm3 coefficient
+     - ``-q1``
+     - ``-q1``
+     - agrees
+     - sympy and numeric evaluation, numeric solve of (1) to (4)
+   * - \(8)
+     - denominator
+     - ``-q1 + q3 + 1``
+     - ``-q1 + q3 + 1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(8)
+     - Vm coefficient
+     - ``1 - q1``
+     - ``1 - q1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(9)
+     - denominator
+     - ``-q1 + q3 + 1``
+     - ``-q1 + q3 + 1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(9)
+     - Vm coefficient
+     - ``-2*q1 + q3 + 1``
+     - ``-2*q1 + q3 + 1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(11)
+     - lambda factor
+     - ``lamp*(VDD - VO3) + 1``
+     - ``lamp*(VDD - VO3) + 1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(12)
+     - lambda factor
+     - ``VO3*lamn + 1``
+     - ``VO3*lamn + 1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(13)
+     - lambda factor
+     - ``lamp*(VDD - VO2) + 1``
+     - ``lamn*(VDD - VO2) + 1``
+     - disagrees
+     - sympy and numeric evaluation, derivation from the printed equation
+   * - \(14)
+     - lambda factor
+     - ``lamn*(-VO1 + VO2) + 1``
+     - ``lamn*(-VO1 + VO2) + 1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(15)
+     - lambda factor
+     - ``VO1*lamn + 1``
+     - ``VO2*lamn + 1``
+     - disagrees
+     - sympy and numeric evaluation, derivation from the printed equation
+   * - \(16)
+     - row 1, VO1 column
+     - ``0``
+     - ``0``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 1, VO2 column
+     - ``gm1``
+     - ``gm1``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 1, VO3 column
+     - ``gm5 + go1 + go5``
+     - ``gm5``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 2, VO1 column
+     - ``gm2 + go2``
+     - ``gm2 + go2``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 2, VO2 column
+     - ``-gm2 - go2 - go4``
+     - ``-gm2 - go2 - go4``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 2, VO3 column
+     - ``-gm4``
+     - ``-gm4``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 3, VO1 column
+     - ``gm2 + gm3 + go2 + go3``
+     - ``gm2 + gm3 + go2 + go3``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 3, VO2 column
+     - ``-gm2 - go2``
+     - ``-gm2 - go2``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - row 3, VO3 column
+     - ``0``
+     - ``0``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - K1 threshold terms
+     - ``dVm1*gm1 - dVp*gm5``
+     - ``dVm1*gm1 - dVp*gm5``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - K1 mobility terms
+     - ``-Id1*dmun/mun + Id5*dmup/mup``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - K2 threshold terms
+     - ``-dVm2*gm2 + dVp*gm4``
+     - ``-dVm2*gm2 + dVp*gm4``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - K2 mobility terms
+     - ``Id2*dmun/mun - Id4*dmup/mup``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - K3 threshold terms
+     - ``-dVm2*gm2 + dVm3*gm3``
+     - ``-dVm2*gm2 + dVm3*gm3``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(16)
+     - K3 mobility terms
+     - ``Id2*dmun/mun - Id3*dmun/mun``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(13) as printed
+     - K22, M4 channel length, \|dVO2\| read as dVO2
+     - ``-2*Cox*VEB4*WL4*dVO2*lamn*mup*(dVO3 + dVp)``
+     - ``-2*Cox*VEB4*WL4*dVO2*lamp*mup*(dVO3 + dVp)``
+     - disagrees
+     - derivation from the printed equation
+   * - \(15) as printed
+     - \(16) row 3, VO1 column
+     - ``gm2 + gm3 + go2``
+     - ``gm2 + gm3 + go2 + go3``
+     - disagrees
+     - derivation from the printed equation
+   * - \(15) as printed
+     - \(16) row 3, VO2 column
+     - ``-gm2 - go2 + go3``
+     - ``-gm2 - go2``
+     - disagrees
+     - derivation from the printed equation
+   * - \(17) K21
+     - M5 channel length
+     - ``2*Cox*VEB5*WL5*dVO3*lamp*mup*(dVO3 + dVp)``
+     - ``2*Cox*VEB5*WL5*lamp*mup*(dVO3 + dVp)*Abs(dVO3)``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K21
+     - M5 squared
+     - ``Cox*WL5*mup*(dVO3 + dVp)**2``
+     - ``Cox*WL3*mup*(dVO3 + dVp)**2``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K21
+     - M5 squared, lambda part
+     - ``Cox*WL5*lamp*mup*(VDD - VO3)*(dVO3 + dVp)**2``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K21
+     - M1 channel length
+     - ``-2*Cox*VEB1*WL1*dVO3*lamn*mun*(dVO2 - dVm1)``
+     - ``-2*Cox*VEB1*WL1*dVO3*lamn*mun*(dVO2 - dVm1)``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(17) K21
+     - M1 squared
+     - ``-Cox*WL1*mun*(dVO2 - dVm1)**2``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K21
+     - M1 squared, lambda part
+     - ``-Cox*VO3*WL1*lamn*mun*(dVO2 - dVm1)**2``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K21
+     - mobility
+     - ``-Id1*d2mun/mun + Id5*d2mup/mup - 2*dmun*(dVO3*go1 + gm1*(dVO2 - dVm1))/mun + 2*dmup*(-dVO3*go5 + gm5*(-dVO3 - dVp))/mup``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - M4 channel length
+     - ``-2*Cox*VEB4*WL4*dVO2*lamp*mup*(dVO3 + dVp)``
+     - ``-2*Cox*VEB4*WL4*lamp*mup*(dVO3 + dVp)*Abs(dVO2)``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - M4 squared
+     - ``-Cox*WL4*mup*(dVO3 + dVp)**2``
+     - ``-Cox*WL4*mup*(dVO3 + dVp)**2``
+     - agrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - M4 squared, lambda part
+     - ``-Cox*WL4*lamp*mup*(VDD - VO2)*(dVO3 + dVp)**2``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - M2 channel length
+     - ``2*Cox*VEB2*WL2*lamn*mun*(dVO1 - dVO2)*(dVO1 - dVO2 + dVm2)``
+     - ``-2*Cox*VEB2*WL2*lamn*mun*(dVO1 - dVO2)*(dVO1 - dVO2 + dVm2)``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - M2 squared
+     - ``Cox*WL2*mun*(dVO1 - dVO2 + dVm2)**2``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - M2 squared, lambda part
+     - ``-Cox*WL2*lamn*mun*(VO1 - VO2)*(dVO1 - dVO2 + dVm2)**2``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K22
+     - mobility
+     - ``Id2*d2mun/mun - Id4*d2mup/mup + 2*dmun*(gm2*(-dVO1 + dVO2 - dVm2) + go2*(-dVO1 + dVO2))/mun - 2*dmup*(-dVO2*go4 + gm4*(-dVO3 - dVp))/mup``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - M2 channel length
+     - ``2*Cox*VEB2*WL2*lamn*mun*(dVO1 - dVO2)*(dVO1 - dVO2 + dVm2)``
+     - ``-2*Cox*VEB2*WL2*lamn*mun*(dVO1 - dVO2)*(dVO1 - dVO2 + dVm2)``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - M2 squared
+     - ``Cox*WL2*mun*(dVO1 - dVO2 + dVm2)**2``
+     - ``-Cox*WL2*mun*(dVO1 - dVO2 + dVm2)**2``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - M2 squared, lambda part
+     - ``-Cox*WL2*lamn*mun*(VO1 - VO2)*(dVO1 - dVO2 + dVm2)**2``
+     - ``Cox*WL2*lamn*mun*(VO1 - VO2)*(dVO1 - dVO2 + dVm2)**2``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - M3 channel length
+     - ``-2*Cox*VEB3*WL3*dVO1*lamn*mun*(dVO1 - dVm3)``
+     - ``2*Cox*VEB3*WL3*dVO1*lamn*mun*(dVO1 - dVm3)``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - M3 squared
+     - ``-Cox*WL3*mun*(dVO1 - dVm3)**2``
+     - ``Cox*WL2*mun*(dVO1 - dVm3)**2``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - M3 squared, lambda part
+     - ``-Cox*VO1*WL3*lamn*mun*(dVO1 - dVm3)**2``
+     - ``Cox*VO1*WL2*lamn*mun*(dVO1 - dVm3)**2``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(17) K23
+     - mobility
+     - ``Id2*d2mun/mun - Id3*d2mun/mun - 2*dmun*(dVO1*go3 + gm3*(dVO1 - dVm3))/mun + 2*dmun*(gm2*(-dVO1 + dVO2 - dVm2) + go2*(-dVO1 + dVO2))/mun``
+     - ``0``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(18)
+     - d2VO1/dT2, output conductances left out
+     - ``(K21*gm2*gm4 + K22*gm2*gm5 + K23*gm1*gm4 - K23*gm2*gm5)/(gm1*gm2*gm4 + gm1*gm3*gm4 - gm2*gm3*gm5)``
+     - ``(K21 + K22)/gm2``
+     - disagrees
+     - sympy and numeric evaluation
+   * - \(18)
+     - d2VO1/dT2 at the numeric point, V/K2
+     - ``-2.3152e-07``
+     - ``-4.6905e-07``
+     - disagrees
+     - Newton solve and finite differences
+   * - \(18)
+     - the same, derived K21 and K22 in (18)
+     - ``-2.3152e-07``
+     - ``1.1035e-07``
+     - disagrees
+     - Newton solve and finite differences
+   * - \(19)
+     - condition
+     - ``-WL4 + WL5``
+     - ``WL3 - WL4``
+     - disagrees
+     - sympy and numeric evaluation of the ratio
+   * - \(20)
+     - condition
+     - ``-VEB4*dVO2 + VEB5*dVO3``
+     - ``VEB4*Abs(dVO3) - VEB5*Abs(dVO2)``
+     - disagrees
+     - sympy and numeric evaluation of the ratio
+   * - \(21)
+     - condition
+     - ``-VEB1*WL1*dVO3*(dVO2 - dVm1) + VEB2*WL2*(dVO1 - dVO2)*(dVO1 - dVO2 + dVm2)``
+     - ``VEB1*WL1*dVO3*(dVO2 - dVm1) - VEB2*WL2*(dVO1 - dVO2)*(-dVO1 + dVO2 - dVm2)``
+     - disagrees
+     - sympy and numeric evaluation of the ratio
+
+The sections below take the disagreements one by one. The first four are the candidates found by
+reading the paper, and the rest came out of the derivation.
+
+2.1 Coefficient of Vm3 in (6)
+-----------------------------
+
+The derived coefficient of Vm3 in (6) is ``1 - q1``, with W1/L1 under the root, and the printed one
+is ``1 - sqrt((W2/L2)/(M W3/L3))``, which is ``1 - q3/sqrt(M)``. The derivation gives
+``VO1 = Vm3 + VEB3`` with ``VEB3 = q3 (Vm1 - Vm2 - Vm3)/(1 + q3 - q1)``, and collecting Vm3 leaves
+``(1 + q3 - q1) - q3 = 1 - q1`` over the denominator. The printed (8) carries ``1 - q1`` and so agrees
+with the derived (6) at equal thresholds, which the printed (6) does not. The corrected form is
+``VO1 = ((Vm1 - Vm2) q3 + Vm3 (1 - q1))/(1 + q3 - q1)``.
+
+A Newton solve of (1) to (4) at k1 = 1 uA/V2, k2 = k3 = 20 uA/V2, M = 1 and thresholds of 0.8 V
+gives VO1 = 1.123607 V and VO2 = 2.247214 V, where k is mun Cox W/(2L). The derived forms meet both
+within 1e-9 V, and the printed (6) gives 0 V. A second case with thresholds of 0.80, 0.83 and
+0.78 V, k3 = 30 uA/V2 and M = 2 gives VO1 = 1.271434 V against -0.227 V from the printed (6). The
+printed (7) meets both cases within 1e-9 V. A factor of 2 planted on the Vm3 term, or a sign
+swapped on q3 in the denominator or on the Vm2 term of (7), moves the result by more than 1 mV in
+both cases, so the test catches such an error.
+
+2.2 Channel-length factor of (13)
+---------------------------------
+
+The printed (13) writes the current of the PMOS device M4 with ``1 + lamn (VDD - VO2)``, and the
+derivation uses ``1 + lamp (VDD - VO2)``. The printed K22 itself carries lamp in its M4 term.
+Differentiating (13) as printed puts lamn into that term, as the row "(13) as printed" shows, so
+the printed K22 follows only from lamp. In block A the drain of M4 is the node X4 under the cascode
+M4C, so the factor of (13) stands for the cascoded branch as seen from VO2, whose lambda is much
+smaller than that of the bare PMOS device. The same holds for M5 under M5C in the factor of (11).
+The derivation decides that the factor belongs to the PMOS branch and multiplies VDD - VO2, and it
+does not give its value.
+
+2.3 Drain voltage in (15)
+-------------------------
+
+The printed (15) writes the channel-length factor of M3 as ``1 + lamn VO2``, and the derivation uses
+``1 + lamn VO1``, since the drain of the diode M3 is VO1. The printed (16) places go3 in the VO1
+column of row 3, and the printed K23 carries ``1 + lamn VO1`` in its last term, and both follow from
+VO1. Differentiating (15) as printed moves go3 into the VO2 column and gives ``gm2 + gm3 + go2`` and
+``-gm2 - go2 + go3`` for the first two entries of row 3, against the printed ``gm2 + gm3 + go2 + go3``
+and ``-gm2 - go2``.
+
+2.4 Squared PMOS terms and condition (19)
+-----------------------------------------
+
+The derived squared term of M5 in K21 is ``mup Cox (W5/L5) (dVO3 + dVp)**2``, and the printed one
+carries W3/L3. The squared term of M4 in K22 is ``-mup Cox (W4/L4) (dVO3 + dVp)**2`` in both. The
+pair cancels when W5/L5 = W4/L4, which is what the text states when it makes the PMOS mirror
+devices equal, while the printed (19) reads W3/L3 = W4/L4. The derived squared terms also carry the
+factors ``1 + lamp (VDD - VO3)`` and ``1 + lamp (VDD - VO2)``, which the printed K21 and K22 drop.
+With W4/L4 = W5/L5 these leave ``mup Cox (W4/L4) lamp (VO2 - VO3) (dVO3 + dVp)**2`` in K21 + K22. In
+block A this remainder scales with the lambda of the cascoded mirror branches.
+
+2.5 Output conductances in row 1 of (16)
+----------------------------------------
+
+The derived entry of row 1 in the VO3 column is ``gm5 + go1 + go5``, and the printed one is ``gm5``.
+The term go1 comes from the factor ``1 + lamn VO3`` of (12), and go5 from the factor of (11). The
+same matrix stands in (17). In block A go5 belongs to the cascoded input branch of the mirror.
+
+2.6 Mobility terms
+------------------
+
+The derived forcing terms carry the temperature derivatives of mun and mup, which the printed (16)
+and (17) leave out. The first-order terms are ``-Id1 dmun/mun + Id5 dmup/mup`` in K1,
+``Id2 dmun/mun - Id4 dmup/mup`` in K2 and ``(Id2 - Id3) dmun/mun`` in K3, and the table lists the
+second-order terms. The paper thus holds the mobilities fixed. In K3 and K23 both devices are NMOS,
+and the terms vanish on the solution of (14) and (15) and its first derivative, where Id2 = Id3. At
+the numeric point the mobility part of K23
+evaluates to zero within 1e-20 of that of K21. The mobility part of K21 is -2.04e-11 A/K2 there,
+against -1.32e-11 A/K2 for the whole of K21, so the printed K21 and K22 leave out terms as large as
+those they keep when mun and mup follow different powers of T.
+
+2.7 Absolute values in K21 and K22
+----------------------------------
+
+The printed channel-length terms of M5 and M4 carry the magnitudes of dVO3/dT and dVO2/dT, and the
+derivation gives the signed derivatives. Each derived term equals the printed one only where its
+derivative is not negative. At the numeric point dVO3/dT is +1.711 mV/K and dVO2/dT is -2.623 mV/K.
+
+2.8 Squared NMOS terms of K21 and K22
+-------------------------------------
+
+The derivation gives a squared term of M1 in K21, ``-mun Cox (W1/L1) (1 + lamn VO3) (dVO2 - dVm1)**2``,
+and one of M2 in K22, ``mun Cox (W2/L2) (1 + lamn (VO2 - VO1)) (dVO2 - dVO1 - dVm2)**2``. The printed
+K21 and K22 hold neither, and the conditions (19) to (21) do not address them.
+
+2.9 Sign of the M2 channel-length term of K22 and condition (21)
+----------------------------------------------------------------
+
+The derived channel-length term of M2 in K22 is
+``2 lamn mun Cox (W2/L2) VEB2 (dVO2 - dVO1 - dVm2) (dVO2 - dVO1)``, and the printed one ends in
+``(dVO1 - dVO2)``. Row 2 of (16) is (13) minus (14), so M2 enters K22 with the sign of the forcing
+of its own current, as the printed ``K2 = gm4 dVp - gm2 dVm2`` shows at first order. The condition
+drawn from the channel-length terms of M1 and M2 is then
+``(W1/L1) VEB1 (dVO2 - dVm1) dVO3 = (W2/L2) VEB2 (dVO2 - dVO1 - dVm2) (dVO2 - dVO1)``, and the printed
+(21) has ``(dVO1 - dVO2)`` as its last factor.
+
+2.10 Sign of K23 and W/L of its M3 squared term
+-----------------------------------------------
+
+Every term of the printed K23 has the opposite sign of the derived one. The printed K23 is the
+forcing of (14) minus (15), while row 3 of the printed (16) is (15) minus (14), as its
+``K3 = -gm2 dVm2 + gm3 dVm3`` confirms. The printed squared term of M3 also carries W2/L2 where the
+derivation gives W3/L3. The table lists the derived K23 term by term. At the numeric point, where
+M2 and M3 have equal size, threshold and current, the derived K23 is zero.
+
+2.11 Quadratic term (18)
+------------------------
+
+With the output conductances left out of the matrix, (17) gives
+``d2VO1 = (gm2 (gm4 K21 + gm5 K22) + (gm1 gm4 - gm2 gm5) K23)/(gm1 gm4 (gm2 + gm3) - gm2 gm3 gm5)``,
+and the printed (18) reads ``(K21 + K22)/gm2``. The two forms are equal only when gm1 = gm2 and
+gm4 = gm5. At the numeric point (17) gives -2.315e-7 V/K2, the printed (18) with the printed K21
+and K22 gives -4.691e-7 V/K2, and the printed (18) with the derived K21 and K22 gives
++1.104e-7 V/K2, of the opposite sign. K23 is zero there, so ``gm4 K21 + gm5 K22`` is the quantity to
+null at that point, with the weight ``gm2/(gm1 gm4 (gm2 + gm3) - gm2 gm3 gm5)`` in place of
+``1/gm2``.
+
+2.12 Condition (20)
+-------------------
+
+With W4/L4 = W5/L5 as corrected in 2.4, the channel-length terms of M5 and M4 cancel when
+``VEB5 dVO3 = VEB4 dVO2``, and the printed (20) reads ``VEB4 |dVO3| = VEB5 |dVO2|``. M4 and M5 share the gate VO3 and the source VDD,
+so VEB4 = VEB5 by (11) and (13), the swap of subscripts has no effect, and the derived condition
+becomes dVO3/dT = dVO2/dT. The printed condition asks only for equal magnitudes. At the numeric
+point the two derivatives have opposite signs, a case in which the printed condition can hold and
+the derived one cannot. Both terms of the condition are proportional to the lambda of the PMOS
+branches, which in block A is that of the cascoded mirror and much smaller than that of the bare
+device.
+
+3. Stage 1 against ngspice
+==========================
+
+Stage 1 (lirtas/squarelaw.py) solves the lambda set (11) to (15), with the corrections of section 2,
+for VO1, VO2, VO3, I1 and I2 with scipy.optimize.root. Its square-law parameters come from ngspice
+sweeps of the kit's 5 V devices at each device's own size, process corner and temperature: M1 as its
+chain of two 0.42/15 units in series, M2 and M3 with bulk on source, and one finger of the mirror at
+VSD of 0.4 to 0.8 V. Each device is fitted in saturation over the currents from a third to three
+times its working current, which a first pass over 0.1 to 10 uA gives. The cascodes hold VSD of M4
+and M5 near 0.4 V whatever VDD and VO3 do, so the lambda terms of (11) and (13) are taken at that
+VSD and cancel in I2/I1, which is the finger ratio a/b. The solver starts from the zero-lambda
+solution, sqrt(I1) (s1 - m s2 - m s3) = Vm2 + Vm3 - Vm1, and reports no on state where the
+left-hand factor or the threshold sum is not positive.
+
+The fits at tt are listed below, from ``lirtas squarelaw tsense_n --temp T`` (2026-12-24). The fit
+error is the largest relative error of the square law over the points fitted. M2 and M3 have one
+size and their bulk on source, so their fits agree.
+
+=======  =========  ========  ==========  ============  ============  ==========
+device   T (C)      W/L       Vth (V)     muCox (uA/V2) lambda (1/V)  fit error
+=======  =========  ========  ==========  ============  ============  ==========
+M1       -20        0.0140    0.8363      96.20         0.0012        1.10 %
+M2, M3   -20        0.4000    0.8335      99.21         0.0243        2.25 %
+M4       -20        0.5000    1.0391      36.85         0.0399        1.34 %
+M1       27         0.0140    0.7708      74.61         0.0011        0.81 %
+M2, M3   27         0.4000    0.7621      72.42         0.0235        4.23 %
+M4       27         0.5000    0.9539      29.81         0.0472        3.54 %
+M1       100        0.0140    0.6654      53.29         0.0013        0.58 %
+M2, M3   100        0.4000    0.6392      43.48         0.0223        7.37 %
+M4       100        0.5000    0.8104      19.82         0.0518        8.09 %
+=======  =========  ========  ==========  ============  ============  ==========
+
+Stage 1 and an ngspice operating point of the committed netlist at the start point are compared
+below at 3.3 V, from ``lirtas squarelaw tsense_n --compare tt,ss,ff,sf,fs`` (2026-12-24). The
+ngspice side is the op report of ``lirtas op``, seeded with the stage-1 solution, and I1 is the
+drain current of M1. Each error is stage 1 less ngspice.
+
+======  =====  ==================  ==================  ==================  ====================
+corner  T (C)  VO1 (V), err (mV)   VO2 (V), err (mV)   VO3 (V), err (mV)   I1 (nA), err (%)
+======  =====  ==================  ==================  ==================  ====================
+tt      -20    1.0723, -0.9        2.1447, -1.8        2.0119, +0.9        1158.6, -0.54
+tt      27     0.9915, -2.5        1.9830, -5.0        2.1193, +2.6        771.0, -1.03
+tt      100    0.8589, -5.8        1.7177, -11.7       2.2829, +6.6        415.3, -2.44
+ss      -20    1.0935, +1.9        2.1870, +3.8        1.9832, +0.1        1022.8, +0.27
+ss      27     1.0149, -0.1        2.0298, -0.1        2.0882, +1.8        690.5, -0.26
+ss      100    0.8855, -3.9        1.7710, -7.7        2.2486, +5.6        381.3, -1.66
+ff      -20    1.0488, -3.7        2.0976, -7.3        2.0432, +2.0        1280.9, -1.36
+ff      27     0.9659, -4.8        1.9317, -9.6        2.1529, +3.4        841.0, -1.80
+ff      100    0.8300, -7.7        1.6601, -15.4       2.3193, +7.0        442.1, -3.21
+sf      -20    0.9870, -1.2        1.9739, -2.5        1.9464, +1.4        999.7, -0.55
+sf      27     0.9050, -3.0        1.8099, -6.1        2.0541, +3.4        654.6, -1.23
+sf      100    0.7690, -6.9        1.5379, -13.8       2.2196, +8.0        338.9, -3.09
+fs      -20    1.1572, -0.5        2.3144, -1.1        2.0783, +0.4        1323.5, -0.49
+fs      27     1.0774, -2.0        2.1549, -3.9        2.1856, +1.9        892.8, -0.91
+fs      100    0.9475, -5.0        1.8950, -10.0       2.3478, +4.9        495.8, -1.98
+======  =====  ==================  ==================  ==================  ====================
+
+The errors stay within 7.7 mV on VO1, 15.4 mV on VO2, 8.0 mV on VO3 and 3.2 % on I1, and grow with
+temperature as the fit error does, because at 100 C M2 and M3 run closer to moderate inversion
+(VGS - Vth of 0.146 V at tt). Stage 1 places VO3 high at every point, and VO2 low at every point
+but ss at -20 C. This is close enough to seed an operating point into the on state, which is its
+use, and too coarse to replace ngspice for INL, which needs microvolts.
+
+4. Seeds of the tool's operating points
+=======================================
+
+Every operating point that the tool runs is seeded with the stage-1 solution of its corner,
+temperature and supply, as nodesets of OUT, VO2 and VO3. A point whose supply current is below
+20 nA or whose OUT is below 0.3 V is reported as the zero state, with no figure. Without the
+injector MSI and without nodesets, the op of the core at tt, 100 C and 3.0 V lands in the zero
+state (0.023 nA, OUT 0.087 V), and so it does at ss, ff and sf at 100 C, 3.0 V. With the stage-1
+seed the same core comes up at every corner at 100 C, 3.0 V. tests/test_squarelaw.py holds both
+results at tt.

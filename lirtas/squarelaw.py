@@ -1,0 +1,347 @@
+# ==============================================================================
+#  squarelaw.py    stage 1: square-law core solution with lambda
+# ==============================================================================
+
+import math
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares, root
+
+from . import InputError
+from . import spice
+from .sizes import load
+from .topology import mirror, units
+
+# ------------------------------------------------------------------------------
+#  Fit set-up
+# ------------------------------------------------------------------------------
+
+# Sweeps in V; each device is fitted in saturation around its own current.
+GATE_SWEEP   = (0.4, 3.3, 0.01)
+DRAIN_STEPS  = (0.6, 1.2, 1.8, 2.4, 3.0)
+SAT_MARGIN   = 0.1       # V of VDS above the fitted overdrive
+CURRENT_SPAN = 3.0       # fit window, I/3 to 3 I around the working current
+FIRST_WINDOW = (0.1e-6, 10e-6)
+
+# The cascodes hold VSD of M4 and M5 near this value, whatever VDD and VO3 do.
+MIRROR_VSD = 0.4
+
+CORE = ("M1", "M2", "M3")
+
+
+class NoOnState(Exception):
+    """The square-law loop has no non-zero operating point."""
+
+
+class FitError(spice.SimulationError):
+    """The sweeps do not hold enough saturated points to fit."""
+
+
+@dataclass
+class Fit:
+    device: str
+    kind: str
+    vth: float           # V, magnitude
+    mu_cox: float        # A/V^2
+    lam: float           # 1/V
+    w_over_l: float
+    error: float         # largest relative current error in the window
+    points: int
+
+    @property
+    def k(self):
+        return self.mu_cox * self.w_over_l / 2
+
+    def current(self, vgs, vds):
+        over = np.maximum(np.asarray(vgs) - self.vth, 0.0)
+        return self.k * over ** 2 * (1 + self.lam * np.asarray(vds))
+
+
+@dataclass
+class Solution:
+    vo1: float
+    vo2: float
+    vo3: float
+    i1: float
+    i2: float
+    vdd: float
+
+
+# ------------------------------------------------------------------------------
+#  Device sweeps in ngspice
+# ------------------------------------------------------------------------------
+
+def fitted_devices(block, devices):
+    """Units of M1, M2, M3 and one mirror finger, keyed by device name."""
+    out, inp, _, _ = mirror(block)
+    found = {}
+    for instance, kind, w, l, *_ in units(block, devices):
+        name = instance.rsplit("_", 1)[0] if instance not in devices else instance
+        if name in CORE or name == out:
+            found.setdefault(name, []).append((kind, w, l))
+    # one finger of the mirror stands for every finger of M4 and M5
+    found[out] = found[out][:1]
+    return found
+
+
+def sweep_deck(found, process, temp):
+    """One deck: NMOS chains on a shared gate and drain sweep, then the PMOS finger."""
+    lines = [f"* square-law fit sweeps\n{spice.header(process, temp)}",
+             "Vg g 0 1.0", "Vd d 0 1.0", "Vsp sp 0 3.3", "Vgp gp 0 2.3", "Vdp dp 0 2.9"]
+    nfets, pfets = [], []
+    for name, chain in found.items():
+        kind = chain[0][0]
+        meter = name.lower()
+        if kind == "nfet":
+            lines.append(f"V{meter} d d{meter} 0")
+            nodes = [f"d{meter}"] + [f"{meter}s{k}" for k in range(1, len(chain))] + ["0"]
+            for k, (_, w, l) in enumerate(chain):
+                lines.append(f"X{meter}u{k} {nodes[k]} g {nodes[k + 1]} 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}")
+            nfets.append(meter)
+        else:
+            _, w, l = chain[0]
+            lines.append(f"V{meter} d{meter} dp 0")
+            lines.append(f"X{meter}u0 d{meter} gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}")
+            pfets.append(meter)
+    start, stop, step = GATE_SWEEP
+    low, high = min(DRAIN_STEPS), max(DRAIN_STEPS)
+    drain_step = DRAIN_STEPS[1] - DRAIN_STEPS[0]
+    vectors = " ".join(f"i(v{meter})" for meter in nfets)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc Vg {start} {stop} {step} Vd {low} {high} {drain_step}",
+              f"wrdata nfet.txt {vectors}"]
+    if pfets:
+        # source at 3.3 V; gate swept down, drain at VSD = MIRROR_VSD and above
+        vectors = " ".join(f"i(v{meter})" for meter in pfets)
+        lines += [f"dc Vgp {3.3 - start} {3.3 - stop} {-step} Vdp {3.3 - MIRROR_VSD} {3.3 - MIRROR_VSD - 0.4} -0.2",
+                  f"wrdata pfet.txt {vectors}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_table(path, names):
+    """Columns of a wrdata file with its vector names in the first line."""
+    if not path.is_file():
+        raise spice.SimulationError(f"ngspice wrote no {path.name}")
+    rows = path.read_text().split("\n")
+    header = rows[0].split()
+    try:
+        data = np.array([[float(value) for value in row.split()] for row in rows[1:] if row.strip()])
+    except ValueError:
+        raise spice.SimulationError(f"{path.name}: a value does not parse") from None
+    wanted = {}
+    for name in names:
+        key = f"i(v{name})"
+        if key not in header or data.ndim != 2 or data.shape[1] != len(header):
+            raise spice.SimulationError(f"{path.name}: no column {key}")
+        wanted[name] = data[:, header.index(key)]
+    return data[:, 0], wanted
+
+
+def sweeps(found, process, temp):
+    """{device: (vgs, vds, id)} from one ngspice run, magnitudes for the PMOS."""
+    with tempfile.TemporaryDirectory(prefix="lirtas-fit-") as folder:
+        folder = Path(folder)
+        spice.run(sweep_deck(found, process, temp), folder)
+        nfets = [name.lower() for name, chain in found.items() if chain[0][0] == "nfet"]
+        pfets = [name.lower() for name, chain in found.items() if chain[0][0] == "pfet"]
+        gate, currents = read_table(folder / "nfet.txt", nfets)
+        result = {}
+        start, stop, step = GATE_SWEEP
+        per_drain = round((stop - start) / step) + 1
+        drains = np.repeat(np.array(DRAIN_STEPS), per_drain)
+        for name in nfets:
+            if len(gate) != len(drains):
+                raise spice.SimulationError(f"nfet sweep has {len(gate)} points, not {len(drains)}")
+            result[name.upper()] = (gate, drains, currents[name])
+        if pfets:
+            gate_p, currents_p = read_table(folder / "pfet.txt", pfets)
+            vsd = MIRROR_VSD + 0.2 * np.arange(3)
+            drains_p = np.repeat(vsd, per_drain)
+            if len(gate_p) != len(drains_p):
+                raise spice.SimulationError(f"pfet sweep has {len(gate_p)} points, not {len(drains_p)}")
+            for name in pfets:
+                result[name.upper()] = (3.3 - gate_p, drains_p, currents_p[name])
+    return result
+
+
+# ------------------------------------------------------------------------------
+#  Fit
+# ------------------------------------------------------------------------------
+
+def fit(name, kind, w_over_l, vgs, vds, current, window):
+    """Threshold, mu Cox and lambda from the saturated points inside the current window."""
+    vgs, vds, current = map(np.asarray, (vgs, vds, current))
+    low, high = window
+    chosen = (current >= low) & (current <= high)
+    if chosen.sum() < 6:
+        raise FitError(f"{name}: fewer than six sweep points carry {low:.3g} to {high:.3g} A")
+
+    def model(params, mask):
+        vth, mu_cox, lam = params
+        over = np.maximum(vgs[mask] - vth, 1e-6)
+        return mu_cox * w_over_l / 2 * over ** 2 * (1 + lam * vds[mask])
+
+    # threshold guess from the points at the highest drain step, the most saturated
+    highest = chosen & (vds == vds[chosen].max())
+    if highest.sum() < 3:
+        raise FitError(f"{name}: fewer than three sweep points at the highest drain step carry {low:.3g} to {high:.3g} A")
+    slope, intercept = np.polyfit(vgs[highest], np.sqrt(current[highest]), 1)
+    guess = [-intercept / slope, 2 * slope ** 2 / w_over_l, 0.01]
+    saturated = highest
+    for _ in range(4):
+        done = least_squares(lambda p: model(p, saturated) / current[saturated] - 1, guess,
+                             bounds=([0.0, 1e-9, -0.5], [3.0, 1e-2, 0.5]))
+        guess = list(done.x)
+        saturated = chosen & (vds >= vgs - guess[0] + SAT_MARGIN)
+        if saturated.sum() < 6:
+            raise FitError(f"{name}: fewer than six saturated sweep points carry {low:.3g} to {high:.3g} A")
+    error = float(np.max(np.abs(model(guess, saturated) / current[saturated] - 1)))
+    return Fit(name, kind, guess[0], guess[1], guess[2], w_over_l, error, int(saturated.sum()))
+
+
+def ratio(chain):
+    """W/L of a series chain of equal units."""
+    _, w, l = chain[0]
+    return w / (l * len(chain))
+
+
+def fit_all(found, data, windows):
+    return {name: fit(name, chain[0][0], ratio(chain), *data[name], windows[name]) for name, chain in found.items()}
+
+
+# ------------------------------------------------------------------------------
+#  Solution of (11) to (15)
+# ------------------------------------------------------------------------------
+
+def closed_start(fits, m_ratio):
+    """Zero-lambda solution; sqrt(I1) from x (s1 - m s2 - m s3) = Vm2 + Vm3 - Vm1."""
+    s1, s2, s3 = (1 / math.sqrt(fits[name].k) for name in CORE)
+    m = math.sqrt(m_ratio)
+    span = s1 - m * (s2 + s3)
+    drive = fits["M2"].vth + fits["M3"].vth - fits["M1"].vth
+    if span <= 0 or drive <= 0:
+        raise NoOnState(f"no non-zero operating point: s1 = {s1:.4g} against m (s2 + s3) = "
+                        f"{m * (s2 + s3):.4g}, Vm2 + Vm3 - Vm1 = {drive:.4g} V")
+    x = drive / span
+    vo2 = fits["M1"].vth + x * s1
+    vo1 = fits["M3"].vth + m * x * s3
+    return vo1, vo2, x * x, m_ratio * x * x
+
+
+def solve(fits, fingers, vdd, out_name="M4"):
+    """VO1, VO2, VO3, I1, I2 of equations (11) to (15), with the mirror's VSD held by its cascodes.
+
+    As corrected in doc/sizing.rst: lambda_p for M4 and M5, and VO1 as the drain of M3.
+    fingers is (a, b), the drawn fingers of M4 and M5, each of the fitted finger's size.
+    """
+    p = fits[out_name]
+    a, b = fingers
+    m_ratio = a / b
+    k5 = p.k * b
+    k4 = p.k * a
+    n1, n2, n3 = (fits[name] for name in CORE)
+    vo1, vo2, i1, i2 = closed_start(fits, m_ratio)
+    vo3 = vdd - p.vth - math.sqrt(i1 / k5)
+    scale = 1e-6
+
+    def residuals(x):
+        vo1, vo2, vo3, i1, i2 = x[0], x[1], x[2], x[3] * scale, x[4] * scale
+        sg = vdd - vo3 - p.vth
+        return [
+            (k5 * sg ** 2 * (1 + p.lam * MIRROR_VSD) - i1) / scale,                                # (11)
+            (n1.k * (vo2 - n1.vth) ** 2 * (1 + n1.lam * vo3) - i1) / scale,                        # (12)
+            (k4 * sg ** 2 * (1 + p.lam * MIRROR_VSD) - i2) / scale,                                # (13)
+            (n2.k * (vo2 - vo1 - n2.vth) ** 2 * (1 + n2.lam * (vo2 - vo1)) - i2) / scale,          # (14)
+            (n3.k * (vo1 - n3.vth) ** 2 * (1 + n3.lam * vo1) - i2) / scale,                        # (15)
+        ]
+
+    done = root(residuals, [vo1, vo2, vo3, i1 / scale, i2 / scale], method="hybr", options={"xtol": 1e-13})
+    vo1, vo2, vo3, i1, i2 = done.x[0], done.x[1], done.x[2], done.x[3] * scale, done.x[4] * scale
+    if not done.success or max(abs(value) for value in residuals(done.x)) > 1e-9:
+        raise NoOnState(f"the five-equation set did not converge: {done.message}")
+    # every square term on its conducting branch
+    if not (i1 > 0 and i2 > 0 and vo2 - n1.vth > 0 and vo1 - n3.vth > 0 and vo2 - vo1 - n2.vth > 0
+            and vdd - vo3 - p.vth > 0):
+        raise NoOnState("the five-equation set settled off the conducting branch of a device")
+    return Solution(vo1, vo2, vo3, i1, i2, vdd)
+
+
+# ------------------------------------------------------------------------------
+#  Stage 1 of a block
+# ------------------------------------------------------------------------------
+
+def drawn_fingers(block, devices):
+    """(a, b): drawn fingers of M4 and M5, halves counted where both counts are odd."""
+    out, inp, _, _ = mirror(block)
+    names = [unit[0] for unit in units(block, devices)]
+    return tuple(sum(1 for name in names if name.rsplit("_", 1)[0] == device) for device in (out, inp))
+
+
+def stage1(block, devices, process="tt", temp=27.0, vdd=3.3):
+    """Fits at the working currents and the solution: (fits, solution)."""
+    found = fitted_devices(block, devices)
+    data = sweeps(found, process, temp)
+    fingers = drawn_fingers(block, devices)
+    out = mirror(block)[0]
+
+    # first pass over a wide window, then refit around the currents it gives
+    fits = fit_all(found, data, {name: FIRST_WINDOW for name in found})
+    first = solve(fits, fingers, vdd, out)
+    working = {"M1": first.i1, "M2": first.i2, "M3": first.i2, out: first.i1 / fingers[1]}
+    windows = {name: (current / CURRENT_SPAN, current * CURRENT_SPAN) for name, current in working.items()}
+    fits = fit_all(found, data, windows)
+    return fits, solve(fits, fingers, vdd, out)
+
+
+def nodeset(solution):
+    """Nodesets of the block's loop nodes for a deck with the block as Xdut."""
+    return (f".nodeset v(out)={solution.vo1:.4f} v(xdut.vo2)={solution.vo2:.4f} "
+            f"v(xdut.vo3)={solution.vo3:.4f}")
+
+
+def table(block, sizes, process, temp, vdd):
+    name, devices = load(sizes)
+    if name != block:
+        raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
+    fits, solution = stage1(block, devices, process, temp, vdd)
+    lines = [f"{block} stage 1 at {process}, {temp:g} C, {vdd:g} V, from {sizes}",
+             f"{'device':8s} {'W/L':>9s} {'Vth V':>7s} {'muCox uA/V2':>12s} {'lambda 1/V':>11s} {'fit error':>10s} {'points':>7s}"]
+    for fit in fits.values():
+        lines.append(f"{fit.device:8s} {fit.w_over_l:9.4f} {fit.vth:7.4f} {fit.mu_cox * 1e6:12.3f} {fit.lam:11.4f} "
+                     f"{fit.error * 100:9.2f}% {fit.points:7d}")
+    lines += ["", f"VO1 {solution.vo1:.4f} V  VO2 {solution.vo2:.4f} V  VO3 {solution.vo3:.4f} V  "
+                  f"I1 {solution.i1 * 1e9:.1f} nA  I2 {solution.i2 * 1e9:.1f} nA"]
+    return "\n".join(lines), fits, solution
+
+
+# ------------------------------------------------------------------------------
+#  Against ngspice
+# ------------------------------------------------------------------------------
+
+def compare(block, sizes, corners, temps, vdd=3.3):
+    """Rows of (corner, temp, stage 1, ngspice) with VO1, VO2, VO3 and I1 of each."""
+    from .oppoint import branches, measure
+
+    _, devices = load(sizes)
+    rows = []
+    for corner in corners:
+        for temp in temps:
+            _, solution = stage1(block, devices, corner, temp, vdd)
+            nodes, result = measure(block, corner, temp, vdd, sizes=sizes)
+            simulated = (nodes["out"], nodes["vo2"], nodes["vo3"], branches(nodes, result)["i1"])
+            rows.append((corner, temp, (solution.vo1, solution.vo2, solution.vo3, solution.i1), simulated))
+    return rows
+
+
+def comparison_table(rows):
+    lines = [f"{'corner':6s} {'T C':>5s}  {'VO1 s1/ng/err mV':>24s}  {'VO2 s1/ng/err mV':>24s}  "
+             f"{'VO3 s1/ng/err mV':>24s}  {'I1 s1/ng nA, err %':>24s}"]
+    for corner, temp, model, simulated in rows:
+        cells = [f"{m:.4f} {s:.4f} {(m - s) * 1e3:+6.1f}" for m, s in zip(model[:3], simulated[:3])]
+        cells.append(f"{model[3] * 1e9:.1f} {simulated[3] * 1e9:.1f} {(model[3] / simulated[3] - 1) * 100:+5.2f}")
+        lines.append(f"{corner:6s} {temp:5g}  " + "  ".join(f"{cell:>24s}" for cell in cells))
+    return "\n".join(lines)

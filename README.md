@@ -40,7 +40,7 @@ The folders follow the flow.
 
 | folder        | content                                                               |
 |---------------|-----------------------------------------------------------------------|
-| lirtas/       | the sizing tool: size tables, topology, netlister, op report          |
+| lirtas/       | the sizing tool: size tables, topology, netlister, op report, stage 1 |
 | blocks/NAME/  | start.toml and the generated NAME.spice                               |
 | benches/NAME/ | ngspice bench decks of sign-off                                       |
 | layout/       | Python that writes the Magic Tcl of each block                        |
@@ -60,6 +60,11 @@ its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversi
 and netlists those tables under build/cases/, and `signoff run signoff/tsense_n_mirror.toml --only
 drc,lvs -D case=mirror_2_1` checks one of them. `make rules` runs rules/guard_ring.py on the layout of
 block A, which fails unless every guard ring is closed and every transistor lies inside one.
+`lirtas squarelaw tsense_n --corner tt --temp 27` runs stage 1 of the sizing. It fits the square law
+of M1, M2, M3 and a mirror finger to ngspice sweeps and prints the fits and the solution of the
+core, VO1, VO2, VO3, I1 and I2. With `--compare tt,ss,ff,sf,fs` it prints that solution beside
+ngspice at each corner and at -20, 27 and 100 C. `python -m lirtas.closedform` prints the
+zero-lambda closed forms and second-order terms of the paper beside their derivation.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c.
