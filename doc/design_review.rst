@@ -60,8 +60,16 @@ The findings of the ordinary-operation pass are listed below.
        edge cases test_current_floor and test_startup_current_floor_late (19 and 21 nA).
    * - O5
      - medium
-     - Not built yet.
-     - lirtas:engine, lirtas:derivatives.
+     - The engine takes every first and second partial of each device current numerically from
+       ngspice runs of the device alone at its operating point (1 mV and 1 C central differences),
+       the cascoded pairs as one device each. The square-law forms of K21 to K23 as printed are
+       evaluated beside them with the stage-1 fits.
+     - ``lirtas engine tsense_n --temp 27|80`` of 2026-12-24 (doc/sizing.rst, section 5): the
+       engine meets central differences of OUT within 0.29 % (27 C) and 0.84 % (80 C) on the
+       second derivative, while the printed K21 and K22 come out with the wrong sign and a sixth
+       to a quarter of the size, because they hold the mobilities fixed. tests/test_engine.py:
+       test_derivative_check_at_the_start_point, test_linear_system_by_hand,
+       test_nonlinear_system_against_newton_solutions.
 
 3. Limits, errors and mode changes
 ==================================
@@ -173,8 +181,14 @@ The finding below came from reading the fixed plan against a sized point.
      - test, run or pending row
    * - R1
      - medium
-     - Not built yet.
-     - lirtas:derivatives.
+     - The 10 % check of the second derivative is made at the start point, and the engine prints
+       its absolute error in uV/C2 beside it, for the engine and searched points to be held to
+       10 % of the start point's value (0.148 uV/C2 at 27 C, 0.236 uV/C2 at 80 C). The check fails
+       when the tempsweep noise estimate is above 0.1 uV.
+     - ``lirtas engine tsense_n --temp 27|80`` of 2026-12-24: absolute errors of 0.0043 and
+       0.0198 uV/C2 (doc/sizing.rst, section 5). tests/test_engine.py:
+       test_check_limit_in_both_directions, test_noise_above_the_bound_fails_the_check. Holding
+       the searched point to the absolute figure waits for the search (lirtas:search).
 
 6. Cases of the second review
 =============================

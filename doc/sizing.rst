@@ -1,6 +1,6 @@
-=======================
-lirtas sizing, stage 1
-=======================
+==============================
+lirtas sizing, stages 1 and 2
+==============================
 
 1. Scope
 ========
@@ -10,7 +10,9 @@ Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Com
 Zhao, Lee, Peterson, Geiger and Chen. In the circuit of this project M1 sets I1 from VO2, the stack
 of M2 over M3 carries I2, and the PMOS mirror of M5 and M4 gives I2 = M I1. This document lists
 where the derivation in lirtas/closedform.py and the printed equations of Sections II and III of the
-paper agree, where they disagree, and the corrected form of each disagreement.
+paper agree, where they disagree, and the corrected form of each disagreement. It then gives stage
+1 against ngspice, the seeds of the tool's operating points, stage 2 (the engine of temperature
+derivatives) with its check, and the ngspice sessions that the search will run in.
 
 2. Closed forms and second-order terms
 ======================================
@@ -633,3 +635,89 @@ injector MSI and without nodesets, the op of the core at tt, 100 C and 3.0 V lan
 state (0.023 nA, OUT 0.087 V), and so it does at ss, ff and sf at 100 C, 3.0 V. With the stage-1
 seed the same core comes up at every corner at 100 C, 3.0 V. tests/test_squarelaw.py holds both
 results at tt.
+
+5. Stage 2, the engine
+======================
+
+The engine (lirtas/engine.py) differentiates the core's three current balances, rows (12) - (11),
+(13) - (14) and (15) - (14), twice in temperature. Each device current is a function of its gate
+and drain voltages and of T, taken numerically from ngspice runs of the device alone at the
+operating point of the block: central differences with steps of 1 mV and 1 C, 19 operating points
+per device, so the partials hold in moderate inversion and carry the mobility terms that the
+printed forms leave out. M1 is its chain of units. M4 with M4C, and M5 with M5C, are each one device,
+the pair with its cascode gate held at the VBP of the operating point. The operating point itself
+comes from ``lirtas op``, seeded by stage 1. The engine builds the 3x3 matrix of (16) from the
+first partials and solves (16) and (17) for the first and second derivatives of VO1, VO2 and VO3.
+Its matrix is the derived one of section 2, with go1 and go5 in row 1.
+
+The engine is held against central differences of OUT over temperature, with a step of 2 C, from
+one seeded dc sweep of the block at the options line. The check fails outright when the noise
+estimate of the tempsweep bench on the same netlist is above its 0.1 uV bound. The results at the
+start point and tt are listed below, from ``lirtas engine tsense_n --temp T`` (2026-12-24). The
+tempsweep noise estimate was 0.0028 uV.
+
+=========  ==========  =============  =============  =========  ==============
+T (C)      quantity    engine         ngspice        error      absolute error
+=========  ==========  =============  =============  =========  ==============
+27         dVO1/dT     -1.7502 mV/C   -1.7497 mV/C   +0.03 %    -0.0005 mV/C
+27         d2VO1/dT2   -1.4807 uV/C2  -1.4764 uV/C2  +0.29 %    -0.0043 uV/C2
+80         dVO1/dT     -1.8499 mV/C   -1.8491 mV/C   +0.04 %    -0.0008 mV/C
+80         d2VO1/dT2   -2.3403 uV/C2  -2.3601 uV/C2  -0.84 %    +0.0198 uV/C2
+=========  ==========  =============  =============  =========  ==============
+
+Every figure is within the 10 % of the check. Ten percent of the start point's second derivative
+is 0.148 uV/C2 at 27 C and 0.236 uV/C2 at 80 C. The sizing drives the second derivative towards
+zero, where a relative error means little, so at the engine and searched points the engine prints
+its absolute error, as in the last column, to be held to those two values.
+
+The second-order forcing of the engine is compared below with the square-law forms of K21, K22
+and K23 as printed in the paper, each term evaluated with the stage-1 fit of the device it names,
+the overdrive of the operating point, the threshold slopes of the device runs and the engine's own
+first derivatives (same runs, 27 C).
+
+=======  ==============  =====================  =======================================
+term     engine (A/C2)   printed form (A/C2)    largest printed terms
+=======  ==============  =====================  =======================================
+K21      -1.398e-11      +2.276e-12             M5 squared, M5 channel length
+K22      +2.042e-11      -5.395e-12             M4 squared, M4 channel length
+K23      -1.302e-15      +9.006e-16             M2 and M3 squared, which cancel
+=======  ==============  =====================  =======================================
+
+The printed forms of K21 and K22 have the wrong sign and a sixth to a quarter of the size. They hold the
+mobilities fixed, and the mobility terms of section 2.6 outweigh the terms that they keep, so the
+square-law forms cannot steer the search, while the engine's numeric terms can. K21 + K22 is
++6.45e-12 A/C2 at 27 C and +6.61e-12 A/C2 at 80 C. The conditions (19) to (21), evaluated on the
+same point, are listed below as left side less right side.
+
+=========  ==================  ==================  ===========================================
+condition  printed form        derived form        note
+=========  ==================  ==================  ===========================================
+(19)       -0.60               0                   W3/L3 = 0.4 against W4/L4 = 1.0; M4 = M5
+(20)       -2.77e-4 V2/C       +1.31e-3 V2/C       dVO3/dT and dVO2/dT have opposite signs
+(21)       -4.25e-9 V3/C2      +1.64e-7 V3/C2      the printed sign of the M2 term is flipped
+=========  ==================  ==================  ===========================================
+
+6. Sessions
+===========
+
+The search evaluates many sizes of one circuit, so the tool keeps one ngspice process alive per
+process corner (lirtas/session.py), which loads the models once. The block netlist goes in with the
+W and L of each device as parameters, and each evaluation sends the sizes with ``alterparam``,
+snapped to the 5 nm grid, then ``reset``, the temperature and supply, and the deck's control
+commands. A session whose process has died, or whose answer lacks its end marker, an asked-for
+figure or is an ngspice error, is restarted once with the same sizes, and then fails the evaluation
+with its reason. A change of finger count changes the netlist, not a parameter, and needs a new
+session.
+
+The cost of the tempsweep bench at tt in a session and in fresh batch runs is listed below, from
+``taskset -c 4 .venv/bin/python benchmarks/session_cost.py`` (2026-12-24, five runs, with another
+ngspice job on other cores). Both gave the same slope_mv_c to the digits printed.
+
+==========================  ================
+measure                     time
+==========================  ================
+model load of the session   4.47 s
+session, per evaluation     0.23 s (median)
+fresh batch run             5.23 s (median)
+==========================  ================
+

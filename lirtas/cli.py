@@ -45,10 +45,30 @@ def squarelaw(args):
     return 0
 
 
+def engine(args):
+    from .sizes import source
+    from .engine import report
+    text, _, checks = report(args.block, args.sizes or source(args.block), args.corner, args.temp, args.vdd,
+                             with_check=not args.no_check)
+    print(text)
+    return 0 if checks is None or all(row.passed for row in checks) else 1
+
+
 def times(args):
     from .runtimes import table
     print(table(args.folder))
     return 0
+
+
+def point(commands, name, about):
+    """A verb on one block at one corner, temperature and supply."""
+    one = commands.add_parser(name, help=about)
+    one.add_argument("block")
+    one.add_argument("--sizes", help="size table (default: sizes.toml, else start.toml)")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--temp", type=float, default=27.0)
+    one.add_argument("--vdd", type=float, default=3.3)
+    return one
 
 
 def main(argv=None):
@@ -59,22 +79,15 @@ def main(argv=None):
     one.add_argument("--out", help="write here instead (the build copy that sign-off compares)")
     one.add_argument("--sizes", help="size table (default: sizes.toml, else start.toml)")
     one.set_defaults(run=netlist)
-    one = commands.add_parser("op", help="operating point of every device at one condition")
-    one.add_argument("block")
-    one.add_argument("--corner", default="tt")
-    one.add_argument("--temp", type=float, default=27.0)
-    one.add_argument("--vdd", type=float, default=3.3)
-    one.add_argument("--sizes", help="size table to netlist and measure instead of the committed netlist")
+    one = point(commands, "op", "operating point of every device at one condition")
     one.set_defaults(run=oppoint)
-    one = commands.add_parser("squarelaw", help="stage 1: square-law fits and the core solution")
-    one.add_argument("block")
-    one.add_argument("--sizes", help="size table (default: sizes.toml, else start.toml)")
-    one.add_argument("--corner", default="tt")
-    one.add_argument("--temp", type=float, default=27.0)
-    one.add_argument("--vdd", type=float, default=3.3)
+    one = point(commands, "squarelaw", "stage 1: square-law fits and the core solution")
     one.add_argument("--compare", metavar="CORNERS", help="against ngspice at these corners, with commas between them")
     one.add_argument("--temps", type=float, nargs="+", default=[-20.0, 27.0, 100.0], help="temperatures of --compare")
     one.set_defaults(run=squarelaw)
+    one = point(commands, "engine", "stage 2: temperature derivatives of the core and their check")
+    one.add_argument("--no-check", action="store_true", help="leave out the finite-difference check")
+    one.set_defaults(run=engine)
     one = commands.add_parser("times", help="check and bench times of a sign-off run folder")
     one.add_argument("folder", help="build/signoff/NAME")
     one.set_defaults(run=times)

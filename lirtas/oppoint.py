@@ -15,7 +15,7 @@ from . import spice, squarelaw
 from .sizes import load, source
 from .topology import units
 
-QUANTITIES = ("id", "vgs", "vds", "vth", "vdsat")
+QUANTITIES = ("id", "vgs", "vds", "vth", "vdsat", "gm", "gds", "gmbs")
 SATURATION_MARGIN = 0.05     # V above VDSAT
 M1_HEADROOM       = 0.2      # V above Vov1 at the drain of M1
 STRONG_INVERSION  = 0.1      # V of VGS - Vth for M2 and M3
@@ -36,6 +36,9 @@ class Unit:
     vds: float
     vth: float
     vdsat: float
+    gm: float = 0.0
+    gds: float = 0.0
+    gmbs: float = 0.0
 
     @property
     def overdrive(self):

@@ -1,0 +1,202 @@
+# ==============================================================================
+#  test_engine.py    stage 2 system, partials and derivative check
+# ==============================================================================
+
+import numpy as np
+import pytest
+from scipy.optimize import fsolve
+
+from lirtas import ROOT, spice
+from lirtas import engine
+from lirtas.engine import (DEVICES, DRAIN, GATE, ROWS, STENCIL, Check, Partials, check, solve)
+from lirtas.sizes import load
+
+START = ROOT / "blocks/tsense_n/start.toml"
+
+
+def flat(**values):
+    base = dict(i=1e-6, x=0.0, y=0.0, t=0.0, xx=0.0, yy=0.0, xy=0.0, xt=0.0, yt=0.0, tt=0.0)
+    base.update(values)
+    return Partials(**base)
+
+
+# ------------------------------------------------------------------------------
+#  A linear system solved by hand
+# ------------------------------------------------------------------------------
+
+# f1 = x - A T - C T^2, f2 = x, f3 = K x - B T^2, f4 = G x - E T^2, f5 = 0, at T = 0
+A, C, K, B, G, E = 2e-3, 1e-6, 1.0, 2e-6, 0.5, 3e-6
+
+
+def hand_partials():
+    return {"M1": flat(x=1.0, t=-A, tt=-2 * C), "M2": flat(x=1.0), "M3": flat(x=K, tt=-2 * B),
+            "M4": flat(x=G, tt=-2 * E), "M5": flat()}
+
+
+def hand_answer(k22_sign=1.0, k22_scale=1.0):
+    first2 = A
+    first1 = first2 / (K + 1)
+    first3 = (first1 - first2) / G
+    second2 = 2 * C
+    second1 = (2 * C + 2 * B) / (K + 1)
+    second3 = (second1 - second2 - k22_sign * k22_scale * 2 * E) / G
+    return np.array([first1, first2, first3]), np.array([second1, second2, second3])
+
+
+def test_linear_system_by_hand():
+    system = solve(hand_partials())
+    first, second = hand_answer()
+    assert system.first == pytest.approx(first, rel=1e-12)
+    assert system.second == pytest.approx(second, rel=1e-12)
+    assert system.second_forcing == pytest.approx([2 * C, 2 * E, 2 * B], rel=1e-12)
+
+
+@pytest.mark.parametrize("sign, scale", [(-1.0, 1.0), (1.0, 2.0)])
+def test_flipped_or_doubled_k22_misses_the_hand_answer(sign, scale):
+    _, wrong = hand_answer(sign, scale)
+    _, right = hand_answer()
+    assert abs(wrong[2] - right[2]) > 1e-3 * abs(right[2])
+
+
+# ------------------------------------------------------------------------------
+#  A nonlinear system against Newton solutions
+# ------------------------------------------------------------------------------
+
+def square(k, vth, slope, lam, mobility):
+    """A square law whose threshold and mobility follow T."""
+    def current(x, y, t):
+        return k * (1 + mobility * t) * (x - (vth + slope * t)) ** 2 * (1 + lam * y)
+    return current
+
+
+TOY = {"M1": square(1e-6, 0.8, -1.3e-3, 0.002, -4e-3), "M2": square(16e-6, 0.8, -1.2e-3, 0.03, -4e-3),
+       "M3": square(16e-6, 0.8, -1.2e-3, 0.03, -4e-3), "M4": square(5e-6, 0.9, -1.9e-3, 0.01, -3e-3),
+       "M5": square(5e-6, 0.9, -1.9e-3, 0.01, -3e-3)}
+VDD = 3.3
+
+
+def arguments(name, nodes):
+    a, b = np.array(GATE[name]), np.array(DRAIN[name])
+    offset = VDD if name in ("M4", "M5") else 0.0
+    return offset + a @ nodes, offset + b @ nodes
+
+
+def residuals(nodes, t):
+    return [sum(sign * TOY[name](*arguments(name, nodes), t) for name, sign in row.items()) * 1e6 for row in ROWS]
+
+
+def toy_partials(nodes, t):
+    """Partials from the stencil of the engine's own device runs, on the toy currents."""
+    found = {}
+    for name in DEVICES:
+        x, y = arguments(name, nodes)
+        values = [TOY[name](x + dx * engine.VOLT_STEP, y + dy * engine.VOLT_STEP, t + dt * engine.TEMP_STEP)
+                  for dx, dy, dt in STENCIL]
+        found[name] = Partials.from_stencil(values)
+    return found
+
+
+def test_nonlinear_system_against_newton_solutions():
+    start = np.array([1.2, 2.4, 1.9])
+    point = fsolve(residuals, start, args=(0.0,), xtol=1e-12)
+    system = solve(toy_partials(point, 0.0))
+    step = 0.5
+    low, high = (fsolve(residuals, point, args=(t,), xtol=1e-12) for t in (-step, step))
+    first = (high - low) / (2 * step)
+    second = (high - 2 * point + low) / step ** 2
+    assert system.first == pytest.approx(first, rel=1e-4)
+    assert system.second == pytest.approx(second, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+#  The check and its limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, passed", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_check_limit_in_both_directions(ratio, passed):
+    assert Check("d2VO1/dT2", ratio * -1.5e-6, -1.5e-6).passed is passed
+
+
+def test_check_of_a_flipped_sign_fails():
+    assert Check("d2VO1/dT2", 1.5e-6, -1.5e-6).passed is False
+
+
+def evaluation_of(first, second):
+    system = engine.System(np.eye(3), np.zeros(3), np.array([first, 0, 0]), np.zeros(3), np.array([second, 0, 0]))
+    return engine.Evaluation("tt", 27.0, 3.3, {}, {}, system)
+
+
+def test_check_uses_central_differences():
+    # OUT = 1 - 2e-3 (T - 27) - 1e-6 (T - 27)^2 at 25, 27 and 29 C
+    outs = [1 + 4e-3 - 4e-6, 1.0, 1 - 4e-3 - 4e-6]
+    rows = check(evaluation_of(-2e-3, -2e-6), outs, noise=0.01)
+    assert rows[0].simulated == pytest.approx(-2e-3, rel=1e-9)
+    assert rows[1].simulated == pytest.approx(-2e-6, rel=1e-6)
+    assert all(row.passed for row in rows)
+
+
+@pytest.mark.parametrize("noise, fails", [(0.099, False), (0.101, True)])
+def test_noise_above_the_bound_fails_the_check(noise, fails):
+    outs = [1 + 4e-3 - 4e-6, 1.0, 1 - 4e-3 - 4e-6]
+    if fails:
+        with pytest.raises(spice.SimulationError, match="above the 0.1 uV bound"):
+            check(evaluation_of(-2e-3, -2e-6), outs, noise)
+    else:
+        check(evaluation_of(-2e-3, -2e-6), outs, noise)
+
+
+# ------------------------------------------------------------------------------
+#  Missing and garbled ngspice output
+# ------------------------------------------------------------------------------
+
+def device_inputs():
+    _, devices = load(START)
+    found = engine.device_units("tsense_n", devices)
+    nodes = {"out": 0.99, "vo2": 1.98, "vo3": 2.12, "vbp": 1.68}
+    return found, engine.biases(nodes, 3.3)
+
+
+@pytest.mark.parametrize("log", ["", "s0_m1 = 7.7e-07\n", "s0_m1 = garbled\n" * 200])
+def test_device_runs_without_values_fail(monkeypatch, log):
+    monkeypatch.setattr(spice, "run", lambda text, folder=None: log)
+    found, bias = device_inputs()
+    with pytest.raises(spice.SimulationError, match="printed no value"):
+        engine.device_partials(found, bias, 1.68, 3.3, "tt", 27.0)
+
+
+def sweep_answer(monkeypatch, log):
+    """The derivative check's sweep with a made-up ngspice log and a fixed stage-1 seed."""
+    monkeypatch.setattr(spice, "run", lambda text, folder=None: log)
+    seed = engine.squarelaw.Solution(1, 2, 2, 1e-6, 1e-6, 3.3)
+    monkeypatch.setattr(engine.squarelaw, "stage1", lambda *args: (None, seed))
+    _, devices = load(START)
+    return lambda: engine.out_at("tsense_n", START, devices, "tt", 27.0, 3.3)
+
+
+def test_check_sweep_without_values_fails(monkeypatch):
+    with pytest.raises(spice.SimulationError, match="no value for o1"):
+        sweep_answer(monkeypatch, "o0 = 0.99\n")()
+
+
+def test_check_sweep_in_the_zero_state_fails(monkeypatch):
+    with pytest.raises(spice.SimulationError, match="left the on state"):
+        sweep_answer(monkeypatch, "o0 = 0.01\no1 = 0.01\no2 = 0.01\nlow = 1e-11\n")()
+
+
+# ------------------------------------------------------------------------------
+#  Block A's start point
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp", [27.0, 80.0])
+def test_derivative_check_at_the_start_point(temp):
+    """R1: engine against finite differences of OUT at tt, within 10 %."""
+    text, evaluation, rows = engine.report("tsense_n", START, "tt", temp, 3.3)
+    assert [row.quantity for row in rows] == ["dVO1/dT", "d2VO1/dT2"]
+    assert all(row.passed for row in rows), text
+
+
+def test_pair_partials_agree_with_the_op_report():
+    """The numeric dI/dx of M3 alone against gm of M3 in the block's op report."""
+    evaluation = engine.evaluate("tsense_n", START, "tt", 27.0, 3.3)
+    gm = next(unit.gm for unit in evaluation.op_units if unit.name == "M3")
+    assert evaluation.partials["M3"].x == pytest.approx(gm, rel=2e-3)

@@ -40,7 +40,7 @@ The folders follow the flow.
 
 | folder        | content                                                               |
 |---------------|-----------------------------------------------------------------------|
-| lirtas/       | the sizing tool: size tables, topology, netlister, op report, stage 1 |
+| lirtas/       | the sizing tool: size tables, netlister, op report, stages 1 and 2    |
 | blocks/NAME/  | start.toml and the generated NAME.spice                               |
 | benches/NAME/ | ngspice bench decks of sign-off                                       |
 | layout/       | Python that writes the Magic Tcl of each block                        |
@@ -65,6 +65,10 @@ of M1, M2, M3 and a mirror finger to ngspice sweeps and prints the fits and the 
 core, VO1, VO2, VO3, I1 and I2. With `--compare tt,ss,ff,sf,fs` it prints that solution beside
 ngspice at each corner and at -20, 27 and 100 C. `python -m lirtas.closedform` prints the
 zero-lambda closed forms and second-order terms of the paper beside their derivation.
+`lirtas engine tsense_n --temp 27` runs stage 2. It prints the device partials, the system of (16)
+and (17), the temperature derivatives of VO1, VO2 and VO3, the printed square-law terms beside the
+numeric ones, the conditions (19) to (21), and the check against central differences of OUT; it
+exits with 1 when the check misses its 10 %.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c.
