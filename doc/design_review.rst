@@ -48,9 +48,12 @@ The findings of the ordinary-operation pass are listed below.
        stand-in), test_cubic_leaves_no_noise.
    * - O3
      - high
-     - Every bench holds the on-state checks at every corner. Feasibility of a search candidate is
-       not built yet.
-     - lirtas:search.
+     - Every bench holds the on-state checks at every corner. A search candidate is feasible only
+       when every corner holds its on state from -20 to 125 C at 3.0 and 3.6 V (lirtas/objective.py).
+     - tests/test_objective.py: test_point_that_fails_only_at_sf_is_rejected, on the figures of
+       every run of a point with sf at 3.0 V in the zero state. No real point that fails at sf alone
+       turned up in the first search run, so the test is on made figures; the search itself is held
+       by lirtas:search.
    * - O4
      - high
      - Absolute floor of 20 nA on the supply current in every bench, over the whole dc analysis and
@@ -117,8 +120,12 @@ The findings of the limits pass are listed below.
        of doc/sizing.rst. The second nodeset is held by lirtas:search.
    * - L4
      - medium
-     - Not built yet.
-     - lirtas:search.
+     - Steps of 20 % tried up and down, at most two halvings, a floor of 1 % or the grid, the next
+       step scaled from the objective's relative gain (a gain of 10 % keeps it), an infeasible point
+       never taken and never used to scale a step, and 200 evaluations at most (lirtas/search.py).
+     - tests/test_search.py: test_bowl_converges, test_rejected_first_step_does_not_end_the_search,
+       test_infeasible_region_is_never_taken, test_infeasible_first_step_does_not_end_the_coordinate,
+       test_flat_objective_leaves_no_nan_step, test_budget_stops_the_search.
    * - L5
      - high
      - M2 and M3 at 1.0/2.5 reach VGS - Vth of 0.15 V at ff, 100 C and 0.19 V at tt, 27 C.
@@ -158,13 +165,23 @@ The findings of the budgets pass are listed below.
      - As O2.
    * - B3
      - high
-     - Each bench refuses a figure unless both on-state checks hold. Feasibility to 125 C with
-       threshold shifts belongs to the search.
-     - lirtas:search.
+     - Each bench refuses a figure unless both on-state checks hold. A search candidate must also
+       hold its on state and headroom with M1 and M3 shifted by 3 sigma (8.9 mV um over the root of
+       the gate area) in the four sign combinations, at every corner, and the shifted INL at tt
+       counts in the objective.
+     - tests/test_objective.py: test_circuit_point_that_fails_only_under_a_shift (W2 of 1.14 um
+       from the search run of 2026-12-24 loses M4C's headroom at fs, -20 C, 3.0 V only with M1 low
+       and M3 high) and test_point_that_fails_only_under_a_shift_is_rejected. The first search run
+       (doc/sizing.rst, section 7) logged every infeasible candidate with its corner, supply and
+       shift.
    * - B4
      - medium
-     - Not built yet.
-     - lirtas:search.
+     - At most two halvings (20, 10, 5 %), a floor of 1 % of the size, later passes at the last
+       accepted step in the last gaining direction.
+     - tests/test_search.py: test_pass_without_gain_costs_six_a_coordinate,
+       test_whole_count_without_gain_costs_two, test_later_pass_starts_at_the_last_gaining_direction.
+       The first search run of block A: 8 evaluations to restore feasibility, then 33 in one pass
+       (doc/sizing.rst, section 7).
 
 5. Findings after the review
 ============================

@@ -1,0 +1,155 @@
+# ==============================================================================
+#  objective.py    search objective and feasibility of a block
+# ==============================================================================
+
+import math
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ROOT, InputError
+from . import spice
+from .search import Outcome
+from .session import Session
+
+CORNERS    = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES   = (3.0, 3.6)
+INL_TT     = 0.5         # C, row inl_tt
+INL_CORNER = 1.0         # C, row cal_error
+SHIFT      = 0.5         # C, row supply_shift
+FLOOR_NA   = 20.0        # nA, on-state current
+OUT_FLOOR  = 0.3         # V, on-state OUT
+ROOM       = 0.05        # V above VDSAT
+
+FIGURE = {"tempsweep": "inl_c", "supply": "shift_c"}
+
+# 3 sigma threshold shifts of M1 and M3, each sign
+SHIFTS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
+
+
+def shifted(netlist, dv1, dv3):
+    """The block netlist with the gates of M1 and M3 moved by dv1 and dv3 below their nets,
+    a threshold shift for the search deck only."""
+    lines = netlist.split("\n")
+    result = []
+    device = None
+    for line in lines:
+        if line and not line.startswith("+"):
+            device = line.split()[0].lower() if line.split() else None
+        if line.startswith("+ ") and device and device.startswith(("xm1_", "xm3")) and len(line.split()) == 5:
+            drain, gate, source, bulk = line.split()[1:]
+            gate = "M1G" if device.startswith("xm1_") else "M3G"
+            line = f"+ {drain} {gate} {source} {bulk}"
+        if line.upper().startswith(".ENDS"):
+            result += [f"Vshift1 VO2 M1G {dv1:.6f}", f"Vshift3 OUT M3G {dv3:.6f}"]
+        result.append(line)
+    return "\n".join(result)
+
+
+class Evaluator:
+    """Objective and feasibility of size points, in sessions kept per netlist and corner."""
+
+    def __init__(self, block, sigma, netlists, folder=None, workers=5):
+        self.block = block
+        self.sigma = sigma                    # {"M1": V, "M3": V}
+        self.netlists = netlists              # fingers (a, b) -> netlist text
+        self.spare = None if folder else tempfile.TemporaryDirectory(prefix="lirtas-search-")
+        self.folder = Path(folder or self.spare.name)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.workers = workers
+        self.sessions = {}
+
+    def session(self, fingers, bench, corner, shift=(0, 0)):
+        key = (fingers, bench, corner, shift)
+        if key not in self.sessions:
+            text = self.netlists(fingers)
+            if shift != (0, 0):
+                text = shifted(text, 3 * self.sigma["M1"] * shift[0], 3 * self.sigma["M3"] * shift[1])
+            name = f"a{fingers[0]}b{fingers[1]}_{bench}_{corner}_{shift[0]:+d}{shift[1]:+d}"
+            path = self.folder / f"{name}.spice"
+            path.write_text(text)
+            deck = ROOT / "benches" / self.block / f"{bench}.sp"
+            self.sessions[key] = Session(corner, deck, netlist=path, folder=self.folder / name)
+        return self.sessions[key]
+
+    def close(self):
+        for session in self.sessions.values():
+            session.close()
+        self.sessions = {}
+
+    def run(self, fingers, sizes, bench, corner, shift=(0, 0), vdd=None):
+        """Figures of one bench, seeded as the bench deck seeds the start point."""
+        return self.session(fingers, bench, corner, shift).evaluate(sizes, vdd=vdd)
+
+    def outcome(self, point):
+        fingers = (int(point["a"]), int(point["b"]))
+        sizes = {name: value for name, value in point.items() if name not in ("a", "b")}
+        jobs = []
+        for corner in CORNERS:
+            jobs.append(("tempsweep", corner, (0, 0), None))
+            jobs.append(("supply", corner, (0, 0), None))
+            for vdd in SUPPLIES:
+                jobs.append(("search_feasible", corner, (0, 0), vdd))
+        for shift in SHIFTS:
+            jobs.append(("tempsweep", "tt", shift, None))
+            for vdd in SUPPLIES:
+                for corner in CORNERS:
+                    jobs.append(("search_feasible", corner, shift, vdd))
+        # one worker a session, so sessions are never shared between threads
+        by_session = {}
+        for job in jobs:
+            by_session.setdefault(job[:3], []).append(job)
+        results = {}
+
+        def work(group):
+            for bench, corner, shift, vdd in group:
+                results[(bench, corner, shift, vdd)] = self.run(fingers, sizes, bench, corner, shift, vdd)
+
+        with ThreadPoolExecutor(self.workers) as pool:
+            list(pool.map(work, by_session.values()))
+        return judge(results)
+
+
+def on(figures):
+    values = figures.get("on_state")
+    if values is not None:
+        return values[-1] == 1
+    low = figures.get("idd_min_na")
+    return bool(low) and low[-1] >= FLOOR_NA and figures.get("out_min_v", [0])[-1] >= OUT_FLOOR
+
+
+def judge(results):
+    """Outcome of one point from the figures of every run; an infeasible point also
+    carries its violation, the headroom missing in V summed, and 1 for each zero state."""
+    inl = {}
+    shifts = []
+    reasons = []
+    violation = 0.0
+    for (bench, corner, shift, vdd), figures in sorted(results.items(), key=lambda item: str(item[0])):
+        where = f"{bench} at {corner}" + (f", {vdd:g} V" if vdd else "") + (f", shift {shift}" if shift != (0, 0) else "")
+        if not on(figures):
+            reasons.append(f"zero state in {where}")
+            violation += 1.0
+            continue
+        if bench == "search_feasible":
+            for name, values in figures.items():
+                if name.startswith("room_"):
+                    device = name[5:].upper()
+                    need = 0.0 if device == "M1" else ROOM
+                    if values[-1] < need:
+                        reasons.append(f"{device} headroom {values[-1]:.3f} V in {where}")
+                        violation += need - values[-1]
+        elif bench in FIGURE:
+            value = figures.get(FIGURE[bench])
+            if not value:
+                reasons.append(f"no {FIGURE[bench]} in {where}")
+                violation += 1.0
+            elif bench == "tempsweep":
+                inl[(corner, shift)] = value[-1]
+            else:
+                shifts.append(value[-1])
+    if reasons:
+        more = f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""
+        return Outcome(math.nan, False, reasons[0] + more, violation)
+    ratios = [inl[("tt", (0, 0))] / INL_TT, max(inl.values()) / INL_CORNER, max(shifts) / SHIFT]
+    return Outcome(max(ratios), True, "")

@@ -69,25 +69,36 @@ zero-lambda closed forms and second-order terms of the paper beside their deriva
 and (17), the temperature derivatives of VO1, VO2 and VO3, the printed square-law terms beside the
 numeric ones, the conditions (19) to (21), and the check against central differences of OUT; it
 exits with 1 when the check misses its 10 %.
+`lirtas size tsense_n` runs the coordinate search of stage 3 from the start point in ngspice
+sessions and writes build/size/tsense_n/sizes.toml when it ends on a feasible point. The block
+takes those sizes only once the file is copied to blocks/tsense_n/sizes.toml. It runs outside
+CI, and its first run is in doc/sizing.rst, section 7.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c.
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at cf59dcb, pinned to 2 cores with an empty
-HOME (2026-12-24), are listed below, with the projection for both blocks and the planted faults of
-the first release.
+The measured times of .ci/run on a fresh clone at 1641b06, pinned to 2 cores with an empty HOME
+(2026-12-24), are listed below, with the projection for both blocks. Other ngspice jobs ran on
+the other cores of the machine during the run, so the figures are on the slow side.
 
 | part                                   | block A, measured | both blocks, projected | basis of the projection                          |
 |----------------------------------------|-------------------|------------------------|--------------------------------------------------|
-| tools, venvs, netlist, layout          | 31 s              | 35 s                   | block B's netlist and layout as block A's        |
-| pytest                                 | 86 s              | 130 s                  | block B's block tests as block A's, about 45 s   |
-| sign-off run                           | 405 s             | 810 s                  | block B with the same benches and samples        |
-| planted faults, six of each block      | not built         | 160 s                  | from the per-run times of the benches they run   |
-| searches (two blocks, k22_sign_flip)   | not built         | not projected          | the search is not built, so its cost is unknown  |
-| whole CI                               | 522 s             | about 1140 s           | without the searches                             |
+| tools, venvs, netlist, layout          | 52 s              | 60 s                   | block B's netlist and layout as block A's        |
+| pytest                                 | 375 s             | 560 s                  | block B's block tests at half of block A's       |
+| sign-off spec check                    | 550 s             | 1100 s                 | block B with the same benches and samples        |
+| sign-off faults check, six faults      | 83 s              | 170 s                  | block B with six faults of its own               |
+| searches (two blocks, k22_sign_flip)   | not in CI         | not projected          | see below                                        |
+| whole CI                               | 1065 s            | about 1900 s           | without the searches                             |
 
-One block's sign-off run took 390 s alone on 2 cores against 1106 s before the nodesets of the dc
-benches (doc/tsense_n_start.rst, section 7), within the aim of 12 minutes. The projection leaves
-about 40 minutes of the 60 minute limit for the searches.
+The first search of block A (doc/sizing.rst, section 7) took 41 evaluations in 220 s on 6 cores,
+about 5 s of one core an evaluation once its 39 sessions had loaded. A search of 200 evaluations
+would take about 17 minutes on 2 cores, and CI would run three, which its 60 minutes cannot hold
+beside the rest. The searches stay out of CI until an evaluation is cheaper (lirtas:search).
+
+The spec check took 390 s at cf59dcb and about 510 s since the layout of 5a244a1, on the same
+benches and figures. The extracted netlist of the new layout holds nearly the same elements, but
+its order gives ngspice's sparse solver more fill-in (3832 against 3216 non-zeroes on one start-up
+run), which costs about 40 % more per iteration. Shuffling the element order of either netlist moves
+the fill-in between 3200 and 3830, so the cost follows the extraction's order rather than the layout.
