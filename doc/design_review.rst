@@ -180,8 +180,8 @@ The findings of the budgets pass are listed below.
        accepted step in the last gaining direction.
      - tests/test_search.py: test_pass_without_gain_costs_six_a_coordinate,
        test_whole_count_without_gain_costs_two, test_later_pass_starts_at_the_last_gaining_direction.
-       The first search run of block A: 8 evaluations to restore feasibility, then 33 in one pass
-       (doc/sizing.rst, section 7).
+       The first search run of block A: 8 evaluations to restore feasibility, then 79 in two
+       passes (doc/sizing.rst, section 7).
 
 5. Findings after the review
 ============================

@@ -724,43 +724,48 @@ fresh batch run             5.23 s (median)
 7. Stage 3, first search run
 ============================
 
-The coordinate search (lirtas/search.py) takes W2, W3, the finger count of M4 with its cascodes,
-the PMOS unit width of M4 and M5, and the lengths of M2 and M3, in that order, with first steps of
-20 % tried up and down, at most two halvings, a floor of 1 % of the size and a budget of 200
-evaluations. The objective (lirtas/objective.py) is the largest ratio of INL at tt to 0.5 C, of
-the worst INL of the five corners and of the four threshold-shift cases at tt to 1.0 C, and of the
-worst supply shift of the five corners to 0.5 C. A point is feasible when, at every corner, it
-stays on from -20 to 125 C at 3.0 and 3.6 V, with and without M1 and M3 shifted by 3 sigma in the
-four sign combinations, and keeps VDSAT + 50 mV on M2, M3, M4, M4C, M5 and M5C and Vov1 + 0.2 V on
-M1 at -20 C. Sigma comes from a Pelgrom coefficient of 8.9 mV um, measured on 100 mismatch samples
-of the M1 unit (3.55 mV) and of M3 (5.63 mV) at tt, 27 C, and is taken at the start point's sizes.
+The coordinate search (lirtas/search.py) takes W2, W3, the PMOS sizes (the finger count of M4
+with its cascodes, the mirror unit width of M4 and M5, the cascode unit width of M4C and M5C and
+the width of the bias diode MBP), then the lengths of M2 and M3, with first steps of 20 % tried up
+and down, at most two halvings, a floor of 1 % of the size and a budget of 200 evaluations. The
+objective (lirtas/objective.py) is the largest ratio of INL at tt to 0.5 C, of the worst INL of
+the five corners and of the four threshold-shift cases at tt to 1.0 C, and of the worst supply
+shift of the five corners to 0.5 C. A point is feasible when, at every corner, it stays on from
+-20 to 125 C at 3.0 and 3.6 V, with and without M1 and M3 shifted by 3 sigma in the four sign
+combinations, and keeps VDSAT + 50 mV on M2, M3, M4, M4C, M5 and M5C and Vov1 + 0.2 V on M1 at
+-20 C. Sigma comes from a Pelgrom coefficient of 8.9 mV um, measured on 100 mismatch samples of
+the M1 unit (3.55 mV) and of M3 (5.63 mV) at tt, 27 C, and is taken at the start point's sizes.
 The shifts are offset sources at the gates of M1 and M3 in the search deck only. Each evaluation
 runs 64 bench runs in 39 ngspice sessions.
 
 The start point is infeasible: M4C keeps less than 50 mV at fs, -20 C, 3.0 V under the shift with
 M1 low and M3 high (-0.006 V). The search therefore first restores feasibility, with the headroom
 missing as its objective, and then searches from the point it reached. The run of
-``lirtas size tsense_n`` on 2026-12-24 (6 sessions at once, on 6 cores) is summarised below.
+``lirtas size tsense_n`` on 2026-12-24 (6 sessions at once, on 6 cores) is summarised below. An
+earlier run of the same day without the cascode and bias-diode widths ended at 3.708 after 41
+evaluations.
 
 =================================  ================================================================
 part                               result
 =================================  ================================================================
 feasibility restored               W2 from 1.0 to 1.2 um, after 8 evaluations
-search                             33 evaluations, one pass, 0.07 % gained, so it stopped
-objective at the end               3.708, set by INL at tt (about 1.85 C against 0.5 C)
-point at the end                   W2 1.2, W3 1.0, M4 2 fingers, PMOS unit 1.32 um, L2 2.5, L3 2.5
+search                             79 evaluations in two passes, the second gaining 0.02 %
+objective at the end               3.589, set by INL at tt (about 1.79 C against 0.5 C)
+point at the end                   W2 1.2, W3 1.0, M4 2 fingers, mirror unit 1.32, cascode unit
+                                   1.54, MBP 0.465, L2 2.725, L3 2.5 (um)
 binding constraint                 M4C headroom at fs, -20 C, 3.0 V, M1 low and M3 high
-M4 of 3 fingers                    infeasible at 12 points, the first M4C headroom at ff, 3.0 V
-M4 of 1 finger                     objective 6.49
-time                               220 s for 41 evaluations
+M4 of 3 fingers                    infeasible at 12 and at 30 points, M4C and M1 headroom at ff
+M4 of 1 finger                     objective 6.49, then infeasible at 24 points
+infeasible candidates              47 of 87, each logged with its corner, supply and shift
+time                               359 s for 87 evaluations
 =================================  ================================================================
 
-Every step that the search tried towards a narrower M2 or M3, a longer M2 or M3 or a larger mirror
-ratio was infeasible, each time through the headroom of M4C at a slow-cold or cold point at 3.0 V,
-and every step the other way raised the objective, except for a gain of 0.07 % on the PMOS unit
-width. With the bias branch and M1 fixed, as the coordinates of this stage leave them, the search
-cannot get past this constraint, and its end point is worse in INL than the start point. Its sizes
-were not copied to blocks/tsense_n/sizes.toml, block A stays at its start point, and the rows of its
-specification stay on signoff/pending. The engine point, the second nodeset of a point in the zero
-state, the planted fault k22_sign_flip and the rebuild of sizes.toml by ``make`` are not built yet.
-
+Every step that the search tried towards a narrower M2 or M3 or a larger mirror ratio was
+infeasible, nearly always through the headroom of M4C at fs, -20 C, 3.0 V under a shift, and every
+feasible step gained little: the longer M2, the narrower mirror and cascode units and the wider bias
+diode took the objective from 3.711 to 3.589. With M1 and the bias current fixed, as the coordinates
+of this stage leave them, the search cannot get past this constraint, and its end point is worse in
+INL than the start point, which it had to leave to become feasible. Its sizes were not copied to
+blocks/tsense_n/sizes.toml, block A stays at its start point, and the rows of its specification stay
+on signoff/pending. The engine point, the second nodeset of a point in the zero state, the planted
+fault k22_sign_flip and the rebuild of sizes.toml by ``make`` are not built yet.

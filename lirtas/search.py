@@ -1,5 +1,5 @@
 # ==============================================================================
-#  search.py    stage 3: coordinate search with ngspice in the loop
+#  search.py    stage 3: coordinate search over sizes
 # ==============================================================================
 
 import math

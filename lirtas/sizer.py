@@ -24,12 +24,14 @@ def sigma(device, w, l, series=1):
 
 
 def coordinates(devices):
-    """W2, W3, then the mirror (M4 count, PMOS unit width), then L2 and L3."""
-    m2, m3, m4 = devices["M2"], devices["M3"], devices["M4"]
+    """W2, W3, then the PMOS sizes (M4 count, mirror unit, cascode unit, bias diode), then L2 and L3."""
+    m2, m3, m4, m4c, mbp = (devices[name] for name in ("M2", "M3", "M4", "M4C", "MBP"))
     return [Coordinate("w_m2", m2.w, low=0.42, high=20.0),
             Coordinate("w_m3", m3.w, low=0.42, high=20.0),
             Coordinate("a", m4.fingers, grid=1, low=1, high=8, whole=True),
             Coordinate("w_m4", m4.w, low=0.84, high=10.0),
+            Coordinate("w_m4c", m4c.w, low=0.84, high=10.0),
+            Coordinate("w_mbp", mbp.w, low=0.42, high=10.0),
             Coordinate("l_m2", m2.l, low=0.5, high=20.0),
             Coordinate("l_m3", m3.l, low=0.5, high=20.0)]
 
@@ -40,6 +42,9 @@ def table_text(start_text, point):
     changes = {("M2", "w"): point["w_m2"], ("M3", "w"): point["w_m3"], ("M2", "l"): point["l_m2"],
                ("M3", "l"): point["l_m3"], ("M4", "w"): point["w_m4"], ("M5", "w"): point["w_m4"],
                ("M4", "fingers"): point["a"], ("M4C", "fingers"): point["a"]}
+    for name, devices in (("w_m4c", ("M4C", "M5C")), ("w_mbp", ("MBP",))):
+        if name in point:
+            changes.update({(device, "w"): point[name] for device in devices})
     for (device, key), value in changes.items():
         pattern = rf"(\[device\.{device}\]\n(?:[a-z]+ *= *.*\n)*?{key} *= *)[^\n]*"
         value = int(value) if key == "fingers" else round(value, 3)
@@ -74,7 +79,7 @@ def point_of(devices, **changes):
     """The search point of the start table, with changes: size names as in the sessions."""
     point = {c.name: c.value for c in coordinates(devices)}
     point.update(changes)
-    return dict(point, w_m5=point["w_m4"], b=devices["M5"].fingers)
+    return dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=devices["M5"].fingers)
 
 
 def size(block, budget=BUDGET, workers=5, log=print):
@@ -85,7 +90,7 @@ def size(block, budget=BUDGET, workers=5, log=print):
     started = time.monotonic()
 
     def evaluate(point):
-        sizes = dict(point, w_m5=point["w_m4"], b=b)
+        sizes = dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=b)
         outcome = evaluator_.outcome(sizes)
         log(f"{len(times) + 1:4d} {time.monotonic() - started:7.1f} s  "
             + "  ".join(f"{name} {value:g}" for name, value in point.items())

@@ -92,7 +92,7 @@ the other cores of the machine during the run, so the figures are on the slow si
 | searches (two blocks, k22_sign_flip)   | not in CI         | not projected          | see below                                        |
 | whole CI                               | 1065 s            | about 1900 s           | without the searches                             |
 
-The first search of block A (doc/sizing.rst, section 7) took 41 evaluations in 220 s on 6 cores,
+The first search of block A (doc/sizing.rst, section 7) took 87 evaluations in 359 s on 6 cores,
 about 5 s of one core an evaluation once its 39 sessions had loaded. A search of 200 evaluations
 would take about 17 minutes on 2 cores, and CI would run three, which its 60 minutes cannot hold
 beside the rest. The searches stay out of CI until an evaluation is cheaper (lirtas:search).
