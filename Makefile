@@ -9,13 +9,20 @@ BLOCK  := tsense_n
 
 NETLIST := build/netlist/$(BLOCK).spice
 GDS     := build/layout/$(BLOCK).gds
+SIZED   := build/size/$(BLOCK)/sizes.toml
+SIZES   := blocks/$(BLOCK)/sizes.toml
+WORKERS ?= 2
+
+# what the search reads
+SEARCH  := blocks/$(BLOCK)/start.toml $(wildcard lirtas/*.py) \
+           $(foreach bench,tempsweep supply search_feasible,benches/$(BLOCK)/$(bench).sp)
 
 # size tables of tests/cases drawn at other mirror ratios
 CASES   := mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
 
-.PHONY: all venv netlist layout rules cases signoff test clean
+.PHONY: all venv size netlist layout rules cases signoff test clean
 
-all: netlist layout signoff
+all: size netlist layout signoff
 
 # ------------------------------------------------------------------------------
 #  Environments
@@ -34,6 +41,17 @@ $(HDL)/.done:
 	touch $@
 
 # ------------------------------------------------------------------------------
+#  Sizing
+# ------------------------------------------------------------------------------
+
+# The search writes under build/; the block takes its tables once they are
+# copied to blocks/, where sign-off holds them to the rebuilt ones.
+size: $(SIZED)
+
+$(SIZED): $(SEARCH) | venv
+	$(VENV)/bin/python -m lirtas size $(BLOCK) --workers $(WORKERS)
+
+# ------------------------------------------------------------------------------
 #  Netlist and layout
 # ------------------------------------------------------------------------------
 
@@ -43,12 +61,12 @@ netlist: $(NETLIST)
 # python -m, not the lirtas script: the venv's editable install points at this
 # tree, so a copy of the project (as sign-off makes for its faults) would
 # otherwise run and write here.
-$(NETLIST): blocks/$(BLOCK)/start.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
+$(NETLIST): $(SIZES) lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
 	$(VENV)/bin/python -m lirtas netlist $(BLOCK) --out $@
 
 layout: $(GDS)
 
-$(GDS): blocks/$(BLOCK)/start.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
+$(GDS): $(SIZES) lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
 	$(VENV)/bin/python -m layout.$(BLOCK)
 
 # closed guard rings around every device
@@ -70,7 +88,7 @@ build/cases/%/$(BLOCK).gds: tests/cases/%.toml lirtas/topology.py lirtas/sizes.p
 signoff: netlist layout
 	signoff run signoff/$(BLOCK).toml
 
-test: netlist layout rules
+test: size netlist layout rules
 	$(VENV)/bin/python -m pytest -q
 	signoff run signoff/$(BLOCK).toml
 

@@ -50,10 +50,11 @@ The findings of the ordinary-operation pass are listed below.
      - high
      - Every bench holds the on-state checks at every corner. A search candidate is feasible only
        when every corner holds its on state from -20 to 125 C at 3.0 and 3.6 V (lirtas/objective.py).
-     - tests/test_objective.py: test_point_that_fails_only_at_sf_is_rejected, on the figures of
-       every run of a point with sf at 3.0 V in the zero state. No real point that fails at sf alone
-       turned up in the first search run, so the test is on made figures; the search itself is held
-       by lirtas:search.
+     - tests/test_objective.py: test_circuit_point_that_fails_only_at_sf (MBP of 1.35 um at a
+       searched point loses the headroom of M4 and M5 at sf alone, with and without a shift, and
+       holds the other four corners) and test_point_that_fails_only_at_sf_is_rejected on made
+       figures. blocks/tsense_n/search.txt logs every rejected candidate with its corner,
+       temperature, supply and shift (doc/sizing.rst, section 7).
    * - O4
      - high
      - Absolute floor of 20 nA on the supply current in every bench, over the whole dc analysis and
@@ -113,11 +114,13 @@ The findings of the limits pass are listed below.
      - Every bench seeds its loop nodes with a nodeset. Every operating point of the tool
        (``lirtas op``, and the search to come) is seeded with the stage-1 solution of its corner,
        temperature and supply, and a point under 20 nA or with OUT under 0.3 V is reported as the
-       zero state with no figure. The search's second nodeset is not built yet.
+       zero state with no figure. A search run in the zero state is run once more with VO3 seeded
+       0.3 V lower (lirtas/objective.py).
      - tests/test_squarelaw.py: test_start_point_evaluation_reports_the_on_state (tt, 100 C,
        3.0 V), test_core_without_start_up_or_nodeset_is_the_zero_state (the same point with MSI
        held off and no nodeset, 0.023 nA) and test_stage1_seed_brings_the_bare_core_on. Section 4
-       of doc/sizing.rst. The second nodeset is held by lirtas:search.
+       of doc/sizing.rst. tests/test_objective.py: test_second_nodeset_lowers_vo3_by_0_3_v and
+       test_deck_without_a_vo3_nodeset_fails.
    * - L4
      - medium
      - Steps of 20 % tried up and down, at most two halvings, a floor of 1 % or the grid, the next
@@ -125,7 +128,8 @@ The findings of the limits pass are listed below.
        never taken and never used to scale a step, and 200 evaluations at most (lirtas/search.py).
      - tests/test_search.py: test_bowl_converges, test_rejected_first_step_does_not_end_the_search,
        test_infeasible_region_is_never_taken, test_infeasible_first_step_does_not_end_the_coordinate,
-       test_flat_objective_leaves_no_nan_step, test_budget_stops_the_search.
+       test_flat_objective_leaves_no_nan_step, test_budget_stops_the_search,
+       test_gain_keeps_walking_the_coordinate and test_target_ends_the_walk_at_once.
    * - L5
      - high
      - M2 and M3 at 1.0/2.5 reach VGS - Vth of 0.15 V at ff, 100 C and 0.19 V at tt, 27 C.
@@ -169,19 +173,19 @@ The findings of the budgets pass are listed below.
        hold its on state and headroom with M1 and M3 shifted by 3 sigma (8.9 mV um over the root of
        the gate area) in the four sign combinations, at every corner, and the shifted INL at tt
        counts in the objective.
-     - tests/test_objective.py: test_circuit_point_that_fails_only_under_a_shift (W2 of 1.14 um
-       from the search run of 2026-12-24 loses M4C's headroom at fs, -20 C, 3.0 V only with M1 low
-       and M3 high) and test_point_that_fails_only_under_a_shift_is_rejected. The first search run
-       (doc/sizing.rst, section 7) logged every infeasible candidate with its corner, supply and
-       shift.
+     - tests/test_objective.py: test_circuit_point_that_fails_only_under_a_shift (MBP of 1.29 um
+       at a searched point holds every corner unshifted and leaves M4 0.049 V at sf, -20 C, 3.0 V
+       only with M1 and M3 both low) and test_point_that_fails_only_under_a_shift_is_rejected.
+       blocks/tsense_n/search.txt logs every infeasible candidate with its corner, temperature,
+       supply and shift; no candidate of that run collapsed between 100 and 125 C.
    * - B4
      - medium
      - At most two halvings (20, 10, 5 %), a floor of 1 % of the size, later passes at the last
        accepted step in the last gaining direction.
      - tests/test_search.py: test_pass_without_gain_costs_six_a_coordinate,
        test_whole_count_without_gain_costs_two, test_later_pass_starts_at_the_last_gaining_direction.
-       The first search run of block A: 8 evaluations to restore feasibility, then 79 in two
-       passes (doc/sizing.rst, section 7).
+       blocks/tsense_n/search.txt, the search of the tool-sized block A, counts its evaluations
+       per pass (doc/sizing.rst, section 7.3).
 
 5. Findings after the review
 ============================
@@ -203,9 +207,11 @@ The finding below came from reading the fixed plan against a sized point.
        10 % of the start point's value (0.148 uV/C2 at 27 C, 0.236 uV/C2 at 80 C). The check fails
        when the tempsweep noise estimate is above 0.1 uV.
      - ``lirtas engine tsense_n --temp 27|80`` of 2026-12-24: absolute errors of 0.0043 and
-       0.0198 uV/C2 (doc/sizing.rst, section 5). tests/test_engine.py:
-       test_check_limit_in_both_directions, test_noise_above_the_bound_fails_the_check. Holding
-       the searched point to the absolute figure waits for the search (lirtas:search).
+       0.0198 uV/C2 on the first start point (doc/sizing.rst, section 5). ``lirtas report
+       tsense_n`` holds the engine and searched points of block A to 10 % of the start point's
+       value in absolute terms (doc/sizing.rst, section 8.2). tests/test_engine.py:
+       test_check_limit_in_both_directions, test_noise_above_the_bound_fails_the_check; the 80 C
+       check on the new start point is the listed miss lirtas:misses:engine_check_start_80c.
 
 6. Cases of the second review
 =============================
@@ -336,9 +342,10 @@ signoff/tsense_n.toml`` on 2 cores, 2026-12-24, which took 66 s beside 511 s for
    * - m2_bulk_ground
      - M2 in the substrate, netlist and layout
      - spec:inl_tt
-     - Not caught, because inl_tt fails without the fault (1.72 C at the unsized start point).
-       With M2's bulk on VSS, inl_tt reads 1.44 C, so at this point the body effect of M2 lowers
-       INL rather than raising it past 0.5 C. Listed as tsense_n:faults:m2_bulk_ground.
+     - Caught on the sized block: inl_tt reads 14.97 C with M2's bulk on VSS (sign-off run of
+       2026-12-24 on the point searched before the last engine change, doc/sizing.rst, section
+       8.3). At the unsized start point of the 1:1 mirror it was not caught, since inl_tt failed
+       without the fault.
    * - m2_bulk_ground_layout
      - M2 in the substrate, layout only
      - lvs

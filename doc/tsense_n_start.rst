@@ -5,6 +5,10 @@ tsense_n start point, block A
 1. Circuit and sizes
 ====================
 
+This document holds the first start point of block A (1:1 mirror, M1 of two units), which the
+search could not size; the start point was redrawn for the search on 2026-12-24 (doc/sizing.rst,
+section 7.1), and tests/cases/mirror_1_1.toml keeps the first one.
+
 Block A is the NMOS threshold-extraction sensor with a cascoded PMOS mirror. M1 senses VO2 and sets
 I1, the diode stack M2 over M3 carries I2 = I1 from the mirror, and OUT is VO1, the gate-source
 voltage of M3. M2 sits in its own p-well over deep n-well with its bulk on OUT. MBN copies I1 at a

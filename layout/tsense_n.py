@@ -414,7 +414,8 @@ class Floorplan:
         upper = self.place("M2", self.upper, self.x_upper, self.y_upper, "OUT", "VO2", "VO2")
 
         # p-tap to OUT, joined to the source in local interconnect
-        half_h = upper.unit.w / 2
+        # on the grid, so that the tap, its li and its cuts keep their overlaps
+        half_h = snap(upper.unit.w / 2)
         x0, x1 = self.x_tap - TAP / 2, self.x_tap + TAP / 2
         s.paint("mvpsd", x0, self.y_upper - half_h, x1, self.y_upper + half_h)
         s.paint("locali", x0, self.y_upper - half_h + 0.07, x1, self.y_upper + half_h - 0.07)

@@ -134,7 +134,7 @@ def device_units(block, devices):
     return found
 
 
-def device_deck(found, bias, vbp, vdd, process, temp):
+def device_deck(found, bias, vbp, vdd, process, temp, vbp_slopes=(0.0, 0.0)):
     """The five devices alone, each on its own sources, stepped through STENCIL."""
     lines = [f"* device partials\n{spice.header(process, temp)}"]
     probes = {}
@@ -164,6 +164,10 @@ def device_deck(found, bias, vbp, vdd, process, temp):
             x, y = bias[name]
             lines.append(f"alter vx{d} dc = {x + dx * VOLT_STEP:.9f}")
             lines.append(f"alter vy{d} dc = {y + dy * VOLT_STEP:.9f}")
+            if name not in ("M1", "M2", "M3"):
+                # VBP follows temperature as on the operating point's path
+                step = dt * TEMP_STEP
+                lines.append(f"alter vb{d} dc = {vbp + vbp_slopes[0] * step + vbp_slopes[1] * step * step / 2:.9f}")
         lines.append(f"option temp = {temp + dt * TEMP_STEP}")
         lines.append("op")
         # each op is a plot of its own, so its values are printed at once
@@ -180,8 +184,8 @@ def device_deck(found, bias, vbp, vdd, process, temp):
     return "\n".join(lines)
 
 
-def device_partials(found, bias, vbp, vdd, process, temp, folder=None):
-    values = spice.values(spice.run(device_deck(found, bias, vbp, vdd, process, temp), folder))
+def device_partials(found, bias, vbp, vdd, process, temp, folder=None, vbp_slopes=(0.0, 0.0)):
+    values = spice.values(spice.run(device_deck(found, bias, vbp, vdd, process, temp, vbp_slopes), folder))
 
     def one(key):
         numbers = values.get(key)
@@ -220,8 +224,14 @@ def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3):
     if name != block:
         raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
     nodes, op_units = measure(block, process, temp, vdd, sizes=sizes)
+    # The cascode bias comes from the bias branch, outside the three rows, so the
+    # pairs see VBP as it moves with temperature on the operating point's path.
+    below, _ = measure(block, process, temp - TEMP_STEP, vdd, sizes=sizes)
+    above, _ = measure(block, process, temp + TEMP_STEP, vdd, sizes=sizes)
+    slopes = ((above["vbp"] - below["vbp"]) / (2 * TEMP_STEP),
+              (above["vbp"] - 2 * nodes["vbp"] + below["vbp"]) / TEMP_STEP ** 2)
     found = device_units(block, devices)
-    partials = device_partials(found, biases(nodes, vdd), nodes["vbp"], vdd, process, temp)
+    partials = device_partials(found, biases(nodes, vdd), nodes["vbp"], vdd, process, temp, vbp_slopes=slopes)
     return Evaluation(process, temp, vdd, nodes, partials, solve(partials), op_units)
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,8 +21,12 @@ SHIFT      = 0.5         # C, row supply_shift
 FLOOR_NA   = 20.0        # nA, on-state current
 OUT_FLOOR  = 0.3         # V, on-state OUT
 ROOM       = 0.05        # V above VDSAT
+RESEED     = 0.3         # V, second nodeset of VO3 below the first
+
+NODESET = re.compile(r"(v\(xdut\.vo3\)=\{vdd-)([0-9.]+)\}", re.I)
 
 FIGURE = {"tempsweep": "inl_c", "supply": "shift_c"}
+SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasible": "-20 to 125 C"}
 
 # 3 sigma threshold shifts of M1 and M3, each sign
 SHIFTS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
@@ -58,17 +63,33 @@ class Evaluator:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.workers = workers
         self.sessions = {}
+        self.retries = 0
 
-    def session(self, fingers, bench, corner, shift=(0, 0)):
-        key = (fingers, bench, corner, shift)
+    def deck(self, bench, text, seed):
+        """The bench deck for this netlist: the bottom unit of M1 where the deck
+        probes it, and the second nodeset where seed is 1."""
+        deck = (ROOT / "benches" / self.block / f"{bench}.sp").read_text()
+        units = [int(k) for k in re.findall(r"^xm1_(\d+)\b", text, re.I | re.M)]
+        if units:
+            # the unit with its source on VSS
+            deck = deck.replace("xm1_1.", f"xm1_{max(units)}.")
+        if seed:
+            deck, count = NODESET.subn(lambda m: f"{m[1]}{float(m[2]) + RESEED:g}}}", deck)
+            if not count:
+                raise InputError(f"benches/{self.block}/{bench}.sp: no nodeset of VO3 to lower")
+        return deck
+
+    def session(self, fingers, bench, corner, shift=(0, 0), seed=0):
+        key = (fingers, bench, corner, shift, seed)
         if key not in self.sessions:
             text = self.netlists(fingers)
+            name = f"a{fingers[0]}b{fingers[1]}_{bench}_{corner}_{shift[0]:+d}{shift[1]:+d}" + ("_seed2" if seed else "")
+            deck = self.folder / f"{name}.sp"
+            deck.write_text(self.deck(bench, text, seed))
             if shift != (0, 0):
                 text = shifted(text, 3 * self.sigma["M1"] * shift[0], 3 * self.sigma["M3"] * shift[1])
-            name = f"a{fingers[0]}b{fingers[1]}_{bench}_{corner}_{shift[0]:+d}{shift[1]:+d}"
             path = self.folder / f"{name}.spice"
             path.write_text(text)
-            deck = ROOT / "benches" / self.block / f"{bench}.sp"
             self.sessions[key] = Session(corner, deck, netlist=path, folder=self.folder / name)
         return self.sessions[key]
 
@@ -78,28 +99,42 @@ class Evaluator:
         self.sessions = {}
 
     def run(self, fingers, sizes, bench, corner, shift=(0, 0), vdd=None):
-        """Figures of one bench, seeded as the bench deck seeds the start point."""
-        return self.session(fingers, bench, corner, shift).evaluate(sizes, vdd=vdd)
+        """Figures of one bench; a zero state is retried once with the second nodeset."""
+        figures = self.session(fingers, bench, corner, shift).evaluate(sizes, vdd=vdd)
+        if not on(figures):
+            self.retries += 1
+            figures = self.session(fingers, bench, corner, shift, seed=1).evaluate(sizes, vdd=vdd)
+        return figures
 
-    def outcome(self, point):
+    def outcome(self, point, bound=math.inf):
+        """Outcome of a point. With a finite bound (the objective to beat) the runs go
+        in three stages, tt, then the other figures, then feasibility, and stop once
+        the objective cannot fall below the bound or the point is infeasible."""
         fingers = (int(point["a"]), int(point["b"]))
         sizes = {name: value for name, value in point.items() if name not in ("a", "b")}
-        jobs = []
-        for corner in CORNERS:
-            jobs.append(("tempsweep", corner, (0, 0), None))
-            jobs.append(("supply", corner, (0, 0), None))
-            for vdd in SUPPLIES:
-                jobs.append(("search_feasible", corner, (0, 0), vdd))
-        for shift in SHIFTS:
-            jobs.append(("tempsweep", "tt", shift, None))
-            for vdd in SUPPLIES:
-                for corner in CORNERS:
-                    jobs.append(("search_feasible", corner, shift, vdd))
+        figures = [("tempsweep", corner, (0, 0), None) for corner in CORNERS[1:]]
+        figures += [("tempsweep", "tt", shift, None) for shift in SHIFTS]
+        figures += [("supply", corner, (0, 0), None) for corner in CORNERS]
+        feasibility = [("search_feasible", corner, (0, 0), vdd) for corner in CORNERS for vdd in SUPPLIES]
+        feasibility += [("search_feasible", corner, shift, vdd) for shift in SHIFTS for vdd in SUPPLIES
+                        for corner in CORNERS]
+        results = {}
+        for stage in ([("tempsweep", "tt", (0, 0), None)], figures, feasibility):
+            self.runs(fingers, sizes, stage, results)
+            if math.isfinite(bound):
+                if any(not on(figures) for figures in results.values()):
+                    return judge(results)
+                low = lower_bound(results)
+                if low >= bound:
+                    return Outcome(low, True, f"no gain: {low:.4f} or more after {len(results)} runs",
+                                   runs=len(results))
+        return judge(results)
+
+    def runs(self, fingers, sizes, jobs, results):
         # one worker a session, so sessions are never shared between threads
         by_session = {}
         for job in jobs:
             by_session.setdefault(job[:3], []).append(job)
-        results = {}
 
         def work(group):
             for bench, corner, shift, vdd in group:
@@ -107,7 +142,22 @@ class Evaluator:
 
         with ThreadPoolExecutor(self.workers) as pool:
             list(pool.map(work, by_session.values()))
-        return judge(results)
+
+
+def lower_bound(results):
+    """The least the objective can be, from the figures found so far."""
+    ratios = [0.0]
+    for (bench, corner, shift, vdd), figures in results.items():
+        value = figures.get(FIGURE.get(bench, ""))
+        if not value:
+            continue
+        if bench == "tempsweep":
+            ratios.append(value[-1] / INL_CORNER)
+            if corner == "tt" and shift == (0, 0):
+                ratios.append(value[-1] / INL_TT)
+        elif bench == "supply":
+            ratios.append(value[-1] / SHIFT)
+    return max(ratios)
 
 
 def on(figures):
@@ -128,7 +178,7 @@ def judge(results):
     for (bench, corner, shift, vdd), figures in sorted(results.items(), key=lambda item: str(item[0])):
         where = f"{bench} at {corner}" + (f", {vdd:g} V" if vdd else "") + (f", shift {shift}" if shift != (0, 0) else "")
         if not on(figures):
-            reasons.append(f"zero state in {where}")
+            reasons.append(f"zero state from {SPAN[bench]} in {where}")
             violation += 1.0
             continue
         if bench == "search_feasible":
@@ -137,7 +187,7 @@ def judge(results):
                     device = name[5:].upper()
                     need = 0.0 if device == "M1" else ROOM
                     if values[-1] < need:
-                        reasons.append(f"{device} headroom {values[-1]:.3f} V in {where}")
+                        reasons.append(f"{device} headroom {values[-1]:.3f} V at -20 C in {where}")
                         violation += need - values[-1]
         elif bench in FIGURE:
             value = figures.get(FIGURE[bench])
@@ -150,6 +200,6 @@ def judge(results):
                 shifts.append(value[-1])
     if reasons:
         more = f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""
-        return Outcome(math.nan, False, reasons[0] + more, violation)
+        return Outcome(math.nan, False, reasons[0] + more, violation, runs=len(results), reasons=reasons)
     ratios = [inl[("tt", (0, 0))] / INL_TT, max(inl.values()) / INL_CORNER, max(shifts) / SHIFT]
-    return Outcome(max(ratios), True, "")
+    return Outcome(max(ratios), True, "", runs=len(results))

@@ -47,6 +47,8 @@ class Outcome:
     feasible: bool = True
     reason: str = ""
     violation: float = 0.0      # V of headroom missing, summed, and 1 for each zero state
+    runs: int = 0               # bench runs it took
+    reasons: list = field(default_factory=list)     # every failure of an infeasible point
 
 
 @dataclass
@@ -73,18 +75,20 @@ class Budget(Exception):
     pass
 
 
-def search(evaluate, coordinates, budget=BUDGET, pass_gain=PASS_GAIN, target=-math.inf):
+def search(evaluate, coordinates, budget=BUDGET, pass_gain=PASS_GAIN, target=-math.inf, bounded=False):
     """Coordinate search of evaluate(point) -> Outcome, lowest objective first.
 
-    The search ends early once the objective reaches target.
+    The search ends early once the objective reaches target. With bounded, it
+    calls evaluate(point, bound) with the objective to beat, and an outcome at
+    or above the bound may be a lower bound only.
     """
     log = []
     point = {c.name: c.value for c in coordinates}
 
-    def run(candidate, pass_number, name):
+    def run(candidate, pass_number, name, bound=math.inf):
         if len(log) >= budget:
             raise Budget()
-        outcome = evaluate(dict(candidate))
+        outcome = evaluate(dict(candidate), bound) if bounded else evaluate(dict(candidate))
         record = Record(len(log) + 1, pass_number, name, dict(candidate), outcome, False)
         log.append(record)
         return outcome, record
@@ -104,7 +108,7 @@ def search(evaluate, coordinates, budget=BUDGET, pass_gain=PASS_GAIN, target=-ma
             passes += 1
             before = best
             for coordinate in coordinates:
-                best = walk(coordinate, point, best, run, passes)
+                best = walk(coordinate, point, best, run, passes, goal=target)
                 if best <= target:
                     break
             if best <= target:
@@ -120,8 +124,9 @@ def search(evaluate, coordinates, budget=BUDGET, pass_gain=PASS_GAIN, target=-ma
     return Result(dict(point), best, len(log), passes, log, stopped)
 
 
-def walk(coordinate, point, best, run, pass_number):
-    """One coordinate for one pass; returns the best objective after it."""
+def walk(coordinate, point, best, run, pass_number, goal=-math.inf):
+    """One coordinate for one pass; returns the best objective after it, at once
+    when it reaches goal."""
     step = coordinate.step
     halvings = 0
     while True:
@@ -131,7 +136,7 @@ def walk(coordinate, point, best, run, pass_number):
             if target is None:
                 continue
             candidate = dict(point, **{coordinate.name: target})
-            outcome, record = run(candidate, pass_number, coordinate.name)
+            outcome, record = run(candidate, pass_number, coordinate.name, best)
             if outcome.feasible and math.isfinite(outcome.objective) and outcome.objective < best:
                 change = (best - outcome.objective) / best
                 record.accepted = True
@@ -146,6 +151,8 @@ def walk(coordinate, point, best, run, pass_number):
                 gained = True
                 break
         if gained:
+            if best <= goal:
+                return best
             halvings = 0
             continue
         if halvings == HALVINGS:

@@ -6,6 +6,7 @@ import math
 import re
 import tempfile
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, InputError
@@ -23,14 +24,25 @@ def sigma(device, w, l, series=1):
     return AVT / math.sqrt(w * l * series)
 
 
+# Widest PMOS unit of the mirror and cascodes: at 10 um the middle of the
+# mirror row lies more than 15 um of P-diffusion from its N-tap (LU.3).
+PMOS_W_MAX = 8.0         # um
+
+# Engine point: Newton steps on K21 + K22 in log W2 and log W3
+ENGINE_STEP  = 0.10      # relative, finite differences of the gradient
+ENGINE_TRIES = 6         # steps along the gradient at most
+ENGINE_TOL   = 0.05      # of |K21 + K22| at the start
+ENGINE_MOVE  = 1.0       # largest move of log W, about a factor of 2.7
+
+
 def coordinates(devices):
     """W2, W3, then the PMOS sizes (M4 count, mirror unit, cascode unit, bias diode), then L2 and L3."""
     m2, m3, m4, m4c, mbp = (devices[name] for name in ("M2", "M3", "M4", "M4C", "MBP"))
     return [Coordinate("w_m2", m2.w, low=0.42, high=20.0),
             Coordinate("w_m3", m3.w, low=0.42, high=20.0),
             Coordinate("a", m4.fingers, grid=1, low=1, high=8, whole=True),
-            Coordinate("w_m4", m4.w, low=0.84, high=10.0),
-            Coordinate("w_m4c", m4c.w, low=0.84, high=10.0),
+            Coordinate("w_m4", m4.w, low=0.84, high=PMOS_W_MAX),
+            Coordinate("w_m4c", m4c.w, low=0.84, high=PMOS_W_MAX),
             Coordinate("w_mbp", mbp.w, low=0.42, high=10.0),
             Coordinate("l_m2", m2.l, low=0.5, high=20.0),
             Coordinate("l_m3", m3.l, low=0.5, high=20.0)]
@@ -82,42 +94,208 @@ def point_of(devices, **changes):
     return dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=devices["M5"].fingers)
 
 
+def engine_sum(block, start_text, devices, folder, w2, w3):
+    """K21 + K22 of the engine at tt, 27 C, 3.3 V with W2 and W3 put in, A/C2."""
+    from .engine import evaluate
+    path = Path(folder) / f"engine_w2_{w2:g}_w3_{w3:g}.toml"
+    path.write_text(table_text(start_text, point_of(devices, w_m2=w2, w_m3=w3)))
+    forcing = evaluate(block, path).system.second_forcing
+    return forcing[0] + forcing[1]
+
+
+def on_grid(value, low=0.42, high=20.0):
+    return round(min(max(value, low), high) * 200) / 200
+
+
+def engine_point(value, w2, w3, log=print):
+    """W2 and W3 at the nearest zero of value(w2, w3) in log widths: the gradient at
+    the start, then steps along it. Returns (w2, w3, [(w2, w3, value)])."""
+    seen = []
+
+    def one(a, b):
+        a, b = on_grid(a), on_grid(b)
+        found = value(a, b)
+        seen.append((a, b, found))
+        log(f"engine {len(seen):2d}  w_m2 {a:g}  w_m3 {b:g}  K21 + K22 {found:.4e} A/C2")
+        return found
+
+    g0 = one(w2, w3)
+    gradient = [(one(w2 * (1 + ENGINE_STEP), w3) - g0) / math.log(1 + ENGINE_STEP),
+                (one(w2, w3 * (1 + ENGINE_STEP)) - g0) / math.log(1 + ENGINE_STEP)]
+    norm = gradient[0] ** 2 + gradient[1] ** 2
+    if norm == 0:
+        return w2, w3, seen
+    # the least move that zeroes the linear model, along the gradient
+    direction = [-g0 * g / norm for g in gradient]
+    largest = max(abs(d) for d in direction)
+    if largest > ENGINE_MOVE:
+        direction = [d * ENGINE_MOVE / largest for d in direction]
+    reach = ENGINE_MOVE / max(abs(d) for d in direction)
+
+    def at(s):
+        return w2 * math.exp(s * direction[0]), w3 * math.exp(s * direction[1])
+
+    # Along the gradient: regula falsi with the Illinois halving once the zero is
+    # bracketed, since the sum need not be monotonic there; else the least |sum| seen.
+    best = (abs(g0), 0.0)
+    low, high = (0.0, g0), None
+    s = 1.0
+    for _ in range(ENGINE_TRIES):
+        g = one(*at(s))
+        best = min(best, (abs(g), s))
+        if abs(g) <= ENGINE_TOL * abs(g0):
+            break
+        if high is None:
+            if (g > 0) != (g0 > 0):
+                high = (s, g)
+            elif s >= reach or g == low[1]:
+                break              # no zero within the largest move
+            else:
+                # secant on, up to the largest move
+                low, s = (s, g), min(s - g * (s - low[0]) / (g - low[1]), reach)
+                continue
+        elif (g > 0) == (high[1] > 0):
+            high, low = (s, g), (low[0], low[1] / 2)
+        else:
+            low, high = (s, g), (high[0], high[1] / 2)
+        s = (low[0] * high[1] - high[0] * low[1]) / (high[1] - low[1])
+    a, b = at(best[1])
+    return on_grid(a), on_grid(b), seen
+
+
+@dataclass
+class Sizing:
+    """What 'lirtas size' found, for the table and the log."""
+    start: dict
+    engine: dict
+    engine_runs: list
+    records: list
+    result: object
+    restored: object = None
+    seconds: float = 0.0
+    runs: int = 0
+    retries: int = 0
+    table: str = ""
+    engine_table: str = ""
+
+    @property
+    def feasible(self):
+        return self.result is not None and math.isfinite(self.result.objective)
+
+
 def size(block, budget=BUDGET, workers=5, log=print):
-    """The searched point of a block: (Result, table text, restoring Result or None)."""
+    """The searched point of a block, as a Sizing; its result is None where no feasible
+    point was found."""
     folder = tempfile.TemporaryDirectory(prefix="lirtas-size-")
     evaluator_, devices, start_text = evaluator(block, folder.name, workers)
     b = devices["M5"].fingers
     started = time.monotonic()
+    records = []
 
-    def evaluate(point):
+    done = {}
+
+    def evaluate(point, bound=math.inf, phase="search"):
+        key = tuple(sorted(point.items()))
+        # a point measured in full is not run again
+        if key in done:
+            records.append((phase, dict(point), done[key], True))
+            return done[key]
         sizes = dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=b)
-        outcome = evaluator_.outcome(sizes)
-        log(f"{len(times) + 1:4d} {time.monotonic() - started:7.1f} s  "
+        outcome = evaluator_.outcome(sizes, bound)
+        if not outcome.reason.startswith("no gain"):
+            done[key] = outcome
+        records.append((phase, dict(point), outcome, False))
+        log(f"{len(records):4d} {phase:8s} {time.monotonic() - started:7.1f} s  "
             + "  ".join(f"{name} {value:g}" for name, value in point.items())
-            + (f"  objective {outcome.objective:.4f}" if outcome.feasible else f"  infeasible: {outcome.reason}"))
-        times.append(time.monotonic())
+            + (f"  {describe(outcome)}"))
         return outcome
 
     def violation(point):
-        outcome = evaluate(point)
+        outcome = evaluate(point, phase="restore")
         return Outcome(0.0 if outcome.feasible else outcome.violation, True, outcome.reason)
 
-    times = []
     steps = coordinates(devices)
     try:
-        # An infeasible start is first moved to the nearest feasible point, with the
-        # headroom missing as the objective, so that the search proper starts feasible.
-        restored = None
-        first = evaluate({c.name: c.value for c in steps})
+        start = {c.name: c.value for c in steps}
+        evaluate(start, phase="start")
+        w2, w3, engine_runs = engine_point(
+            lambda w2, w3: engine_sum(block, start_text, devices, folder.name, w2, w3),
+            start["w_m2"], start["w_m3"], log)
+        steps[0].value, steps[1].value = w2, w3
+        engine = {c.name: c.value for c in steps}
+        first = evaluate(engine, phase="engine")
+        sizing = Sizing(start, engine, engine_runs, records, None)
+        # An infeasible engine point is first moved to the nearest feasible point, with
+        # the headroom missing as the objective, so that the search proper starts feasible.
         if not first.feasible:
-            log(f"start point infeasible ({first.reason}); restoring feasibility")
-            restored = search(violation, steps, budget=budget - 1, target=0.0)
+            log(f"engine point infeasible ({first.reason}); restoring feasibility")
+            sizing.restored = search(violation, steps, budget=budget - len(records), target=0.0)
             for coordinate in steps:
                 coordinate.step, coordinate.direction = 0.2, 1
-            if restored.objective > 0:
-                return restored, None, restored
-        result = search(evaluate, steps, budget=budget - len(times))
+        if first.feasible or sizing.restored.objective == 0:
+            sizing.result = search(lambda point, bound: evaluate(point, bound), steps,
+                                   budget=budget - len(records), bounded=True)
     finally:
         evaluator_.close()
         folder.cleanup()
-    return result, table_text(start_text, result.point), restored
+    sizing.seconds = time.monotonic() - started
+    sizing.runs = sum(outcome.runs for _, _, outcome, repeat in records if not repeat)
+    sizing.retries = evaluator_.retries
+    sizing.engine_table = generated(block, table_text(start_text, engine), "engine.toml", "engine point")
+    if sizing.feasible:
+        sizing.table = generated(block, table_text(start_text, sizing.result.point), "sizes.toml", "searched sizes")
+    return sizing
+
+
+def generated(block, text, name, about):
+    """A table written from start.toml: a first line that says so, and its own banner."""
+    banner = re.compile(r"^#  start\.toml .*$", re.M)
+    if not banner.search(text):
+        raise InputError("start.toml: no banner line to replace")
+    text = banner.sub(f"#  {name}    block {block}, {about}", text, count=1)
+    return f"# {name}: generated by 'lirtas size {block}' from start.toml; do not edit\n" + text
+
+
+def describe(outcome):
+    if not outcome.feasible:
+        return f"infeasible: {outcome.reason}"
+    if outcome.reason:
+        return outcome.reason
+    return f"objective {outcome.objective:.4f}"
+
+
+def log_text(block, sizing):
+    """The search log as a short report: every evaluation, and the count of each pass."""
+    lines = [f"# search.txt: generated by 'lirtas size {block}'; do not edit", "",
+             "Engine point: K21 + K22 of the engine at tt, 27 C, 3.3 V", ""]
+    lines += [f"  engine {k:2d}  w_m2 {w2:g}  w_m3 {w3:g}  K21 + K22 {value:+.4e} A/C2"
+              for k, (w2, w3, value) in enumerate(sizing.engine_runs, 1)]
+    lines += ["", "Evaluations: number, phase, pass, coordinate, value, outcome ('*' taken, "
+              "'=' measured before, not run again)", ""]
+    logs = {"restore": list(sizing.restored.log) if sizing.restored else [],
+            "search": list(sizing.result.log) if sizing.result else []}
+    per_pass = {}
+    previous = None
+    for number, (phase, point, outcome, repeat) in enumerate(sizing.records, 1):
+        record = logs[phase].pop(0) if phase in logs and logs[phase] else None
+        coordinate = record.coordinate if record else phase
+        mark = "*" if record and record.accepted else (" " if record else "*")
+        step = f"{point[coordinate]:g}" if coordinate in point else "-"
+        pass_number = record.pass_number if record else 0
+        if phase == "search" and not repeat:
+            per_pass[pass_number] = per_pass.get(pass_number, 0) + 1
+        lines.append(f"  {number:4d} {phase:8s} {pass_number:2d}  {coordinate:6s} {step:>7s} "
+                     f"{'=' if repeat else mark} {describe(outcome)}")
+        previous = point
+    lines += ["", "Evaluations of the search per pass (pass 0 is its start point)", ""]
+    lines += [f"  pass {k:2d}  {count:4d}" for k, count in sorted(per_pass.items())]
+    stopped = sizing.result.stopped if sizing.result else (sizing.restored.stopped if sizing.restored else "")
+    lines += ["", f"Stopped: {stopped}",
+              f"Evaluations: {sum(1 for *_, repeat in sizing.records if not repeat)} "
+              f"(engine runs {len(sizing.engine_runs)})", ""]
+    if sizing.feasible:
+        lines.append("Searched point: " + "  ".join(f"{k} {v:g}" for k, v in sizing.result.point.items())
+                     + f"  objective {sizing.result.objective:.4f}")
+    else:
+        lines.append("No feasible point found.")
+    return "\n".join(lines) + "\n"

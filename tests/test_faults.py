@@ -14,8 +14,18 @@ FAULTS = {fault["name"]: fault for fault in CONFIG.get("fault", [])}
 
 
 def test_every_patch_has_an_entry():
+    """A patch is a sign-off fault, or stands on signoff/pending as lirtas:fault:NAME."""
     patches = {path.stem for path in (ROOT / "tests/faults").glob("*.patch")}
-    assert patches == {name for name, fault in FAULTS.items() if "patch" in fault}
+    pending = (ROOT / "signoff/pending").read_text().split("\n")
+    held = {line.split()[0].split(":")[2] for line in pending if line.startswith("lirtas:fault:")}
+    entries = {name for name, fault in FAULTS.items() if "patch" in fault}
+    assert patches == entries | (patches & held)
+    assert not entries & held
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "tests/faults").glob("*.patch")), ids=lambda path: path.stem)
+def test_every_patch_says_it_is_a_test_bug(path):
+    assert path.read_text().startswith("# Deliberate test bug:")
 
 
 @pytest.mark.parametrize("name", sorted(FAULTS))

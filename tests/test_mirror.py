@@ -12,7 +12,8 @@ from lirtas import ROOT, InputError
 from lirtas.sizes import load, parse
 from lirtas.topology import mirror, order, split, units
 
-START = (ROOT / "blocks/tsense_n/start.toml").read_text()
+# the first start point of block A (1:1, 2 um units), on which the cases were drawn
+START = (ROOT / "tests/cases/mirror_1_1.toml").read_text()
 HDL = ROOT / ".venv-hdl" / "bin" / "python"
 CASES = ["mirror_1_1", "mirror_2_1", "mirror_3_2", "mirror_3_1", "mirror_8_7"]
 COUNTS = {"mirror_1_1": (2, 2), "mirror_2_1": (4, 2), "mirror_3_2": (3, 2), "mirror_3_1": (3, 1),
@@ -20,7 +21,7 @@ COUNTS = {"mirror_1_1": (2, 2), "mirror_2_1": (4, 2), "mirror_3_2": (3, 2), "mir
 
 
 def table(**changes):
-    """Start point text with one key of a mirror device changed: M4_w=3.0, M5C_fingers=1."""
+    """First start point text with one key of a mirror device changed: M4_w=3.0, M5C_fingers=1."""
     text = START
     for field, value in changes.items():
         device, key = field.split("_", 1)
@@ -135,8 +136,8 @@ def test_both_odd_units_are_drawn_as_halves():
 
 
 @pytest.mark.parametrize("case", CASES)
-def test_case_is_the_start_point_with_only_the_counts_changed(root, case):
-    _, start = load(root / "blocks/tsense_n/start.toml")
+def test_case_is_the_first_start_point_with_only_the_counts_changed(root, case):
+    _, start = load(root / "tests/cases/mirror_1_1.toml")
     _, devices = load(root / f"tests/cases/{case}.toml")
     out, inp, out_c, inp_c = mirror("tsense_n")
     a, b = COUNTS[case]

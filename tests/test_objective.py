@@ -8,7 +8,8 @@ import re
 import pytest
 
 from lirtas import ROOT
-from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, judge, shifted
+from lirtas import InputError
+from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, shifted
 from lirtas.sizer import AVT, sigma, table_text
 
 NETLIST = (ROOT / "blocks/tsense_n/tsense_n.spice").read_text()
@@ -65,7 +66,7 @@ def test_point_that_fails_only_at_sf_is_rejected():
     results[("search_feasible", "sf", (0, 0), 3.0)]["idd_min_na"] = [0.01]
     outcome = judge(results)
     assert not outcome.feasible and math.isnan(outcome.objective)
-    assert "zero state in search_feasible at sf, 3 V" in outcome.reason
+    assert "zero state from -20 to 125 C in search_feasible at sf, 3 V" in outcome.reason
     assert outcome.violation == pytest.approx(1.0)
 
 
@@ -75,7 +76,7 @@ def test_point_that_fails_only_under_a_shift_is_rejected():
     results[("search_feasible", "fs", (1, -1), 3.0)]["room_m4c"] = [0.042]
     outcome = judge(results)
     assert not outcome.feasible
-    assert outcome.reason == "M4C headroom 0.042 V in search_feasible at fs, 3 V, shift (1, -1)"
+    assert outcome.reason == "M4C headroom 0.042 V at -20 C in search_feasible at fs, 3 V, shift (1, -1)"
     assert outcome.violation == pytest.approx(0.008)
 
 
@@ -108,13 +109,59 @@ def test_missing_figure_is_infeasible():
 
 
 # ------------------------------------------------------------------------------
+#  Stages of an evaluation
+# ------------------------------------------------------------------------------
+
+def test_lower_bound_by_hand():
+    # 0.3 C at tt is 0.6 of its row; 0.7 C at ss is 0.7 of its row
+    results = {("tempsweep", "tt", (0, 0), None): {"inl_c": [0.3]},
+               ("tempsweep", "ss", (0, 0), None): {"inl_c": [0.7]}}
+    assert lower_bound(results) == pytest.approx(0.7)
+    results[("supply", "fs", (0, 0), None)] = {"shift_c": [0.45]}
+    assert lower_bound(results) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("tt, shifted_inl", [(0.45, 0.2), (0.2, 0.95)])
+def test_lower_bound_takes_the_greater_in_either_order(tt, shifted_inl):
+    results = {("tempsweep", "tt", (0, 0), None): {"inl_c": [tt]},
+               ("tempsweep", "tt", (1, -1), None): {"inl_c": [shifted_inl]}}
+    assert lower_bound(results) == pytest.approx(max(tt / 0.5, shifted_inl / 1.0))
+
+
+def test_lower_bound_never_exceeds_the_objective():
+    results = healthy(inl_tt=0.4, inl=0.6, shift=0.2)
+    assert lower_bound(results) == pytest.approx(judge(results).objective)
+
+
+def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
+    found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    deck = found.deck("search_feasible", NETLIST, seed=0)
+    units = re.findall(r"(?m)^xM1_(\d+)$", NETLIST)
+    assert f"@m.xdut.xm1_{max(int(k) for k in units)}.msky130" in deck
+    assert "xm1_1." not in deck or max(int(k) for k in units) == 1
+
+
+def test_second_nodeset_lowers_vo3_by_0_3_v(tmp_path):
+    found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    first = re.search(r"v\(xdut\.vo3\)=\{vdd-([0-9.]+)\}", found.deck("tempsweep", NETLIST, seed=0))
+    second = re.search(r"v\(xdut\.vo3\)=\{vdd-([0-9.]+)\}", found.deck("tempsweep", NETLIST, seed=1))
+    assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
+
+
+def test_deck_without_a_vo3_nodeset_fails(tmp_path):
+    found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    with pytest.raises(InputError, match="no nodeset of VO3"):
+        found.deck("startup", NETLIST, seed=1)
+
+
+# ------------------------------------------------------------------------------
 #  Threshold shifts and sizes
 # ------------------------------------------------------------------------------
 
 def test_shift_moves_only_the_gates_of_m1_and_m3():
     text = shifted(NETLIST, 0.0075, -0.0169)
     assert re.search(r"(?m)^xM1_0\n\+ VO3 M1G M1_S1 VSS\s*$", text)
-    assert re.search(r"(?m)^xM1_1\n\+ M1_S1 M1G VSS VSS\s*$", text)
+    assert re.search(r"(?m)^xM1_3\n\+ M1_S3 M1G VSS VSS\s*$", text)
     assert re.search(r"(?m)^xM3\n\+ OUT M3G VSS VSS\s*$", text)
     assert re.search(r"(?m)^xM2\n\+ VO2 VO2 OUT OUT\s*$", text)
     assert "Vshift1 VO2 M1G 0.007500" in text and "Vshift3 OUT M3G -0.016900" in text
@@ -133,7 +180,7 @@ def test_table_text_sets_the_searched_sizes():
     text = table_text(start, point)
     assert re.search(r"\[device\.M2\]\ntype += \"nfet\"\nw += 1\.25\nl += 3\.0", text)
     assert re.search(r"\[device\.M4\]\ntype += \"pfet\"\nw += 2\.5\nl += 4\.0\nfingers = 3", text)
-    assert re.search(r"\[device\.M4C\]\ntype += \"pfet\"\nw += 2\.0\nl += 4\.0\nfingers = 3", text)
+    assert re.search(r"\[device\.M4C\]\ntype += \"pfet\"\nw += 8\.0\nl += 4\.0\nfingers = 3", text)
     assert re.search(r"\[device\.M5\]\ntype += \"pfet\"\nw += 2\.5\nl += 4\.0\nfingers = 2", text)
 
 
@@ -141,16 +188,39 @@ def test_table_text_sets_the_searched_sizes():
 #  On the circuit
 # ------------------------------------------------------------------------------
 
-def test_circuit_point_that_fails_only_under_a_shift(tmp_path):
-    """B3: W2 of 1.14 um holds every corner unshifted, and loses M4C's headroom at fs, 3.0 V,
-    -20 C only with M1 3 sigma low and M3 3 sigma high (search run of 2026-12-24)."""
+# A searched point of block A, from the search of 2026-12-24 made before the engine moved
+# VBP with temperature; a wider bias diode MBP lifts VBP and takes headroom from M4 and
+# M5, first at sf.
+SEARCHED = dict(w_m2=2.625, w_m3=0.61, a=8, w_m4=7.11, w_m4c=5.27, w_mbp=1.275, l_m2=2.5, l_m3=2.5)
+
+
+@pytest.fixture(scope="module")
+def circuit(tmp_path_factory):
     from lirtas.sizer import evaluator, point_of
 
-    found, devices, _ = evaluator("tsense_n", tmp_path, workers=2)
-    try:
-        outcome = found.outcome(point_of(devices, w_m2=1.14))
-    finally:
-        found.close()
+    found, devices, _ = evaluator("tsense_n", tmp_path_factory.mktemp("search"), workers=2)
+    yield lambda **changes: found.outcome(point_of(devices, **dict(SEARCHED, **changes)))
+    found.close()
+
+
+def test_circuit_searched_point_is_feasible(circuit):
+    outcome = circuit()
+    assert outcome.feasible and outcome.objective < 1.0
+
+
+def test_circuit_point_that_fails_only_at_sf(circuit):
+    """O3: MBP of 1.35 um fails at sf alone, with and without a shift, and holds the
+    other four corners."""
+    outcome = circuit(w_mbp=1.35)
     assert not outcome.feasible
-    assert outcome.reason.startswith("M4C headroom") and "shift (-1, 1)" in outcome.reason
-    assert "more" not in outcome.reason
+    assert any("at sf, 3 V" in reason and "shift" not in reason for reason in outcome.reasons)
+    assert all(" at sf, " in reason for reason in outcome.reasons)
+
+
+def test_circuit_point_that_fails_only_under_a_shift(circuit):
+    """B3: MBP of 1.29 um holds every corner unshifted, and leaves M4 0.049 V at sf,
+    3.0 V, -20 C only with M1 and M3 both 3 sigma low."""
+    outcome = circuit(w_mbp=1.29)
+    assert not outcome.feasible
+    assert outcome.reason.startswith("M4 headroom") and "shift (-1, -1)" in outcome.reason
+    assert len(outcome.reasons) == 1

@@ -104,3 +104,50 @@ def test_infeasible_start_stops_at_once():
     result = search(lambda point: Outcome(math.nan, False, "zero state at ss"), widths(w2=1.0))
     assert result.evaluations == 1
     assert "start point infeasible: zero state at ss" in result.stopped
+
+
+# ------------------------------------------------------------------------------
+#  Bounded evaluation
+# ------------------------------------------------------------------------------
+
+def test_bounded_search_passes_the_objective_to_beat():
+    bounds = []
+
+    def evaluate(point, bound):
+        bounds.append(bound)
+        return Outcome(1.0 + (point["w2"] - 1.2) ** 2)
+    result = search(evaluate, widths(w2=1.0), bounded=True)
+    assert bounds[0] == math.inf
+    # each bound is the best objective found before the candidate
+    best = math.inf
+    for record, bound in zip(result.log, bounds):
+        assert bound == best
+        if record.accepted:
+            best = record.outcome.objective
+
+
+@pytest.mark.parametrize("low", [1.0, 1.3])
+def test_lower_bound_at_the_best_is_never_taken(low):
+    # a candidate cut short reports its lower bound, here equal to or above the best
+    def evaluate(point, bound):
+        if point["w2"] != 1.0:
+            return Outcome(low, True, "no gain")
+        return Outcome(1.0)
+    result = search(evaluate, widths(w2=1.0), bounded=True)
+    assert result.point["w2"] == 1.0
+    assert not any(record.accepted for record in result.log[1:])
+
+
+def test_target_ends_the_walk_at_once():
+    # the headroom missing falls to zero at w2 = 1.68 (steps of 20 %, then 40 %); nothing after it is run
+    result = search(lambda point: Outcome(max(0.0, 1.4 - point["w2"])), widths(w2=1.0), target=0.0)
+    assert result.objective == 0.0
+    assert result.evaluations == 3
+    assert result.log[-1].accepted and result.log[-1].point["w2"] == pytest.approx(1.68)
+
+
+def test_gain_keeps_walking_the_coordinate():
+    # the objective falls all the way to w2 = 3, and stays below the widths tried
+    result = search(lambda point: Outcome(0.01 + 0.01 * abs(point["w2"] - 3.0)), widths(w2=1.0))
+    first_pass = [record for record in result.log if record.pass_number == 1 and record.accepted]
+    assert len(first_pass) >= 3

@@ -26,16 +26,17 @@ series = 2
 def test_start_point_reads(root):
     block, devices = load(root / "blocks/tsense_n/start.toml")
     assert block == "tsense_n"
-    assert devices["M1"].series == 2
+    assert devices["M1"].series == 4
     assert devices["MBN"].series == 4 * devices["M1"].series
+    assert devices["MSN"].series * 2 == devices["M1"].series
     assert devices["MBN"].l == devices["M1"].l
 
 
 def test_series_units_chain(root):
     _, devices = load(root / "blocks/tsense_n/start.toml")
     chain = [unit for unit in units("tsense_n", devices) if unit[0].startswith("M1")]
-    assert [unit[4] for unit in chain] == ["VO3", "M1_S1"]
-    assert [unit[6] for unit in chain] == ["M1_S1", "VSS"]
+    assert [unit[4] for unit in chain] == ["VO3", "M1_S1", "M1_S2", "M1_S3"]
+    assert [unit[6] for unit in chain] == ["M1_S1", "M1_S2", "M1_S3", "VSS"]
 
 
 @pytest.mark.parametrize("text, field", [

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Xdut vdd 0 out tsense_n
 Cload out 0 1p
 * loop nodes seeded as in tempsweep.sp
-.nodeset v(out)=1.1 v(xdut.vo2)=2.2 v(xdut.vo3)={vdd-1.25}
+.nodeset v(out)=1.2 v(xdut.vo2)=2.3 v(xdut.vo3)={vdd-1.2}
 
 .control
 op

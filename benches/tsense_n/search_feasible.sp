@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Xdut vdd 0 out tsense_n
 Cload out 0 1p
-.nodeset v(out)=1.1 v(xdut.vo2)=2.2 v(xdut.vo3)={vdd-1.25}
+.nodeset v(out)=1.2 v(xdut.vo2)=2.3 v(xdut.vo3)={vdd-1.2}
 
 .control
 save all @m.xdut.xm1_1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xdut.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xm4_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm4_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xm4c_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm4c_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xm5_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm5_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xm5c_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm5c_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
@@ -19,7 +19,8 @@ let out_min_v = vecmin(v(out))
 echo "idd_min_na = $&idd_min_na"
 echo "out_min_v = $&out_min_v"
 
-* headroom at -20 C
+* headroom at -20 C; xm1_1 is M1's unit on VSS at two units, and the
+* search puts in the last unit of the table's chain
 option temp = -20
 op
 let m1 = v(xdut.vo3) - (v(xdut.vo2) - @m.xdut.xm1_1.msky130_fd_pr__nfet_g5v0d10v5[vth]) - 0.2

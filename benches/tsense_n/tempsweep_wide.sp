@@ -9,7 +9,7 @@ Cload out 0 1p
 * Under ngbehavior=hsa, which the kit asserts, ngspice solves every point of a
 * dc sweep as a fresh operating point, and its direct Newton fails unless the
 * loop nodes start near the on state. VO3 sits one VSG of M5 below VDD.
-.nodeset v(out)=1.1 v(xdut.vo2)=2.2 v(xdut.vo3)={vdd-1.25}
+.nodeset v(out)=1.2 v(xdut.vo2)=2.3 v(xdut.vo3)={vdd-1.2}
 
 .control
 dc temp -40 125 1

@@ -1,8 +1,8 @@
 # ==============================================================================
-#  mirror_1_1.toml    block A start point, mirror at 1:1
+#  mirror_1_1.toml    block A first start point, mirror at 1:1
 # ==============================================================================
 
-# The start point of blocks/tsense_n/start.toml with only the mirror counts
+# The first start point of block A (doc/tsense_n_start.rst) with only the mirror counts
 # changed: 1:1, two fingers each, ABBA.
 
 block = "tsense_n"

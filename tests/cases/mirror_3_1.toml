@@ -1,8 +1,8 @@
 # ==============================================================================
-#  mirror_3_1.toml    block A start point, mirror at 3:1
+#  mirror_3_1.toml    block A first start point, mirror at 3:1
 # ==============================================================================
 
-# The start point of blocks/tsense_n/start.toml with only the mirror counts
+# The first start point of block A (doc/tsense_n_start.rst) with only the mirror counts
 # changed: 3:1, both counts odd, so each unit is drawn as two halves.
 
 block = "tsense_n"

@@ -1,8 +1,8 @@
 # ==============================================================================
-#  mirror_3_2.toml    block A start point, mirror at 3:2
+#  mirror_3_2.toml    block A first start point, mirror at 3:2
 # ==============================================================================
 
-# The start point of blocks/tsense_n/start.toml with only the mirror counts
+# The first start point of block A (doc/tsense_n_start.rst) with only the mirror counts
 # changed: 3:2, M4 of three fingers against two.
 
 block = "tsense_n"

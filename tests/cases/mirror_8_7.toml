@@ -1,8 +1,8 @@
 # ==============================================================================
-#  mirror_8_7.toml    block A start point, mirror at 8:7
+#  mirror_8_7.toml    block A first start point, mirror at 8:7
 # ==============================================================================
 
-# The start point of blocks/tsense_n/start.toml with only the mirror counts
+# The first start point of block A (doc/tsense_n_start.rst) with only the mirror counts
 # changed: 8:7, the widest row of one unit count up to 8.
 
 block = "tsense_n"

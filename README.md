@@ -3,8 +3,8 @@
 lirtas sizes the self-biased threshold-extraction temperature sensor of "Highly Linear Very Compact
 Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Compensation" and proves
 the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is the NMOS sensor. Its
-start point, netlist, benches and first layout are in this repository; block B (tsense_p) and the
-sizing stages are not built yet, and signoff/pending lists every open item.
+start point, the sizes found by the tool's search, its netlist, benches and layout are in this
+repository; block B (tsense_p) is not built yet, and signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -12,8 +12,8 @@ The two commands below build and check the project from a clean clone.
 
 | command     | what it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | builds block A from source (netlist, layout) and runs its sign-off        |
-| `make test` | builds the same, then runs pytest and the sign-off run                    |
+| `make`      | builds block A from source (search, netlist, layout) and runs its sign-off |
+| `make test` | builds the same, then runs pytest and the sign-off run                     |
 
 The Makefile makes a Python 3.11 virtual environment (.venv) for the tool and its tests, and a
 second one (.venv-hdl) for hdl21 and sky130-hdl21, which write the block netlists.
@@ -40,8 +40,8 @@ The folders follow the flow.
 
 | folder        | content                                                               |
 |---------------|-----------------------------------------------------------------------|
-| lirtas/       | the sizing tool: size tables, netlister, op report, stages 1 and 2    |
-| blocks/NAME/  | start.toml and the generated NAME.spice                               |
+| lirtas/       | the sizing tool: size tables, netlister, op report, stages 1 to 3     |
+| blocks/NAME/  | start.toml, and the generated sizes.toml, engine.toml, search.txt and NAME.spice |
 | benches/NAME/ | ngspice bench decks of sign-off                                       |
 | layout/       | Python that writes the Magic Tcl of each block                        |
 | rules/        | project layout rules in KLayout Python (closed guard rings)           |
@@ -53,7 +53,8 @@ The folders follow the flow.
 
 ## 4. Commands
 
-`lirtas netlist tsense_n` writes blocks/tsense_n/tsense_n.spice from blocks/tsense_n/start.toml.
+`lirtas netlist tsense_n` writes blocks/tsense_n/tsense_n.spice from blocks/tsense_n/sizes.toml
+(from start.toml where no sizes.toml exists).
 `lirtas op tsense_n --corner ss --temp -20 --vdd 3.0` prints the operating point of every device with
 its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets. Both take
 `--sizes TABLE` for another size table, such as the mirror ratios of tests/cases. `make cases` draws
@@ -69,10 +70,14 @@ zero-lambda closed forms and second-order terms of the paper beside their deriva
 and (17), the temperature derivatives of VO1, VO2 and VO3, the printed square-law terms beside the
 numeric ones, the conditions (19) to (21), and the check against central differences of OUT; it
 exits with 1 when the check misses its 10 %.
-`lirtas size tsense_n` runs the coordinate search of stage 3 from the start point in ngspice
-sessions and writes build/size/tsense_n/sizes.toml when it ends on a feasible point. The block
-takes those sizes only once the file is copied to blocks/tsense_n/sizes.toml. It runs outside
-CI, and its first run is in doc/sizing.rst, section 7.
+`lirtas size tsense_n` runs stage 3 in ngspice sessions: the engine point, then the coordinate
+search, and writes build/size/tsense_n/ with sizes.toml (the searched point), engine.toml (the
+engine point) and search.txt (the search log). `make size` runs it, and the block takes those files
+once they are copied to blocks/tsense_n/, where sign-off holds them to the rebuilt ones.
+`lirtas report tsense_n` measures the start, engine and searched points with the same benches in
+fresh runs and prints them side by side with the engine's second derivative (doc/sizing.rst,
+section 8). `python benchmarks/search_cost.py` times the whole search on one core beside one
+evaluation in fresh runs.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c.
@@ -92,10 +97,11 @@ the other cores of the machine during the run, so the figures are on the slow si
 | searches (two blocks, k22_sign_flip)   | not in CI         | not projected          | see below                                        |
 | whole CI                               | 1065 s            | about 1900 s           | without the searches                             |
 
-The first search of block A (doc/sizing.rst, section 7) took 87 evaluations in 359 s on 6 cores,
-about 5 s of one core an evaluation once its 39 sessions had loaded. A search of 200 evaluations
-would take about 17 minutes on 2 cores, and CI would run three, which its 60 minutes cannot hold
-beside the rest. The searches stay out of CI until an evaluation is cheaper (lirtas:search).
+The table above predates the search in CI. ``make test`` now runs block A's search first: a run
+of 2026-12-24 took 637 s on 7 cores, and the same search on a patched engine took 1016 s on 2
+cores (doc/sizing.rst, sections 7.3 and 8.4). The fault k22_sign_flip, whose build re-runs the
+search, stays out of CI for that reason (lirtas:fault:k22_sign_flip). The aim of a sized block in
+60 s of one core is missed by far: the search takes about 30 minutes of CPU.
 
 The spec check took 390 s at cf59dcb and about 510 s since the layout of 5a244a1, on the same
 benches and figures. The extracted netlist of the new layout holds nearly the same elements, but
