@@ -117,9 +117,9 @@ The findings of the limits pass are listed below.
        zero state with no figure. A search run in the zero state is run once more with VO3 seeded
        0.3 V lower (lirtas/objective.py).
      - tests/test_squarelaw.py: test_start_point_evaluation_reports_the_on_state (tt, 100 C,
-       3.0 V), test_core_without_start_up_or_nodeset_is_the_zero_state (the same point with MSI
-       held off and no nodeset, 0.023 nA) and test_stage1_seed_brings_the_bare_core_on. Section 4
-       of doc/sizing.rst. tests/test_objective.py: test_second_nodeset_lowers_vo3_by_0_3_v and
+       3.0 V), test_core_under_the_current_floor_is_the_zero_state (MSI held off, no nodeset,
+       1.0 V, 13 nA; the redrawn start point's bare core comes on unseeded at 3.0 to 3.6 V) and
+       test_stage1_seed_brings_the_bare_core_on. Section 4 of doc/sizing.rst. tests/test_objective.py: test_second_nodeset_lowers_vo3_by_0_3_v and
        test_deck_without_a_vo3_nodeset_fails.
    * - L4
      - medium

@@ -631,11 +631,14 @@ use, and too coarse to replace ngspice for INL, which needs microvolts.
 
 Every operating point that the tool runs is seeded with the stage-1 solution of its corner,
 temperature and supply, as nodesets of OUT, VO2 and VO3. A point whose supply current is below
-20 nA or whose OUT is below 0.3 V is reported as the zero state, with no figure. Without the
-injector MSI and without nodesets, the op of the core at tt, 100 C and 3.0 V lands in the zero
-state (0.023 nA, OUT 0.087 V), and so it does at ss, ff and sf at 100 C, 3.0 V. With the stage-1
-seed the same core comes up at every corner at 100 C, 3.0 V. tests/test_squarelaw.py holds both
-results at tt.
+20 nA or whose OUT is below 0.3 V is reported as the zero state, with no figure. On the first
+start point, without the injector MSI and without nodesets, the op of the core at tt, 100 C and
+3.0 V landed in the zero state (0.023 nA, OUT 0.087 V), and so it did at ss, ff and sf. The
+redrawn start point's bare core lands in the on state with no nodeset at tt, ss and ff, at -20,
+27 and 100 C and at 3.0, 3.3 and 3.6 V, and also from a nodeset at the zero state at tt, 100 C,
+3.0 V; the seed is kept, since a core that can land in either state is the case it guards. At
+1.0 V the bare core carries 13 nA and is reported as the zero state. tests/test_squarelaw.py
+holds the 1.0 V report and the seeded on state at tt, 100 C, 3.0 V.
 
 5. Stage 2, the engine
 ======================

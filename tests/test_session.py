@@ -91,8 +91,10 @@ def test_parameterised_netlist_round_trips_every_size():
 
 
 def test_units_of_one_device_must_agree():
-    text = BLOCK_NETLIST.read_text().replace("xM1_1\n+ M1_S1 VO2 VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='0.42'",
-                                             "xM1_1\n+ M1_S1 VO2 VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='0.5'")
+    # bottom unit of M1 widened
+    text, count = re.subn(r"(xM1_\d+\n\+ M1_S\d+ VO2 VSS VSS \n\+ sky130_fd_pr__nfet_g5v0d10v5\n\+ w=)'0.42'",
+                          r"\1'0.5'", BLOCK_NETLIST.read_text())
+    assert count == 1
     with pytest.raises(InputError, match="differs from 0.42 of another unit of M1"):
         parameterise(text)
 

@@ -10,7 +10,7 @@ import pytest
 
 from lirtas import ROOT, InputError, spice
 from lirtas.cli import main
-from lirtas.oppoint import ZeroState, measure
+from lirtas.oppoint import ZeroState, measure, netlisted
 from lirtas.sizes import load
 from lirtas.squarelaw import (Fit, FitError, NoOnState, fit, nodeset, read_table, solve, stage1)
 
@@ -125,7 +125,7 @@ def test_stage1_against_ngspice_at_the_start_point():
     """L5: the stage-1 solution beside an ngspice operating point of the same netlist."""
     _, devices = load(START)
     _, point = stage1("tsense_n", devices, "tt", 27, 3.3)
-    nodes, _ = measure("tsense_n", "tt", 27, 3.3)
+    nodes, _ = measure("tsense_n", "tt", 27, 3.3, sizes=START)
     assert point.vo1 == pytest.approx(nodes["out"], abs=10e-3)
     assert point.vo2 == pytest.approx(nodes["vo2"], abs=20e-3)
     assert point.vo3 == pytest.approx(nodes["vo3"], abs=10e-3)
@@ -136,8 +136,8 @@ def test_stage1_against_ngspice_at_the_start_point():
 # ------------------------------------------------------------------------------
 
 def core_without_start_up():
-    """The block netlist with the gate of the injector MSI on VSS, so it never conducts."""
-    text, count = re.subn(r"(?m)^(xMSI\n\+ VDD) SN (VO2 VSS)", r"\1 VSS \2", (ROOT / "blocks/tsense_n/tsense_n.spice").read_text())
+    """The start point's netlist with the gate of the injector MSI on VSS, so it never conducts."""
+    text, count = re.subn(r"(?m)^(xMSI\n\+ VDD) SN (VO2 VSS)", r"\1 VSS \2", netlisted("tsense_n", START))
     assert count == 1
     return text
 
@@ -147,14 +147,19 @@ def test_start_point_evaluation_reports_the_on_state():
     assert -nodes["idd"] > 20e-9 and nodes["out"] > 0.3
 
 
-def test_core_without_start_up_or_nodeset_is_the_zero_state():
-    """L3: with no nodeset the op of the bare core at tt, 100 C, 3.0 V lands in the zero state."""
-    with pytest.raises(ZeroState, match="zero state at tt, 100 C, 3 V"):
-        measure("tsense_n", "tt", 100, 3.0, seed=False, netlist=core_without_start_up())
+def test_core_under_the_current_floor_is_the_zero_state():
+    """L3: an op under 20 nA is reported as the zero state, not as a figure.
+
+    The redrawn start point's bare core lands in the on state with no nodeset at
+    tt, ss and ff, -20, 27 and 100 C, 3.0, 3.3 and 3.6 V, and even from a nodeset
+    at the zero state; at 1.0 V it carries 13 nA.
+    """
+    with pytest.raises(ZeroState, match="zero state at tt, 27 C, 1 V"):
+        measure("tsense_n", "tt", 27, 1.0, sizes=START, seed=False, netlist=core_without_start_up())
 
 
 def test_stage1_seed_brings_the_bare_core_on():
-    nodes, _ = measure("tsense_n", "tt", 100, 3.0, netlist=core_without_start_up())
+    nodes, _ = measure("tsense_n", "tt", 100, 3.0, sizes=START, netlist=core_without_start_up())
     assert nodes["out"] > 0.3
 
 
@@ -173,7 +178,7 @@ TABLE = START.read_text()
 @pytest.mark.parametrize("text, field", [
     (TABLE.replace('kit   = "sky130"', 'kit   = "nokit"'), "'kit'"),
     (TABLE.replace('block = "tsense_n"\n', ""), "'block'"),
-    (TABLE.replace("w      = 0.42\nl      = 15\nseries = 2", "w      = -0.42\nl      = 15\nseries = 2"), "'w'"),
+    (TABLE.replace("w      = 0.42\nl      = 15\nseries = 4", "w      = -0.42\nl      = 15\nseries = 4"), "'w'"),
     (TABLE.replace("l    = 2.5", "l    = 2.502", 1), "'l'"),
     (TABLE + "\n[device.M9]\ntype = \"nfet\"\nw = 1.0\nl = 1.0\n", "device.M9"),
     (TABLE.replace("[device.M2]", "[device.M2"), "not valid TOML"),
@@ -187,9 +192,10 @@ def test_bad_table_names_the_field(tmp_path, capsys, text, field):
 
 
 def test_command_prints_fits_and_solution(capsys):
-    assert main(["squarelaw", "tsense_n"]) == 0
+    assert main(["squarelaw", "tsense_n", "--sizes", str(START)]) == 0
     text = capsys.readouterr().out
-    assert re.search(r"(?m)^M1 +0\.0140 ", text)
+    # M1 0.42 / 15 in four units
+    assert re.search(r"(?m)^M1 +0\.0070 ", text)
     assert re.search(r"VO1 [\d.]+ V  VO2 [\d.]+ V  VO3 [\d.]+ V  I1 [\d.]+ nA", text)
 
 
