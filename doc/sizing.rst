@@ -715,16 +715,30 @@ with its reason. A change of finger count changes the netlist, not a parameter, 
 session.
 
 The cost of the tempsweep bench at tt in a session and in fresh batch runs is listed below, from
-``taskset -c 4 .venv/bin/python benchmarks/session_cost.py`` (2026-12-24, five runs, with another
-ngspice job on other cores). Both gave the same slope_mv_c to the digits printed.
+``taskset -c 4 .venv/bin/python benchmarks/session_cost.py`` (2026-12-24, five runs at the searched
+point, with a search running on other cores). Both gave the same slope_mv_c to the digits printed.
+The first column is from the same benchmark on the same day, before the tool wrote out the
+kit's model section in place of its ``.lib`` line (section 6.1), at the start point.
 
-==========================  ================
-measure                     time
-==========================  ================
-model load of the session   4.47 s
-session, per evaluation     0.23 s (median)
-fresh batch run             5.23 s (median)
-==========================  ================
+==========================  ================  ================
+measure                     with .lib line    section written
+==========================  ================  ================
+model load of the session   4.47 s            0.42 s
+session, per evaluation     0.23 s (median)   0.36 s (median)
+fresh batch run             5.23 s (median)   0.57 s (median)
+==========================  ================  ================
+
+6.1 Model sections
+------------------
+
+ngspice reads a ``.lib FILE tt`` line of the kit's combined library in about 4 s, and the lines of
+that one section, written out with their includes, in about 0.2 s (one op of one nfet_g5v0d10v5,
+2026-12-24: 3.93 s against 0.17 s). The tool's header (lirtas/spice.py) therefore writes the
+section's own lines, its ``.param`` switches and its includes with absolute paths, read from the
+kit's library at each run; nothing of the kit is copied into the project. Sign-off writes its decks
+the same way. tests/test_spice.py runs the tempsweep at fs through both, with and without a mismatch
+seed, and asks for the same figures; the op, the tempsweep at fs and at tt with seed 7, and K21 +
+K22 of the engine at the start point agreed to every digit printed in a run of the same day.
 
 7. Stage 3, the search
 ======================
@@ -765,16 +779,38 @@ INL at tt to 0.5 C, of the worst INL of the five corners and of the four thresho
 3.0 and 3.6 V, with and without M1 and M3 shifted by 3 sigma in the four sign combinations, and
 VDSAT + 50 mV on M2, M3, M4, M4C, M5, M5C and Vov1 + 0.2 V on M1 at -20 C. A run in the zero state
 is run once more with VO3 seeded 0.3 V lower. The search deck probes the unit of M1 on VSS, the
-last of its chain. An evaluation runs its 64 bench runs in three stages, the tempsweep at tt, then
-the other eight tempsweeps and the five supply runs, then the 50 feasibility runs, and stops once
-the objective cannot fall below the best found or a run is infeasible; such a candidate is logged
-with the lower bound it reached. A point measured in full is not run again.
+last of its chain. An evaluation in the search runs its 64 bench runs in stages and stops once the
+objective cannot fall below the best found or a run is infeasible. The stages are listed below in
+their order.
+
+=====  =========================================================  ====
+stage  runs                                                       runs
+=====  =========================================================  ====
+1      tempsweep at tt                                            1
+2      feasibility under the shift that last made a point         10
+       infeasible (none at first): five corners, 3.0 and 3.6 V
+3      tempsweeps at the other four corners and under the four    13
+       shifts at tt; supply runs at the five corners
+4      feasibility under each other shift, one shift a stage      40
+=====  =========================================================  ====
+
+A candidate cut short at stage 1 or 3 is logged with the lower bound it reached, one cut at stage 2
+or 4 with the first failing run by name and the count of other failures seen. Since the search
+takes or rejects a candidate on the objective and feasibility alone, the order changes its cost,
+not its path: the run below ended on the same point, with the same log but for the failures
+counted, as a run that took the stages in the order tt, figures, feasibility (1185 s on 2 cores
+in the CI run of 6ea7161, against 670 s for the same search with these stages, both on 2 cores
+beside other jobs on the machine, and 406 s once the model section was written out, section
+6.1). The
+evaluations of the start and engine points, and of the restoring search, run every run, since
+the restoring search needs the whole violation. A point measured in full is not run again.
 
 7.3 Run
 -------
 
-The run of ``lirtas size tsense_n --workers 7`` on 2026-12-24 (7 cores, 637 s) is summarised
-below; blocks/tsense_n/search.txt is its log, rebuilt by ``make`` and compared by sign-off.
+The run of ``lirtas size tsense_n --workers 2`` on 2026-12-24 (pinned to 2 cores, 406 s) is
+summarised below; blocks/tsense_n/search.txt is its log, rebuilt by ``make`` and compared by
+sign-off.
 
 =================================  ================================================================
 part                               result
@@ -785,14 +821,16 @@ engine point                       W2 1.0 to 0.675 um, W3 0.6 to 0.53 um after 9
 engine point measured              infeasible: M1 headroom -0.411 V at -20 C, ff, 3.0 V, M1 and M3
                                    low, and 103 more
 feasibility restored               W2 to 4.36 um after 6 evaluations, objective 1.087
-search                             two passes of 48 and 24 evaluations, the second gaining 0.00 %
-evaluations                        80 run, 2589 bench runs, 11 more points measured before
+search                             two passes of 48 and 23 evaluations, the second gaining 0.00 %
+evaluations                        79 run, 1284 bench runs, 12 more points measured before
 objective at the end               0.878, set by INL at tt (0.439 C)
 point at the end                   W2 3.605, W3 0.53, M4 8 fingers, mirror unit 7.6, cascode unit
                                    7.41, MBP 1.2, L2 2.5, L3 2.5 (um)
 binding constraint                 M1 headroom at fs and ss, -20 C, 3.0 V, M1 low and M3 high
-cut short                          41 candidates, after one run of the tempsweep at tt for most
-time                               637 s on 7 cores
+candidates not taken               37 with no gain, each after the tempsweep at tt; 28 infeasible,
+                                   each after the feasibility stage of its failing shift
+time                               406 s on 2 cores: start point 30 s, engine point and its
+                                   evaluation 49 s, restoring 112 s, search 214 s
 =================================  ================================================================
 
 The engine point lowers W2 and W3 and is far from feasible: the 4:1 mirror needs M2 and M3 wide

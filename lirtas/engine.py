@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -217,17 +218,19 @@ class Evaluation:
     op_units: list = field(default_factory=list)
 
 
-def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3):
-    from .oppoint import measure
+def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3, workers=1):
+    from .oppoint import measure, netlisted
 
     name, devices = load(sizes)
     if name != block:
         raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
-    nodes, op_units = measure(block, process, temp, vdd, sizes=sizes)
+    text = netlisted(block, sizes)
     # The cascode bias comes from the bias branch, outside the three rows, so the
     # pairs see VBP as it moves with temperature on the operating point's path.
-    below, _ = measure(block, process, temp - TEMP_STEP, vdd, sizes=sizes)
-    above, _ = measure(block, process, temp + TEMP_STEP, vdd, sizes=sizes)
+    with ThreadPoolExecutor(workers) as pool:
+        ops = list(pool.map(lambda t: measure(block, process, t, vdd, sizes=sizes, netlist=text),
+                            (temp, temp - TEMP_STEP, temp + TEMP_STEP)))
+    (nodes, op_units), (below, _), (above, _) = ops
     slopes = ((above["vbp"] - below["vbp"]) / (2 * TEMP_STEP),
               (above["vbp"] - 2 * nodes["vbp"] + below["vbp"]) / TEMP_STEP ** 2)
     found = device_units(block, devices)

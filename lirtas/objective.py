@@ -64,6 +64,7 @@ class Evaluator:
         self.workers = workers
         self.sessions = {}
         self.retries = 0
+        self.hardest = (0, 0)                 # shift of the last infeasible run
 
     def deck(self, bench, text, seed):
         """The bench deck for this netlist: the bottom unit of M1 where the deck
@@ -108,21 +109,27 @@ class Evaluator:
 
     def outcome(self, point, bound=math.inf):
         """Outcome of a point. With a finite bound (the objective to beat) the runs go
-        in three stages, tt, then the other figures, then feasibility, and stop once
-        the objective cannot fall below the bound or the point is infeasible."""
+        in stages and stop once the objective cannot fall below the bound or the point
+        is infeasible: tt; feasibility under the shift that last made a point
+        infeasible; the other figures; feasibility under each other shift."""
         fingers = (int(point["a"]), int(point["b"]))
         sizes = {name: value for name, value in point.items() if name not in ("a", "b")}
         figures = [("tempsweep", corner, (0, 0), None) for corner in CORNERS[1:]]
         figures += [("tempsweep", "tt", shift, None) for shift in SHIFTS]
         figures += [("supply", corner, (0, 0), None) for corner in CORNERS]
-        feasibility = [("search_feasible", corner, (0, 0), vdd) for corner in CORNERS for vdd in SUPPLIES]
-        feasibility += [("search_feasible", corner, shift, vdd) for shift in SHIFTS for vdd in SUPPLIES
-                        for corner in CORNERS]
+        shifts = sorted(((0, 0),) + SHIFTS, key=lambda shift: shift != self.hardest)
+        feasibility = [[("search_feasible", corner, shift, vdd) for vdd in SUPPLIES for corner in CORNERS]
+                       for shift in shifts]
+        if not math.isfinite(bound):
+            # in full: the restoring search needs the whole violation
+            feasibility = [[job for stage in feasibility for job in stage], []]
         results = {}
-        for stage in ([("tempsweep", "tt", (0, 0), None)], figures, feasibility):
+        for stage in [[("tempsweep", "tt", (0, 0), None)], feasibility[0], figures] + feasibility[1:]:
             self.runs(fingers, sizes, stage, results)
             if math.isfinite(bound):
-                if any(not on(figures) for figures in results.values()):
+                failed = [key for key, figures in results.items() if not feasible_run(key, figures)]
+                if failed:
+                    self.hardest = min(failed, key=str)[2]
                     return judge(results)
                 low = lower_bound(results)
                 if low >= bound:
@@ -168,6 +175,21 @@ def on(figures):
     return bool(low) and low[-1] >= FLOOR_NA and figures.get("out_min_v", [0])[-1] >= OUT_FLOOR
 
 
+def feasible_run(key, figures):
+    """False for a run in the zero state, or a feasibility run short of headroom."""
+    if not on(figures):
+        return False
+    if key[0] != "search_feasible":
+        return True
+    return all(values[-1] >= need(name) for name, values in figures.items() if name.startswith("room_"))
+
+
+def need(name):
+    """Headroom asked of a room_ figure in V: 50 mV over VDSAT, and 0 for M1,
+    whose figure has its 0.2 V over Vov1 taken off in the bench."""
+    return 0.0 if name[5:].upper() == "M1" else ROOM
+
+
 def judge(results):
     """Outcome of one point from the figures of every run; an infeasible point also
     carries its violation, the headroom missing in V summed, and 1 for each zero state."""
@@ -184,11 +206,9 @@ def judge(results):
         if bench == "search_feasible":
             for name, values in figures.items():
                 if name.startswith("room_"):
-                    device = name[5:].upper()
-                    need = 0.0 if device == "M1" else ROOM
-                    if values[-1] < need:
-                        reasons.append(f"{device} headroom {values[-1]:.3f} V at -20 C in {where}")
-                        violation += need - values[-1]
+                    if values[-1] < need(name):
+                        reasons.append(f"{name[5:].upper()} headroom {values[-1]:.3f} V at -20 C in {where}")
+                        violation += need(name) - values[-1]
         elif bench in FIGURE:
             value = figures.get(FIGURE[bench])
             if not value:

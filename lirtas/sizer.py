@@ -94,12 +94,12 @@ def point_of(devices, **changes):
     return dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=devices["M5"].fingers)
 
 
-def engine_sum(block, start_text, devices, folder, w2, w3):
+def engine_sum(block, start_text, devices, folder, w2, w3, workers=1):
     """K21 + K22 of the engine at tt, 27 C, 3.3 V with W2 and W3 put in, A/C2."""
     from .engine import evaluate
     path = Path(folder) / f"engine_w2_{w2:g}_w3_{w3:g}.toml"
     path.write_text(table_text(start_text, point_of(devices, w_m2=w2, w_m3=w3)))
-    forcing = evaluate(block, path).system.second_forcing
+    forcing = evaluate(block, path, workers=workers).system.second_forcing
     return forcing[0] + forcing[1]
 
 
@@ -219,7 +219,7 @@ def size(block, budget=BUDGET, workers=5, log=print):
         start = {c.name: c.value for c in steps}
         evaluate(start, phase="start")
         w2, w3, engine_runs = engine_point(
-            lambda w2, w3: engine_sum(block, start_text, devices, folder.name, w2, w3),
+            lambda w2, w3: engine_sum(block, start_text, devices, folder.name, w2, w3, min(workers, 3)),
             start["w_m2"], start["w_m3"], log)
         steps[0].value, steps[1].value = w2, w3
         engine = {c.name: c.value for c in steps}

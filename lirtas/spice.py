@@ -2,6 +2,7 @@
 #  spice.py    ngspice batch runs of project decks
 # ==============================================================================
 
+import functools
 import math
 import os
 import re
@@ -46,14 +47,40 @@ def library():
     return path
 
 
+@functools.lru_cache(maxsize=None)
+def section(path, name):
+    """One section of the kit's model library as its own lines, includes made absolute.
+
+    ngspice takes about 4 s to read a '.lib FILE tt' line against 0.2 s for the
+    same section's lines (one fresh run, 2026-12-24), so the tool writes them out.
+    """
+    lines = Path(path).read_text().split("\n")
+    begin = [i for i, line in enumerate(lines) if line.split()[:2] == [".lib", name]]
+    end = [i for i, line in enumerate(lines) if line.split()[:2] == [".endl", name]]
+    if len(begin) != 1 or len(end) != 1 or end[0] < begin[0]:
+        raise InputError(f"{path}: no single section '.lib {name}' ... '.endl {name}'")
+    result = []
+    for line in lines[begin[0] + 1:end[0]]:
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            raise InputError(f"{path}: section {name} holds a .lib line, which is not expanded")
+        if words and words[0].lower() == ".include":
+            target = Path(path).parent / words[1].strip("'\"")
+            if not target.is_file():
+                raise InputError(f"{path}: section {name} includes {target}, no such file")
+            line = f".include {target}"
+        result.append(line)
+    return "\n".join(result)
+
+
 def header(process, temp, seed=None, option_line=None):
     """Models, options and temperature; a seed selects the mismatch section."""
     if process not in PROCESSES:
         raise InputError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
-    section = process + ("_mm" if seed else "")
+    name = process + ("_mm" if seed else "")
     line = options() if option_line is None else option_line
     return "\n".join([
-        f".lib {library()} {section}",
+        section(str(library()), name),
         f".option seed={seed or 1} {line}",
         f".temp {temp}",
     ]) + "\n"

@@ -58,7 +58,7 @@ def stub_root(tmp_path_factory):
 @pytest.fixture
 def bench(stub_root, monkeypatch):
     """Runs a deck on a stand-in cell. Stand-ins hold no kit device, so an empty
-    library replaces the kit's and saves its load of about 4 s a run."""
+    library replaces the kit's."""
     monkeypatch.setenv("PDK_ROOT", str(stub_root))
     monkeypatch.setenv("PDK", "sky130A")
 

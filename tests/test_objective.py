@@ -133,6 +133,86 @@ def test_lower_bound_never_exceeds_the_objective():
     assert lower_bound(results) == pytest.approx(judge(results).objective)
 
 
+class Canned(Evaluator):
+    """An evaluator that answers each run from a table of figures, no ngspice."""
+
+    def __init__(self, results):
+        super().__init__("tsense_n", {"M1": 0.01, "M3": 0.01}, None, workers=2)
+        self.table = results
+        self.asked = []
+
+    def run(self, fingers, sizes, bench, corner, shift=(0, 0), vdd=None):
+        self.asked.append((bench, corner, shift, vdd))
+        return self.table[(bench, corner, shift, vdd)]
+
+
+POINT = {"a": 8, "b": 2, "w_m2": 1.0}
+FEASIBILITY = len(CORNERS) * len(SUPPLIES) * (1 + len(SHIFTS))
+
+
+def test_bounded_evaluation_stops_at_the_first_infeasible_shift():
+    results = healthy()
+    results[("search_feasible", "ss", (-1, 1), 3.0)]["room_m1"] = [-0.001]
+    canned = Canned(results)
+    outcome = canned.outcome(POINT, bound=1.0)
+    assert not outcome.feasible and "shift (-1, 1)" in outcome.reason
+    feasibility = [key for key in canned.asked if key[0] == "search_feasible"]
+    # unshifted, (1, 1), (1, -1), then (-1, 1): four of five shifts
+    assert len(feasibility) == 4 * len(CORNERS) * len(SUPPLIES)
+    assert canned.hardest == (-1, 1)
+
+
+def test_next_evaluation_runs_the_hardest_shift_first():
+    results = healthy()
+    results[("search_feasible", "fs", (-1, -1), 3.0)]["room_m4c"] = [0.01]
+    canned = Canned(results)
+    canned.outcome(POINT, bound=1.0)
+    canned.asked = []
+    outcome = canned.outcome(POINT, bound=1.0)
+    assert not outcome.feasible
+    feasibility = [key for key in canned.asked if key[0] == "search_feasible"]
+    assert {key[2] for key in feasibility} == {(-1, -1)}
+
+
+def test_zero_state_under_a_shift_ends_before_the_shifted_feasibility():
+    results = healthy()
+    results[("tempsweep", "tt", (1, -1), None)]["on_state"] = [0]
+    canned = Canned(results)
+    outcome = canned.outcome(POINT, bound=1.0)
+    assert not outcome.feasible and "zero state" in outcome.reason
+    # tt, the unshifted feasibility, then the figures
+    assert {key[2] for key in canned.asked if key[0] == "search_feasible"} == {(0, 0)}
+    assert canned.hardest == (1, -1)
+
+
+def test_hardest_shift_runs_before_the_other_figures():
+    results = healthy()
+    results[("search_feasible", "sf", (1, 1), 3.0)]["idd_min_na"] = [5.0]
+    canned = Canned(results)
+    canned.hardest = (1, 1)
+    outcome = canned.outcome(POINT, bound=1.0)
+    assert not outcome.feasible
+    assert canned.asked[0] == ("tempsweep", "tt", (0, 0), None)
+    assert len(canned.asked) == 1 + len(CORNERS) * len(SUPPLIES)
+
+
+def test_unbounded_evaluation_runs_every_feasibility_run():
+    results = healthy()
+    results[("search_feasible", "ss", (1, 1), 3.0)]["room_m1"] = [-0.2]
+    results[("search_feasible", "fs", (-1, -1), 3.6)]["room_m4"] = [0.0]
+    canned = Canned(results)
+    outcome = canned.outcome(POINT)
+    assert len([key for key in canned.asked if key[0] == "search_feasible"]) == FEASIBILITY
+    assert outcome.violation == pytest.approx(0.2 + 0.05)
+
+
+def test_feasible_bounded_evaluation_runs_every_run():
+    canned = Canned(healthy(inl_tt=0.4, inl=0.6, shift=0.2))
+    outcome = canned.outcome(POINT, bound=1.0)
+    assert outcome.feasible and outcome.objective == pytest.approx(0.8)
+    assert len(canned.asked) == len(healthy())
+
+
 def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
     found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
     deck = found.deck("search_feasible", NETLIST, seed=0)
