@@ -265,8 +265,8 @@ of section 7 of doc/tsense_n_start.rst, of 2026-12-24.
      - medium
      - lirtas:lef_a and lirtas:lef_b stand on signoff/pending, whose header states the rule that a
        part sign-off reports N/A because it is not built keeps its project row. The other parts of
-       the first release were walked again. The faults stand as lirtas:fault rows, the sized
-       views as lirtas:tool_sized rows, and the LEF was the only part without a row.
+       the first release were walked again. The faults not yet built stood as lirtas:fault rows,
+       the sized views as lirtas:tool_sized rows, and the LEF was the only part without a row.
      - tests/test_pending.py: test_lef_row_stands_until_a_lef_is_configured, for both blocks.
        ``signoff lock`` passes on the narrowed list.
    * - V2
@@ -287,9 +287,11 @@ of section 7 of doc/tsense_n_start.rst, of 2026-12-24.
      - .ci/run prints the check and bench times of every sign-off run with ``lirtas times``
        (report.json and the run folders). No sample, corner, temperature point or bench was
        dropped.
-     - Sign-off run of block A on 2 cores: 390 s against 1106 s before, within the 12 minute aim.
-       README.md, section 5, gives the CI run and the projection for both blocks and their
-       faults. tests/test_runtimes.py holds the times against hand values.
+     - Sign-off run of block A on 2 cores at the start point: 390 s against 1106 s before, within
+       the 12 minute aim. At the sized point it took about 2400 s (CI run of 8d52130: spec 1760 s,
+       faults 626 s with the search of k22_sign_flip), and the aim is missed. README.md, section
+       5, gives the CI run and the projection for both blocks and their faults.
+       tests/test_runtimes.py holds the times against hand values.
    * - V3
      - high
      - The size table gives M4 and M5 as a and b fingers of one PMOS unit (``fingers``, 1 to 8),

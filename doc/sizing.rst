@@ -842,6 +842,27 @@ before the engine point bracketed its zero, ended at 0.823 and 0.795 on other po
 ridge; the search's end depends on where it starts, and the engine point is not near the optimum
 of INL on this block, because K21 + K22 at 27 C does not see the headroom of M1.
 
+7.4 Cost
+--------
+
+The cost of the whole search is listed below, from ``taskset -c 6 .venv/bin/python
+benchmarks/search_cost.py`` (2026-12-24, one session worker on one core, with CI on two other
+cores). The fresh side runs the 64 bench runs of one full evaluation at the searched point as
+batch runs of the same decks.
+
+================================  ==========  ================
+measure                           CPU s       per evaluation s
+================================  ==========  ================
+whole search, sessions            692.6       8.77 (79)
+one full evaluation, fresh runs   54.2        54.2 (64 runs)
+================================  ==========  ================
+
+The search sizes the block in 79 evaluations, under the 200 of the aim, and in 693 s of one core,
+more than eleven times the 60 s of the aim; that part of the aim is missed. Most evaluations are
+cut short, but each point that is taken and each restoring step runs all 64 runs, 14 to 20 s each
+on 2 cores in the run of section 7.3; those twelve points took 216 s of its 406 s, and the 65
+candidates cut short 110 s.
+
 8. Block A sized
 ================
 
@@ -898,8 +919,9 @@ lirtas:misses:engine_check_start_80c.
 -----------------------------
 
 The rows of the specification of block A at the searched point are listed below, from ``signoff
-run signoff/tsense_n.toml`` (2026-12-24, spec check 11 of 11 items passed, 813 s on 4 cores), on the extracted netlist at the five
-corners, with 40 mismatch samples a corner for cal_error_mc and 10 for startup_mc.
+run signoff/tsense_n.toml`` in the CI run of 6ea7161 (2026-12-24, 2 cores, verdict SIGNOFF PASS,
+spec check 11 of 11 items passed in 1596 s), on the extracted netlist at the five corners, with 40
+mismatch samples a corner for cal_error_mc and 10 for startup_mc.
 
 ================  ============  =====================================================
 row               limit         result
@@ -910,24 +932,53 @@ cal_error_mc      1.0 C         0.720 C at ss, sample 23, worst of 200 runs
 supply_current    4.0 uA        2.756 uA at tt, 27 C
 supply_shift      0.5 C         0.244 C at ss, worst of the five corners
 slope             -0.4 mV/C     -2.141 mV/C at ss, the least of the five corners
-startup           100 us        81.5 us at ss, -20 C, 3.0 V, worst with startup_mc
+startup           100 us        80.9 us at ss, -20 C, 3.0 V, worst of 30 runs
+startup_mc        100 us        81.5 us at ss, -20 C, 3.0 V, sample 7, worst of 200 runs
 startup_zero      100 us        72.9 us at ss, -20 C, 3.0 V
-startup_slow      100 us        settled before the ramp ends
+startup_slow      100 us        settled before the ramp ends (0 us in all 20 runs)
 ================  ============  =====================================================
 
-The figures were read from the run folders of that spec check, whose report was not written,
-because the run was stopped in its faults check, where it was building k22_sign_flip (section 8.4).
-Every binding row is met; sign-off of the same block in CI runs the spec and faults checks again. The stretch rows inl_tt_stretch, supply_current_stretch,
-inl_wide_stretch, cal_error_wide_stretch and area_stretch are missed, as sign-off notes.
+Every binding row is met. The stretch rows inl_tt_stretch (0.414 C), supply_current_stretch
+(2.756 uA), inl_wide_stretch (0.887 C), cal_error_wide_stretch (1.305 C at ss) and area_stretch
+(3339 um2) are missed, as sign-off notes. In the same run the faults check caught its six faults:
+m2_bulk_ground by inl_tt (18.53 C), startup_open by the startup row, the two one-sided bulk faults
+and vo1_vo2_short by LVS, and guard_ring_removed by rules/guard_ring.py.
 
 8.4 The planted fault k22_sign_flip
 -----------------------------------
 
-The patch tests/faults/k22_sign_flip.patch flips the sign of K22 in the engine, and its build
-re-runs the search, netlist and layout. With the flipped sign the engine point moved to W2 0.65, W3 0.535 um (against 0.675 and
-0.53), as infeasible as the true one, and the search from it ended at objective 0.848 with INL at tt
-below 0.5 C (run of 2026-12-24 on 2 cores: 70 evaluations, 1016 s); a run before the engine's VBP
-change ended at 0.798. The build of this fault re-runs the search, about 17 minutes on 2 cores,
-which CI cannot hold beside the block's own search, so the fault is not in the sign-off
-configuration. It would survive, and stands on signoff/pending as lirtas:fault:k22_sign_flip with
-what was seen. The search is not changed to catch it.
+The patch tests/faults/k22_sign_flip.patch flips the sign of K22 in the engine. Its build in the
+sign-off configuration clears build/size, re-runs the search with two workers, copies the new
+sizes.toml to blocks/tsense_n/ and re-runs the netlist and layout; sign-off then measures inl_tt on
+the extraction. The results are listed below, from the faults check of the CI run of 8d52130
+(2026-12-24, 2 cores) and a run of the same search on 4 cores the same day.
+
+=============================  ==================================================================
+part                           result
+=============================  ==================================================================
+engine point                   W2 0.65, W3 0.535 um after 4 engine runs (the sum with K22
+                               flipped at -2.46e-13 A/C2), against 0.675 and 0.53 um with the
+                               true sign
+engine point measured          infeasible: M1 headroom -0.415 V at -20 C, ff, 3.0 V, and 108 more
+search                         69 evaluations, 1605 bench runs, objective 0.848, in 578 s of the
+                               fault's build in CI
+point at the end               W2 3.505, W3 0.535, mirror unit 8.0, cascode unit 5.27, MBP 1.335
+                               (um), other sizes as the searched point
+inl_tt after extraction        0.408 C against the 0.5 C limit, so no item of spec:inl_tt went
+                               from pass to fail
+verdict                        not caught; stands on signoff/pending as
+                               tsense_n:faults:k22_sign_flip
+=============================  ==================================================================
+
+The engine point is infeasible under either sign, and the restoring search widens M2 until M1
+keeps its headroom, so both searches end on the same ridge of M1 headroom at ss and fs, -20 C,
+3.0 V, 0.03 apart in objective. On this block the engine point sets where the search starts, not
+where it ends, and a wrong K22 does not show in the sized block. The search is not changed to
+catch the fault.
+
+The same build drew the layout of that point with three met1.2 spacing errors in Magic's own
+count: at W2 of 3.505 um, off the 10 nm grid, the kit's generator draws the device 5 nm wider
+and the gate strap missed its contact strip by 5 nm. The layout now takes the generator's drawn
+half width (layout/magic.py, tests/test_layout.py). The generator still draws the searched M2 of
+3.605 um as 3.61 um, which LVS passes and the extracted netlist carries; that stands as the listed
+miss lirtas:misses:drawn_width_m2.

@@ -2,6 +2,7 @@
 #  magic.py    Magic Tcl writer, device cells and runner
 # ==============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -62,6 +63,12 @@ class Unit:
 
     # Generator geometry, from sky130::mos_device with both poly contacts.
     @property
+    def half_w(self):
+        """Half the width as the generator draws it: a width off the 10 nm grid
+        comes out 5 nm wider, its half rounded up to the 5 nm grid."""
+        return round(math.ceil(round(self.w / (2 * GRID), 6)) * GRID, 3)
+
+    @property
     def gate_to_poly_contact(self):
         return 0.275 if self.kind == "nfet" else 0.32
 
@@ -83,7 +90,7 @@ class Unit:
 
     @property
     def strip_y(self):
-        return snap(self.w / 2 + self.gate_to_poly_contact)
+        return snap(self.half_w + self.gate_to_poly_contact)
 
     @property
     def poly_y(self):
@@ -120,7 +127,7 @@ class Device:
             x0, x1 = self.x - u.pad_outer, self.x - u.pad_inner
         else:
             x0, x1 = self.x + u.pad_inner, self.x + u.pad_outer
-        return x0, self.y - u.w / 2, x1, self.y + u.w / 2
+        return x0, self.y - u.half_w, x1, self.y + u.half_w
 
     def strip(self, side):
         sign = 1 if side == "top" else -1

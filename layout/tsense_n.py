@@ -134,7 +134,7 @@ class Floorplan:
         self.x_tap = snap(self.x_upper - upper.diff_x - DIFF_TAP - TAP / 2)
         self.hole_left = snap(self.x_tap - TAP / 2 - HOLE_MARGIN)
         self.dnwell_left = snap(self.hole_left - DNWELL_INSIDE)
-        hole_half = max(upper.w / 2 + HOLE_MARGIN, upper.poly_y + 0.1)
+        hole_half = max(upper.half_w + HOLE_MARGIN, upper.poly_y + 0.1)
         self.dnwell_top = snap(self.y_cascode - self.cascode.poly_y - 0.30)
         self.y_upper = snap(self.dnwell_top - DNWELL_INSIDE - hole_half)
         self.hole = (self.hole_left, snap(self.y_upper - hole_half), self.hole_right, snap(self.y_upper + hole_half))
@@ -315,8 +315,8 @@ class Floorplan:
             net = finger.left if side == "left" else finger.right
             fx, _ = finger.pad(side)
             cx, _ = device.pad(side)
-            top = -mirror.w / 2
-            bottom = self.y_cascode + cascode.w / 2
+            top = -mirror.half_w
+            bottom = self.y_cascode + cascode.half_w
             self.m1(fx - WIRE / 2, self.y_jog - WIRE / 2, fx + WIRE / 2, top)
             self.m1(min(fx, cx) - WIRE / 2, self.y_jog - WIRE / 2, max(fx, cx) + WIRE / 2, self.y_jog + WIRE / 2)
             self.m1(cx - WIRE / 2, bottom, cx + WIRE / 2, self.y_jog + WIRE / 2)
@@ -415,7 +415,7 @@ class Floorplan:
 
         # p-tap to OUT, joined to the source in local interconnect
         # on the grid, so that the tap, its li and its cuts keep their overlaps
-        half_h = snap(upper.unit.w / 2)
+        half_h = upper.unit.half_w
         x0, x1 = self.x_tap - TAP / 2, self.x_tap + TAP / 2
         s.paint("mvpsd", x0, self.y_upper - half_h, x1, self.y_upper + half_h)
         s.paint("locali", x0, self.y_upper - half_h + 0.07, x1, self.y_upper + half_h - 0.07)

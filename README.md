@@ -84,27 +84,33 @@ decks alone and prints their time, gmin steppings and inl_c.
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at 1641b06, pinned to 2 cores with an empty HOME
-(2026-12-24), are listed below, with the projection for both blocks. Other ngspice jobs ran on
-the other cores of the machine during the run, so the figures are on the slow side.
+The measured times of .ci/run on a fresh clone at 8d52130, pinned to 2 cores with an empty HOME
+(2026-12-24), are listed below, with the projection for both blocks.
 
-| part                                   | block A, measured | both blocks, projected | basis of the projection                          |
-|----------------------------------------|-------------------|------------------------|--------------------------------------------------|
-| tools, venvs, netlist, layout          | 52 s              | 60 s                   | block B's netlist and layout as block A's        |
-| pytest                                 | 375 s             | 560 s                  | block B's block tests at half of block A's       |
-| sign-off spec check                    | 550 s             | 1100 s                 | block B with the same benches and samples        |
-| sign-off faults check, six faults      | 83 s              | 170 s                  | block B with six faults of its own               |
-| searches (two blocks, k22_sign_flip)   | not in CI         | not projected          | see below                                        |
-| whole CI                               | 1065 s            | about 1900 s           | without the searches                             |
+| part                                          | block A, measured | both blocks, projected | basis of the projection                    |
+|-----------------------------------------------|-------------------|------------------------|--------------------------------------------|
+| tools, venvs, netlist, layout                 | 61 s              | 70 s                   | block B's netlist and layout as block A's  |
+| search of block A (`make size`)               | 445 s             | 890 s                  | block B's search as block A's              |
+| pytest, 540 tests                             | 232 s             | 350 s                  | block B's block tests at half of block A's |
+| sign-off spec check                           | 1760 s            | 3520 s                 | block B with the same benches and samples  |
+| sign-off faults check, seven faults           | 626 s             | 1250 s                 | block B with seven faults of its own       |
+| whole CI                                      | 3129 s            | about 6100 s           |                                            |
 
-The table above predates the search in CI. ``make test`` now runs block A's search first: a run
-of 2026-12-24 took 637 s on 7 cores, and the same search on a patched engine took 1016 s on 2
-cores (doc/sizing.rst, sections 7.3 and 8.4). The fault k22_sign_flip, whose build re-runs the
-search, stays out of CI for that reason (lirtas:fault:k22_sign_flip). The aim of a sized block in
-60 s of one core is missed by far: the search takes about 30 minutes of CPU.
+Block A fits in the 60 minutes with 9 minutes to spare; both blocks at today's cost would take
+about 100 minutes, so block B's arrival needs a cheaper spec check or a second CI job. The
+faults check holds k22_sign_flip, whose build re-runs the search on the patched engine (578 s of
+its 626 s). The start-up benches take 2325 s of the spec check's 3489 s of run time (startup 230
+runs, startup_slow 20, startup_zero 20), by ``lirtas times`` in the same run. The search fell from
+1185 s in the CI run of 6ea7161 to 445 s: the tool now writes out the kit's model section in
+place of a ``.lib`` line, which cut a fresh ngspice run from about 5 s to 0.6 s, and a search
+evaluation now runs its feasibility one shift at a time, the last failing shift first
+(doc/sizing.rst, sections 6.1 and 7.2). The aim of a sized block in 60 s of one core is missed:
+the search takes 693 s of one core (doc/sizing.rst, section 7.4).
 
 The spec check took 390 s at cf59dcb and about 510 s since the layout of 5a244a1, on the same
 benches and figures. The extracted netlist of the new layout holds nearly the same elements, but
 its order gives ngspice's sparse solver more fill-in (3832 against 3216 non-zeroes on one start-up
 run), which costs about 40 % more per iteration. Shuffling the element order of either netlist moves
 the fill-in between 3200 and 3830, so the cost follows the extraction's order rather than the layout.
+At the sized point the spec check took 1596 s and 1760 s (CI runs of 6ea7161 and 8d52130); the
+cause of the rise from 510 s was not studied.
