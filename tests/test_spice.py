@@ -24,28 +24,16 @@ def test_section_makes_its_includes_absolute(tmp_path):
     assert text.split("\n") == [".param MC_MM_SWITCH=0", f".include {path.parent / 'corners' / 'tt.spice'}"]
 
 
-def test_missing_section_is_named(tmp_path):
-    path = library(tmp_path, ".lib tt\n.endl tt\n")
-    with pytest.raises(InputError, match="no single section '.lib ss'"):
-        spice.section(str(path), "ss")
-
-
-def test_section_without_its_end_fails(tmp_path):
-    path = library(tmp_path, ".lib tt\n.include corners/tt.spice\n")
-    with pytest.raises(InputError, match="'.endl tt'"):
-        spice.section(str(path), "tt")
-
-
-def test_include_of_a_missing_file_fails(tmp_path):
-    path = library(tmp_path, ".lib tt\n.include corners/nokit.spice\n.endl tt\n")
-    with pytest.raises(InputError, match="nokit.spice, no such file"):
-        spice.section(str(path), "tt")
-
-
-def test_nested_lib_line_fails(tmp_path):
-    path = library(tmp_path, ".lib tt\n.lib other.lib tt\n.endl tt\n")
-    with pytest.raises(InputError, match="holds a .lib line"):
-        spice.section(str(path), "tt")
+@pytest.mark.parametrize("text, name, message", [
+    (".lib tt\n.endl tt\n", "ss", "no single section '.lib ss'"),
+    (".lib tt\n.include corners/tt.spice\n", "tt", "'.endl tt'"),
+    (".lib tt\n.include corners/nokit.spice\n.endl tt\n", "tt", "nokit.spice, no such file"),
+    (".lib tt\n.lib other.lib tt\n.endl tt\n", "tt", "holds a .lib line"),
+], ids=["missing section", "no end", "missing include", "nested lib"])
+def test_bad_library_names_its_fault(tmp_path, text, name, message):
+    path = library(tmp_path, text)
+    with pytest.raises(InputError, match=message):
+        spice.section(str(path), name)
 
 
 @pytest.mark.parametrize("seed", [None, 7])
