@@ -4,7 +4,8 @@
 
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT       = Path(__file__).resolve().parent.parent
+HDL_PYTHON = ROOT / ".venv-hdl" / "bin" / "python"
 
 
 class InputError(Exception):

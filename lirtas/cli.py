@@ -7,11 +7,9 @@ import os
 import subprocess
 import sys
 
-from . import ROOT, InputError
+from . import HDL_PYTHON, ROOT, InputError
 from .spice import SimulationError
 from .squarelaw import NoOnState
-
-HDL_PYTHON = ROOT / ".venv-hdl" / "bin" / "python"
 
 
 def netlist(args):
@@ -34,13 +32,14 @@ def oppoint(args):
 
 def squarelaw(args):
     from .sizes import source
-    from . import squarelaw as stage
+    from .squarelaw import table
     sizes = args.sizes or source(args.block)
     if args.compare:
-        rows = stage.compare(args.block, sizes, args.compare.split(","), args.temps)
-        print(stage.comparison_table(rows))
+        from .oppoint import compare, comparison_table
+        rows = compare(args.block, sizes, args.compare.split(","), args.temps)
+        print(comparison_table(rows))
         return 0
-    text, _, _ = stage.table(args.block, sizes, args.corner, args.temp, args.vdd)
+    text, _, _ = table(args.block, sizes, args.corner, args.temp, args.vdd)
     print(text)
     return 0
 
@@ -56,14 +55,18 @@ def engine(args):
 
 def size(args):
     from .sizer import log_text, size as run
+    from .cache import FOLDER, Cache
     from .search import BUDGET
-    sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers)
+    cache = None if args.no_cache else Cache(FOLDER / args.block)
+    sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache)
     target = ROOT / "build" / "size" / args.block
     target.mkdir(parents=True, exist_ok=True)
     (target / "search.txt").write_text(log_text(args.block, sizing))
     evaluations = sum(1 for *_, repeat in sizing.records if not repeat)
     print(f"size {args.block}: {evaluations} evaluations, {sizing.runs} bench runs, "
           f"{len(sizing.engine_runs)} engine runs, {sizing.seconds:.0f} s")
+    if cache is not None:
+        print(f"cache: {cache.served} of {cache.asked} bench runs served from {cache.folder}")
     if not sizing.feasible:
         print("no feasible point: no sizes.toml written", file=sys.stderr)
         return 1
@@ -121,6 +124,7 @@ def main(argv=None):
     one.add_argument("block")
     one.add_argument("--budget", type=int, help="evaluations at most (default 200)")
     one.add_argument("--workers", type=int, default=5, help="ngspice sessions running at once")
+    one.add_argument("--no-cache", action="store_true", help="run every bench, serving none from build/cache")
     one.set_defaults(run=size)
     one = commands.add_parser("report", help="start, engine and searched points side by side")
     one.add_argument("block")

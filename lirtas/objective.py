@@ -23,7 +23,7 @@ OUT_FLOOR  = 0.3         # V, on-state OUT
 ROOM       = 0.05        # V above VDSAT
 RESEED     = 0.3         # V, second nodeset of VO3 below the first
 
-NODESET = re.compile(r"(v\(xdut\.vo3\)=\{vdd-)([0-9.]+)\}", re.I)
+NODESET = re.compile(r"^(\.param\b.*\bdrop_vo3=)([0-9.]+)", re.I | re.M)
 
 FIGURE = {"tempsweep": "inl_c", "supply": "shift_c"}
 SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasible": "-20 to 125 C"}
@@ -54,8 +54,9 @@ def shifted(netlist, dv1, dv3):
 class Evaluator:
     """Objective and feasibility of size points, in sessions kept per netlist and corner."""
 
-    def __init__(self, block, sigma, netlists, folder=None, workers=5):
+    def __init__(self, block, sigma, netlists, folder=None, workers=5, cache=None):
         self.block = block
+        self.cache = cache
         self.sigma = sigma                    # {"M1": V, "M3": V}
         self.netlists = netlists              # fingers (a, b) -> netlist text
         self.spare = None if folder else tempfile.TemporaryDirectory(prefix="lirtas-search-")
@@ -75,7 +76,7 @@ class Evaluator:
             # the unit with its source on VSS
             deck = deck.replace("xm1_1.", f"xm1_{max(units)}.")
         if seed:
-            deck, count = NODESET.subn(lambda m: f"{m[1]}{float(m[2]) + RESEED:g}}}", deck)
+            deck, count = NODESET.subn(lambda m: f"{m[1]}{float(m[2]) + RESEED:g}", deck)
             if not count:
                 raise InputError(f"benches/{self.block}/{bench}.sp: no nodeset of VO3 to lower")
         return deck
@@ -91,7 +92,7 @@ class Evaluator:
                 text = shifted(text, 3 * self.sigma["M1"] * shift[0], 3 * self.sigma["M3"] * shift[1])
             path = self.folder / f"{name}.spice"
             path.write_text(text)
-            self.sessions[key] = Session(corner, deck, netlist=path, folder=self.folder / name)
+            self.sessions[key] = Session(corner, deck, netlist=path, folder=self.folder / name, cache=self.cache)
         return self.sessions[key]
 
     def close(self):

@@ -10,7 +10,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, InputError
+from . import HDL_PYTHON, ROOT, InputError
 from . import spice, squarelaw
 from .sizes import load, source
 from .topology import units
@@ -136,7 +136,6 @@ def on_state(nodes, where):
 
 def netlisted(block, sizes):
     """Netlist text of a size table, written by the hdl21 netlister in its own venv."""
-    from .cli import HDL_PYTHON
     if not HDL_PYTHON.is_file():
         raise InputError(f"{HDL_PYTHON}: no hdl21 venv; run 'make venv'")
     with tempfile.TemporaryDirectory(prefix="lirtas-op-") as folder:
@@ -212,3 +211,30 @@ def report(block, process, temp, vdd, sizes=None):
     for check, value, limit, passed in judge(nodes, result):
         lines.append(f"{check:28s} {value:10.4g}  limit {limit:g}  {'met' if passed else 'MISSED'}")
     return "\n".join(lines), nodes, result
+
+
+# ------------------------------------------------------------------------------
+#  Stage 1 against ngspice
+# ------------------------------------------------------------------------------
+
+def compare(block, sizes, corners, temps, vdd=3.3):
+    """Rows of (corner, temp, stage 1, ngspice) with VO1, VO2, VO3 and I1 of each."""
+    _, devices = load(sizes)
+    rows = []
+    for corner in corners:
+        for temp in temps:
+            _, solution = squarelaw.stage1(block, devices, corner, temp, vdd)
+            nodes, result = measure(block, corner, temp, vdd, sizes=sizes)
+            simulated = (nodes["out"], nodes["vo2"], nodes["vo3"], branches(nodes, result)["i1"])
+            rows.append((corner, temp, (solution.vo1, solution.vo2, solution.vo3, solution.i1), simulated))
+    return rows
+
+
+def comparison_table(rows):
+    lines = [f"{'corner':6s} {'T C':>5s}  {'VO1 s1/ng/err mV':>24s}  {'VO2 s1/ng/err mV':>24s}  "
+             f"{'VO3 s1/ng/err mV':>24s}  {'I1 s1/ng nA, err %':>24s}"]
+    for corner, temp, model, simulated in rows:
+        cells = [f"{m:.4f} {s:.4f} {(m - s) * 1e3:+6.1f}" for m, s in zip(model[:3], simulated[:3])]
+        cells.append(f"{model[3] * 1e9:.1f} {simulated[3] * 1e9:.1f} {(model[3] / simulated[3] - 1) * 100:+5.2f}")
+        lines.append(f"{corner:6s} {temp:5g}  " + "  ".join(f"{cell:>24s}" for cell in cells))
+    return "\n".join(lines)

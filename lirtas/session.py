@@ -24,6 +24,7 @@ INSTANCE = re.compile(r"^x(\w+?)(?:_\d+)?$", re.I)
 SIZE     = re.compile(r"\b([wl])='([^']*)'")
 PROMPT   = re.compile(r"^(ngspice \d+ ->|>)")
 CONTROL  = re.compile(r"^\s*\.control\b(.*?)^\s*\.endc\b[^\n]*\n?", re.I | re.M | re.S)
+DEFAULT  = re.compile(r"\b(\w+)=([-+]?[0-9.]+(?:e[-+]?\d+)?)(?=\s|$)", re.I)
 
 
 class Broken(Exception):
@@ -106,6 +107,15 @@ def split(deck):
     return CONTROL.sub("", text), "".join(blocks)
 
 
+def defaults(circuit):
+    """Numeric .param values of a deck's own circuit: {name: text}."""
+    found = {}
+    for line in circuit.split("\n"):
+        if line.lower().startswith(".param"):
+            found.update((name.lower(), value) for name, value in DEFAULT.findall(line))
+    return found
+
+
 def commands(control):
     """Control text as sent over the pipe: no blank or comment lines."""
     kept = [line.rstrip() for line in control.split("\n")]
@@ -126,7 +136,7 @@ class Session:
     """
 
     def __init__(self, corner, deck, netlist=BLOCK_NETLIST, vdd=VDD, figures=(), control=None,
-                 folder=None, timeout=TIMEOUT):
+                 folder=None, timeout=TIMEOUT, cache=None):
         # inputs
         netlist = Path(netlist)
         if not netlist.is_file():
@@ -141,11 +151,13 @@ class Session:
         self.last_answer = ""
         self.process = None
         self.count = 0
+        self.cache = cache
 
         self.netlist, self.written = parameterise(netlist.read_text())
         self.sizes = {name: float(value) for name, value in self.written.items()}
         self.circuit, own_control = split(deck)
         self.control = commands(own_control if control is None else control)
+        self.defaults = defaults(self.circuit)
         self.title = Path(deck).stem
 
         # run folder
@@ -258,8 +270,12 @@ class Session:
         # same request and nothing else.
         lines += [f"alterparam {name}={snap(value)}" for name, value in self.sizes.items()]
         # The supply goes in as a parameter ahead of the reset, so that the
-        # deck's nodeset {vdd-1.25} follows it as in a fresh run.
-        lines += [f"alterparam vdd={number(self.vdd if vdd is None else vdd)}", "reset"]
+        # deck's nodesets below VDD follow it as in a fresh run.
+        lines.append(f"alterparam vdd={number(self.vdd if vdd is None else vdd)}")
+        # A deck that seeds its nodesets by alterparam would otherwise start
+        # the next request from the last point's seeds, not from its own.
+        lines += [f"alterparam {name}={value}" for name, value in self.defaults.items()]
+        lines.append("reset")
         # after reset, which restores .temp
         if temp is not None:
             lines.append(f"option temp={number(temp)}")
@@ -286,9 +302,26 @@ class Session:
         for name, value in (("temp", temp), ("vdd", vdd)):
             if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise InputError(f"{name} {value!r} is not a finite number")
+        # reset puts back the .temp of the deck
+        if temp is not None and re.search(r"^\s*reset\b", self.control, re.M):
+            raise InputError(f"temp: the control block of {self.title} resets the circuit, "
+                             f"which would undo the temperature")
         self.sizes.update(changed)
         request = self.request(temp, vdd)
 
+        # the run that this request stands for
+        deck = None
+        if self.cache is not None:
+            deck = self.cache_text(temp, vdd)
+            found = self.cache.get(deck)
+            if found is not None:
+                return found
+        figures = self.evaluate_request(request)
+        if deck is not None:
+            self.cache.put(deck, figures)
+        return figures
+
+    def evaluate_request(self, request):
         try:
             return self.answer(request)
         except Broken as first:
@@ -304,6 +337,10 @@ class Session:
             self.stop()
             raise spice.SimulationError(f"ngspice session {self.corner}: {second} "
                                         f"(after one restart on: {reason})") from None
+
+    def cache_text(self, temp=None, vdd=None):
+        """What a request stands for: the ngspice version, its settings and the whole batch deck."""
+        return "".join([spice.version(), "\n", spice.SETTINGS, self.batch_deck(27 if temp is None else temp, vdd)])
 
     def batch_deck(self, temp=27, vdd=None):
         """The whole deck at the present sizes, control block included, for a batch run."""

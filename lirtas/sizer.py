@@ -66,25 +66,25 @@ def table_text(start_text, point):
     return text
 
 
-def evaluator(block, folder, workers=5):
+def evaluator(block, folder, workers=5, cache=None):
     """(Evaluator, devices, start text) for the block's start point, sessions under folder."""
     start = ROOT / "blocks" / block / "start.toml"
     start_text = start.read_text()
     _, devices = load(start)
     sigmas = {"M1": sigma("M1", devices["M1"].w, devices["M1"].l, devices["M1"].series),
               "M3": sigma("M3", devices["M3"].w, devices["M3"].l)}
-    cache = {}
+    written = {}
 
     def netlists(fingers):
-        if fingers not in cache:
+        if fingers not in written:
             point = {"w_m2": devices["M2"].w, "w_m3": devices["M3"].w, "l_m2": devices["M2"].l,
                      "l_m3": devices["M3"].l, "w_m4": devices["M4"].w, "a": fingers[0]}
             path = Path(folder) / f"table_a{fingers[0]}.toml"
             path.write_text(table_text(start_text, point))
-            cache[fingers] = netlisted(block, path)
-        return cache[fingers]
+            written[fingers] = netlisted(block, path)
+        return written[fingers]
 
-    return Evaluator(block, sigmas, netlists, Path(folder) / "sessions", workers), devices, start_text
+    return Evaluator(block, sigmas, netlists, Path(folder) / "sessions", workers, cache), devices, start_text
 
 
 def point_of(devices, **changes):
@@ -183,11 +183,11 @@ class Sizing:
         return self.result is not None and math.isfinite(self.result.objective)
 
 
-def size(block, budget=BUDGET, workers=5, log=print):
+def size(block, budget=BUDGET, workers=5, log=print, cache=None):
     """The searched point of a block, as a Sizing; its result is None where no feasible
-    point was found."""
+    point was found. A cache serves bench runs of decks already run."""
     folder = tempfile.TemporaryDirectory(prefix="lirtas-size-")
-    evaluator_, devices, start_text = evaluator(block, folder.name, workers)
+    evaluator_, devices, start_text = evaluator(block, folder.name, workers, cache)
     b = devices["M5"].fingers
     started = time.monotonic()
     records = []

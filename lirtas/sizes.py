@@ -8,12 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, InputError
-from .topology import check
+from .topology import GRID_UM, W_MIN, check
 
 KITS        = ("sky130",)
 KINDS       = ("nfet", "pfet")
-GRID_UM     = 0.005
-W_MIN       = 0.42
 L_MIN       = 0.5
 L_MAX       = 20.0
 FINGERS_MAX = 8

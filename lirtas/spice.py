@@ -16,6 +16,7 @@ from . import ROOT, InputError
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 OPTIONS_FILE = ROOT / "signoff" / "spice.toml"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+SETTINGS = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
 class SimulationError(Exception):
@@ -112,13 +113,26 @@ def values(text):
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|Undefined parameter", re.M)
 
 
+@functools.lru_cache(maxsize=None)
+def version():
+    """The banner of the ngspice on PATH."""
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    banner = [line for line in done.stdout.split("\n") if "ngspice-" in line]
+    if not banner:
+        raise SimulationError("ngspice -v printed no version")
+    return banner[0].strip("* ").strip()
+
+
 def run(text, folder=None, minutes=10):
     """Run a whole deck in batch mode, one thread. Returns the log."""
     with tempfile.TemporaryDirectory() as spare:
         where = Path(folder or spare)
         where.mkdir(parents=True, exist_ok=True)
         (where / "run.sp").write_text(text)
-        (where / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n")
+        (where / ".spiceinit").write_text(SETTINGS)
         try:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
                                   timeout=minutes * 60, env=os.environ | {"SPICE_USERINIT_DIR": str(where)})

@@ -316,32 +316,3 @@ def table(block, sizes, process, temp, vdd):
     lines += ["", f"VO1 {solution.vo1:.4f} V  VO2 {solution.vo2:.4f} V  VO3 {solution.vo3:.4f} V  "
                   f"I1 {solution.i1 * 1e9:.1f} nA  I2 {solution.i2 * 1e9:.1f} nA"]
     return "\n".join(lines), fits, solution
-
-
-# ------------------------------------------------------------------------------
-#  Against ngspice
-# ------------------------------------------------------------------------------
-
-def compare(block, sizes, corners, temps, vdd=3.3):
-    """Rows of (corner, temp, stage 1, ngspice) with VO1, VO2, VO3 and I1 of each."""
-    from .oppoint import branches, measure
-
-    _, devices = load(sizes)
-    rows = []
-    for corner in corners:
-        for temp in temps:
-            _, solution = stage1(block, devices, corner, temp, vdd)
-            nodes, result = measure(block, corner, temp, vdd, sizes=sizes)
-            simulated = (nodes["out"], nodes["vo2"], nodes["vo3"], branches(nodes, result)["i1"])
-            rows.append((corner, temp, (solution.vo1, solution.vo2, solution.vo3, solution.i1), simulated))
-    return rows
-
-
-def comparison_table(rows):
-    lines = [f"{'corner':6s} {'T C':>5s}  {'VO1 s1/ng/err mV':>24s}  {'VO2 s1/ng/err mV':>24s}  "
-             f"{'VO3 s1/ng/err mV':>24s}  {'I1 s1/ng nA, err %':>24s}"]
-    for corner, temp, model, simulated in rows:
-        cells = [f"{m:.4f} {s:.4f} {(m - s) * 1e3:+6.1f}" for m, s in zip(model[:3], simulated[:3])]
-        cells.append(f"{model[3] * 1e9:.1f} {simulated[3] * 1e9:.1f} {(model[3] / simulated[3] - 1) * 100:+5.2f}")
-        lines.append(f"{corner:6s} {temp:5g}  " + "  ".join(f"{cell:>24s}" for cell in cells))
-    return "\n".join(lines)

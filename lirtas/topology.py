@@ -4,7 +4,9 @@
 
 from . import InputError
 
-PORTS = ("VDD", "VSS", "OUT")
+PORTS   = ("VDD", "VSS", "OUT")
+GRID_UM = 0.005
+W_MIN   = 0.42
 
 # drain, gate, source, bulk; OUT is VO1 of the plan
 TSENSE_N = {
@@ -88,8 +90,6 @@ def _longest_run(row):
 
 
 def _check_mirror(block, devices, where):
-    from .sizes import GRID_UM, W_MIN
-
     pairs = MIRRORS.get(block, {})
     roles = set(pairs) | set(pairs.values())
     for name, device in devices.items():

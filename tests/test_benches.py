@@ -9,7 +9,7 @@ import pytest
 
 from lirtas import ROOT, InputError
 from lirtas.runtimes import gmin_steps
-from lirtas.spice import SimulationError, options, run_bench
+from lirtas.spice import PROCESSES, SimulationError, options, run_bench
 
 BENCHES = ROOT / "benches" / "tsense_n"
 BLOCK = ROOT / "blocks" / "tsense_n" / "tsense_n.spice"
@@ -408,20 +408,35 @@ def test_block_noise_at_project_options():
     assert found["idd_min_ua"] >= 0.02
 
 
-def test_block_sweep_takes_no_gmin_stepping(tmp_path):
-    # The nodesets bring every fresh operating point of the sweep in by direct Newton.
-    for process in ("tt", "sf"):
-        found = block("tempsweep", process=process, folder=tmp_path / process)
-        assert found["on_state"] == 1
-        assert gmin_steps((tmp_path / process / "run.log").read_text()) == 0
+SEEDED = ("tempsweep", "tempsweep_wide", "search_feasible")
+
+
+@pytest.mark.parametrize("deck", SEEDED)
+@pytest.mark.parametrize("process", PROCESSES)
+def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
+    # The seeds from the block's own operating point bring every fresh operating
+    # point of the sweep in by direct Newton.
+    found = block(deck, process=process, folder=tmp_path)
+    assert found.get("on_state", 1) == 1
+    assert gmin_steps((tmp_path / "run.log").read_text()) == 0
+
+
+@pytest.mark.parametrize("deck", SEEDED)
+@pytest.mark.parametrize("process", PROCESSES)
+def test_block_sample_sweep_takes_no_gmin_stepping(tmp_path, deck, process, listed_miss):
+    found = block(deck, process=process, seed=11, folder=tmp_path)
+    assert found.get("on_state", 1) == 1
+    steps = gmin_steps((tmp_path / "run.log").read_text())
+    listed_miss(f"gmin_{deck}_{process}_sample", steps == 0, f"{steps} gmin steppings in mismatch sample 11")
 
 
 def test_block_sweep_solves_every_point_afresh(tmp_path):
     # With noopiter an operating point goes straight to gmin stepping, so one stepping
-    # at each of the 121 points shows that hsa starts every point from scratch.
+    # at the seeding point and at each of the 121 points shows that hsa starts every
+    # point from scratch.
     found = block("tempsweep", option_line=options() + " noopiter", folder=tmp_path)
     assert found["on_state"] == 1
-    assert gmin_steps((tmp_path / "run.log").read_text()) == 121
+    assert gmin_steps((tmp_path / "run.log").read_text()) == 1 + 121
 
 
 def test_block_floor_at_ff_hot():

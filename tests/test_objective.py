@@ -223,8 +223,8 @@ def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
 
 def test_second_nodeset_lowers_vo3_by_0_3_v(tmp_path):
     found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
-    first = re.search(r"v\(xdut\.vo3\)=\{vdd-([0-9.]+)\}", found.deck("tempsweep", NETLIST, seed=0))
-    second = re.search(r"v\(xdut\.vo3\)=\{vdd-([0-9.]+)\}", found.deck("tempsweep", NETLIST, seed=1))
+    first = re.search(r"\bdrop_vo3=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=0))
+    second = re.search(r"\bdrop_vo3=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=1))
     assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
 
 

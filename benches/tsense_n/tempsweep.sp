@@ -8,10 +8,33 @@ Xdut vdd 0 out tsense_n
 Cload out 0 1p
 * Under ngbehavior=hsa, which the kit asserts, ngspice solves every point of a
 * dc sweep as a fresh operating point, and its direct Newton fails unless the
-* loop nodes start near the on state. VO3 sits one VSG of M5 below VDD.
-.nodeset v(out)=1.2 v(xdut.vo2)=2.3 v(xdut.vo3)={vdd-1.2}
+* loop nodes start near the on state. The control block first moves these
+* seeds to the block's own operating point at the corner.
+.param seed_out=1.3 seed_vo2=2.3 drop_vo3=1.15 drop_vbp=1.35 drop_x4=0.17 drop_x5=0.17
+.nodeset v(out)={seed_out} v(xdut.vo2)={seed_vo2} v(xdut.vo3)={vdd-drop_vo3}
+.nodeset v(xdut.vbp)={vdd-drop_vbp} v(xdut.x4)={vdd-drop_x4} v(xdut.x5)={vdd-drop_x5}
 
 .control
+* Loop nodes seeded from the operating point at 0 C. A sweep point converges
+* by direct Newton over a wider span from a seed taken colder than itself.
+option temp=0
+op
+if (-i(vdd) ge 20e-9) and (v(out) ge 0.3)
+  let seed_out = v(out)
+  let seed_vo2 = v(xdut.vo2)
+  let drop_vo3 = v(vdd) - v(xdut.vo3)
+  let drop_vbp = v(vdd) - v(xdut.vbp)
+  let drop_x4 = v(vdd) - v(xdut.x4)
+  let drop_x5 = v(vdd) - v(xdut.x5)
+  alterparam seed_out = $&seed_out
+  alterparam seed_vo2 = $&seed_vo2
+  alterparam drop_vo3 = $&drop_vo3
+  alterparam drop_vbp = $&drop_vbp
+  alterparam drop_x4 = $&drop_x4
+  alterparam drop_x5 = $&drop_x5
+end
+reset
+
 dc temp -20 100 1
 let temperature = "temp-sweep"
 let vout = v(out)

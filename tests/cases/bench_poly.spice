@@ -17,4 +17,7 @@ Bidd VDD VSS I = {idd} + {idd_tilt}*(temper-40) + {idd_supply}*(V(VDD)-{vdd})
 * inner nets seeded by the dc decks
 Rvo2 VO2 VSS 1meg
 Rvo3 VO3 VSS 1meg
+Rvbp VBP VSS 1meg
+Rx4 X4 VSS 1meg
+Rx5 X5 VSS 1meg
 .ends

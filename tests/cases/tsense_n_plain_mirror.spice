@@ -15,4 +15,9 @@ xMSP_0 SN    VO2 MSP_S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 xMSP_1 MSP_S1 VO2 MSP_S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 xMSP_2 MSP_S2 VO2 MSP_S3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 xMSP_3 MSP_S3 VO2 VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+* Nets of the cascoded block that the dc decks seed. Here they hang alone
+* from VDD and carry no current, so the circuit is the plain mirror's.
+RVBP   VBP   VDD 1g
+RX4    X4    VDD 1g
+RX5    X5    VDD 1g
 .ends
