@@ -339,8 +339,12 @@ class Session:
                                         f"(after one restart on: {reason})") from None
 
     def cache_text(self, temp=None, vdd=None):
-        """What a request stands for: the ngspice version, its settings and the whole batch deck."""
-        return "".join([spice.version(), "\n", spice.SETTINGS, self.batch_deck(27 if temp is None else temp, vdd)])
+        """What a request stands for: the ngspice version, its settings and the whole batch
+        deck. Comment lines are left out, since the netlister names its temporary size
+        table in one."""
+        deck = self.batch_deck(27 if temp is None else temp, vdd).split("\n")
+        kept = [deck[0]] + [line for line in deck[1:] if not line.startswith("*")]
+        return "".join([spice.version(), "\n", spice.SETTINGS, "\n".join(kept)])
 
     def batch_deck(self, temp=27, vdd=None):
         """The whole deck at the present sizes, control block included, for a batch run."""

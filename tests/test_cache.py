@@ -71,6 +71,16 @@ def test_changed_simulator_settings_miss(cached, monkeypatch):
     assert cache.get(session.cache_text()) is None
 
 
+def test_changed_comment_is_served(cached, tmp_path):
+    # the netlister names its temporary size table in the first line
+    _, cache, _ = cached
+    netlist = tmp_path / "tsense_n.spice"
+    text = (ROOT / "blocks" / "tsense_n" / "tsense_n.spice").read_text()
+    netlist.write_text("* generated from /tmp/elsewhere/table_a8.toml\n" + text)
+    with Session("tt", OP_DECK, netlist=netlist, figures=FIGURES, cache=cache) as other:
+        assert cache.get(other.cache_text()) is not None
+
+
 def test_changed_corner_misses(cached):
     _, cache, _ = cached
     with Session("ss", OP_DECK, figures=FIGURES, cache=cache) as other:
