@@ -125,6 +125,22 @@ def test_tempsweep_session_matches_a_batch_run():
         assert_same(session.evaluate(), run_bench(SWEEP_DECK, BLOCK_NETLIST))
 
 
+def test_seeded_sweep_starts_from_its_own_seeds(tmp_path):
+    # A run at other sizes leaves its operating point in the seed parameters;
+    # the next request must start from the deck's own, as a fresh run does.
+    with Session("fs", SWEEP_DECK, figures=("slope_mv_c", "inl_c")) as session:
+        session.evaluate({"w_m2": 4.5, "w_m3": 0.7})
+        back = session.evaluate(base_sizes())
+        assert "alterparam seed_out=1.3" in session.last_request
+    assert_same(back, run_bench(SWEEP_DECK, BLOCK_NETLIST, process="fs"))
+
+
+def test_temperature_refused_where_the_deck_resets(tmp_path):
+    with Session("tt", SWEEP_DECK, figures=("inl_c",)) as session:
+        with pytest.raises(InputError, match="resets the circuit"):
+            session.evaluate(temp=50)
+
+
 def test_size_change_follows_a_run_of_the_edited_netlist(op_session, tmp_path):
     # both fingers of mirror M4
     before = op_session.evaluate(base_sizes())

@@ -73,14 +73,21 @@ exits with 1 when the check misses its 10 %.
 `lirtas size tsense_n` runs stage 3 in ngspice sessions: the engine point, then the coordinate
 search, and writes build/size/tsense_n/ with sizes.toml (the searched point), engine.toml (the
 engine point) and search.txt (the search log). `make size` runs it, and the block takes those files
-once they are copied to blocks/tsense_n/, where sign-off holds them to the rebuilt ones.
+once they are copied to blocks/tsense_n/, where sign-off holds them to the rebuilt ones. The search
+keeps the figures of every bench run in build/cache/BLOCK, under the hash of the whole run: the
+ngspice version and settings, the model section, the options line, the netlist at its sizes and
+the bench deck. A run whose text was run before is served from there, so the search of a planted
+fault in sign-off's copy of the project reuses the runs it shares with the search of CI, and never
+a figure of another circuit. `--no-cache` runs every bench.
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
 fresh runs and prints them side by side with the engine's second derivative (doc/sizing.rst,
 section 8). `python benchmarks/search_cost.py` times the whole search on one core beside one
 evaluation in fresh runs.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
-decks alone and prints their time, gmin steppings and inl_c.
+decks alone and prints their time, gmin steppings and inl_c. `python benchmarks/solver_study.py`
+runs every bench of block A at the settings of 26b9fa4 and at today's (KLU and the seeded dc decks)
+and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
