@@ -8,7 +8,8 @@ lirtas design review table, release 1
 This table answers every finding of the design review of the plan ("lirtas design review, first
 release", sections 1 to 4), every case of the second review (cases 1 to 3), and the findings of
 the review of block A's first cut (section 5 of that review, rows V1 to V3, and its CI time), with
-the crossings and the planted faults of block A in sections 8 and 9. Each row gives the
+the crossings and the planted faults of block A in sections 8 and 9, and rows V4 and V5 of the
+review of block A sized (section 6 of that review) in section 10. Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -321,10 +322,11 @@ of section 7 of doc/tsense_n_start.rst, of 2026-12-24.
 8. Crossings
 ============
 
-The crossings of process, temperature and supply ends ran once on the extracted netlist with the
-current bench, on 2026-12-24 (doc/crossings.rst). The block held its on state in all ten cases, from
-0.779 uA at sf, 100 C, 3.0 V to 2.984 uA at fs, -20 C, 3.6 V. No case was added as a bench row or
-to signoff/pending.
+The crossings of process, temperature and supply ends ran on the extracted netlist of the sized
+point with the current and startup benches, on 2026-12-24 ("tsense_n crossings, block A"). The
+block held its on state in all ten cases, from 1.202 uA at sf, 100 C, 3.0 V to 4.769 uA at fs,
+-20 C, 3.6 V, and settled within 68.2 us in every case. No case was added as a bench row or to
+signoff/pending. The same cases at the start point of main 5a244a1 drew 0.779 to 2.984 uA.
 
 9. Planted faults of block A
 ============================
@@ -368,3 +370,56 @@ signoff/tsense_n.toml`` on 2 cores, 2026-12-24, which took 66 s beside 511 s for
      - P+ ring not drawn, layout
      - rules/guard_ring.py
      - Caught: the rule prints gates outside every closed ring and fails.
+
+10. Review of block A sized
+===========================
+
+The findings below came from running main at 26b9fa4 on a fresh clone pinned to 2 cores. The
+runs named here are the CI runs of f032f2d and ee10ff3 (2026-12-24, fresh clones pinned to 2 cores
+with an empty HOME) and the study of the sign-off solver and dc seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - V4
+     - high
+     - The dc decks (tempsweep, tempsweep_wide, supply, search_feasible) first solve the block's
+       own operating point at 0 C and carry OUT, VO2, VO3, VBP, X4 and X5 into their nodesets
+       (op, alterparam, reset), so the seeds follow every size table, corner and mismatch
+       sample. A sweep point converges by direct Newton over a wider span from a seed taken
+       colder than itself, hence 0 C. The options line of signoff/spice.toml takes ``klu``, and
+       the tool's sessions read the same line. A session restores the deck's own seed
+       parameters before each request, so that it answers as a fresh run does. The search keeps
+       its bench figures in build/cache/BLOCK under the hash of the whole run text (ngspice
+       version and settings, models, options, netlist at its sizes, bench deck, less comment
+       lines), which sign-off's copy of the project carries to the search of k22_sign_flip. The
+       new solver moved the engine point, and the search of block A ended on a new point
+       ("lirtas sizing, stages 1, 2 and 3", section 7.5), which is the one signed off. Nothing was dropped: every
+       sample, corner, temperature point, bench and fault runs as before.
+     - tests/test_benches.py: test_block_sweep_takes_no_gmin_stepping, three decks at the five
+       corners, none; test_block_sample_sweep_takes_no_gmin_stepping with mismatch sample 11,
+       which takes 2 to 4 steppings in four cases, the listed misses lirtas:misses:gmin_*.
+       The study of the sign-off solver and dc seeds holds every printed figure of the seven
+       benches and the search deck to bounds fixed before its runs; inl_c moves by 5e-5 C at
+       most, and noise_uv of the tempsweeps with sample 11 at ss rises past its 0.01 uV bound
+       (lirtas:misses:seed_noise_ss_sample). tests/test_cache.py shows a changed size, supply,
+       option, setting, corner or deck line missing the cache and a changed comment served;
+       tests/test_session.py that a seeded session answers as a fresh run. Times in README
+       section 5, from the CI run of ee10ff3: block A's share 1075 s (17.9 minutes) against 20,
+       down from 2751 s at 26b9fa4 (spec check 1735 to 321 s, faults check 618 to 393 s, search
+       398 to 361 s); both blocks projected at about 41 minutes. The search of k22_sign_flip
+       took 70 of its 1605 bench runs from the cache.
+   * - V5
+     - medium
+     - The crossings ran again on the sized extraction with the current bench, and the startup
+       bench ran at all ten crossings, which shows the two slowest: ss and sf, -20 C, 3.0 V.
+       lirtas:crossings stays on signoff/pending, narrowed to block B. lirtas:baseline is back
+       on the list, narrowed to the start points measured after extraction beside the sized
+       points.
+     - "tsense_n crossings, block A", section 2: on in all ten cases, settling 68.2 us at ss and
+       59.7 us at sf, -20 C, 3.0 V, against the 100 us row.

@@ -809,8 +809,8 @@ the restoring search needs the whole violation. A point measured in full is not 
 -------
 
 The run of ``lirtas size tsense_n --workers 2`` on 2026-12-24 (pinned to 2 cores, 406 s) is
-summarised below; blocks/tsense_n/search.txt is its log, rebuilt by ``make`` and compared by
-sign-off.
+summarised below. It ran with the options line and the dc decks of 26b9fa4; the run that wrote
+today's blocks/tsense_n/search.txt, with the KLU solver and the seeded decks, is in section 7.5.
 
 =================================  ================================================================
 part                               result
@@ -863,31 +863,71 @@ cut short, but each point that is taken and each restoring step runs all 64 runs
 on 2 cores in the run of section 7.3; those twelve points took 216 s of its 406 s, and the 65
 candidates cut short 110 s.
 
+7.5 Run with the KLU solver and the seeded dc decks
+---------------------------------------------------
+
+The options line took ``klu`` and the dc decks seed six loop nodes from the block's own operating
+point at 0 C (the study of the sign-off solver and dc seeds). Both leave the figures of every
+bench within the bounds of that study, but the engine's second partials are central differences
+of 1 mV and 1 C, and KLU rounds differently: K21 + K22 at the start point moved from -1.2592e-11
+to -1.2557e-11 A/C2, its gradient in W3 by 10 %, and the engine point from W2 0.675, W3 0.53 to
+W2 0.69, W3 0.525 um. The search then took another path and ended on another point of the same
+ridge of M1 headroom. The run is summarised below, from the search of the CI run of f032f2d
+(2026-12-24, 2 cores); blocks/tsense_n/search.txt is its log, rebuilt by ``make`` and compared by
+sign-off.
+
+=================================  ================================================================
+part                               result
+=================================  ================================================================
+engine point                       W2 1.0 to 0.69 um, W3 0.6 to 0.525 um after 9 engine runs;
+                                   K21 + K22 from -1.26e-11 to -4.20e-12 A/C2
+engine point measured              infeasible: M1 headroom -0.409 V at -20 C, ff, 3.0 V, M1 and M3
+                                   low, and 101 more
+feasibility restored               W2 to 4.46 um after 6 evaluations, objective 1.090
+search                             two passes of 45 and 18 evaluations, the second gaining 0.00 %
+evaluations                        71 run, 1617 bench runs, 8 more points measured before
+objective at the end               0.858, set by INL at tt
+point at the end                   W2 3.685, W3 0.525, M4 8 fingers, mirror unit 8.0, cascode unit
+                                   5.27, MBP 1.335, L2 2.5, L3 2.5 (um)
+binding constraint                 M1 headroom at fs and ss, -20 C, 3.0 V under a shift, and M4
+                                   headroom at sf, -20 C, 3.0 V for a wider MBP
+time                               418 s on 2 cores: start point 27 s, engine point and its
+                                   evaluation 44 s, restoring 82 s, search 265 s
+=================================  ================================================================
+
+The new point reaches a lower objective (0.858 against 0.878) with a wider mirror unit, a narrower
+cascode unit and a wider bias diode: the mirror, cascode and bias sizes that the search of
+k22_sign_flip had reached before (section 8.4). The search took as long as before on the
+schematic. KLU gains nothing on a circuit of 50 devices, and each seeded run pays a second
+``reset``, about 0.1 s for 50 kit devices in a probe of the same day, which the gmin steppings it
+saves at fs only balance. The bench cache served 6 of the
+1617 runs, points measured in part earlier in the same search.
+
 8. Block A sized
 ================
 
 8.1 Start, engine and searched points
 -------------------------------------
 
-The three points are listed below from ``lirtas report tsense_n`` (2026-12-24, 2 workers), each
-as fresh batch runs of the sign-off benches on the schematic at 27 C and 3.3 V, with the engine's
-second derivative against central differences of OUT at tt, 27 C.
+The three points are listed below from ``lirtas report tsense_n`` (2026-12-24, 3 workers, the
+points of section 7.5), each as fresh batch runs of the sign-off benches on the schematic at 27 C
+and 3.3 V, with the engine's second derivative against central differences of OUT at tt, 27 C.
 
 ========================================  ==========  ==========  ==========
 figure                                    start       engine      searched
 ========================================  ==========  ==========  ==========
-INL at tt (C)                             0.2936      4.0063      0.4390
-INL at ss (C)                             0.1339      5.5292      0.6678
-INL at ff (C)                             0.6454      2.1989      0.2729
-INL at sf (C)                             0.3729      0.8994      0.6000
-INL at fs (C)                             0.6522      28.2256     0.3667
-supply shift, worst corner (C)            33.3970     629.9920    0.2432
-slope at tt (mV/C)                        -2.3132     -2.4832     -2.2165
-supply current at tt, 27 C (uA)           4.3188      5.8987      2.7536
-noise on OUT at tt (uV)                   0.0003      0.0153      0.0011
-d2VO1/dT2, engine (uV/C2)                 0.4280      -1.1795     -0.3501
-d2VO1/dT2, ngspice (uV/C2)                0.4549      -1.1833     -0.3354
-d2VO1/dT2, engine less ngspice (uV/C2)    -0.0269     0.0038      -0.0148
+INL at tt (C)                             0.2936      3.5551      0.4291
+INL at ss (C)                             0.1339      4.9765      0.6574
+INL at ff (C)                             0.6454      1.8939      0.2647
+INL at sf (C)                             0.3729      0.8991      0.5902
+INL at fs (C)                             0.6521      27.3945     0.3575
+supply shift, worst corner (C)            33.3955     613.5860    0.2805
+slope at tt (mV/C)                        -2.3132     -2.4989     -2.2237
+supply current at tt, 27 C (uA)           4.3188      5.8501      2.7531
+noise on OUT at tt (uV)                   0.0073      0.0433      0.0051
+d2VO1/dT2, engine (uV/C2)                 0.4214      -0.5339     -0.3366
+d2VO1/dT2, ngspice (uV/C2)                0.4549      -0.5300     -0.3227
+d2VO1/dT2, engine less ngspice (uV/C2)    -0.0336     -0.0039     -0.0139
 ========================================  ==========  ==========  ==========
 
 The start and engine points read less INL at tt than the searched point, but draw more current
@@ -906,11 +946,11 @@ start point). With that path the results are below, from the same report run.
 =========  ===================  ============================  ======
 point      engine less ngspice  10 % of the start point's     result
 =========  ===================  ============================  ======
-engine     +0.0038 uV/C2        0.0455 uV/C2                  met
-searched   -0.0148 uV/C2        0.0455 uV/C2                  met
+engine     -0.0039 uV/C2        0.0455 uV/C2                  met
+searched   -0.0139 uV/C2        0.0455 uV/C2                  met
 =========  ===================  ============================  ======
 
-At the start point the relative check is within 10 % at 27 C (-5.9 %). At 80 C the start point's
+At the start point the relative check is within 10 % at 27 C (-7.4 %). At 80 C the start point's
 second derivative is 0.0105 uV/C2, and the engine's -0.0088 uV/C2 misses it by 0.019 uV/C2; that
 relative check is ill-posed there, as R1 says, and stands as the listed miss
 lirtas:misses:engine_check_start_80c.
@@ -919,30 +959,32 @@ lirtas:misses:engine_check_start_80c.
 -----------------------------
 
 The rows of the specification of block A at the searched point are listed below, from ``signoff
-run signoff/tsense_n.toml`` in the CI run of 6ea7161 (2026-12-24, 2 cores, verdict SIGNOFF PASS,
-spec check 11 of 11 items passed in 1596 s), on the extracted netlist at the five corners, with 40
-mismatch samples a corner for cal_error_mc and 10 for startup_mc.
+run signoff/tsense_n.toml`` in the CI run of ee10ff3 (2026-12-24, 2 cores, verdict SIGNOFF OPEN
+with k22_sign_flip the only open item, spec check 11 of 11 items passed in 321 s), on the
+extracted netlist at the five corners, with 40 mismatch samples a corner for cal_error_mc and 10
+for startup_mc.
 
 ================  ============  =====================================================
 row               limit         result
 ================  ============  =====================================================
-inl_tt            0.5 C         0.414 C at tt
-cal_error         1.0 C         0.645 C at ss, worst of the five corners
-cal_error_mc      1.0 C         0.720 C at ss, sample 23, worst of 200 runs
-supply_current    4.0 uA        2.756 uA at tt, 27 C
-supply_shift      0.5 C         0.244 C at ss, worst of the five corners
-slope             -0.4 mV/C     -2.141 mV/C at ss, the least of the five corners
-startup           100 us        80.9 us at ss, -20 C, 3.0 V, worst of 30 runs
-startup_mc        100 us        81.5 us at ss, -20 C, 3.0 V, sample 7, worst of 200 runs
-startup_zero      100 us        72.9 us at ss, -20 C, 3.0 V
+inl_tt            0.5 C         0.421 C at tt
+cal_error         1.0 C         0.649 C at ss, worst of the five corners
+cal_error_mc      1.0 C         0.718 C at sf, sample 36, worst of 200 runs
+supply_current    4.0 uA        2.739 uA at tt, 27 C
+supply_shift      0.5 C         0.279 C at ss, worst of the five corners
+slope             -0.4 mV/C     -2.140 mV/C at ss, the least of the five corners
+startup           100 us        68.2 us at ss, -20 C, 3.0 V, worst of 30 runs
+startup_mc        100 us        69.2 us at ss, -20 C, 3.0 V, sample 9, worst of 200 runs
+startup_zero      100 us        59.3 us at ss, -20 C, 3.0 V
 startup_slow      100 us        settled before the ramp ends (0 us in all 20 runs)
 ================  ============  =====================================================
 
-Every binding row is met. The stretch rows inl_tt_stretch (0.414 C), supply_current_stretch
-(2.756 uA), inl_wide_stretch (0.887 C), cal_error_wide_stretch (1.305 C at ss) and area_stretch
-(3339 um2) are missed, as sign-off notes. In the same run the faults check caught its six faults:
-m2_bulk_ground by inl_tt (18.53 C), startup_open by the startup row, the two one-sided bulk faults
-and vo1_vo2_short by LVS, and guard_ring_removed by rules/guard_ring.py.
+Every binding row is met. The stretch rows inl_tt_stretch (0.421 C), supply_current_stretch
+(2.739 uA), inl_wide_stretch (0.904 C), cal_error_wide_stretch (1.316 C at ss) and area_stretch
+(3240 um2) are missed, as sign-off notes. In the same run the faults check caught six of its seven
+faults: m2_bulk_ground by inl_tt (19.04 C), startup_open by the startup row, the two one-sided
+bulk faults and vo1_vo2_short by LVS, and guard_ring_removed by rules/guard_ring.py. The CI run of
+f032f2d gave the same figures to every printed digit.
 
 8.4 The planted fault k22_sign_flip
 -----------------------------------
@@ -950,20 +992,20 @@ and vo1_vo2_short by LVS, and guard_ring_removed by rules/guard_ring.py.
 The patch tests/faults/k22_sign_flip.patch flips the sign of K22 in the engine. Its build in the
 sign-off configuration clears build/size, re-runs the search with two workers, copies the new
 sizes.toml to blocks/tsense_n/ and re-runs the netlist and layout; sign-off then measures inl_tt on
-the extraction. The results are listed below, from the faults check of the CI run of 8d52130
-(2026-12-24, 2 cores) and a run of the same search on 4 cores the same day.
+the extraction. The results are listed below, from the faults check of the CI run of ee10ff3
+(2026-12-24, 2 cores).
 
 =============================  ==================================================================
 part                           result
 =============================  ==================================================================
 engine point                   W2 0.65, W3 0.535 um after 4 engine runs (the sum with K22
-                               flipped at -2.46e-13 A/C2), against 0.675 and 0.53 um with the
+                               flipped at -2.02e-13 A/C2), against 0.69 and 0.525 um with the
                                true sign
 engine point measured          infeasible: M1 headroom -0.415 V at -20 C, ff, 3.0 V, and 108 more
-search                         69 evaluations, 1605 bench runs, objective 0.848, in 578 s of the
-                               fault's build in CI
+search                         69 evaluations, 1605 bench runs, objective 0.8476, in 371 s of the
+                               fault's build in CI; the bench cache served 70 of the 1605 runs
 point at the end               W2 3.505, W3 0.535, mirror unit 8.0, cascode unit 5.27, MBP 1.335
-                               (um), other sizes as the searched point
+                               (um), L2 and L3 2.5 um, other sizes as the searched point
 inl_tt after extraction        0.408 C against the 0.5 C limit, so no item of spec:inl_tt went
                                from pass to fail
 verdict                        not caught; stands on signoff/pending as
@@ -972,13 +1014,13 @@ verdict                        not caught; stands on signoff/pending as
 
 The engine point is infeasible under either sign, and the restoring search widens M2 until M1
 keeps its headroom, so both searches end on the same ridge of M1 headroom at ss and fs, -20 C,
-3.0 V, 0.03 apart in objective. On this block the engine point sets where the search starts, not
-where it ends, and a wrong K22 does not show in the sized block. The search is not changed to
-catch the fault.
+3.0 V: W2 3.505 um against the searched 3.685 um, 0.011 apart in objective. On this block the
+engine point sets where the search starts, not where it ends, and a wrong K22 does not show in the
+sized block. The search is not changed to catch the fault.
 
-The same build drew the layout of that point with three met1.2 spacing errors in Magic's own
-count: at W2 of 3.505 um, off the 10 nm grid, the kit's generator draws the device 5 nm wider
-and the gate strap missed its contact strip by 5 nm. The layout now takes the generator's drawn
-half width (layout/magic.py, tests/test_layout.py). The generator still draws the searched M2 of
-3.605 um as 3.61 um, which LVS passes and the extracted netlist carries; that stands as the listed
-miss lirtas:misses:drawn_width_m2.
+An earlier build of this fault drew M2 of 3.505 um, off the 10 nm grid, with three met1.2 spacing
+errors in Magic's own count: the kit's generator draws such a device 5 nm wider, and the gate strap
+missed its contact strip by 5 nm. The layout now takes the generator's drawn half width
+(layout/magic.py, tests/test_layout.py). The generator still draws the searched M2 of 3.685 um as
+3.69 um, which LVS passes and the extracted netlist carries; that stands as the listed miss
+lirtas:misses:drawn_width_m2.

@@ -10,6 +10,7 @@ import pytest
 
 from layout.magic import Unit
 from lirtas import ROOT
+from lirtas.sizes import load
 
 SIZES = (ROOT / "blocks/tsense_n/sizes.toml").read_text()
 
@@ -42,10 +43,11 @@ def test_width_off_the_10_nm_grid_is_clean_in_drc(tmp_path, width):
 
 def test_drawn_width_equals_the_table(tmp_path, listed_miss):
     """The generator centres a device, so a width off the 10 nm grid comes out
-    5 nm wider; the searched M2 of 3.605 um is drawn 3.61 um wide."""
-    draw(tmp_path, 3.605)
-    cell = (tmp_path / "tsense_nfet_w3p605_l2p5_c100.mag").read_text()
+    5 nm wider; the searched M2 of the size table is off that grid."""
+    width = load(ROOT / "blocks/tsense_n/sizes.toml")[1]["M2"].w
+    draw(tmp_path, width)
+    cell = (tmp_path / f"{Unit('nfet', width, 2.5).cell}.mag").read_text()
     assert "magscale 1 2" in cell
     rect = re.search(r"<< mvnmos >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)", cell)
     drawn = (int(rect[4]) - int(rect[2])) * 0.005
-    listed_miss("drawn_width_m2", drawn == pytest.approx(3.605, abs=1e-6), f"M2 drawn {drawn:.3f} um for 3.605 um")
+    listed_miss("drawn_width_m2", drawn == pytest.approx(width, abs=1e-6), f"M2 drawn {drawn:.3f} um for {width} um")

@@ -47,8 +47,8 @@ The folders follow the flow.
 | rules/        | project layout rules in KLayout Python (closed guard rings)           |
 | signoff/      | configurations, locked limits, the options line, pending              |
 | tests/        | pytest; tests/cases holds own inputs, tests/faults the planted faults |
-| benchmarks/   | timing of run decks, outside the tests                                |
-| doc/          | start-point figures, crossings and the design review table            |
+| benchmarks/   | timing of run decks and the search, the solver study, outside the tests |
+| doc/          | start-point figures, sizing, solver study, crossings, design review   |
 | build/        | everything generated and not committed                                |
 
 ## 4. Commands
@@ -91,33 +91,47 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at 8d52130, pinned to 2 cores with an empty HOME
-(2026-12-24), are listed below, with the projection for both blocks.
+The measured times of .ci/run on a fresh clone at ee10ff3, pinned to 2 cores with an empty HOME
+(2026-12-24, green in 1271 s), are listed below, with the projection for both blocks.
 
 | part                                          | block A, measured | both blocks, projected | basis of the projection                    |
 |-----------------------------------------------|-------------------|------------------------|--------------------------------------------|
-| tools, venvs, netlist, layout                 | 61 s              | 70 s                   | block B's netlist and layout as block A's  |
-| search of block A (`make size`)               | 445 s             | 890 s                  | block B's search as block A's              |
-| pytest, 540 tests                             | 232 s             | 350 s                  | block B's block tests at half of block A's |
-| sign-off spec check                           | 1760 s            | 3520 s                 | block B with the same benches and samples  |
-| sign-off faults check, seven faults           | 626 s             | 1250 s                 | block B with seven faults of its own       |
-| whole CI                                      | 3129 s            | about 6100 s           |                                            |
+| tools, venvs, netlist, layout                 | 37 s              | 45 s                   | block B's netlist and layout as block A's  |
+| search of block A (`make size`)               | 361 s             | 720 s                  | block B's search as block A's              |
+| pytest, 656 tests                             | 155 s             | 235 s                  | block B's block tests at half of block A's |
+| sign-off lock, drc, lvs, pex, rebuilt         | 8 s               | 16 s                   | block B as block A                         |
+| sign-off spec check                           | 321 s             | 640 s                  | block B with the same benches and samples  |
+| sign-off faults check, seven faults           | 393 s             | 790 s                  | block B with seven faults of its own       |
+| whole CI                                      | 1271 s            | about 2450 s           |                                            |
 
-Block A fits in the 60 minutes with 9 minutes to spare; both blocks at today's cost would take
-about 100 minutes, so block B's arrival needs a cheaper spec check or a second CI job. The
-faults check holds k22_sign_flip, whose build re-runs the search on the patched engine (578 s of
-its 626 s). The start-up benches take 2325 s of the spec check's 3489 s of run time (startup 230
-runs, startup_slow 20, startup_zero 20), by ``lirtas times`` in the same run. The search fell from
-1185 s in the CI run of 6ea7161 to 445 s: the tool now writes out the kit's model section in
-place of a ``.lib`` line, which cut a fresh ngspice run from about 5 s to 0.6 s, and a search
-evaluation now runs its feasibility one shift at a time, the last failing shift first
-(doc/sizing.rst, sections 6.1 and 7.2). The aim of a sized block in 60 s of one core is missed:
-the search takes 693 s of one core (doc/sizing.rst, section 7.4).
+Block A's share, its search, spec check and faults check, is 1075 s (17.9 minutes) against the
+20 minutes that each block is held to. Both blocks at this cost come to about 41 minutes, within
+the 50 minutes asked of them and the 60 of CI. The faults check holds k22_sign_flip, whose build
+re-runs the search on the patched engine (371 s of the 393 s); the bench cache served 70 of its
+1605 bench runs. That search shares its start point with the CI search and then leaves it at the
+flipped engine point (W2 0.65, W3 0.535 um against 0.69, 0.525 um); which of its other runs the
+cache served was not counted. Every sample, corner, temperature point, bench and fault of the CI run
+of 26b9fa4 still runs.
 
-The spec check took 390 s at cf59dcb and about 510 s since the layout of 5a244a1, on the same
-benches and figures. The extracted netlist of the new layout holds nearly the same elements, but
-its order gives ngspice's sparse solver more fill-in (3832 against 3216 non-zeroes on one start-up
-run), which costs about 40 % more per iteration. Shuffling the element order of either netlist moves
-the fill-in between 3200 and 3830, so the cost follows the extraction's order rather than the layout.
-At the sized point the spec check took 1596 s and 1760 s (CI runs of 6ea7161 and 8d52130); the
-cause of the rise from 510 s was not studied.
+The spec check fell from 1735 s at 26b9fa4 (the CI run of the review of block A sized) to 321 s.
+The benches' cost in the two runs, by ``lirtas times``, is listed below; the review gave no figure
+where a cell is empty.
+
+| bench           | runs | s a run, 26b9fa4 | s a run, ee10ff3 | gmin steppings a run, 26b9fa4 | gmin steppings a run, ee10ff3 |
+|-----------------|------|------------------|------------------|-------------------------------|-------------------------------|
+| tempsweep       | 205  | 4.69             | 0.81             | 4.1                           | 0.1                           |
+| tempsweep_wide  | 5    |                  | 0.98             | 11.8                          | 0.0                           |
+| supply          | 5    | 20.3             | 1.62             | 47.8                          | 12.2                          |
+| current         | 1    |                  | 0.22             |                               | 0.0                           |
+| startup         | 230  | 6.86             | 1.43             |                               | 0.7                           |
+| startup_zero    | 20   |                  | 1.42             |                               | 0.7                           |
+| startup_slow    | 20   | 31.2             | 4.07             |                               | 0.7                           |
+
+Two changes made the difference, both held to the figures of the old setting by the study of the
+sign-off solver and dc seeds (doc/solver.rst): the options line takes ``klu``, which cut the
+start-up benches on the extracted netlist by four to seven times, and the dc decks seed their loop
+nodes from the block's own operating point at 0 C, so that the sweeps at the sized point no longer
+fall back to gmin stepping at fs and ss. The supply bench still takes 12 steppings a run in its
+sweeps of VDD at thirteen temperatures, against 48 before; which of its points take them was not
+studied, and the bench takes 8 s of the 321 s. The search, which runs on the schematic, gained
+less (398 s at 26b9fa4, 361 s here).
