@@ -403,7 +403,9 @@ with an empty HOME) and the study of the sign-off solver and dc seeds.
        sample, corner, temperature point, bench and fault runs as before.
      - tests/test_benches.py: test_block_sweep_takes_no_gmin_stepping, three decks at the five
        corners, none; test_block_sample_sweep_takes_no_gmin_stepping with mismatch sample 11,
-       which takes 2 to 4 steppings in four cases, the listed misses lirtas:misses:gmin_*.
+       which takes 2 to 4 steppings in four cases; test_supply_sweeps_take_no_gmin_stepping,
+       where supply.sp still takes 10 to 18 steppings a run at every corner, with and without
+       the sample. These are the listed misses lirtas:misses:gmin_*.
        The study of the sign-off solver and dc seeds holds every printed figure of the seven
        benches and the search deck to bounds fixed before its runs; inl_c moves by 5e-5 C at
        most, and noise_uv of the tempsweeps with sample 11 at ss rises past its 0.01 uV bound

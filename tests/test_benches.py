@@ -411,13 +411,21 @@ def test_block_noise_at_project_options():
 SEEDED = ("tempsweep", "tempsweep_wide", "search_feasible")
 
 
+def assert_on(deck, found):
+    # search_feasible prints its floor in place of on_state
+    if deck == "search_feasible":
+        assert found["idd_min_na"] >= 20
+    else:
+        assert found["on_state"] == 1
+
+
 @pytest.mark.parametrize("deck", SEEDED)
 @pytest.mark.parametrize("process", PROCESSES)
 def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
     # The seeds from the block's own operating point bring every fresh operating
     # point of the sweep in by direct Newton.
     found = block(deck, process=process, folder=tmp_path)
-    assert found.get("on_state", 1) == 1
+    assert_on(deck, found)
     assert gmin_steps((tmp_path / "run.log").read_text()) == 0
 
 
@@ -425,9 +433,20 @@ def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
 @pytest.mark.parametrize("process", PROCESSES)
 def test_block_sample_sweep_takes_no_gmin_stepping(tmp_path, deck, process, listed_miss):
     found = block(deck, process=process, seed=11, folder=tmp_path)
-    assert found.get("on_state", 1) == 1
+    assert_on(deck, found)
     steps = gmin_steps((tmp_path / "run.log").read_text())
     listed_miss(f"gmin_{deck}_{process}_sample", steps == 0, f"{steps} gmin steppings in mismatch sample 11")
+
+
+@pytest.mark.parametrize("seed, case", [(None, "gmin_supply"), (11, "gmin_supply_sample")])
+def test_supply_sweeps_take_no_gmin_stepping(tmp_path, seed, case, listed_miss):
+    # The VDD sweeps at thirteen temperatures start from the seeds of 0 C and 3.3 V.
+    steps = {}
+    for process in PROCESSES:
+        found = block("supply", process=process, folder=tmp_path / process, **({"seed": seed} if seed else {}))
+        assert_on("supply", found)
+        steps[process] = gmin_steps((tmp_path / process / "run.log").read_text())
+    listed_miss(case, not any(steps.values()), f"gmin steppings by corner: {steps}")
 
 
 def test_block_sweep_solves_every_point_afresh(tmp_path):

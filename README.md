@@ -133,5 +133,6 @@ start-up benches on the extracted netlist by four to seven times, and the dc dec
 nodes from the block's own operating point at 0 C, so that the sweeps at the sized point no longer
 fall back to gmin stepping at fs and ss. The supply bench still takes 12 steppings a run in its
 sweeps of VDD at thirteen temperatures, against 48 before; which of its points take them was not
-studied, and the bench takes 8 s of the 321 s. The search, which runs on the schematic, gained
+studied, and the bench takes 8 s of the 321 s (listed misses lirtas:misses:gmin_supply and
+gmin_supply_sample). The search, which runs on the schematic, gained
 less (398 s at 26b9fa4, 361 s here).
