@@ -97,7 +97,7 @@ class Run:
     sample: int | None
     figures: dict = field(default_factory=dict)
     seconds: float = 0.0
-    gmin: int = 0
+    gmin: int | None = None                    # None: no log written
     error: str | None = None
 
 
@@ -205,7 +205,7 @@ def execute(run, decks, lines, netlists, out):
     run.seconds = time.perf_counter() - start
 
     log = folder / "run.log"
-    run.gmin = gmin_steps(log.read_text(errors="replace")) if log.is_file() else 0
+    run.gmin = gmin_steps(log.read_text(errors="replace")) if log.is_file() else None
     print(f"  {run.setting:9s} {run.netlist:10s} {run.bench:15s} {name:8s} {run.seconds:7.1f} s"
           f"{'  ' + run.error if run.error else ''}", file=sys.stderr, flush=True)
     return run
@@ -276,7 +276,7 @@ def print_times(pairs):
     for before, after in pairs:
         print(f"{before.bench:16s} {before.netlist:10s} {before.corner:6s} {sample_name(before.sample):6s} "
               f"{before.seconds:9.2f} {after.seconds:9.2f} {before.seconds / after.seconds:6.2f} "
-              f"{before.gmin:12d} {after.gmin:11d}")
+              f"{shown(before.gmin, 'd'):>12s} {shown(after.gmin, 'd'):>11s}")
     print()
 
     print("time per bench, summed over its runs")
