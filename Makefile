@@ -6,8 +6,10 @@ PYTHON ?= python3.11
 VENV   := .venv
 HDL    := .venv-hdl
 BLOCK  := tsense_n
+BLOCKS := tsense_n tsense_p
 
-NETLIST := build/netlist/$(BLOCK).spice
+NETLIST  := build/netlist/$(BLOCK).spice
+NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice)
 GDS     := build/layout/$(BLOCK).gds
 SIZED   := build/size/$(BLOCK)/sizes.toml
 SIZES   := blocks/$(BLOCK)/sizes.toml
@@ -15,11 +17,13 @@ WORKERS ?= 2
 
 # what the search reads
 SEARCH  := blocks/$(BLOCK)/start.toml $(wildcard lirtas/*.py) \
-           $(foreach bench,tempsweep supply search_feasible,benches/$(BLOCK)/$(bench).sp)
+           $(foreach bench,tempsweep supply search_feasible,benches/$(BLOCK)/$(bench).sp) \
+           $(wildcard benches/common/*.sp)
 
 # size tables of tests/cases drawn at other mirror ratios
 CASES   := mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
 
+.SECONDEXPANSION:
 .PHONY: all venv size netlist layout rules cases signoff test clean
 
 all: size netlist layout signoff
@@ -55,14 +59,15 @@ $(SIZED): $(SEARCH) | venv
 #  Netlist and layout
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLIST)
+netlist: $(NETLISTS)
 
 # Built under build/ so that sign-off can hold the committed netlist to it.
 # python -m, not the lirtas script: the venv's editable install points at this
 # tree, so a copy of the project (as sign-off makes for its faults) would
-# otherwise run and write here.
-$(NETLIST): $(SIZES) lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
-	$(VENV)/bin/python -m lirtas netlist $(BLOCK) --out $@
+# otherwise run and write here. Block B has no searched table yet, so its
+# netlist follows start.toml.
+build/netlist/%.spice: $$(wildcard blocks/$$*/sizes.toml blocks/$$*/start.toml) lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
+	$(VENV)/bin/python -m lirtas netlist $* --out $@
 
 layout: $(GDS)
 
@@ -86,11 +91,11 @@ build/cases/%/$(BLOCK).gds: tests/cases/%.toml lirtas/topology.py lirtas/sizes.p
 # ------------------------------------------------------------------------------
 
 signoff: netlist layout
-	signoff run signoff/$(BLOCK).toml
+	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 
 test: size netlist layout rules
 	$(VENV)/bin/python -m pytest -q
-	signoff run signoff/$(BLOCK).toml
+	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 
 clean:
 	rm -rf build

@@ -21,8 +21,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lirtas import InputError  # noqa: E402
 from lirtas.objective import CORNERS, SHIFTS, SUPPLIES  # noqa: E402
-from lirtas.sizer import evaluator, size  # noqa: E402
+from lirtas.sizer import evaluator, size, with_input  # noqa: E402
 from lirtas.spice import SimulationError, run, values  # noqa: E402
+from lirtas.topology import resolve  # noqa: E402
 
 AIM_EVALUATIONS = 200
 AIM_SECONDS     = 60.0   # of one core, the whole search
@@ -48,9 +49,9 @@ def fresh(block, point):
     """CPU seconds of one evaluation as fresh batch runs, and the run count."""
     with tempfile.TemporaryDirectory(prefix="lirtas-fresh-") as folder:
         found, devices, _ = evaluator(block, folder, workers=1)
-        sizes = dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"])
-        del sizes["a"]
-        fingers = (int(point["a"]), devices["M5"].fingers)
+        fingers = (int(point["a"]), devices[block.mirror.input].fingers)
+        sizes = with_input(block, point, fingers[1])
+        del sizes["a"], sizes["b"]
         runs = jobs()
         try:
             begin = cpu()
@@ -70,13 +71,14 @@ def main():
     parser.add_argument("--block", default="tsense_n")
     args = parser.parse_args()
     try:
+        block = resolve(args.block)
         begin, wall = cpu(), time.perf_counter()
-        sizing = size(args.block, workers=1, log=lambda line: None)
+        sizing = size(block, workers=1, log=lambda line: None)
         spent, wall = cpu() - begin, time.perf_counter() - wall
         if not sizing.feasible:
             sys.exit("search_cost: the search found no feasible point")
         evaluations = sum(1 for *_, repeat in sizing.records if not repeat)
-        batch, runs = fresh(args.block, sizing.result.point)
+        batch, runs = fresh(block, sizing.result.point)
     except (InputError, SimulationError) as error:
         sys.exit(f"search_cost: {error}")
 

@@ -150,16 +150,17 @@ def git_show(name):
 
 
 def wider_step(text):
-    """The deck with the largest step of its one tran line doubled."""
+    """The deck with the largest step of its transient setting doubled."""
     lines = text.split("\n")
-    found = [i for i, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    found = [i for i, line in enumerate(lines) if line.split()[:3] == ["set", "transient", "="]]
     if len(found) != 1:
-        sys.exit(f"solver_study: {len(found)} tran lines where one was expected")
-    words = lines[found[0]].split()
-    step = words[4]
+        sys.exit(f"solver_study: {len(found)} 'set transient' lines where one was expected")
+    head, _, setting = lines[found[0]].partition("=")
+    words = setting.strip().strip('"').split()
+    step = words[3]
     number = step.rstrip("abcdefghijklmnopqrstuvwxyz")
-    words[4] = f"{2 * float(number):g}{step[len(number):]}"
-    lines[found[0]] = " ".join(words)
+    words[3] = f"{2 * float(number):g}{step[len(number):]}"
+    lines[found[0]] = f'{head}= "{" ".join(words)}"'
     return "\n".join(lines)
 
 

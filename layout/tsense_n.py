@@ -8,14 +8,15 @@ import time
 from pathlib import Path
 
 from lirtas import ROOT, InputError
-from lirtas.sizes import load, source as size_table
-from lirtas.topology import order, units
+from lirtas.sizes import load
+from lirtas.topology import order, resolve, units
 
 from .magic import (GRID, M2_WIDTH, M3_WIDTH, MCON, TAP, TAP_WELL, Device, MagicError, Script, Unit,
                     run, snap)
 
-BLOCK  = "tsense_n"
-FOLDER = ROOT / "build" / "layout"
+BLOCK   = "tsense_n"
+CIRCUIT = resolve(BLOCK)
+FOLDER  = ROOT / "build" / "layout"
 
 # ------------------------------------------------------------------------------
 #  Spacings
@@ -41,15 +42,15 @@ WIRE          = 0.23     # first-metal straps and jogs
 HVI_BELOW     = 0.30     # thick-oxide area below the P+ ring, grown by Magic to 0.84 um
 
 
-def source_file(root=ROOT):
+def source_file():
     """The size table that the netlist was written from."""
-    return size_table(BLOCK, root)
+    return CIRCUIT.table
 
 
 def chains(devices):
     """Units of every device in drain-to-source order, keyed by device name."""
     found = {}
-    for instance, kind, w, l, drain, gate, source, bulk in units(BLOCK, devices):
+    for instance, kind, w, l, drain, gate, source, bulk in units(CIRCUIT, devices):
         name = instance.rsplit("_", 1)[0] if instance not in devices else instance
         found.setdefault(name, []).append(
             dict(instance=instance, kind=kind, w=w, l=l, drain=drain, gate=gate, source=source, bulk=bulk))
@@ -572,9 +573,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         source = arguments.sizes or source_file()
-        block, devices = load(source)
-        if block != BLOCK:
-            raise InputError(f"{source}: 'block' is {block!r}, not {BLOCK!r}")
+        devices = load(source, CIRCUIT)
         plan = Floorplan(devices)
         script = plan.draw()
         log = run(script, arguments.out, BLOCK, drc=not arguments.no_drc)

@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 from . import HDL_PYTHON, ROOT, InputError
+from . import topology
 from .spice import SimulationError
 from .squarelaw import NoOnState
 
@@ -18,7 +19,7 @@ def netlist(args):
         raise InputError(f"{HDL_PYTHON}: no hdl21 venv; run 'make venv'")
     target = [os.path.abspath(args.out) if args.out else ""]
     sizes = [os.path.abspath(args.sizes)] if args.sizes else []
-    done = subprocess.run([str(HDL_PYTHON), "-m", "lirtas.netlist", args.block, *target, *sizes], cwd=ROOT,
+    done = subprocess.run([str(HDL_PYTHON), "-m", "lirtas.netlist", args.block.name, *target, *sizes], cwd=ROOT,
                           env=os.environ | {"PYTHONPATH": str(ROOT)})
     return done.returncode
 
@@ -31,9 +32,8 @@ def oppoint(args):
 
 
 def squarelaw(args):
-    from .sizes import source
     from .squarelaw import table
-    sizes = args.sizes or source(args.block)
+    sizes = args.sizes or args.block.table
     if args.compare:
         from .oppoint import compare, comparison_table
         rows = compare(args.block, sizes, args.compare.split(","), args.temps)
@@ -45,9 +45,8 @@ def squarelaw(args):
 
 
 def engine(args):
-    from .sizes import source
     from .engine import report
-    text, _, checks = report(args.block, args.sizes or source(args.block), args.corner, args.temp, args.vdd,
+    text, _, checks = report(args.block, args.sizes or args.block.table, args.corner, args.temp, args.vdd,
                              with_check=not args.no_check)
     print(text)
     return 0 if checks is None or all(row.passed for row in checks) else 1
@@ -57,13 +56,13 @@ def size(args):
     from .sizer import log_text, size as run
     from .cache import FOLDER, Cache
     from .search import BUDGET
-    cache = None if args.no_cache else Cache(FOLDER / args.block)
+    cache = None if args.no_cache else Cache(FOLDER / args.block.name)
     sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache)
-    target = ROOT / "build" / "size" / args.block
+    target = ROOT / "build" / "size" / args.block.name
     target.mkdir(parents=True, exist_ok=True)
     (target / "search.txt").write_text(log_text(args.block, sizing))
     evaluations = sum(1 for *_, repeat in sizing.records if not repeat)
-    print(f"size {args.block}: {evaluations} evaluations, {sizing.runs} bench runs, "
+    print(f"size {args.block.name}: {evaluations} evaluations, {sizing.runs} bench runs, "
           f"{len(sizing.engine_runs)} engine runs, {sizing.seconds:.0f} s")
     if cache is not None:
         print(f"cache: {cache.served} of {cache.asked} bench runs served from {cache.folder}")
@@ -135,6 +134,9 @@ def main(argv=None):
     one.set_defaults(run=times)
     args = parser.parse_args(argv)
     try:
+        # the one look-up of the block for the whole command
+        if hasattr(args, "block"):
+            args.block = topology.resolve(args.block)
         return args.run(args)
     except (InputError, SimulationError, NoOnState) as error:
         print(f"lirtas {args.command}: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ import numpy as np
 from . import InputError, ROOT
 from . import spice, squarelaw
 from .sizes import load
-from .topology import mirror, units
+from .topology import units
 
 DEVICES = ("M1", "M2", "M3", "M4", "M5")
 NODES   = ("VO1", "VO2", "VO3")
@@ -118,15 +118,24 @@ def solve(partials):
 
 def biases(nodes, vdd):
     """(x, y) of each device at the operating point."""
-    out, vo2, vo3 = nodes["out"], nodes["vo2"], nodes["vo3"]
+    out, vo2, vo3 = nodes["vo1"], nodes["vo2"], nodes["vo3"]
     return {"M1": (vo2, vo3), "M2": (vo2 - out, vo2 - out), "M3": (out, out),
             "M4": (vdd - vo3, vdd - vo2), "M5": (vdd - vo3, vdd - vo3)}
 
 
+def supported(block):
+    """The device runs below are written for block A's kinds and rails."""
+    if block.polarity != "n":
+        raise InputError(f"{block.name}: the engine's device runs take block A's polarity only, "
+                         f"not polarity {block.polarity!r}")
+
+
 def device_units(block, devices):
     """Kit units of each engine device: M1 chain, M2, M3, and the pairs with their cascodes."""
-    out, inp, out_c, inp_c = mirror(block)
-    owner = {"M1": "M1", "M2": "M2", "M3": "M3", out: "M4", out_c: "M4", inp: "M5", inp_c: "M5"}
+    supported(block)
+    roles = block.devices
+    out, inp, out_c, inp_c = block.mirror
+    owner = {roles.m1: "M1", roles.m2: "M2", roles.m3: "M3", out: "M4", out_c: "M4", inp: "M5", inp_c: "M5"}
     found = {name: [] for name in DEVICES}
     for instance, kind, w, l, *_ in units(block, devices):
         name = instance.rsplit("_", 1)[0] if instance not in devices else instance
@@ -221,9 +230,8 @@ class Evaluation:
 def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3, workers=1):
     from .oppoint import measure, netlisted
 
-    name, devices = load(sizes)
-    if name != block:
-        raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
+    supported(block)
+    devices = load(sizes, block)
     text = netlisted(block, sizes)
     # The cascode bias comes from the bias branch, outside the three rows, so the
     # pairs see VBP as it moves with temperature on the operating point's path.
@@ -231,10 +239,10 @@ def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3, workers=1):
         ops = list(pool.map(lambda t: measure(block, process, t, vdd, sizes=sizes, netlist=text),
                             (temp, temp - TEMP_STEP, temp + TEMP_STEP)))
     (nodes, op_units), (below, _), (above, _) = ops
-    slopes = ((above["vbp"] - below["vbp"]) / (2 * TEMP_STEP),
-              (above["vbp"] - 2 * nodes["vbp"] + below["vbp"]) / TEMP_STEP ** 2)
+    slopes = ((above["vbias"] - below["vbias"]) / (2 * TEMP_STEP),
+              (above["vbias"] - 2 * nodes["vbias"] + below["vbias"]) / TEMP_STEP ** 2)
     found = device_units(block, devices)
-    partials = device_partials(found, biases(nodes, vdd), nodes["vbp"], vdd, process, temp, vbp_slopes=slopes)
+    partials = device_partials(found, biases(nodes, vdd), nodes["vbias"], vdd, process, temp, vbp_slopes=slopes)
     return Evaluation(process, temp, vdd, nodes, partials, solve(partials), op_units)
 
 
@@ -266,13 +274,14 @@ def out_at(block, sizes, devices, process, temp, vdd, step=CHECK_STEP):
     """OUT at temp - step, temp and temp + step from one seeded dc sweep."""
     from .oppoint import netlisted
 
+    supported(block)
     _, solution = squarelaw.stage1(block, devices, process, temp, vdd)
     body = netlisted(block, sizes)
     deck = "\n".join([
         f"* derivative check\n{spice.header(process, temp)}{body}",
-        "Vdd vdd 0 {vdd}", f"Xdut vdd 0 out {block}", "Cload out 0 1p", squarelaw.nodeset(solution),
+        "Vdd vdd 0 {vdd}", f"Xdut vdd 0 out {block.name}", "Cload out 0 1p", squarelaw.nodeset(block, solution),
         ".control", "set numdgt=15", f"dc temp {temp - step} {temp + step} {step}",
-        "let o = v(out)", "let i = -i(vdd)",
+        f"let o = {block.reading}", "let i = -i(vdd)",
         "let o0 = o[0]", "let o1 = o[1]", "let o2 = o[2]", "let low = vecmin(i)",
         "print o0 o1 o2 low", ".endc", f".param vdd={vdd}", ".end", ""])
     values = spice.values(spice.run(deck))
@@ -294,9 +303,9 @@ def tempsweep_noise(block, sizes, process):
     from pathlib import Path
 
     with tempfile.TemporaryDirectory(prefix="lirtas-noise-") as folder:
-        cell = Path(folder) / f"{block}.spice"
+        cell = Path(folder) / f"{block.name}.spice"
         cell.write_text(netlisted(block, sizes))
-        figures = spice.run_bench(ROOT / "benches" / block / "tempsweep.sp", cell, process, 27, 3.3)
+        figures = spice.run_bench(ROOT / "benches" / block.name / "tempsweep.sp", cell, process, 27, 3.3)
     noise = figures.get("noise_uv")
     if not noise or not math.isfinite(noise[-1]):
         raise spice.SimulationError("the tempsweep bench printed no noise_uv")
@@ -338,7 +347,7 @@ def square_law_values(evaluation, fits, block, devices):
         cf.VEB1: bias["M1"][0] - fits["M1"].vth, cf.VEB2: bias["M2"][0] - fits["M2"].vth,
         cf.VEB3: bias["M3"][0] - fits["M3"].vth, cf.VEB4: bias["M4"][0] - finger.vth,
         cf.VEB5: bias["M5"][0] - finger.vth,
-        cf.VO1: evaluation.nodes["out"], cf.VO2: evaluation.nodes["vo2"], cf.VO3: evaluation.nodes["vo3"],
+        cf.VO1: evaluation.nodes["vo1"], cf.VO2: evaluation.nodes["vo2"], cf.VO3: evaluation.nodes["vo3"],
         cf.rate("VO1"): slopes[0], cf.rate("VO2"): slopes[1], cf.rate("VO3"): slopes[2],
         cf.rate("Vm1"): p["M1"].vth_slope, cf.rate("Vm2"): p["M2"].vth_slope,
         cf.rate("Vm3"): p["M3"].vth_slope, cf.rate("Vp"): p["M4"].vth_slope,
@@ -389,11 +398,13 @@ def sympy_value(expr, values):
 # ------------------------------------------------------------------------------
 
 def report(block, sizes, process="tt", temp=27.0, vdd=3.3, with_check=True):
-    name, devices = load(sizes)
+    devices = load(sizes, block)
     evaluation = evaluate(block, sizes, process, temp, vdd)
     fits, _ = squarelaw.stage1(block, devices, process, temp, vdd)
     s = evaluation.system
-    lines = [f"{block} engine at {process}, {temp:g} C, {vdd:g} V, from {sizes}", "",
+    roles = block.devices
+    core = (roles.m1, roles.m2, roles.m3, roles.m4, roles.m5, roles.m4c, roles.m5c)
+    lines = [f"{block.name} engine at {process}, {temp:g} C, {vdd:g} V, from {sizes}", "",
              "device partials, x = VGS or VSG, y = VDS or VSD (A, V, C)",
              f"{'device':7s} {'I nA':>9s} {'dI/dx':>11s} {'dI/dy':>11s} {'dI/dT':>11s} {'d2I/dx2':>11s} "
              f"{'d2I/dxdT':>11s} {'d2I/dT2':>11s} {'dVth/dT':>9s}"]
@@ -402,7 +413,7 @@ def report(block, sizes, process="tt", temp=27.0, vdd=3.3, with_check=True):
                      f"{p.xt:11.4e} {p.tt:11.4e} {p.vth_slope * 1e3:7.3f}m")
     lines += ["", "op report of the same point, per unit (gm, gds, gmbs in S, VDSAT in V)"]
     for unit in evaluation.op_units:
-        if unit.name.split("_")[0] in ("M1", "M2", "M3", "M4", "M5", "M4C", "M5C"):
+        if unit.name.split("_")[0] in core:
             lines.append(f"{unit.name:7s} gm {unit.gm:10.4e}  gds {unit.gds:10.4e}  gmbs {unit.gmbs:10.4e}  "
                          f"vdsat {unit.vdsat:6.3f}")
     lines += ["", "system (16), (17): rows (12)-(11), (13)-(14), (15)-(14); columns VO1, VO2, VO3"]

@@ -32,21 +32,24 @@ SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasibl
 SHIFTS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
 
 
-def shifted(netlist, dv1, dv3):
+def shifted(block, netlist, dv1, dv3):
     """The block netlist with the gates of M1 and M3 moved by dv1 and dv3 below their nets,
     a threshold shift for the search deck only."""
+    m1, m3 = block.devices.m1, block.devices.m3
+    chain, single = f"x{m1.lower()}_", f"x{m3.lower()}"
     lines = netlist.split("\n")
     result = []
     device = None
     for line in lines:
         if line and not line.startswith("+"):
             device = line.split()[0].lower() if line.split() else None
-        if line.startswith("+ ") and device and device.startswith(("xm1_", "xm3")) and len(line.split()) == 5:
+        if line.startswith("+ ") and device and device.startswith((chain, single)) and len(line.split()) == 5:
             drain, gate, source, bulk = line.split()[1:]
-            gate = "M1G" if device.startswith("xm1_") else "M3G"
+            gate = "M1G" if device.startswith(chain) else "M3G"
             line = f"+ {drain} {gate} {source} {bulk}"
         if line.upper().startswith(".ENDS"):
-            result += [f"Vshift1 VO2 M1G {dv1:.6f}", f"Vshift3 OUT M3G {dv3:.6f}"]
+            result += [f"Vshift1 {block.connections[m1].gate} M1G {dv1:.6f}",
+                       f"Vshift3 {block.connections[m3].gate} M3G {dv3:.6f}"]
         result.append(line)
     return "\n".join(result)
 
@@ -57,7 +60,7 @@ class Evaluator:
     def __init__(self, block, sigma, netlists, folder=None, workers=5, cache=None):
         self.block = block
         self.cache = cache
-        self.sigma = sigma                    # {"M1": V, "M3": V}
+        self.sigma = sigma                    # {M1: V, M3: V} by device name
         self.netlists = netlists              # fingers (a, b) -> netlist text
         self.spare = None if folder else tempfile.TemporaryDirectory(prefix="lirtas-search-")
         self.folder = Path(folder or self.spare.name)
@@ -70,15 +73,16 @@ class Evaluator:
     def deck(self, bench, text, seed):
         """The bench deck for this netlist: the bottom unit of M1 where the deck
         probes it, and the second nodeset where seed is 1."""
-        deck = (ROOT / "benches" / self.block / f"{bench}.sp").read_text()
-        units = [int(k) for k in re.findall(r"^xm1_(\d+)\b", text, re.I | re.M)]
+        deck = (ROOT / "benches" / self.block.name / f"{bench}.sp").read_text()
+        chain = f"x{self.block.devices.m1.lower()}_"
+        units = [int(k) for k in re.findall(rf"^{chain}(\d+)\b", text, re.I | re.M)]
         if units:
-            # the unit with its source on VSS
-            deck = deck.replace("xm1_1.", f"xm1_{max(units)}.")
+            # the unit with its source on the rail
+            deck = deck.replace(f"{chain}1.", f"{chain}{max(units)}.")
         if seed:
             deck, count = NODESET.subn(lambda m: f"{m[1]}{float(m[2]) + RESEED:g}", deck)
             if not count:
-                raise InputError(f"benches/{self.block}/{bench}.sp: no nodeset of VO3 to lower")
+                raise InputError(f"benches/{self.block.name}/{bench}.sp: no nodeset of VO3 to lower")
         return deck
 
     def session(self, fingers, bench, corner, shift=(0, 0), seed=0):
@@ -89,7 +93,8 @@ class Evaluator:
             deck = self.folder / f"{name}.sp"
             deck.write_text(self.deck(bench, text, seed))
             if shift != (0, 0):
-                text = shifted(text, 3 * self.sigma["M1"] * shift[0], 3 * self.sigma["M3"] * shift[1])
+                m1, m3 = self.block.devices.m1, self.block.devices.m3
+                text = shifted(self.block, text, 3 * self.sigma[m1] * shift[0], 3 * self.sigma[m3] * shift[1])
             path = self.folder / f"{name}.spice"
             path.write_text(text)
             self.sessions[key] = Session(corner, deck, netlist=path, folder=self.folder / name, cache=self.cache)

@@ -28,14 +28,14 @@ class Column:
 
 def measure(block, table, folder, workers):
     """Figures of the tempsweep, supply and current benches at every corner, fresh runs."""
-    load(table)
-    cell = Path(folder) / f"{block}.spice"
+    load(table, block)
+    cell = Path(folder) / f"{block.name}.spice"
     cell.write_text(netlisted(block, table))
     jobs = [(bench, corner) for bench in ("tempsweep", "supply") for corner in CORNERS] + [("current", "tt")]
 
     def one(job):
         bench, corner = job
-        deck = ROOT / "benches" / block / f"{bench}.sp"
+        deck = ROOT / "benches" / block.name / f"{bench}.sp"
         return job, spice.run_bench(deck, cell, corner, 27, 3.3, folder=Path(folder) / f"{bench}_{corner}")
 
     with ThreadPoolExecutor(workers) as pool:
@@ -45,7 +45,7 @@ def measure(block, table, folder, workers):
 def second_derivative(block, table):
     """The engine's d2VO1/dT2 against central differences of OUT at tt, 27 C."""
     from .engine import CHECK_STEP, check, evaluate, out_at
-    _, devices = load(table)
+    devices = load(table, block)
     evaluation = evaluate(block, table)
     outs = out_at(block, table, devices, "tt", 27.0, 3.3, CHECK_STEP)
     # the noise bound is held by the tempsweep column of the same table
@@ -61,11 +61,10 @@ def figure(column, bench, corner, name):
 
 def columns(block, workers=4):
     found = []
-    folder = ROOT / "blocks" / block
     for name, file in POINTS:
-        table = folder / file
+        table = block.folder / file
         if not table.is_file():
-            raise InputError(f"{table}: no such size table; run 'lirtas size {block}' and copy its tables")
+            raise InputError(f"{table}: no such size table; run 'lirtas size {block.name}' and copy its tables")
         with tempfile.TemporaryDirectory(prefix=f"lirtas-report-{name}-") as scratch:
             found.append(Column(name, table, measure(block, table, scratch, workers),
                                 second_derivative(block, table)))

@@ -11,10 +11,10 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import ROOT, InputError
-from . import spice
+from . import InputError
+from . import spice, topology
 
-BLOCK_NETLIST = ROOT / "blocks" / "tsense_n" / "tsense_n.spice"
+BLOCK_NETLIST = topology.resolve("tsense_n").netlist
 STEPS_PER_UM  = 200         # 5 nm grid
 VDD           = 3.3         # V, supply of the bench decks
 TIMEOUT       = 120         # s, one request

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, InputError
+from . import InputError
 from .objective import Evaluator
 from .oppoint import netlisted
 from .search import BUDGET, Coordinate, Outcome, search
@@ -35,26 +35,36 @@ ENGINE_TOL   = 0.05      # of |K21 + K22| at the start
 ENGINE_MOVE  = 1.0       # largest move of log W, about a factor of 2.7
 
 
-def coordinates(devices):
+def parameter(key, device):
+    """Session parameter of one size of a device: parameter("w", "M4C") is w_m4c."""
+    return f"{key}_{device.lower()}"
+
+
+def coordinates(block, devices):
     """W2, W3, then the PMOS sizes (M4 count, mirror unit, cascode unit, bias diode), then L2 and L3."""
-    m2, m3, m4, m4c, mbp = (devices[name] for name in ("M2", "M3", "M4", "M4C", "MBP"))
-    return [Coordinate("w_m2", m2.w, low=0.42, high=20.0),
-            Coordinate("w_m3", m3.w, low=0.42, high=20.0),
+    roles = block.devices
+    m2, m3, m4, m4c, diode = (devices[name] for name in (roles.m2, roles.m3, roles.m4, roles.m4c, roles.bias_diode))
+    return [Coordinate(parameter("w", m2.name), m2.w, low=0.42, high=20.0),
+            Coordinate(parameter("w", m3.name), m3.w, low=0.42, high=20.0),
             Coordinate("a", m4.fingers, grid=1, low=1, high=8, whole=True),
-            Coordinate("w_m4", m4.w, low=0.84, high=PMOS_W_MAX),
-            Coordinate("w_m4c", m4c.w, low=0.84, high=PMOS_W_MAX),
-            Coordinate("w_mbp", mbp.w, low=0.42, high=10.0),
-            Coordinate("l_m2", m2.l, low=0.5, high=20.0),
-            Coordinate("l_m3", m3.l, low=0.5, high=20.0)]
+            Coordinate(parameter("w", m4.name), m4.w, low=0.84, high=PMOS_W_MAX),
+            Coordinate(parameter("w", m4c.name), m4c.w, low=0.84, high=PMOS_W_MAX),
+            Coordinate(parameter("w", diode.name), diode.w, low=0.42, high=10.0),
+            Coordinate(parameter("l", m2.name), m2.l, low=0.5, high=20.0),
+            Coordinate(parameter("l", m3.name), m3.l, low=0.5, high=20.0)]
 
 
-def table_text(start_text, point):
+def table_text(block, start_text, point):
     """The start table with the point's sizes put in."""
     text = start_text
-    changes = {("M2", "w"): point["w_m2"], ("M3", "w"): point["w_m3"], ("M2", "l"): point["l_m2"],
-               ("M3", "l"): point["l_m3"], ("M4", "w"): point["w_m4"], ("M5", "w"): point["w_m4"],
-               ("M4", "fingers"): point["a"], ("M4C", "fingers"): point["a"]}
-    for name, devices in (("w_m4c", ("M4C", "M5C")), ("w_mbp", ("MBP",))):
+    roles = block.devices
+    m2, m3, m4, m5, m4c, m5c = roles.m2, roles.m3, roles.m4, roles.m5, roles.m4c, roles.m5c
+    changes = {(m2, "w"): point[parameter("w", m2)], (m3, "w"): point[parameter("w", m3)],
+               (m2, "l"): point[parameter("l", m2)], (m3, "l"): point[parameter("l", m3)],
+               (m4, "w"): point[parameter("w", m4)], (m5, "w"): point[parameter("w", m4)],
+               (m4, "fingers"): point["a"], (m4c, "fingers"): point["a"]}
+    diode = roles.bias_diode
+    for name, devices in ((parameter("w", m4c), (m4c, m5c)), (parameter("w", diode), (diode,))):
         if name in point:
             changes.update({(device, "w"): point[name] for device in devices})
     for (device, key), value in changes.items():
@@ -68,37 +78,45 @@ def table_text(start_text, point):
 
 def evaluator(block, folder, workers=5, cache=None):
     """(Evaluator, devices, start text) for the block's start point, sessions under folder."""
-    start = ROOT / "blocks" / block / "start.toml"
-    start_text = start.read_text()
-    _, devices = load(start)
-    sigmas = {"M1": sigma("M1", devices["M1"].w, devices["M1"].l, devices["M1"].series),
-              "M3": sigma("M3", devices["M3"].w, devices["M3"].l)}
+    start_text = block.start.read_text()
+    devices = load(block.start, block)
+    roles = block.devices
+    m1, m2, m3, m4 = (devices[name] for name in (roles.m1, roles.m2, roles.m3, roles.m4))
+    sigmas = {m1.name: sigma(m1.name, m1.w, m1.l, m1.series), m3.name: sigma(m3.name, m3.w, m3.l)}
     written = {}
 
     def netlists(fingers):
         if fingers not in written:
-            point = {"w_m2": devices["M2"].w, "w_m3": devices["M3"].w, "l_m2": devices["M2"].l,
-                     "l_m3": devices["M3"].l, "w_m4": devices["M4"].w, "a": fingers[0]}
+            point = {parameter("w", m2.name): m2.w, parameter("w", m3.name): m3.w, parameter("l", m2.name): m2.l,
+                     parameter("l", m3.name): m3.l, parameter("w", m4.name): m4.w, "a": fingers[0]}
             path = Path(folder) / f"table_a{fingers[0]}.toml"
-            path.write_text(table_text(start_text, point))
+            path.write_text(table_text(block, start_text, point))
             written[fingers] = netlisted(block, path)
         return written[fingers]
 
     return Evaluator(block, sigmas, netlists, Path(folder) / "sessions", workers, cache), devices, start_text
 
 
-def point_of(devices, **changes):
+def with_input(block, point, fingers):
+    """A search point with the mirror input's sizes, which follow the output's."""
+    out, inp, out_c, inp_c = block.mirror
+    follow = {parameter("w", inp): point[parameter("w", out)], parameter("w", inp_c): point[parameter("w", out_c)]}
+    return dict(point, **follow, b=fingers)
+
+
+def point_of(block, devices, **changes):
     """The search point of the start table, with changes: size names as in the sessions."""
-    point = {c.name: c.value for c in coordinates(devices)}
+    point = {c.name: c.value for c in coordinates(block, devices)}
     point.update(changes)
-    return dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=devices["M5"].fingers)
+    return with_input(block, point, devices[block.mirror.input].fingers)
 
 
 def engine_sum(block, start_text, devices, folder, w2, w3, workers=1):
     """K21 + K22 of the engine at tt, 27 C, 3.3 V with W2 and W3 put in, A/C2."""
     from .engine import evaluate
     path = Path(folder) / f"engine_w2_{w2:g}_w3_{w3:g}.toml"
-    path.write_text(table_text(start_text, point_of(devices, w_m2=w2, w_m3=w3)))
+    widths = {parameter("w", block.devices.m2): w2, parameter("w", block.devices.m3): w3}
+    path.write_text(table_text(block, start_text, point_of(block, devices, **widths)))
     forcing = evaluate(block, path, workers=workers).system.second_forcing
     return forcing[0] + forcing[1]
 
@@ -188,7 +206,7 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None):
     point was found. A cache serves bench runs of decks already run."""
     folder = tempfile.TemporaryDirectory(prefix="lirtas-size-")
     evaluator_, devices, start_text = evaluator(block, folder.name, workers, cache)
-    b = devices["M5"].fingers
+    b = devices[block.mirror.input].fingers
     started = time.monotonic()
     records = []
 
@@ -200,8 +218,7 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None):
         if key in done:
             records.append((phase, dict(point), done[key], True))
             return done[key]
-        sizes = dict(point, w_m5=point["w_m4"], w_m5c=point["w_m4c"], b=b)
-        outcome = evaluator_.outcome(sizes, bound)
+        outcome = evaluator_.outcome(with_input(block, point, b), bound)
         if not outcome.reason.startswith("no gain"):
             done[key] = outcome
         records.append((phase, dict(point), outcome, False))
@@ -214,13 +231,13 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None):
         outcome = evaluate(point, phase="restore")
         return Outcome(0.0 if outcome.feasible else outcome.violation, True, outcome.reason)
 
-    steps = coordinates(devices)
+    steps = coordinates(block, devices)
     try:
         start = {c.name: c.value for c in steps}
         evaluate(start, phase="start")
         w2, w3, engine_runs = engine_point(
             lambda w2, w3: engine_sum(block, start_text, devices, folder.name, w2, w3, min(workers, 3)),
-            start["w_m2"], start["w_m3"], log)
+            start[parameter("w", block.devices.m2)], start[parameter("w", block.devices.m3)], log)
         steps[0].value, steps[1].value = w2, w3
         engine = {c.name: c.value for c in steps}
         first = evaluate(engine, phase="engine")
@@ -241,9 +258,10 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None):
     sizing.seconds = time.monotonic() - started
     sizing.runs = sum(outcome.runs for _, _, outcome, repeat in records if not repeat)
     sizing.retries = evaluator_.retries
-    sizing.engine_table = generated(block, table_text(start_text, engine), "engine.toml", "engine point")
+    sizing.engine_table = generated(block, table_text(block, start_text, engine), "engine.toml", "engine point")
     if sizing.feasible:
-        sizing.table = generated(block, table_text(start_text, sizing.result.point), "sizes.toml", "searched sizes")
+        sizing.table = generated(block, table_text(block, start_text, sizing.result.point), "sizes.toml",
+                                 "searched sizes")
     return sizing
 
 
@@ -252,8 +270,8 @@ def generated(block, text, name, about):
     banner = re.compile(r"^#  start\.toml .*$", re.M)
     if not banner.search(text):
         raise InputError("start.toml: no banner line to replace")
-    text = banner.sub(f"#  {name}    block {block}, {about}", text, count=1)
-    return f"# {name}: generated by 'lirtas size {block}' from start.toml; do not edit\n" + text
+    text = banner.sub(f"#  {name}    block {block.name}, {about}", text, count=1)
+    return f"# {name}: generated by 'lirtas size {block.name}' from start.toml; do not edit\n" + text
 
 
 def describe(outcome):
@@ -266,7 +284,7 @@ def describe(outcome):
 
 def log_text(block, sizing):
     """The search log as a short report: every evaluation, and the count of each pass."""
-    lines = [f"# search.txt: generated by 'lirtas size {block}'; do not edit", "",
+    lines = [f"# search.txt: generated by 'lirtas size {block.name}'; do not edit", "",
              "Engine point: K21 + K22 of the engine at tt, 27 C, 3.3 V", ""]
     lines += [f"  engine {k:2d}  w_m2 {w2:g}  w_m3 {w3:g}  K21 + K22 {value:+.4e} A/C2"
               for k, (w2, w3, value) in enumerate(sizing.engine_runs, 1)]

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, InputError
+from . import InputError
 from .topology import GRID_UM, W_MIN, check
 
 KITS        = ("sky130",)
@@ -27,17 +27,6 @@ class Device:
     fingers: int | None = None
 
 
-def blocks_dir(root=ROOT):
-    return Path(root) / "blocks"
-
-
-def source(block, root=ROOT):
-    """The sized table once the search has written it, the start point before."""
-    folder = blocks_dir(root) / block
-    sized = folder / "sizes.toml"
-    return sized if sized.is_file() else folder / "start.toml"
-
-
 def _number(table, key, where):
     if key not in table:
         raise InputError(f"{where}: missing key '{key}'")
@@ -54,14 +43,16 @@ def _on_grid(value, key, where):
     return round(steps * GRID_UM, 3)
 
 
-def parse(text, source):
-    """Device table from the text of a start.toml or sizes.toml."""
+def parse(text, source, block):
+    """Device table of the block from the text of a start.toml or sizes.toml."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{source}: not valid TOML: {error}") from None
     if not isinstance(data.get("block"), str):
         raise InputError(f"{source}: missing key 'block'")
+    if data["block"] != block.name:
+        raise InputError(f"{source}: 'block' is {data['block']!r}, not {block.name!r}")
     if "kit" not in data:
         raise InputError(f"{source}: missing key 'kit'")
     if data["kit"] not in KITS:
@@ -94,12 +85,12 @@ def parse(text, source):
                                     or not 1 <= fingers <= FINGERS_MAX):
             raise InputError(f"{where}: 'fingers' must be a whole number from 1 to {FINGERS_MAX}, not {fingers!r}")
         devices[name] = Device(name, kind, w, l, series, fingers)
-    check(data["block"], devices, source)
-    return data["block"], devices
+    check(block, devices, source)
+    return devices
 
 
-def load(path):
+def load(path, block):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such file")
-    return parse(path.read_text(), str(path))
+    return parse(path.read_text(), str(path), block)

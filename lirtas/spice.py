@@ -16,6 +16,7 @@ from . import ROOT, InputError
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 OPTIONS_FILE = ROOT / "signoff" / "spice.toml"
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"""^\s*\.include\s+(['"]?)\$ROOT/(benches/[^'"\s]+)\1\s*$""", re.I)
 SETTINGS = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -88,12 +89,34 @@ def header(process, temp, seed=None, option_line=None):
 
 
 def body(deck_path):
-    """A bench deck less its title line and .end."""
+    """A bench deck less its title line and .end, with the project's own
+    includes written out."""
     path = Path(deck_path)
     if not path.is_file():
         raise InputError(f"{path}: no such deck")
     lines = path.read_text().split("\n")
-    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    return "\n".join(expanded(path, lines[1:], 2, (path.resolve(),)))
+
+
+def expanded(path, lines, first, within):
+    """Lines of a deck or an included file, each '.include $ROOT/benches/...'
+    replaced by the lines of that file. Sessions split the text into circuit and
+    control blocks, and the bench cache keys on it, so both need the whole text."""
+    result = []
+    for number, line in enumerate(lines, first):
+        if line.strip().lower() == ".end":
+            continue
+        match = INCLUDE.match(line)
+        if not match:
+            result.append(line)
+            continue
+        target = ROOT / match[2]
+        if not target.is_file():
+            raise InputError(f"{path} line {number}: '{line.strip()}': no such file {target}")
+        if target.resolve() in within:
+            raise InputError(f"{path} line {number}: '{line.strip()}' includes itself")
+        result += expanded(target, target.read_text().split("\n"), 1, within + (target.resolve(),))
+    return result
 
 
 def values(text):

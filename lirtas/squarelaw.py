@@ -10,10 +10,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, root
 
-from . import InputError
 from . import spice
 from .sizes import load
-from .topology import mirror, units
+from .topology import units
 
 # ------------------------------------------------------------------------------
 #  Fit set-up
@@ -29,7 +28,13 @@ FIRST_WINDOW = (0.1e-6, 10e-6)
 # The cascodes hold VSD of M4 and M5 near this value, whatever VDD and VO3 do.
 MIRROR_VSD = 0.4
 
+# Every kind is swept from its own rail: (rail node, rail voltage, sign of the
+# node voltages measured from it).
+RAIL = {"nfet": ("0", 0.0, 1), "pfet": ("sp", 3.3, -1)}
+
+# Devices of equations (11) to (15), named as in the paper, and the block role of each
 CORE = ("M1", "M2", "M3")
+ROLES = {"M1": "m1", "M2": "m2", "M3": "m3", "M4": "m4"}
 
 
 class NoOnState(Exception):
@@ -75,49 +80,59 @@ class Solution:
 # ------------------------------------------------------------------------------
 
 def fitted_devices(block, devices):
-    """Units of M1, M2, M3 and one mirror finger, keyed by device name."""
-    out, inp, _, _ = mirror(block)
+    """Units of M1, M2, M3 and one mirror finger, keyed by the block's device names."""
+    wanted = {getattr(block.devices, role) for role in ROLES.values()}
     found = {}
     for instance, kind, w, l, *_ in units(block, devices):
         name = instance.rsplit("_", 1)[0] if instance not in devices else instance
-        if name in CORE or name == out:
+        if name in wanted:
             found.setdefault(name, []).append((kind, w, l))
     # one finger of the mirror stands for every finger of M4 and M5
+    out = block.mirror.output
     found[out] = found[out][:1]
     return found
 
 
-def sweep_deck(found, process, temp):
-    """One deck: NMOS chains on a shared gate and drain sweep, then the PMOS finger."""
+def sweep_deck(block, found, process, temp):
+    """One deck: the core chains on a shared gate and drain sweep, then the
+    mirror finger, each kind from its own rail."""
+    core = block.kind(block.devices.m1)
+    finger = block.kind(block.mirror.output)
+    node, rail, sign = RAIL[core]
+    finger_node, finger_rail, finger_sign = RAIL[finger]
     lines = [f"* square-law fit sweeps\n{spice.header(process, temp)}",
-             "Vg g 0 1.0", "Vd d 0 1.0", "Vsp sp 0 3.3", "Vgp gp 0 2.3", "Vdp dp 0 2.9"]
-    nfets, pfets = [], []
+             f"Vg g 0 {rail + sign * 1.0:.1f}", f"Vd d 0 {rail + sign * 1.0:.1f}", "Vsp sp 0 3.3",
+             f"Vgp gp 0 {finger_rail + finger_sign * 1.0:.1f}", f"Vdp dp 0 {finger_rail + finger_sign * MIRROR_VSD:.1f}"]
+    chains, fingers = [], []
     for name, chain in found.items():
         kind = chain[0][0]
         meter = name.lower()
-        if kind == "nfet":
-            lines.append(f"V{meter} d d{meter} 0")
-            nodes = [f"d{meter}"] + [f"{meter}s{k}" for k in range(1, len(chain))] + ["0"]
+        if name != block.mirror.output:
+            # the meter takes the drain current in at its positive node
+            lines.append(f"V{meter} d d{meter} 0" if kind == "nfet" else f"V{meter} d{meter} d 0")
+            nodes = [f"d{meter}"] + [f"{meter}s{k}" for k in range(1, len(chain))] + [node]
             for k, (_, w, l) in enumerate(chain):
-                lines.append(f"X{meter}u{k} {nodes[k]} g {nodes[k + 1]} 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}")
-            nfets.append(meter)
+                lines.append(f"X{meter}u{k} {nodes[k]} g {nodes[k + 1]} {node} sky130_fd_pr__{kind}_g5v0d10v5 w={w} l={l}")
+            chains.append(meter)
         else:
             _, w, l = chain[0]
-            lines.append(f"V{meter} d{meter} dp 0")
-            lines.append(f"X{meter}u0 d{meter} gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}")
-            pfets.append(meter)
+            lines.append(f"V{meter} d{meter} dp 0" if kind == "pfet" else f"V{meter} dp d{meter} 0")
+            lines.append(f"X{meter}u0 d{meter} gp {finger_node} {finger_node} sky130_fd_pr__{kind}_g5v0d10v5 w={w} l={l}")
+            fingers.append(meter)
     start, stop, step = GATE_SWEEP
     low, high = min(DRAIN_STEPS), max(DRAIN_STEPS)
     drain_step = DRAIN_STEPS[1] - DRAIN_STEPS[0]
-    vectors = " ".join(f"i(v{meter})" for meter in nfets)
+    vectors = " ".join(f"i(v{meter})" for meter in chains)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc Vg {start} {stop} {step} Vd {low} {high} {drain_step}",
-              f"wrdata nfet.txt {vectors}"]
-    if pfets:
-        # source at 3.3 V; gate swept down, drain at VSD = MIRROR_VSD and above
-        vectors = " ".join(f"i(v{meter})" for meter in pfets)
-        lines += [f"dc Vgp {3.3 - start} {3.3 - stop} {-step} Vdp {3.3 - MIRROR_VSD} {3.3 - MIRROR_VSD - 0.4} -0.2",
-                  f"wrdata pfet.txt {vectors}"]
+              f"dc Vg {rail + sign * start} {rail + sign * stop} {sign * step} "
+              f"Vd {rail + sign * low} {rail + sign * high} {sign * drain_step}",
+              f"wrdata {core}.txt {vectors}"]
+    # gate swept away from the rail, drain at |VDS| = MIRROR_VSD and above
+    vectors = " ".join(f"i(v{meter})" for meter in fingers)
+    first = finger_rail + finger_sign * MIRROR_VSD
+    lines += [f"dc Vgp {finger_rail + finger_sign * start} {finger_rail + finger_sign * stop} {finger_sign * step} "
+              f"Vdp {first} {first + finger_sign * 0.4} {finger_sign * 0.2}",
+              f"wrdata {finger}.txt {vectors}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -141,30 +156,32 @@ def read_table(path, names):
     return data[:, 0], wanted
 
 
-def sweeps(found, process, temp):
-    """{device: (vgs, vds, id)} from one ngspice run, magnitudes for the PMOS."""
+def sweeps(block, found, process, temp):
+    """{device: (vgs, vds, id)} from one ngspice run, magnitudes measured from each rail."""
+    core = block.kind(block.devices.m1)
+    finger = block.kind(block.mirror.output)
+    _, rail, sign = RAIL[core]
+    _, finger_rail, finger_sign = RAIL[finger]
     with tempfile.TemporaryDirectory(prefix="lirtas-fit-") as folder:
         folder = Path(folder)
-        spice.run(sweep_deck(found, process, temp), folder)
-        nfets = [name.lower() for name, chain in found.items() if chain[0][0] == "nfet"]
-        pfets = [name.lower() for name, chain in found.items() if chain[0][0] == "pfet"]
-        gate, currents = read_table(folder / "nfet.txt", nfets)
+        spice.run(sweep_deck(block, found, process, temp), folder)
+        chains = [name for name in found if name != block.mirror.output]
+        gate, currents = read_table(folder / f"{core}.txt", [name.lower() for name in chains])
         result = {}
         start, stop, step = GATE_SWEEP
         per_drain = round((stop - start) / step) + 1
         drains = np.repeat(np.array(DRAIN_STEPS), per_drain)
-        for name in nfets:
+        for name in chains:
             if len(gate) != len(drains):
-                raise spice.SimulationError(f"nfet sweep has {len(gate)} points, not {len(drains)}")
-            result[name.upper()] = (gate, drains, currents[name])
-        if pfets:
-            gate_p, currents_p = read_table(folder / "pfet.txt", pfets)
-            vsd = MIRROR_VSD + 0.2 * np.arange(3)
-            drains_p = np.repeat(vsd, per_drain)
-            if len(gate_p) != len(drains_p):
-                raise spice.SimulationError(f"pfet sweep has {len(gate_p)} points, not {len(drains_p)}")
-            for name in pfets:
-                result[name.upper()] = (3.3 - gate_p, drains_p, currents_p[name])
+                raise spice.SimulationError(f"{core} sweep has {len(gate)} points, not {len(drains)}")
+            result[name] = (sign * (gate - rail), drains, currents[name.lower()])
+        out = block.mirror.output
+        gate_f, currents_f = read_table(folder / f"{finger}.txt", [out.lower()])
+        vsd = MIRROR_VSD + 0.2 * np.arange(3)
+        drains_f = np.repeat(vsd, per_drain)
+        if len(gate_f) != len(drains_f):
+            raise spice.SimulationError(f"{finger} sweep has {len(gate_f)} points, not {len(drains_f)}")
+        result[out] = (finger_sign * (gate_f - finger_rail), drains_f, currents_f[out.lower()])
     return result
 
 
@@ -209,8 +226,14 @@ def ratio(chain):
     return w / (l * len(chain))
 
 
-def fit_all(found, data, windows):
-    return {name: fit(name, chain[0][0], ratio(chain), *data[name], windows[name]) for name, chain in found.items()}
+def fit_all(block, found, data, windows):
+    """Fits keyed by the paper's names M1 to M4, each named by its own device."""
+    fits = {}
+    for symbol, role in ROLES.items():
+        name = getattr(block.devices, role)
+        chain = found[name]
+        fits[symbol] = fit(name, chain[0][0], ratio(chain), *data[name], windows[symbol])
+    return fits
 
 
 # ------------------------------------------------------------------------------
@@ -232,13 +255,15 @@ def closed_start(fits, m_ratio):
     return vo1, vo2, x * x, m_ratio * x * x
 
 
-def solve(fits, fingers, vdd, out_name="M4"):
+def solve(fits, fingers, vdd):
     """VO1, VO2, VO3, I1, I2 of equations (11) to (15), with the mirror's VSD held by its cascodes.
 
     As corrected in doc/sizing.rst: lambda_p for M4 and M5, and VO1 as the drain of M3.
     fingers is (a, b), the drawn fingers of M4 and M5, each of the fitted finger's size.
+    Voltages are measured from the rail of M1 and M3, so block B solves the same set
+    with its kinds swapped.
     """
-    p = fits[out_name]
+    p = fits["M4"]
     a, b = fingers
     m_ratio = a / b
     k5 = p.k * b
@@ -276,39 +301,41 @@ def solve(fits, fingers, vdd, out_name="M4"):
 
 def drawn_fingers(block, devices):
     """(a, b): drawn fingers of M4 and M5, halves counted where both counts are odd."""
-    out, inp, _, _ = mirror(block)
     names = [unit[0] for unit in units(block, devices)]
-    return tuple(sum(1 for name in names if name.rsplit("_", 1)[0] == device) for device in (out, inp))
+    return tuple(sum(1 for name in names if name.rsplit("_", 1)[0] == device)
+                 for device in (block.mirror.output, block.mirror.input))
 
 
 def stage1(block, devices, process="tt", temp=27.0, vdd=3.3):
-    """Fits at the working currents and the solution: (fits, solution)."""
+    """Fits at the working currents and the solution: (fits, solution), every
+    voltage measured from the rail of the sensing devices."""
     found = fitted_devices(block, devices)
-    data = sweeps(found, process, temp)
+    data = sweeps(block, found, process, temp)
     fingers = drawn_fingers(block, devices)
-    out = mirror(block)[0]
 
     # first pass over a wide window, then refit around the currents it gives
-    fits = fit_all(found, data, {name: FIRST_WINDOW for name in found})
-    first = solve(fits, fingers, vdd, out)
-    working = {"M1": first.i1, "M2": first.i2, "M3": first.i2, out: first.i1 / fingers[1]}
-    windows = {name: (current / CURRENT_SPAN, current * CURRENT_SPAN) for name, current in working.items()}
-    fits = fit_all(found, data, windows)
-    return fits, solve(fits, fingers, vdd, out)
+    fits = fit_all(block, found, data, {symbol: FIRST_WINDOW for symbol in ROLES})
+    first = solve(fits, fingers, vdd)
+    working = {"M1": first.i1, "M2": first.i2, "M3": first.i2, "M4": first.i1 / fingers[1]}
+    windows = {symbol: (current / CURRENT_SPAN, current * CURRENT_SPAN) for symbol, current in working.items()}
+    fits = fit_all(block, found, data, windows)
+    return fits, solve(fits, fingers, vdd)
 
 
-def nodeset(solution):
+def nodeset(block, solution):
     """Nodesets of the block's loop nodes for a deck with the block as Xdut."""
-    return (f".nodeset v(out)={solution.vo1:.4f} v(xdut.vo2)={solution.vo2:.4f} "
-            f"v(xdut.vo3)={solution.vo3:.4f}")
+    vdd = solution.vdd
+    vo2, vo3 = (f"v(xdut.{node.lower()})" for node in (block.nodes.vo2, block.nodes.vo3))
+    return (f".nodeset v(out)={block.from_rail(solution.vo1, vdd):.4f} {vo2}={block.from_rail(solution.vo2, vdd):.4f} "
+            f"{vo3}={block.from_rail(solution.vo3, vdd):.4f}")
 
 
 def table(block, sizes, process, temp, vdd):
-    name, devices = load(sizes)
-    if name != block:
-        raise InputError(f"{sizes}: 'block' is {name!r}, not {block!r}")
+    devices = load(sizes, block)
     fits, solution = stage1(block, devices, process, temp, vdd)
-    lines = [f"{block} stage 1 at {process}, {temp:g} C, {vdd:g} V, from {sizes}",
+    # block B's stage 1 measures every node from VDD
+    frame = "" if block.rails.sense == "VSS" else f", node voltages from {block.rails.sense}"
+    lines = [f"{block.name} stage 1 at {process}, {temp:g} C, {vdd:g} V{frame}, from {sizes}",
              f"{'device':8s} {'W/L':>9s} {'Vth V':>7s} {'muCox uA/V2':>12s} {'lambda 1/V':>11s} {'fit error':>10s} {'points':>7s}"]
     for fit in fits.values():
         lines.append(f"{fit.device:8s} {fit.w_over_l:9.4f} {fit.vth:7.4f} {fit.mu_cox * 1e6:12.3f} {fit.lam:11.4f} "

@@ -12,6 +12,7 @@ from lirtas.runtimes import gmin_steps
 from lirtas.spice import PROCESSES, SimulationError, options, run_bench
 
 BENCHES = ROOT / "benches" / "tsense_n"
+COMMON = ROOT / "benches" / "common"
 BLOCK = ROOT / "blocks" / "tsense_n" / "tsense_n.spice"
 POLY = ROOT / "tests" / "cases" / "bench_poly.spice"
 RC = ROOT / "tests" / "cases" / "bench_rc.spice"
@@ -94,7 +95,50 @@ def test_stub_library_changes_no_figure(stub_root, monkeypatch):
 #  Deck rules
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("deck", DECKS)
+COMMON_INCLUDE = re.compile(r"\.include \$ROOT/benches/common/(\w+)\.sp$")
+SETTING = re.compile(r'^set (\w+)(?: = (?:"([^"]*)"|\( (.*) \)|(\S+)))?$')
+
+
+def rule_breaks(lines):
+    """Lines that sign-off would not take as written: kit, option and include lines,
+    less the includes of the common control files."""
+    found = []
+    for line in lines:
+        include = COMMON_INCLUDE.match(line)
+        if include:
+            if not (COMMON / f"{include[1]}.sp").is_file():
+                found.append(line)
+            continue
+        if re.match(r"(?i)\s*\.(lib|model|include|inc|options?|temp|end)\b", line):
+            found.append(line)
+        elif re.match(r"(?i)\s*(setseed|options?)\b", line) and not re.match(r"\s*option temp\s*=", line):
+            found.append(line)
+    return found
+
+
+def settings(lines):
+    """Variables set by a deck: {name: text or [words]}, None for a flag."""
+    found = {}
+    for line in lines:
+        match = SETTING.match(line)
+        if match:
+            found[match[1]] = match[3].split() if match[3] else (match[2] if match[2] is not None else match[4])
+    return found
+
+
+def seed_rules(lines):
+    """Seeded decks: the seed names are exactly the names of the .param line,
+    each read by one expression and each used by a nodeset."""
+    found = settings(lines)
+    params = [pair.split("=")[0] for line in lines if line.startswith(".param ") for pair in line.split()[1:]]
+    nodesets = " ".join(line for line in lines if line.startswith(".nodeset "))
+    assert found["seed_names"] == params
+    assert len(found["seed_readings"]) == len(params)
+    for name in params:
+        assert re.search(rf"\{{[^}}]*\b{name}\b[^}}]*\}}", nodesets), name
+
+
+@pytest.mark.parametrize("deck", DECKS + ("search_feasible",))
 def test_deck_rules(deck):
     lines = (BENCHES / f"{deck}.sp").read_text().split("\n")
     assert lines[0].startswith("* ")
@@ -102,9 +146,33 @@ def test_deck_rules(deck):
     assert "Cload out 0 1p" in lines
     assert any(line.startswith(".nodeset v(out)=") for line in lines)
     assert re.match(r"Vdd vdd 0 (\{vdd\}|.*pwl\(.*\{vdd\}\))$", next(line for line in lines if line.startswith("Vdd")))
-    for line in lines:
-        assert not re.match(r"(?i)\s*\.(lib|model|include|inc|options?|temp|end)\b", line), line
-        assert not re.match(r"(?i)\s*(setseed|options?)\b", line) or re.match(r"\s*option temp=", line), line
+    assert rule_breaks(lines) == []
+    assert any(COMMON_INCLUDE.match(line) for line in lines)
+
+    # block A reads OUT and holds OUT above 0.3 V
+    found = settings(lines)
+    assert (found["reading"], found["held_node"]) == ("v(out)", "v(out)")
+    if "seed_names" in found:
+        seed_rules(lines)
+
+
+@pytest.mark.parametrize("path", sorted(COMMON.glob("*.sp")), ids=lambda path: path.name)
+def test_common_files_hold_control_lines_only(path):
+    lines = path.read_text().split("\n")
+    assert lines[0] == lines[2] == "* " + "=" * 78
+    assert lines[1].split()[:2] == ["*", path.name]
+    code = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    assert code[0] == ".control" and code[-1] == ".endc"
+    assert [line for line in code if line.startswith(".")] == [".control", ".endc"]
+    assert rule_breaks(code) == []
+
+
+def test_rule_breaks():
+    assert rule_breaks([".include $ROOT/benches/common/seed.sp"]) == []
+    for line in [".include $ROOT/benches/common/absent.sp", ".include $ROOT/benches/tsense_n/current.sp",
+                 ".include /elsewhere/seed.sp", ".inc $ROOT/benches/common/seed.sp", ".lib models.lib tt",
+                 ".option reltol=1e-3", "option klu"]:
+        assert rule_breaks([line]) == [line]
 
 
 # ------------------------------------------------------------------------------

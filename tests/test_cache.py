@@ -65,6 +65,26 @@ def test_changed_deck_line_misses(cached, tmp_path):
         assert cache.get(other.cache_text()) is None
 
 
+def test_changed_included_file_misses(cached, tmp_path, monkeypatch):
+    # the op deck's control block moved to a common file of a project root of its own
+    _, cache, _ = cached
+    text = OP_DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc\n")]
+    common = tmp_path / "benches" / "common" / "op_figures.sp"
+    common.parent.mkdir(parents=True)
+    common.write_text(control)
+    deck = tmp_path / "session_op.sp"
+    deck.write_text(text.replace(control, ".include $ROOT/benches/common/op_figures.sp\n"))
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+
+    with Session("tt", deck, figures=FIGURES, cache=cache) as other:
+        other.evaluate()
+        assert cache.get(other.cache_text()) is not None
+    common.write_text(control.replace("print vout\n", "print vout\nlet spare = 0\n"))
+    with Session("tt", deck, figures=FIGURES, cache=cache) as other:
+        assert cache.get(other.cache_text()) is None
+
+
 def test_changed_simulator_settings_miss(cached, monkeypatch):
     session, cache, _ = cached
     monkeypatch.setattr(spice, "SETTINGS", spice.SETTINGS.replace("numdgt=10", "numdgt=6"))

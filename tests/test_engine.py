@@ -10,8 +10,10 @@ from lirtas import ROOT, spice
 from lirtas import engine
 from lirtas.engine import (DEVICES, DRAIN, GATE, ROWS, STENCIL, Check, Partials, check, solve)
 from lirtas.sizes import load
+from lirtas.topology import resolve
 
 START = ROOT / "blocks/tsense_n/start.toml"
+BLOCK = resolve("tsense_n")
 
 
 def flat(**values):
@@ -150,9 +152,9 @@ def test_noise_above_the_bound_fails_the_check(noise, fails):
 # ------------------------------------------------------------------------------
 
 def device_inputs():
-    _, devices = load(START)
-    found = engine.device_units("tsense_n", devices)
-    nodes = {"out": 0.99, "vo2": 1.98, "vo3": 2.12, "vbp": 1.68}
+    devices = load(START, BLOCK)
+    found = engine.device_units(BLOCK, devices)
+    nodes = {"vo1": 0.99, "vo2": 1.98, "vo3": 2.12, "vbias": 1.68}
     return found, engine.biases(nodes, 3.3)
 
 
@@ -169,8 +171,8 @@ def sweep_answer(monkeypatch, log):
     monkeypatch.setattr(spice, "run", lambda text, folder=None: log)
     seed = engine.squarelaw.Solution(1, 2, 2, 1e-6, 1e-6, 3.3)
     monkeypatch.setattr(engine.squarelaw, "stage1", lambda *args: (None, seed))
-    _, devices = load(START)
-    return lambda: engine.out_at("tsense_n", START, devices, "tt", 27.0, 3.3)
+    devices = load(START, BLOCK)
+    return lambda: engine.out_at(BLOCK, START, devices, "tt", 27.0, 3.3)
 
 
 def test_check_sweep_without_values_fails(monkeypatch):
@@ -189,7 +191,7 @@ def test_check_sweep_in_the_zero_state_fails(monkeypatch):
 
 def test_derivative_check_at_the_start_point():
     """R1: engine against finite differences of OUT at tt, 27 C, within 10 %."""
-    text, evaluation, rows = engine.report("tsense_n", START, "tt", 27.0, 3.3)
+    text, evaluation, rows = engine.report(BLOCK, START, "tt", 27.0, 3.3)
     assert [row.quantity for row in rows] == ["dVO1/dT", "d2VO1/dT2"]
     assert all(row.passed for row in rows), text
 
@@ -197,7 +199,7 @@ def test_derivative_check_at_the_start_point():
 def test_derivative_check_at_the_start_point_80c(listed_miss):
     """The same at 80 C, where the start point's second derivative is near zero
     (0.0105 uV/C2 on 2026-12-24), so that 10 % of it is ill-posed as R1 says."""
-    text, evaluation, rows = engine.report("tsense_n", START, "tt", 80.0, 3.3)
+    text, evaluation, rows = engine.report(BLOCK, START, "tt", 80.0, 3.3)
     second = rows[1]
     listed_miss("engine_check_start_80c", all(row.passed for row in rows),
                 f"d2VO1/dT2 {second.engine * 1e6:.4f} against {second.simulated * 1e6:.4f} uV/C2")
@@ -205,7 +207,7 @@ def test_derivative_check_at_the_start_point_80c(listed_miss):
 
 def test_pair_partials_agree_with_the_op_report():
     """The numeric dI/dx of M3 alone against gm of M3 in the block's op report."""
-    evaluation = engine.evaluate("tsense_n", START, "tt", 27.0, 3.3)
+    evaluation = engine.evaluate(BLOCK, START, "tt", 27.0, 3.3)
     gm = next(unit.gm for unit in evaluation.op_units if unit.name == "M3")
     assert evaluation.partials["M3"].x == pytest.approx(gm, rel=2e-3)
 

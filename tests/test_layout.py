@@ -11,6 +11,7 @@ import pytest
 from layout.magic import Unit
 from lirtas import ROOT
 from lirtas.sizes import load
+from lirtas.topology import resolve
 
 SIZES = (ROOT / "blocks/tsense_n/sizes.toml").read_text()
 
@@ -44,7 +45,7 @@ def test_width_off_the_10_nm_grid_is_clean_in_drc(tmp_path, width):
 def test_drawn_width_equals_the_table(tmp_path, listed_miss):
     """The generator centres a device, so a width off the 10 nm grid comes out
     5 nm wider; the searched M2 of the size table is off that grid."""
-    width = load(ROOT / "blocks/tsense_n/sizes.toml")[1]["M2"].w
+    width = load(ROOT / "blocks/tsense_n/sizes.toml", resolve("tsense_n"))["M2"].w
     draw(tmp_path, width)
     cell = (tmp_path / f"{Unit('nfet', width, 2.5).cell}.mag").read_text()
     assert "magscale 1 2" in cell

@@ -10,11 +10,12 @@ import pytest
 from layout.tsense_n import Floorplan
 from lirtas import ROOT, InputError
 from lirtas.sizes import load, parse
-from lirtas.topology import mirror, order, split, units
+from lirtas.topology import order, resolve, split, units
 
 # the first start point of block A (1:1, 2 um units), on which the cases were drawn
 START = (ROOT / "tests/cases/mirror_1_1.toml").read_text()
 HDL = ROOT / ".venv-hdl" / "bin" / "python"
+BLOCK = resolve("tsense_n")
 CASES = ["mirror_1_1", "mirror_2_1", "mirror_3_2", "mirror_3_1", "mirror_8_7"]
 COUNTS = {"mirror_1_1": (2, 2), "mirror_2_1": (4, 2), "mirror_3_2": (3, 2), "mirror_3_1": (3, 1),
           "mirror_8_7": (8, 7)}
@@ -69,8 +70,8 @@ def test_both_odd_has_no_one_row_order():
 
 @pytest.mark.parametrize("a, b, halves", [(1, 1, 2), (3, 1, 2), (1, 3, 2), (2, 1, 1), (1, 2, 1), (2, 2, 1)])
 def test_split_only_when_both_odd(a, b, halves):
-    _, devices = parse(counts(a, b), "case.toml")
-    assert split("tsense_n", devices) == halves
+    devices = parse(counts(a, b), "case.toml", BLOCK)
+    assert split(BLOCK, devices) == halves
 
 
 # ------------------------------------------------------------------------------
@@ -93,18 +94,18 @@ def test_split_only_when_both_odd(a, b, halves):
 ])
 def test_bad_mirror_names_field(changes, field):
     with pytest.raises(InputError, match=re.escape(field)):
-        parse(table(**changes), "case.toml")
+        parse(table(**changes), "case.toml", BLOCK)
 
 
 def test_missing_count_names_device():
     text = re.sub(r"(\[device\.M5\]\n(?:.*\n)*?)fingers = 2\n", r"\1", START, count=1)
     with pytest.raises(InputError, match=r"device\.M5: missing key 'fingers'"):
-        parse(text, "case.toml")
+        parse(text, "case.toml", BLOCK)
 
 
 @pytest.mark.parametrize("a, b", [(1, 2), (8, 2), (1, 1), (8, 8)])
 def test_counts_at_the_ends_pass(a, b):
-    _, devices = parse(counts(a, b), "case.toml")
+    devices = parse(counts(a, b), "case.toml", BLOCK)
     assert (devices["M4"].fingers, devices["M5"].fingers) == (a, b)
 
 
@@ -112,15 +113,15 @@ def test_counts_at_the_ends_pass(a, b):
 def test_both_odd_unit_must_halve(w, passes):
     text = table(M4_fingers=3, M4C_fingers=3, M5_fingers=1, M5C_fingers=1, M4_w=w, M5_w=w)
     if passes:
-        parse(text, "case.toml")
+        parse(text, "case.toml", BLOCK)
     else:
         with pytest.raises(InputError, match=r"device\.M4\.w"):
-            parse(text, "case.toml")
+            parse(text, "case.toml", BLOCK)
 
 
 def test_fingers_are_parallel_units():
-    _, devices = parse(counts(4, 2), "case.toml")
-    found = {unit[0]: unit for unit in units("tsense_n", devices)}
+    devices = parse(counts(4, 2), "case.toml", BLOCK)
+    found = {unit[0]: unit for unit in units(BLOCK, devices)}
     assert [name for name in found if re.fullmatch(r"M4_\d", name)] == ["M4_0", "M4_1", "M4_2", "M4_3"]
     assert [name for name in found if re.fullmatch(r"M5C_\d", name)] == ["M5C_0", "M5C_1"]
     assert found["M4_3"][2:] == (2.0, 4.0, "X4", "VO3", "VDD", "VDD")
@@ -128,8 +129,8 @@ def test_fingers_are_parallel_units():
 
 
 def test_both_odd_units_are_drawn_as_halves():
-    _, devices = parse(counts(3, 1), "case.toml")
-    found = [unit for unit in units("tsense_n", devices) if re.fullmatch(r"M[45]C?_\d", unit[0])]
+    devices = parse(counts(3, 1), "case.toml", BLOCK)
+    found = [unit for unit in units(BLOCK, devices) if re.fullmatch(r"M[45]C?_\d", unit[0])]
     assert sum(1 for unit in found if unit[0].startswith("M4_")) == 6
     assert sum(1 for unit in found if unit[0].startswith("M5C_")) == 2
     assert {unit[2] for unit in found} == {1.0}
@@ -137,9 +138,9 @@ def test_both_odd_units_are_drawn_as_halves():
 
 @pytest.mark.parametrize("case", CASES)
 def test_case_is_the_first_start_point_with_only_the_counts_changed(root, case):
-    _, start = load(root / "tests/cases/mirror_1_1.toml")
-    _, devices = load(root / f"tests/cases/{case}.toml")
-    out, inp, out_c, inp_c = mirror("tsense_n")
+    start = load(root / "tests/cases/mirror_1_1.toml", BLOCK)
+    devices = load(root / f"tests/cases/{case}.toml", BLOCK)
+    out, inp, out_c, inp_c = BLOCK.mirror
     a, b = COUNTS[case]
     assert (devices[out].fingers, devices[inp].fingers, devices[out_c].fingers, devices[inp_c].fingers) == (a, b, a, b)
     for name, device in start.items():
@@ -186,7 +187,7 @@ def test_garbled_table_keeps_the_netlist(tmp_path):
 
 @pytest.mark.parametrize("case", CASES)
 def test_floor_plan_draws_the_row_in_common_centroid(root, case):
-    _, devices = load(root / f"tests/cases/{case}.toml")
+    devices = load(root / f"tests/cases/{case}.toml", BLOCK)
     plan = Floorplan(devices)
     plan.draw()
     row = plan.fingers

@@ -40,4 +40,4 @@ def test_wrong_block_fails():
     done = subprocess.run([str(HDL), "-m", "lirtas.netlist", "nokit"], cwd=ROOT, capture_output=True, text=True,
                           env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
-    assert "no such file" in done.stderr
+    assert "block 'nokit' is not known" in done.stderr

@@ -11,7 +11,9 @@ from lirtas import ROOT
 from lirtas import InputError
 from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, shifted
 from lirtas.sizer import AVT, sigma, table_text
+from lirtas.topology import resolve
 
+BLOCK   = resolve("tsense_n")
 NETLIST = (ROOT / "blocks/tsense_n/tsense_n.spice").read_text()
 
 
@@ -137,7 +139,7 @@ class Canned(Evaluator):
     """An evaluator that answers each run from a table of figures, no ngspice."""
 
     def __init__(self, results):
-        super().__init__("tsense_n", {"M1": 0.01, "M3": 0.01}, None, workers=2)
+        super().__init__(BLOCK, {"M1": 0.01, "M3": 0.01}, None, workers=2)
         self.table = results
         self.asked = []
 
@@ -214,7 +216,7 @@ def test_feasible_bounded_evaluation_runs_every_run():
 
 
 def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
-    found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
     deck = found.deck("search_feasible", NETLIST, seed=0)
     units = re.findall(r"(?m)^xM1_(\d+)$", NETLIST)
     assert f"@m.xdut.xm1_{max(int(k) for k in units)}.msky130" in deck
@@ -222,14 +224,14 @@ def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
 
 
 def test_second_nodeset_lowers_vo3_by_0_3_v(tmp_path):
-    found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
     first = re.search(r"\bdrop_vo3=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=0))
     second = re.search(r"\bdrop_vo3=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=1))
     assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
 
 
 def test_deck_without_a_vo3_nodeset_fails(tmp_path):
-    found = Evaluator("tsense_n", {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
     with pytest.raises(InputError, match="no nodeset of VO3"):
         found.deck("startup", NETLIST, seed=1)
 
@@ -239,7 +241,7 @@ def test_deck_without_a_vo3_nodeset_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_shift_moves_only_the_gates_of_m1_and_m3():
-    text = shifted(NETLIST, 0.0075, -0.0169)
+    text = shifted(BLOCK, NETLIST, 0.0075, -0.0169)
     assert re.search(r"(?m)^xM1_0\n\+ VO3 M1G M1_S1 VSS\s*$", text)
     assert re.search(r"(?m)^xM1_3\n\+ M1_S3 M1G VSS VSS\s*$", text)
     assert re.search(r"(?m)^xM3\n\+ OUT M3G VSS VSS\s*$", text)
@@ -257,7 +259,7 @@ def test_sigma_by_hand():
 def test_table_text_sets_the_searched_sizes():
     start = (ROOT / "blocks/tsense_n/start.toml").read_text()
     point = {"w_m2": 1.25, "w_m3": 0.9, "l_m2": 3.0, "l_m3": 2.0, "w_m4": 2.5, "a": 3}
-    text = table_text(start, point)
+    text = table_text(BLOCK, start, point)
     assert re.search(r"\[device\.M2\]\ntype += \"nfet\"\nw += 1\.25\nl += 3\.0", text)
     assert re.search(r"\[device\.M4\]\ntype += \"pfet\"\nw += 2\.5\nl += 4\.0\nfingers = 3", text)
     assert re.search(r"\[device\.M4C\]\ntype += \"pfet\"\nw += 8\.0\nl += 4\.0\nfingers = 3", text)
@@ -278,8 +280,8 @@ SEARCHED = dict(w_m2=2.625, w_m3=0.61, a=8, w_m4=7.11, w_m4c=5.27, w_mbp=1.275, 
 def circuit(tmp_path_factory):
     from lirtas.sizer import evaluator, point_of
 
-    found, devices, _ = evaluator("tsense_n", tmp_path_factory.mktemp("search"), workers=2)
-    yield lambda **changes: found.outcome(point_of(devices, **dict(SEARCHED, **changes)))
+    found, devices, _ = evaluator(BLOCK, tmp_path_factory.mktemp("search"), workers=2)
+    yield lambda **changes: found.outcome(point_of(BLOCK, devices, **dict(SEARCHED, **changes)))
     found.close()
 
 

@@ -8,7 +8,9 @@ import pytest
 
 from lirtas import ROOT, InputError
 from lirtas.sizes import load, parse
-from lirtas.topology import units
+from lirtas.topology import resolve, units
+
+BLOCK = resolve("tsense_n")
 
 # M1 written out plainly, the other devices as at the start point
 OTHERS = re.sub(r"^[\s\S]*?\[device\.M1\]\n(?:[a-z]+ *=.*\n)*", "", (ROOT / "blocks/tsense_n/start.toml").read_text())
@@ -24,8 +26,7 @@ series = 2
 
 
 def test_start_point_reads(root):
-    block, devices = load(root / "blocks/tsense_n/start.toml")
-    assert block == "tsense_n"
+    devices = load(root / "blocks/tsense_n/start.toml", BLOCK)
     assert devices["M1"].series == 4
     assert devices["MBN"].series == 4 * devices["M1"].series
     assert devices["MSN"].series * 2 == devices["M1"].series
@@ -33,14 +34,15 @@ def test_start_point_reads(root):
 
 
 def test_series_units_chain(root):
-    _, devices = load(root / "blocks/tsense_n/start.toml")
-    chain = [unit for unit in units("tsense_n", devices) if unit[0].startswith("M1")]
+    devices = load(root / "blocks/tsense_n/start.toml", BLOCK)
+    chain = [unit for unit in units(BLOCK, devices) if unit[0].startswith("M1")]
     assert [unit[4] for unit in chain] == ["VO3", "M1_S1", "M1_S2", "M1_S3"]
     assert [unit[6] for unit in chain] == ["M1_S1", "M1_S2", "M1_S3", "VSS"]
 
 
 @pytest.mark.parametrize("text, field", [
     (GOOD.replace('block = "tsense_n"', ""), "'block'"),
+    (GOOD.replace('block = "tsense_n"', 'block = "tsense_p"'), "'block' is 'tsense_p'"),
     (GOOD.replace('kit = "sky130"', ""), "'kit'"),
     (GOOD.replace('kit = "sky130"', 'kit = "nokit"'), "'kit'"),
     (GOOD.replace("w = 0.42", "w = -0.42"), "'w'"),
@@ -56,29 +58,27 @@ def test_series_units_chain(root):
 ])
 def test_bad_table_names_field(text, field):
     with pytest.raises(InputError, match=field):
-        parse(text, "case.toml")
+        parse(text, "case.toml", BLOCK)
 
 
 def test_limits_just_inside():
-    _, devices = parse(GOOD.replace("l = 15", "l = 20.0").replace("w = 0.42", "w = 0.42"), "case.toml")
+    devices = parse(GOOD.replace("l = 15", "l = 20.0").replace("w = 0.42", "w = 0.42"), "case.toml", BLOCK)
     assert devices["M1"].l == 20.0
 
 
 def test_partial_table_names_the_missing_device():
     text = re.sub(r"\[device\.M2\]\n(?:[a-z]+ *=.*\n)*", "", GOOD)
     with pytest.raises(InputError, match=r"case.toml: device\.M2 is missing"):
-        parse(text, "case.toml")
+        parse(text, "case.toml", BLOCK)
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(InputError, match="no such file"):
-        load(tmp_path / "start.toml")
+        load(tmp_path / "start.toml", BLOCK)
 
 
 def test_topology_wants_every_device(root):
-    _, devices = load(root / "blocks/tsense_n/start.toml")
+    devices = load(root / "blocks/tsense_n/start.toml", BLOCK)
     del devices["M4C"]
     with pytest.raises(InputError, match="device.M4C is missing"):
-        units("tsense_n", devices)
-    with pytest.raises(InputError, match="nokit"):
-        units("nokit", devices)
+        units(BLOCK, devices)

@@ -13,8 +13,10 @@ from lirtas.cli import main
 from lirtas.oppoint import ZeroState, measure, netlisted
 from lirtas.sizes import load
 from lirtas.squarelaw import (Fit, FitError, NoOnState, fit, nodeset, read_table, solve, stage1)
+from lirtas.topology import resolve
 
 START = ROOT / "blocks/tsense_n/start.toml"
+BLOCK = resolve("tsense_n")
 
 
 def device(name, kind, vth, k, lam=0.0):
@@ -123,10 +125,10 @@ def test_missing_sweep_table_fails(tmp_path):
 
 def test_stage1_against_ngspice_at_the_start_point():
     """L5: the stage-1 solution beside an ngspice operating point of the same netlist."""
-    _, devices = load(START)
-    _, point = stage1("tsense_n", devices, "tt", 27, 3.3)
-    nodes, _ = measure("tsense_n", "tt", 27, 3.3, sizes=START)
-    assert point.vo1 == pytest.approx(nodes["out"], abs=10e-3)
+    devices = load(START, BLOCK)
+    _, point = stage1(BLOCK, devices, "tt", 27, 3.3)
+    nodes, _ = measure(BLOCK, "tt", 27, 3.3, sizes=START)
+    assert point.vo1 == pytest.approx(nodes["vo1"], abs=10e-3)
     assert point.vo2 == pytest.approx(nodes["vo2"], abs=20e-3)
     assert point.vo3 == pytest.approx(nodes["vo3"], abs=10e-3)
 
@@ -137,14 +139,14 @@ def test_stage1_against_ngspice_at_the_start_point():
 
 def core_without_start_up():
     """The start point's netlist with the gate of the injector MSI on VSS, so it never conducts."""
-    text, count = re.subn(r"(?m)^(xMSI\n\+ VDD) SN (VO2 VSS)", r"\1 VSS \2", netlisted("tsense_n", START))
+    text, count = re.subn(r"(?m)^(xMSI\n\+ VDD) SN (VO2 VSS)", r"\1 VSS \2", netlisted(BLOCK, START))
     assert count == 1
     return text
 
 
 def test_start_point_evaluation_reports_the_on_state():
-    nodes, result = measure("tsense_n", "tt", 100, 3.0)
-    assert -nodes["idd"] > 20e-9 and nodes["out"] > 0.3
+    nodes, result = measure(BLOCK, "tt", 100, 3.0)
+    assert -nodes["idd"] > 20e-9 and nodes["vo1"] > 0.3
 
 
 def test_core_under_the_current_floor_is_the_zero_state():
@@ -155,17 +157,17 @@ def test_core_under_the_current_floor_is_the_zero_state():
     at the zero state; at 1.0 V it carries 13 nA.
     """
     with pytest.raises(ZeroState, match="zero state at tt, 27 C, 1 V"):
-        measure("tsense_n", "tt", 27, 1.0, sizes=START, seed=False, netlist=core_without_start_up())
+        measure(BLOCK, "tt", 27, 1.0, sizes=START, seed=False, netlist=core_without_start_up())
 
 
 def test_stage1_seed_brings_the_bare_core_on():
-    nodes, _ = measure("tsense_n", "tt", 100, 3.0, sizes=START, netlist=core_without_start_up())
-    assert nodes["out"] > 0.3
+    nodes, _ = measure(BLOCK, "tt", 100, 3.0, sizes=START, netlist=core_without_start_up())
+    assert nodes["vo1"] > 0.3
 
 
 def test_nodeset_names_the_loop_nodes():
     point = solve(hand_fits(), (2, 2), 3.3)
-    assert nodeset(point) == ".nodeset v(out)=1.2000 v(xdut.vo2)=2.4000 v(xdut.vo3)=1.8940"
+    assert nodeset(BLOCK, point) == ".nodeset v(out)=1.2000 v(xdut.vo2)=2.4000 v(xdut.vo3)=1.8940"
 
 
 # ------------------------------------------------------------------------------
@@ -201,4 +203,4 @@ def test_command_prints_fits_and_solution(capsys):
 
 def test_wrong_block_fails(capsys):
     assert main(["squarelaw", "nokit"]) == 2
-    assert "no such file" in capsys.readouterr().err
+    assert "block 'nokit' is not known" in capsys.readouterr().err

@@ -12,28 +12,15 @@ Cload out 0 1p
 .nodeset v(xdut.vbp)={vdd-drop_vbp} v(xdut.x4)={vdd-drop_x4} v(xdut.x5)={vdd-drop_x5}
 
 .control
+set reading = "v(out)"
+set held_node = "v(out)"
+set seed_names = ( seed_out seed_vo2 drop_vo3 drop_vbp drop_x4 drop_x5 )
+set seed_readings = ( "v(out)" "v(xdut.vo2)" "v(vdd)-v(xdut.vo3)" "v(vdd)-v(xdut.vbp)" "v(vdd)-v(xdut.x4)" "v(vdd)-v(xdut.x5)" )
 save all @m.xdut.xm1_1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xdut.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xm3.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xm4_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm4_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xm4c_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm4c_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xm5_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm5_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xm5c_0.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xm5c_0.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+.endc
+.include $ROOT/benches/common/seed.sp
 
-* Loop nodes seeded from the operating point at 0 C. A sweep point converges
-* by direct Newton over a wider span from a seed taken colder than itself.
-option temp=0
-op
-if (-i(vdd) ge 20e-9) and (v(out) ge 0.3)
-  let seed_out = v(out)
-  let seed_vo2 = v(xdut.vo2)
-  let drop_vo3 = v(vdd) - v(xdut.vo3)
-  let drop_vbp = v(vdd) - v(xdut.vbp)
-  let drop_x4 = v(vdd) - v(xdut.x4)
-  let drop_x5 = v(vdd) - v(xdut.x5)
-  alterparam seed_out = $&seed_out
-  alterparam seed_vo2 = $&seed_vo2
-  alterparam drop_vo3 = $&drop_vo3
-  alterparam drop_vbp = $&drop_vbp
-  alterparam drop_x4 = $&drop_x4
-  alterparam drop_x5 = $&drop_x5
-end
-reset
-
+.control
 * on state over the search range
 dc temp -20 125 5
 let idd = -i(vdd)

@@ -13,37 +13,9 @@ Cload out 0 1p
 .ic v(out)=0
 
 .control
-* settling reference, carried in variables past the plot of the transient
-op
-let reference = v(out)
-let idd = -i(vdd)
-let onstate = (idd ge 20e-9) and (reference ge 0.3)
-set reference = "$&reference"
-set onstate = "$&onstate"
-
-* ramp from every node at 0 V
-tran 0.1u 300u 0 0.5u uic
-let vout = v(out)
-let idd = -i(vdd)
-let last = length(vout) - 1
-
-* on-state check, last 100 us
-let late = time ge (time[last] - 100e-6)
-let late_idd = idd * late + (1 - late)
-let late_out = vout * late + (1 - late)
-if $onstate and (vecmin(late_idd) ge 20e-9) and (vecmin(late_out) ge 0.3)
-  echo "on_state = 1"
-
-  * last exit from the 0.5 mV band
-  let error = abs(vout - $reference)
-  let index = vector(length(vout))
-  let final = vecmax(index * (error gt 0.5e-3))
-  if final lt last
-    let fraction = (error[final] - 0.5e-3) / (error[final] - error[final + 1])
-    let settle = (time[final] + fraction * (time[final + 1] - time[final])) * 1e6
-    echo "settle_us = $&settle"
-  end
-else
-  echo "on_state = 0"
-end
+set reading = "v(out)"
+set held_node = "v(out)"
+set transient = "0.1u 300u 0 0.5u uic"
+set ramp_end = 0
 .endc
+.include $ROOT/benches/common/settle.sp

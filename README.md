@@ -4,7 +4,8 @@ lirtas sizes the self-biased threshold-extraction temperature sensor of "Highly 
 Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Compensation" and proves
 the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is the NMOS sensor. Its
 start point, the sizes found by the tool's search, its netlist, benches and layout are in this
-repository; block B (tsense_p) is not built yet, and signoff/pending lists every open item.
+repository. Block B (tsense_p), the PMOS counterpart, has its start point, netlist and benches, and
+is signed off on its schematic until it is laid out and sized; signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -12,8 +13,8 @@ The two commands below build and check the project from a clean clone.
 
 | command     | what it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | builds block A from source (search, netlist, layout) and runs its sign-off |
-| `make test` | builds the same, then runs pytest and the sign-off run                     |
+| `make`      | builds both blocks from source (block A's search and layout, both netlists) and runs both sign-offs |
+| `make test` | builds the same, then runs pytest and both sign-off runs                   |
 
 The Makefile makes a Python 3.11 virtual environment (.venv) for the tool and its tests, and a
 second one (.venv-hdl) for hdl21 and sky130-hdl21, which write the block netlists.
@@ -42,10 +43,11 @@ The folders follow the flow.
 |---------------|-----------------------------------------------------------------------|
 | lirtas/       | the sizing tool: size tables, netlister, op report, stages 1 to 3     |
 | blocks/NAME/  | start.toml, and the generated sizes.toml, engine.toml, search.txt and NAME.spice |
-| benches/NAME/ | ngspice bench decks of sign-off                                       |
+| benches/NAME/ | ngspice bench decks of sign-off, each block's own reading and seeds   |
+| benches/common/ | the control code of each figure, which both blocks' decks include   |
 | layout/       | Python that writes the Magic Tcl of each block                        |
 | rules/        | project layout rules in KLayout Python (closed guard rings)           |
-| signoff/      | configurations, locked limits, the options line, pending              |
+| signoff/      | configurations, project rows of both blocks, locked limits, options, pending |
 | tests/        | pytest; tests/cases holds own inputs, tests/faults the planted faults |
 | benchmarks/   | timing of run decks and the search, the solver study, outside the tests |
 | doc/          | start-point figures, sizing, solver study, crossings, design review   |
@@ -53,10 +55,17 @@ The folders follow the flow.
 
 ## 4. Commands
 
+Every command takes a block name, tsense_n or tsense_p. The tool holds one description of the
+core (lirtas/topology.py) and derives block B from block A by swapping the device kinds and the
+rails; each block names its own start-up branch. The block is resolved once and handed to every
+stage, so no stage branches on its name.
 `lirtas netlist tsense_n` writes blocks/tsense_n/tsense_n.spice from blocks/tsense_n/sizes.toml
 (from start.toml where no sizes.toml exists).
 `lirtas op tsense_n --corner ss --temp -20 --vdd 3.0` prints the operating point of every device with
-its VDS - VDSAT and VGS - Vth, the branch currents, and the headroom and inversion budgets. Both take
+its VDS - VDSAT and VGS - Vth, the branch currents, and the budgets: headroom, the room of VO2 for
+the mirror, the inversion level of each block, the start-up current into the core, the bulk
+current at ff, 100 C, 3.6 V and the supply current at tt, 27 C, 3.3 V. For block B it also prints
+the stage-1 error on VO1P, VO2P and VO3P, and seeds from stage 1 only within 50 mV of ngspice. Both take
 `--sizes TABLE` for another size table, such as the mirror ratios of tests/cases. `make cases` draws
 and netlists those tables under build/cases/, and `signoff run signoff/tsense_n_mirror.toml --only
 drc,lvs -D case=mirror_2_1` checks one of them. `make rules` runs rules/guard_ring.py on the layout of
