@@ -425,3 +425,63 @@ with an empty HOME) and the study of the sign-off solver and dc seeds.
        points.
      - "tsense_n crossings, block A", section 2: on in all ten cases, settling 68.2 us at ss and
        59.7 us at sf, -20 C, 3.0 V, against the 100 us row.
+
+11. Block B's plan
+==================
+
+The findings B-R1 to B-R4 of "lirtas design review, first release" (section 6) came from a core
+built to block B's plan before the project built its own. Each is answered below by block B's
+start point on its schematic (the tree of 95f491e, 2026-12-25), or held on signoff/pending where
+the part that must show it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - B-R1
+     - high
+     - M2P's bulk is OUT (VO1P) in the one topology description, from which block B's netlist
+       is written. Both blocks carry two project rows beside the specification's INL rows,
+       inl_tt_supply (tt, 0.5 C) and cal_error_supply (every corner, 1.0 C), each at 3.0 and
+       3.6 V, in signoff/rows.toml, which both configurations include.
+     - tests/test_topology.py: the committed netlist of block B has pins VDD, VSS, OUT and xM2P
+       on VO2P, VO2P, OUT, OUT. Block B's sign-off on its schematic: inl_tt_supply 0.253 C at
+       3.0 V, cal_error_supply 0.587 C at fs, 3.0 V ("tsense_p start point, block B",
+       section 4). Block A after extraction: README section 5 and the CI run named there. The
+       fault m2p_bulk_vdd, which must fail cal_error_supply, needs block B's layout and stands
+       under lirtas:layout_b.
+   * - B-R2
+     - high
+     - M1P is twelve 0.42/5 units and MBP 48, and a block B table with a longer unit of either
+       is refused. The op report judges the bulk current of every unit above 1.5 V of abs(VDS)
+       and 1 nA of drain current at ff, 100 C, 3.6 V against 0.1 % of its drain current.
+     - tests/cases/tsense_p_m1p_long.toml fails naming device.M1P.l. ``lirtas op tsense_p
+       --corner ff --temp 100 --vdd 3.6``: 0.024 % at the drain unit of M1P, the worst of the
+       block. Supply bench at ff, -20 to 100 C: 0.064 C against the 0.5 C row. The same budget
+       on block A finds its start-up holder MSP at 3.4 %, a listed miss
+       (lirtas:misses:bulk_current_a), since block A's sizes are kept in this release.
+   * - B-R3
+     - high
+     - Block B's start-up branch is its own: MSN pulls SN low while VO2P is near VDD, MSI pulls
+       VO2P down, and MSP, a copy of M1P at twelve times I1, holds SN at VDD once the core runs,
+       stronger than MSN at the highest VO2P (2.05 V at fs, 125 C, 3.6 V). The op report judges
+       the injector's current against 0.1 % of I2. The search's feasibility condition on it
+       comes with block B's sizing.
+     - ``lirtas op tsense_p`` at every corner, -20, 100 and 125 C, 3.0 and 3.6 V (30 runs): MSI
+       carries 7e-25 of I2 at most, at fs, 125 C, 3.6 V. Supply bench at fs, -20 to 100 C:
+       0.061 C. The search condition stands under lirtas:tool_sized_b.
+   * - B-R4
+     - medium
+     - Block B states its own inversion level for M2P and M3P, VSG - Vth of -0.05 to 0.15 V,
+       and seeds an operating point from stage 1 only within 50 mV of the ngspice op on VO1P,
+       VO2P and VO3P; past the bound the op report falls back to the nodesets of block B's
+       tempsweep deck and prints the error.
+     - ``lirtas op tsense_p`` at 3.3 V and -20, 27 and 100 C at every corner: VSG - Vth of 0.016
+       to 0.133 V, stage-1 error -15.2 to +11.1 mV, every op seeded from stage 1
+       ("tsense_p start point, block B", section 2). tests/test_oppoint.py holds both edges of
+       the window and the fall-back past the bound. ``lirtas report tsense_p`` needs block B's
+       sized tables and stands under lirtas:tool_sized_b.

@@ -319,3 +319,31 @@ def test_squarelaw_looks_the_block_up_once(capsys, look_ups, table_b):
     assert main(["squarelaw", "tsense_p", "--sizes", str(table_b)]) == 0
     assert look_ups == ["tsense_p"]
     assert "tsense_p stage 1 at tt, 27 C, 3.3 V, node voltages from VDD" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+#  Block B cases and its committed netlist
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, field", [
+    ("tsense_p_mirror_break.toml", r"device\.M4NC\.fingers"),
+    ("tsense_p_block_a_name.toml", r"device\.M1\b"),
+    ("tsense_p_m1p_long.toml",     r"device\.M1P\.l"),
+])
+def test_block_b_cases_fail_naming_the_field(case, field):
+    path = ROOT / "tests" / "cases" / case
+    with pytest.raises(InputError, match=field):
+        parse(path.read_text(), str(path), resolve("tsense_p"))
+
+
+def test_block_b_start_table_reads():
+    block = resolve("tsense_p")
+    parse(block.start.read_text(), str(block.start), block)
+
+
+def test_committed_block_b_netlist_pins_and_bulk():
+    text = resolve("tsense_p").netlist.read_text()
+    assert re.search(r"(?m)^\.SUBCKT tsense_p\n\+ VDD VSS OUT\s*$", text)
+    assert re.search(r"(?m)^xM2P\n\+ VO2P VO2P OUT OUT\s*$", text)
+    for pins in re.findall(r"(?m)^xM[13]P(?:_\d+)?\n\+ (.*)$", text):
+        assert pins.split()[3] == "VDD"
