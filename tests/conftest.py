@@ -30,3 +30,14 @@ def listed_miss():
             assert key in pending_keys(), f"{case} fails ({detail}) and {key} is not on signoff/pending"
 
     return judge
+
+
+@pytest.fixture(scope="session")
+def stub_root(tmp_path_factory):
+    """A kit folder whose library holds every process section, each empty."""
+    folder = tmp_path_factory.mktemp("pdk")
+    library = folder / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    sections = [process + end for process in ("tt", "ss", "ff", "sf", "fs") for end in ("", "_mm")]
+    library.write_text("".join(f".lib {name}\n.endl {name}\n" for name in sections))
+    return folder
