@@ -6,7 +6,26 @@ import re
 
 import pytest
 
-from test_bench_figures import MIDDLE, SLOPE, SWEEPS, TSENSE_P, stand_in_runner
+from lirtas import ROOT
+from lirtas.runtimes import gmin_steps
+from lirtas.spice import PROCESSES, run_bench
+from test_bench_figures import MIDDLE, SLOPE, SWEEPS, TSENSE_P, figures, stand_in_runner
+
+BLOCK = ROOT / "blocks" / "tsense_p" / "tsense_p.spice"
+
+
+def block(deck, cell=BLOCK, **settings):
+    return figures(run_bench(TSENSE_P.benches / f"{deck}.sp", cell, **settings))
+
+
+@pytest.fixture(scope="module")
+def no_injector(tmp_path_factory):
+    """The block netlist with its start-up injector MSI taken out."""
+    copy, count = re.subn(r"(?m)^xMSI\n(?:\+.*\n)+", "", BLOCK.read_text())
+    assert count == 1
+    path = tmp_path_factory.mktemp("no_injector") / "tsense_p.spice"
+    path.write_text(copy)
+    return path
 
 
 @pytest.fixture
@@ -40,3 +59,40 @@ def test_output_below_0_3_v_is_no_zero_state(bench, deck):
     low, high = SWEEPS[deck]
     found = bench(deck, params={"base": 0.25 - SLOPE * (high - MIDDLE)})
     assert found["on_state"] == 1
+
+
+# ------------------------------------------------------------------------------
+#  Block B's own netlist
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", SWEEPS)
+@pytest.mark.parametrize("process", PROCESSES)
+def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
+    found = block(deck, process=process, folder=tmp_path)
+    assert found["on_state"] == 1
+    assert gmin_steps((tmp_path / "run.log").read_text()) == 0
+
+
+def test_supply_sweeps_take_no_gmin_stepping(tmp_path, listed_miss):
+    steps = {}
+    for process in PROCESSES:
+        found = block("supply", process=process, folder=tmp_path / process)
+        assert found["on_state"] == 1
+        steps[process] = gmin_steps((tmp_path / process / "run.log").read_text())
+    listed_miss("gmin_supply_b", not any(steps.values()), f"gmin steppings by corner: {steps}")
+
+
+def test_block_startup_settles():
+    found = block("startup", process="ss", temp=-20, vdd=3.0)
+    assert found["on_state"] == 1
+    assert 0 < found["settle_us"] < 100
+
+
+def test_block_startup_zero_without_injector(no_injector):
+    assert block("startup_zero", no_injector) == {"on_state": 0}
+
+
+def test_block_startup_without_injector(no_injector, listed_miss):
+    # From every node at 0 V, VO2P starts at VSS, where M1P conducts by itself.
+    found = block("startup", no_injector)
+    listed_miss("startup_ramp_without_injector_b", found == {"on_state": 0}, f"startup printed {found}")
