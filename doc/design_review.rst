@@ -451,9 +451,9 @@ the part that must show it is not built yet.
      - tests/test_topology.py: the committed netlist of block B has pins VDD, VSS, OUT and xM2P
        on VO2P, VO2P, OUT, OUT. Block B's sign-off on its schematic: inl_tt_supply 0.253 C at
        3.0 V, cal_error_supply 0.587 C at fs, 3.0 V ("tsense_p start point, block B",
-       section 4). Block A after extraction: README section 5 and the CI run named there. The
-       fault m2p_bulk_vdd, which must fail cal_error_supply, needs block B's layout and stands
-       under lirtas:layout_b.
+       section 4). Block A after extraction, in the CI run of 8b6a123: inl_tt_supply 0.432 C
+       at 3.0 V, cal_error_supply 0.661 C at ss, 3.0 V. The fault m2p_bulk_vdd, which must fail
+       cal_error_supply, needs block B's layout and stands under lirtas:layout_b.
    * - B-R2
      - high
      - M1P is twelve 0.42/5 units and MBP 48, and a block B table with a longer unit of either

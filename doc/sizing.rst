@@ -581,19 +581,19 @@ The fits at tt are listed below, from ``lirtas squarelaw tsense_n --temp T`` (20
 error is the largest relative error of the square law over the points fitted. M2 and M3 have one
 size and their bulk on source, so their fits agree.
 
-=======  =========  ========  ==========  ============  ============  ==========
-device   T (C)      W/L       Vth (V)     muCox (uA/V2) lambda (1/V)  fit error
-=======  =========  ========  ==========  ============  ============  ==========
-M1       -20        0.0140    0.8363      96.20         0.0012        1.10 %
-M2, M3   -20        0.4000    0.8335      99.21         0.0243        2.25 %
-M4       -20        0.5000    1.0391      36.85         0.0399        1.34 %
-M1       27         0.0140    0.7708      74.61         0.0011        0.81 %
-M2, M3   27         0.4000    0.7621      72.42         0.0235        4.23 %
-M4       27         0.5000    0.9539      29.81         0.0472        3.54 %
-M1       100        0.0140    0.6654      53.29         0.0013        0.58 %
-M2, M3   100        0.4000    0.6392      43.48         0.0223        7.37 %
-M4       100        0.5000    0.8104      19.82         0.0518        8.09 %
-=======  =========  ========  ==========  ============  ============  ==========
+=======  =========  ========  ==========  =============  ============  ==========
+device   T (C)      W/L       Vth (V)     muCox (uA/V2)  lambda (1/V)  fit error
+=======  =========  ========  ==========  =============  ============  ==========
+M1       -20        0.0140    0.8363      96.20          0.0012        1.10 %
+M2, M3   -20        0.4000    0.8335      99.21          0.0243        2.25 %
+M4       -20        0.5000    1.0391      36.85          0.0399        1.34 %
+M1       27         0.0140    0.7708      74.61          0.0011        0.81 %
+M2, M3   27         0.4000    0.7621      72.42          0.0235        4.23 %
+M4       27         0.5000    0.9539      29.81          0.0472        3.54 %
+M1       100        0.0140    0.6654      53.29          0.0013        0.58 %
+M2, M3   100        0.4000    0.6392      43.48          0.0223        7.37 %
+M4       100        0.5000    0.8104      19.82          0.0518        8.09 %
+=======  =========  ========  ==========  =============  ============  ==========
 
 Stage 1 and an ngspice operating point of the committed netlist at the start point are compared
 below at 3.3 V, from ``lirtas squarelaw tsense_n --compare tt,ss,ff,sf,fs`` (2026-12-24). The
@@ -766,7 +766,7 @@ was stopped). MBP is 1.2 um, since at 0.9 um M4C had no headroom at fs, -20 C, 3
 K21 + K22 of the engine at tt, 27 C, 3.3 V, its gradient in log W2 and log W3 from steps of 10 %,
 and moves along the gradient by the least step that zeroes the linear model, at most a factor of
 e in either width. Along that line it runs regula falsi with the Illinois halving once the zero is
-bracketed, because the sum is not monotonic there, and keeps the point of least |K21 + K22|
+bracketed, because the sum is not monotonic there, and keeps the point of least absolute K21 + K22
 within 5 % of the start's value or after six steps. An infeasible engine point is then moved to
 the nearest feasible point, with the headroom missing as the objective, and the coordinate search
 (lirtas/search.py) runs from there: W2, W3, the finger count a, the mirror unit, the cascode unit,
@@ -977,6 +977,17 @@ startup           100 us        68.2 us at ss, -20 C, 3.0 V, worst of 30 runs
 startup_mc        100 us        69.2 us at ss, -20 C, 3.0 V, sample 9, worst of 200 runs
 startup_zero      100 us        59.3 us at ss, -20 C, 3.0 V
 startup_slow      100 us        settled before the ramp ends (0 us in all 20 runs)
+================  ============  =====================================================
+
+The two project rows at the ends of the supply came with block B's plan and were first measured
+in the CI run of 8b6a123 (2026-12-25, 2 cores, spec check 13 of 13 items passed in 339 s). Every row
+above read the same there, to the digits shown.
+
+================  ============  =====================================================
+row               limit         result
+================  ============  =====================================================
+inl_tt_supply     0.5 C         0.432 C at tt, 3.0 V (0.417 C at 3.6 V)
+cal_error_supply  1.0 C         0.661 C at ss, 3.0 V, worst of ten runs
 ================  ============  =====================================================
 
 Every binding row is met. The stretch rows inl_tt_stretch (0.421 C), supply_current_stretch

@@ -100,48 +100,46 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at ee10ff3, pinned to 2 cores with an empty HOME
-(2026-12-24, green in 1271 s), are listed below, with the projection for both blocks.
+The measured times of .ci/run on a fresh clone at 8b6a123, pinned to 2 cores with an empty HOME
+(2026-12-25, green in 1631 s), are listed below with the projection for both blocks once block B is
+sized, laid out and carries its faults.
 
-| part                                          | block A, measured | both blocks, projected | basis of the projection                    |
-|-----------------------------------------------|-------------------|------------------------|--------------------------------------------|
-| tools, venvs, netlist, layout                 | 37 s              | 45 s                   | block B's netlist and layout as block A's  |
-| search of block A (`make size`)               | 361 s             | 720 s                  | block B's search as block A's              |
-| pytest, 656 tests                             | 155 s             | 235 s                  | block B's block tests at half of block A's |
-| sign-off lock, drc, lvs, pex, rebuilt         | 8 s               | 16 s                   | block B as block A                         |
-| sign-off spec check                           | 321 s             | 640 s                  | block B with the same benches and samples  |
-| sign-off faults check, seven faults           | 393 s             | 790 s                  | block B with seven faults of its own       |
-| whole CI                                      | 1271 s            | about 2450 s           |                                            |
+| part                                          | measured | both blocks, projected | basis of the projection                     |
+|-----------------------------------------------|----------|------------------------|---------------------------------------------|
+| tools, venvs, netlists, layout                | 37 s     | 45 s                   | block B's layout as block A's               |
+| search of block A (`make size`)               | 377 s    | 755 s                  | block B's search as block A's               |
+| pytest, 836 tests                             | 194 s    | 230 s                  | block B's sized and extracted tests added   |
+| sign-off of block A: lock, drc, lvs, pex, rebuilt | 9 s  | 18 s                   | block B as block A                          |
+| sign-off spec check of block A, extracted     | 339 s    | 339 s                  |                                             |
+| sign-off faults check of block A, seven faults | 401 s   | 401 s                  |                                             |
+| sign-off spec check of block B, schematic     | 278 s    | 340 s                  | extracted as block A's                      |
+| sign-off faults check of block B              | none yet | 400 s                  | block B with its faults as block A's        |
+| whole CI                                      | 1631 s   | about 2530 s           |                                             |
 
-Block A's share, its search, spec check and faults check, is 1075 s (17.9 minutes) against the
-20 minutes that each block is held to. Both blocks at this cost come to about 41 minutes, within
-the 50 minutes asked of them and the 60 of CI. The faults check holds k22_sign_flip, whose build
-re-runs the search on the patched engine (371 s of the 393 s); the bench cache served 70 of its
-1605 bench runs. That search shares its start point with the CI search and then leaves it at the
-flipped engine point (W2 0.65, W3 0.535 um against 0.69, 0.525 um); which of its other runs the
-cache served was not counted. Every sample, corner, temperature point, bench and fault of the CI run
-of 26b9fa4 still runs.
+Block A's share, its search, spec check and faults check, is 1117 s (18.6 minutes) against the 20
+minutes that each block is held to. Block B's share is its spec check alone, 278 s on the schematic,
+since it has no search, layout or faults yet. Both blocks at block A's cost come to about 42
+minutes, within the 50 minutes asked of them and the 60 of CI. The faults check of block A holds
+k22_sign_flip, whose build re-runs the search on the patched engine. Every sample, corner,
+temperature point, bench and fault of the CI run of 26b9fa4 still runs, and block A's spec check
+gained the twelve runs of the rows at the ends of the supply.
 
-The spec check fell from 1735 s at 26b9fa4 (the CI run of the review of block A sized) to 321 s.
-The benches' cost in the two runs, by ``lirtas times``, is listed below; the review gave no figure
-where a cell is empty.
+The benches' cost in that run, by ``lirtas times``, is listed below.
 
-| bench           | runs | s a run, 26b9fa4 | s a run, ee10ff3 | gmin steppings a run, 26b9fa4 | gmin steppings a run, ee10ff3 |
-|-----------------|------|------------------|------------------|-------------------------------|-------------------------------|
-| tempsweep       | 205  | 4.69             | 0.81             | 4.1                           | 0.1                           |
-| tempsweep_wide  | 5    |                  | 0.98             | 11.8                          | 0.0                           |
-| supply          | 5    | 20.3             | 1.62             | 47.8                          | 12.2                          |
-| current         | 1    |                  | 0.22             |                               | 0.0                           |
-| startup         | 230  | 6.86             | 1.43             |                               | 0.7                           |
-| startup_zero    | 20   |                  | 1.42             |                               | 0.7                           |
-| startup_slow    | 20   | 31.2             | 4.07             |                               | 0.7                           |
+| bench           | block A runs | s a run | gmin steppings a run | block B runs | s a run | gmin steppings a run |
+|-----------------|--------------|---------|----------------------|--------------|---------|----------------------|
+| tempsweep       | 215          | 0.82    | 0.2                  | 215          | 0.89    | 0.1                  |
+| tempsweep_wide  | 5            | 0.94    | 0.0                  | 5            | 0.86    | 0.0                  |
+| supply          | 5            | 2.22    | 13.0                 | 5            | 5.68    | 25.0                 |
+| current         | 1            | 0.27    | 0.0                  | 1            | 0.50    | 0.0                  |
+| startup         | 230          | 1.47    | 0.7                  | 230          | 1.06    | 0.7                  |
+| startup_zero    | 20           | 1.55    | 0.7                  | 20           | 1.08    | 0.8                  |
+| startup_slow    | 20           | 4.45    | 0.7                  | 20           | 2.28    | 0.8                  |
 
-Two changes made the difference, both held to the figures of the old setting by the study of the
-sign-off solver and dc seeds (doc/solver.rst): the options line takes ``klu``, which cut the
-start-up benches on the extracted netlist by four to seven times, and the dc decks seed their loop
-nodes from the block's own operating point at 0 C, so that the sweeps at the sized point no longer
-fall back to gmin stepping at fs and ss. The supply bench still takes 12 steppings a run in its
-sweeps of VDD at thirteen temperatures, against 48 before; which of its points take them was not
-studied, and the bench takes 8 s of the 321 s (listed misses lirtas:misses:gmin_supply and
-gmin_supply_sample). The search, which runs on the schematic, gained
-less (398 s at 26b9fa4, 361 s here).
+Block A runs on its extraction and block B on its schematic. The spec check of block A fell from
+1735 s at 26b9fa4 to 339 s, because the options line takes ``klu`` and the dc decks seed their loop
+nodes from the block's own operating point at 0 C, both held to the figures of the old setting by
+the study of the sign-off solver and dc seeds (doc/solver.rst). The supply bench of either block
+still falls to gmin stepping in its sweeps of VDD at thirteen temperatures; which of its points
+take them was not studied (listed misses lirtas:misses:gmin_supply, gmin_supply_sample and
+gmin_supply_b).
