@@ -74,6 +74,20 @@ def figures(printed):
     return {name: values[0] for name, values in printed.items()}
 
 
+def on_netlist(block, deck, cell, **settings):
+    """Figures of one of the block's decks on a real cell netlist."""
+    return figures(run_bench(block.benches / f"{deck}.sp", cell, **settings))
+
+
+def without_injector(netlist, folder):
+    """A copy of a block netlist with its start-up injector MSI taken out."""
+    copy, count = re.subn(r"(?m)^xMSI\n(?:\+.*\n)+", "", netlist.read_text())
+    assert count == 1
+    path = folder / netlist.name
+    path.write_text(copy)
+    return path
+
+
 def poly_out(curve=0.0, cubic=0.0):
     return lambda celsius: BASE + SLOPE * (celsius - MIDDLE) + curve * (celsius - MIDDLE) ** 2 + cubic * (celsius - MIDDLE) ** 3
 

@@ -2,30 +2,23 @@
 #  test_benches.py    bench decks of block A on its netlist
 # ==============================================================================
 
-import re
-
 import pytest
 
 from lirtas import ROOT
 from lirtas.runtimes import gmin_steps
-from lirtas.spice import PROCESSES, options, run_bench
-from test_bench_figures import TSENSE_N, figures
+from lirtas.spice import PROCESSES, options
+from test_bench_figures import TSENSE_N, on_netlist, without_injector
 
 BLOCK = ROOT / "blocks" / "tsense_n" / "tsense_n.spice"
 
 
 def block(deck, cell=BLOCK, **settings):
-    return figures(run_bench(TSENSE_N.benches / f"{deck}.sp", cell, **settings))
+    return on_netlist(TSENSE_N, deck, cell, **settings)
 
 
 @pytest.fixture(scope="module")
 def no_injector(tmp_path_factory):
-    """The block netlist with its start-up injector MSI taken out."""
-    copy, count = re.subn(r"(?m)^xMSI\n(?:\+.*\n)+", "", BLOCK.read_text())
-    assert count == 1
-    path = tmp_path_factory.mktemp("no_injector") / "tsense_n.spice"
-    path.write_text(copy)
-    return path
+    return without_injector(BLOCK, tmp_path_factory.mktemp("no_injector"))
 
 
 def test_block_noise_at_default_options():

@@ -8,24 +8,19 @@ import pytest
 
 from lirtas import ROOT
 from lirtas.runtimes import gmin_steps
-from lirtas.spice import PROCESSES, run_bench
-from test_bench_figures import MIDDLE, SLOPE, SWEEPS, TSENSE_P, figures, stand_in_runner
+from lirtas.spice import PROCESSES
+from test_bench_figures import MIDDLE, SLOPE, SWEEPS, TSENSE_P, on_netlist, stand_in_runner, without_injector
 
 BLOCK = ROOT / "blocks" / "tsense_p" / "tsense_p.spice"
 
 
 def block(deck, cell=BLOCK, **settings):
-    return figures(run_bench(TSENSE_P.benches / f"{deck}.sp", cell, **settings))
+    return on_netlist(TSENSE_P, deck, cell, **settings)
 
 
 @pytest.fixture(scope="module")
 def no_injector(tmp_path_factory):
-    """The block netlist with its start-up injector MSI taken out."""
-    copy, count = re.subn(r"(?m)^xMSI\n(?:\+.*\n)+", "", BLOCK.read_text())
-    assert count == 1
-    path = tmp_path_factory.mktemp("no_injector") / "tsense_p.spice"
-    path.write_text(copy)
-    return path
+    return without_injector(BLOCK, tmp_path_factory.mktemp("no_injector"))
 
 
 @pytest.fixture
