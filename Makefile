@@ -10,9 +10,8 @@ BLOCKS := tsense_n tsense_p
 
 NETLIST  := build/netlist/$(BLOCK).spice
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice)
-GDS     := build/layout/$(BLOCK).gds
+LAYOUTS  := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 SIZED   := build/size/$(BLOCK)/sizes.toml
-SIZES   := blocks/$(BLOCK)/sizes.toml
 WORKERS ?= 2
 
 # what the search reads
@@ -20,8 +19,9 @@ SEARCH  := blocks/$(BLOCK)/start.toml $(wildcard lirtas/*.py) \
            $(foreach bench,tempsweep supply search_feasible,benches/$(BLOCK)/$(bench).sp) \
            $(wildcard benches/common/*.sp)
 
-# size tables of tests/cases drawn at other mirror ratios
-CASES   := mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
+# size tables of tests/cases drawn at other mirror ratios, as CASE/BLOCK
+CASES   := $(foreach case,mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7,$(case)/tsense_n) \
+           $(foreach case,tsense_p_odd_rows,$(case)/tsense_p)
 
 .SECONDEXPANSION:
 .PHONY: all venv size netlist layout rules cases signoff test clean
@@ -69,22 +69,23 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: $$(wildcard blocks/$$*/sizes.toml blocks/$$*/start.toml) lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
 	$(VENV)/bin/python -m lirtas netlist $* --out $@
 
-layout: $(GDS)
+layout: $(LAYOUTS)
 
-$(GDS): $(SIZES) lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
-	$(VENV)/bin/python -m layout.$(BLOCK)
+# one floor plan for both blocks; layout/NAME.py names the rows of each
+build/layout/%.gds: $$(wildcard blocks/$$*/sizes.toml blocks/$$*/start.toml) lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
+	$(VENV)/bin/python -m layout.$*
 
 # closed guard rings around every device
 rules: layout
-	$(VENV)/bin/python rules/guard_ring.py $(GDS)
+	$(foreach gds,$(LAYOUTS),$(VENV)/bin/python rules/guard_ring.py $(gds) &&) true
 
-cases: $(foreach case,$(CASES),build/cases/$(case)/$(BLOCK).spice build/cases/$(case)/$(BLOCK).gds)
+cases: $(foreach case,$(CASES),build/cases/$(case).spice build/cases/$(case).gds)
 
-build/cases/%/$(BLOCK).spice: tests/cases/%.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
-	$(VENV)/bin/python -m lirtas netlist $(BLOCK) --sizes $< --out $@
+build/cases/%.spice: tests/cases/$$(*D).toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
+	$(VENV)/bin/python -m lirtas netlist $(*F) --sizes $< --out $@
 
-build/cases/%/$(BLOCK).gds: tests/cases/%.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
-	$(VENV)/bin/python -m layout.$(BLOCK) --sizes $< --out $(@D)
+build/cases/%.gds: tests/cases/$$(*D).toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
+	$(VENV)/bin/python -m layout.$(*F) --sizes $< --out $(@D)
 
 # ------------------------------------------------------------------------------
 #  Sign-off and tests

@@ -107,8 +107,8 @@ tests/test_oppoint.py holds the same three relations at tt, 27 C, 3.3 V.
 ==============================
 
 The figures of the start point on the schematic are listed below, from the sign-off run of the tree
-of 95f491e (``signoff run signoff/tsense_p.toml``, 2026-12-25). Block B has no layout yet, so
-sign-off holds each row to the schematic and leaves the row itself open on signoff/pending.
+of 95f491e (``signoff run signoff/tsense_p.toml``, 2026-12-25), before block B had a layout.
+Section 6 gives the same rows after extraction.
 
 ======  ==========  ==========  ===========  =============  ==============  ==============
 corner  INL (C)     slope       supply       INL at 3.0,    worst of 40     INL, -40 to
@@ -160,3 +160,96 @@ The zero state holds the mirror's gate VO3P near 10 mV, while V(VDD) - V(OUT) de
 loop reached that state (about 1 mV after 300 us from the bench's zero-state initial conditions,
 0.36 to 0.85 V in the reviewed core). The benches of block B therefore find the zero state by the
 20 nA floor and by VO3P below 0.3 V, not by the output.
+
+6. Layout
+=========
+
+Both blocks are drawn by one floor plan (layout/floorplan.py); layout/tsense_n.py and
+layout/tsense_p.py only name each block's rows. The regions of block B, top down, are listed
+below.
+
+==================  ======================================================================
+region              content
+==================  ======================================================================
+mirror region       M4N and M5N as a and b fingers of 4/4 in common centroid (AABAA), a
+                    dummy at each end, M4NC and M5NC under their fingers, the bias diode
+                    MBN and the start-up holder MSN at the left, inside a P+ ring to VSS,
+                    the only substrate tie
+M2P island          M2P alone in an n-well whose closed N+ ring is joined to its source
+                    (OUT), at the right of the mirror region, 2.05 um from the n-well of
+                    the sensing region (nwell.8, 2.0 um at different potentials)
+sensing region      MBP, M1P and MSP as 61 series units of 0.42/5 on one VO2P gate, folded
+                    into two columns of 31 rows that run down and up, a dummy at each
+                    column end, the injector MSI and the lower diode M3P, in one n-well
+                    with an N+ ring to VDD
+pins                VDD, VSS and OUT labelled on first metal in the top cell
+==================  ======================================================================
+
+The stack folds into the fewest columns no taller than the block is wide, and a column holds an
+odd number of rows, so that a chain that turns at both ends of a column links on the outer
+sides. A series node that turns joins the two columns on first metal at the column end, and a
+rail pad off the left edge reaches the ring on second metal along the poly contact row below it.
+Block A's stack of 22 rows is shorter than its block is wide, so it keeps one column.
+
+The layout measures 36.58 um by 65.36 um, 2390.7 um2, and meets the 2500 um2 stretch row. In one
+column the stack made the block 97.16 um tall (3553.9 um2), with most of the n-well empty, and the
+spec check took 650 s on two cores against 440 s folded. The sign-off run of the tree of the
+commit that added this layout (2026-12-25) found it clean in the kit's KLayout deck and in Magic's
+full rules, matched to blocks/tsense_p/tsense_p.spice in LVS with 312.8 fF of wiring, and
+``make rules`` finds the three closed rings with every gate inside one.
+tests/cases/tsense_p_odd_rows.toml, a 3:1 mirror drawn in halves and a one-unit bias diode, is
+clean in the same checks (tests/test_floorplan.py).
+
+Block A is redrawn by the same code. Its Magic script is byte for byte the one written before the
+floor plan was shared, at the sized point and at the five mirror cases of tests/cases, and
+KLayout's layout comparison finds the GDS equal. Its extracted figures in that sign-off run equal
+those of the CI run of be14b2b (inl_tt 0.421331 C, cal_error_supply 0.661154 C, 362.42 fF of
+wiring), except startup_zero and startup_mc in the fifth digit (59.2837 against 59.2856 us, 69.1958
+against 69.1891 us), which the extraction's renamed net pieces move from run to run.
+
+The rows after extraction, from the same sign-off run, are listed beside the schematic figures of
+section 4.
+
+==================================  ================  =================  ==========================
+row                                 schematic         extracted          worst at
+==================================  ================  =================  ==========================
+inl_tt (C)                          0.252             0.244              tt
+cal_error (C)                       0.585             0.577              fs
+cal_error_mc (C)                    0.746             0.768              fs, sample 1
+supply_current (uA)                 0.854             0.855              tt
+supply_shift (C)                    0.067             0.067              sf
+slope (mV/C)                        -2.137            -2.139             sf
+inl_tt_supply (C)                   0.253             0.245              tt, 3.0 V
+cal_error_supply (C)                0.587             0.578              fs, 3.0 V
+startup (us)                        68.0              69.6               ss, -20 C, 3.0 V
+startup_zero (us)                   70.7              79.5               ss, -20 C, 3.0 V
+startup_slow (us)                   0                 0                  every case
+startup_mc (us)                     71.2              73.3               ss, -20 C, 3.0 V, sample 6
+==================================  ================  =================  ==========================
+
+Every binding row is met after extraction. The stretch rows of INL at tt (0.244 C against 0.1 C),
+INL from -40 to 125 C (0.722 C against 0.5 C) and the calibration error over that range (1.424 C
+at fs against 1.0 C) are missed; the current and area stretch rows are met.
+
+7. Planted faults
+=================
+
+Block B carries block A's faults as [[fault]] entries of signoff/tsense_p.toml. startup_open and
+guard_ring_removed patch the shared floor plan, so both blocks run the same patch; the others are
+block B's own. The results of the same sign-off run are listed below.
+
+=====================  ==============================================  =====================  ===========================================
+fault                  patched                                         caught by              seen
+=====================  ==============================================  =====================  ===========================================
+m2p_bulk_vdd           M2P's n-well ring on VDD, netlist and layout    spec:cal_error_supply  12.52 C at sf, 3.0 V
+m2p_bulk_vdd_layout    the same, layout only                           lvs                    OUT lacks the body of one PMOS
+m2p_bulk_vdd_netlist   the same, netlist only                          lvs                    OUT has the body of one more PMOS
+startup_open           the injector's drain wire left out              spec:startup           no start at ss, -20 C, 3.0 V (2 of 30 runs)
+vo1p_vo2p_short        first metal from M2P's source pad to its drain  lvs                    VO2P merged into OUT
+guard_ring_removed     the P+ ring to VSS not drawn                    rules/guard_ring.py    gate outside every closed ring
+=====================  ==============================================  =====================  ===========================================
+
+On the schematic block B without its injector still starts on the 10 us ramp
+(lirtas:misses:startup_ramp_without_injector_b). After extraction, with the injector's drain left
+open, the core stays off at ss, -20 C, 3.0 V, so the startup row catches the fault. On the
+schematic, startup_zero is the row that fails without the injector.

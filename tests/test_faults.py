@@ -1,16 +1,21 @@
 # ==============================================================================
-#  test_faults.py    planted fault patches of block A
+#  test_faults.py    planted fault patches of both blocks
 # ==============================================================================
 
 import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from lirtas import ROOT
 
-CONFIG = tomllib.loads((ROOT / "signoff/tsense_n.toml").read_text())
-FAULTS = {fault["name"]: fault for fault in CONFIG.get("fault", [])}
+# fault entries by block and name; both blocks share the patches of the floor plan
+FAULTS = {}
+for block in ("tsense_n", "tsense_p"):
+    config = tomllib.loads((ROOT / f"signoff/{block}.toml").read_text())
+    for fault in config.get("fault", []):
+        FAULTS[f"{block}:{fault['name']}"] = fault
 
 
 def test_every_patch_has_an_entry():
@@ -18,9 +23,24 @@ def test_every_patch_has_an_entry():
     patches = {path.stem for path in (ROOT / "tests/faults").glob("*.patch")}
     pending = (ROOT / "signoff/pending").read_text().split("\n")
     held = {line.split()[0].split(":")[2] for line in pending if line.startswith("lirtas:fault:")}
-    entries = {name for name, fault in FAULTS.items() if "patch" in fault}
+    entries = {Path(fault["patch"]).stem for fault in FAULTS.values() if "patch" in fault}
     assert patches == entries | (patches & held)
     assert not entries & held
+
+
+@pytest.mark.parametrize("block", ["tsense_n", "tsense_p"])
+def test_each_block_carries_the_layout_faults(block):
+    names = {key.split(":")[1] for key in FAULTS if key.startswith(block + ":")}
+    upper = {"tsense_n": "m2_bulk_ground", "tsense_p": "m2p_bulk_vdd"}[block]
+    short = {"tsense_n": "vo1_vo2_short", "tsense_p": "vo1p_vo2p_short"}[block]
+    assert {upper, upper + "_layout", upper + "_netlist", "startup_open", short, "guard_ring_removed"} <= names
+
+
+@pytest.mark.parametrize("name", sorted(key for key, fault in FAULTS.items() if "build" in fault))
+def test_build_makes_its_own_block(name):
+    block, _ = name.split(":")
+    other = {"tsense_n": "tsense_p", "tsense_p": "tsense_n"}[block]
+    assert other not in FAULTS[name]["build"]
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "tests/faults").glob("*.patch")), ids=lambda path: path.stem)

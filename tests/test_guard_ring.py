@@ -230,12 +230,14 @@ def test_two_top_cells(tmp_path):
 #  Built block
 # ------------------------------------------------------------------------------
 
-def test_block_layout_passes():
-    path = ROOT / "build" / "layout" / "tsense_n.gds"
+# block B's M2P has an N+ ring of its own on OUT
+@pytest.mark.parametrize("block, rings", [("tsense_n", ["N+", "P+"]), ("tsense_p", ["N+", "N+", "P+"])])
+def test_block_layout_passes(block, rings):
+    path = ROOT / "build" / "layout" / f"{block}.gds"
     if not path.exists():
         pytest.fail(f"{path} is missing, run `make layout` first")
     done = run(path)
     assert done.returncode == 0, done.stdout + done.stderr
     lines = done.stdout.splitlines()
     assert lines[-1] == "guard_ring: PASS"
-    assert sorted(line.split()[1] for line in lines[:-1]) == ["N+", "P+"]
+    assert sorted(line.split()[1] for line in lines[:-1]) == rings

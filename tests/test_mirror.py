@@ -7,7 +7,8 @@ import subprocess
 
 import pytest
 
-from layout.tsense_n import Floorplan
+from layout.floorplan import Floorplan
+from layout.tsense_n import ROWS
 from lirtas import ROOT, InputError
 from lirtas.sizes import load, parse
 from lirtas.topology import order, resolve, split, units
@@ -188,7 +189,7 @@ def test_garbled_table_keeps_the_netlist(tmp_path):
 @pytest.mark.parametrize("case", CASES)
 def test_floor_plan_draws_the_row_in_common_centroid(root, case):
     devices = load(root / f"tests/cases/{case}.toml", BLOCK)
-    plan = Floorplan(devices)
+    plan = Floorplan(BLOCK, ROWS, devices)
     plan.draw()
     row = plan.fingers
     assert row[0].name == "DP0" and row[-1].name == "DP1"

@@ -4,8 +4,9 @@ lirtas sizes the self-biased threshold-extraction temperature sensor of "Highly 
 Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Compensation" and proves
 the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is the NMOS sensor. Its
 start point, the sizes found by the tool's search, its netlist, benches and layout are in this
-repository. Block B (tsense_p), the PMOS counterpart, has its start point, netlist and benches, and
-is signed off on its schematic until it is laid out and sized; signoff/pending lists every open item.
+repository. Block B (tsense_p), the PMOS counterpart, has its start point, netlist, benches and
+layout, and is signed off on its extraction until it is sized by the tool; signoff/pending lists
+every open item.
 
 ## 1. Set-up
 
@@ -13,7 +14,7 @@ The two commands below build and check the project from a clean clone.
 
 | command     | what it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | builds both blocks from source (block A's search and layout, both netlists) and runs both sign-offs |
+| `make`      | builds both blocks from source (block A's search, both netlists and layouts) and runs both sign-offs |
 | `make test` | builds the same, then runs pytest and both sign-off runs                   |
 
 The Makefile makes a Python 3.11 virtual environment (.venv) for the tool and its tests, and a
@@ -45,7 +46,7 @@ The folders follow the flow.
 | blocks/NAME/  | start.toml, and the generated sizes.toml, engine.toml, search.txt and NAME.spice |
 | benches/NAME/ | ngspice bench decks of sign-off, each block's own reading and seeds   |
 | benches/common/ | the control code of each figure, which both blocks' decks include   |
-| layout/       | Python that writes the Magic Tcl of each block                        |
+| layout/       | the floor plan of both blocks in Python, which writes Magic Tcl; layout/NAME.py names each block's rows |
 | rules/        | project layout rules in KLayout Python (closed guard rings)           |
 | signoff/      | configurations, project rows of both blocks, locked limits, options, pending |
 | tests/        | pytest; tests/cases holds own inputs, tests/faults the planted faults |
@@ -66,10 +67,13 @@ its VDS - VDSAT and VGS - Vth, the branch currents, and the budgets: headroom, t
 the mirror, the inversion level of each block, the start-up current into the core, the bulk
 current at ff, 100 C, 3.6 V and the supply current at tt, 27 C, 3.3 V. For block B it also prints
 the stage-1 error on VO1P, VO2P and VO3P, and seeds from stage 1 only within 50 mV of ngspice. Both take
-`--sizes TABLE` for another size table, such as the mirror ratios of tests/cases. `make cases` draws
-and netlists those tables under build/cases/, and `signoff run signoff/tsense_n_mirror.toml --only
-drc,lvs -D case=mirror_2_1` checks one of them. `make rules` runs rules/guard_ring.py on the layout of
-block A, which fails unless every guard ring is closed and every transistor lies inside one.
+`--sizes TABLE` for another size table, such as the mirror ratios of tests/cases.
+`python -m layout.tsense_p` draws block B in Magic into build/layout/, by the floor plan that both
+blocks share (layout/floorplan.py); `make layout` draws both. `make cases` draws and netlists the
+tables of tests/cases under build/cases/CASE/, and `signoff run signoff/tsense_n_mirror.toml --only
+drc,lvs -D case=mirror_2_1` (signoff/tsense_p_cases.toml for block B) checks one of them. `make
+rules` runs rules/guard_ring.py on the layouts of both blocks, which fails unless every guard ring
+is closed and every transistor lies inside one.
 `lirtas squarelaw tsense_n --corner tt --temp 27` runs stage 1 of the sizing. It fits the square law
 of M1, M2, M3 and a mirror finger to ngspice sweeps and prints the fits and the solution of the
 core, VO1, VO2, VO3, I1 and I2. With `--compare tt,ss,ff,sf,fs` it prints that solution beside
