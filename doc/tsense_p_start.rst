@@ -193,21 +193,22 @@ Block A's stack of 22 rows is shorter than its block is wide, so it keeps one co
 
 The layout measures 36.58 um by 65.36 um, 2390.7 um2, and meets the 2500 um2 stretch row. In one
 column the stack made the block 97.16 um tall (3553.9 um2), with most of the n-well empty, and the
-spec check took 650 s on two cores against 440 s folded. The sign-off run of the tree of the
-commit that added this layout (2026-12-25) found it clean in the kit's KLayout deck and in Magic's
-full rules, matched to blocks/tsense_p/tsense_p.spice in LVS with 312.8 fF of wiring, and
-``make rules`` finds the three closed rings with every gate inside one.
+spec check took 650 s on two cores (a run outside CI) against 405 s folded. The CI run of a223543 (2026-12-25) found
+it clean in the kit's KLayout deck and in Magic's full rules and matched to
+blocks/tsense_p/tsense_p.spice in LVS, with 312.8 fF of wiring, and ``make rules`` found the three
+closed rings with every gate inside one.
 tests/cases/tsense_p_odd_rows.toml, a 3:1 mirror drawn in halves and a one-unit bias diode, is
 clean in the same checks (tests/test_floorplan.py).
 
 Block A is redrawn by the same code. Its Magic script is byte for byte the one written before the
 floor plan was shared, at the sized point and at the five mirror cases of tests/cases, and
-KLayout's layout comparison finds the GDS equal. Its extracted figures in that sign-off run equal
-those of the CI run of be14b2b (inl_tt 0.421331 C, cal_error_supply 0.661154 C, 362.42 fF of
-wiring), except startup_zero and startup_mc in the fifth digit (59.2837 against 59.2856 us, 69.1958
-against 69.1891 us), which the extraction's renamed net pieces move from run to run.
+KLayout's layout comparison finds the GDS equal. Its extracted figures in the CI run of a223543
+(inl_tt 0.421331 C, cal_error_supply 0.661153 C, startup_zero 59.2844 us, 362.42 fF of wiring)
+equal those of the CI run of f6f6135 in every digit that sign-off prints. The CI run of be14b2b
+differs from both in the last digit of cal_error_supply, startup_zero and startup_mc, which the
+extraction's renamed net pieces move from run to run.
 
-The rows after extraction, from the same sign-off run, are listed beside the schematic figures of
+The rows after extraction, from the CI run of a223543, are listed beside the schematic figures of
 section 4.
 
 ==================================  ================  =================  ==========================
@@ -236,7 +237,7 @@ at fs against 1.0 C) are missed; the current and area stretch rows are met.
 
 Block B carries block A's faults as [[fault]] entries of signoff/tsense_p.toml. startup_open and
 guard_ring_removed patch the shared floor plan, so both blocks run the same patch; the others are
-block B's own. The results of the same sign-off run are listed below.
+block B's own. The results of the CI run of a223543 are listed below.
 
 =====================  ==============================================  =====================  ===========================================
 fault                  patched                                         caught by              seen

@@ -201,14 +201,14 @@ class Floorplan:
         edge = self.y_ring_sense_top - TAP / 2 - EDGE_GAP
         self.y_dummy_top = snap(edge - self.dummy.poly_y)
         self.x_stack = snap(-inner + self.dummy.diff_x)
-        order = []
+        sequence = []
         for name in self.rows.stack:
-            order += [(name, member) for member in self.chains[name]]
-        self.stack_rows = self.fold(order, 1)
+            sequence += [(name, member) for member in self.chains[name]]
+        self.stack_rows = self.fold(sequence, 1)
         height = self.y_ring_sense_top - self.stack_bottom()
         widths = {self.stack[name].w for name in self.rows.stack}
         if height > 2 * self.ring_x and len(widths) == 1:
-            self.stack_rows = self.fold(order, math.ceil(height / (2 * self.ring_x)))
+            self.stack_rows = self.fold(sequence, math.ceil(height / (2 * self.ring_x)))
         self.columns = sorted({x for name, member, row, x, y in self.stack_rows})
         self.y_dummy_bottom = snap(min(y - row.poly_y for name, member, row, x, y in self.stack_rows)
                                    - DUMMY_GAP - self.dummy.poly_y)
@@ -228,13 +228,13 @@ class Floorplan:
         self.x_out = snap(self.x_upper - self.upper.pad_x)
         return short
 
-    def fold(self, order, count):
+    def fold(self, sequence, count):
         """Stack rows as (device, member, unit, x, y), top down in count
         columns that run down, up, down; the column height is odd, so that
         a chain turning at both ends of a column links on the outer sides."""
         if count == 1:
             rows, y, previous = [], None, None
-            for name, member in order:
+            for name, member in sequence:
                 row = self.stack[name]
                 if y is None:
                     y = snap(self.y_dummy_top - self.dummy.poly_y - DUMMY_GAP - row.poly_y)
@@ -243,13 +243,13 @@ class Floorplan:
                 rows.append((name, member, row, self.x_stack, y))
                 previous = row
             return rows
-        height = math.ceil(len(order) / count)
+        height = math.ceil(len(sequence) / count)
         height += 1 - height % 2
-        unit = self.stack[order[0][0]]
+        unit = self.stack[sequence[0][0]]
         pitch = snap(2 * max(unit.diff_x, self.dummy.diff_x) + FINGER_GAP)
         top = snap(self.y_dummy_top - self.dummy.poly_y - DUMMY_GAP - unit.poly_y)
         rows = []
-        for index, (name, member) in enumerate(order):
+        for index, (name, member) in enumerate(sequence):
             column, place = divmod(index, height)
             if column % 2:
                 place = height - 1 - place

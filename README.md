@@ -5,8 +5,8 @@ Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Com
 the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is the NMOS sensor. Its
 start point, the sizes found by the tool's search, its netlist, benches and layout are in this
 repository. Block B (tsense_p), the PMOS counterpart, has its start point, netlist, benches and
-layout, and is signed off on its extraction until it is sized by the tool; signoff/pending lists
-every open item.
+layout, and its start point meets every row of the specification after extraction; it is not yet
+sized by the tool. signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -104,46 +104,49 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at 8b6a123, pinned to 2 cores with an empty HOME
-(2026-12-25, green in 1631 s), are listed below with the projection for both blocks once block B is
-sized, laid out and carries its faults.
+The measured times of .ci/run on a fresh clone at a223543, pinned to 2 cores with an empty HOME
+(2026-12-25, green in 1794 s), are listed below with the projection for the CI once block B is
+sized by the tool and carries its k22_sign_flip fault.
 
-| part                                          | measured | both blocks, projected | basis of the projection                     |
-|-----------------------------------------------|----------|------------------------|---------------------------------------------|
-| tools, venvs, netlists, layout                | 37 s     | 45 s                   | block B's layout as block A's               |
-| search of block A (`make size`)               | 377 s    | 755 s                  | block B's search as block A's               |
-| pytest, 836 tests                             | 194 s    | 230 s                  | block B's sized and extracted tests added   |
-| sign-off of block A: lock, drc, lvs, pex, rebuilt | 9 s  | 18 s                   | block B as block A                          |
-| sign-off spec check of block A, extracted     | 339 s    | 339 s                  |                                             |
-| sign-off faults check of block A, seven faults | 401 s   | 401 s                  |                                             |
-| sign-off spec check of block B, schematic     | 278 s    | 340 s                  | extracted as block A's                      |
-| sign-off faults check of block B              | none yet | 400 s                  | block B with its faults as block A's        |
-| whole CI                                      | 1631 s   | about 2530 s           |                                             |
+| part                                          | measured | projected, block B sized | basis of the projection                   |
+|-----------------------------------------------|----------|--------------------------|-------------------------------------------|
+| tools, venvs, netlists, both layouts          | 42 s     | 42 s                     |                                           |
+| search of block A (`make size`)               | 356 s    | 712 s                    | block B's search as block A's             |
+| pytest, 912 tests                             | 228 s    | 260 s                    | block B's sized tests added               |
+| sign-off of block A: lock, drc, lvs, pex, rebuilt | 9 s  | 9 s                      |                                           |
+| sign-off spec check of block A, extracted     | 323 s    | 323 s                    |                                           |
+| sign-off faults check of block A, seven faults | 370 s   | 370 s                    |                                           |
+| sign-off of block B: lock, drc, lvs, pex, rebuilt | 7 s  | 7 s                      |                                           |
+| sign-off spec check of block B, extracted     | 405 s    | 405 s                    |                                           |
+| sign-off faults check of block B, six faults  | 64 s     | 370 s                    | k22_sign_flip as block A's                |
+| whole CI                                      | 1794 s   | about 2450 s             |                                           |
 
-Block A's share, its search, spec check and faults check, is 1117 s (18.6 minutes) against the 20
-minutes that each block is held to. Block B's share is its spec check alone, 278 s on the schematic,
-since it has no search, layout or faults yet. Both blocks at block A's cost come to about 42
-minutes, within the 50 minutes asked of them and the 60 of CI. The faults check of block A holds
-k22_sign_flip, whose build re-runs the search on the patched engine. Every sample, corner,
-temperature point, bench and fault of the CI run of 26b9fa4 still runs, and block A's spec check
-gained the twelve runs of the rows at the ends of the supply.
+Block A's share, its search, spec check and faults check, is 1049 s (17.5 minutes) against the 20
+minutes that each block is held to. Block B's share is its spec check and faults check, 469 s (7.8
+minutes), since it has no search yet; with a search and a k22_sign_flip fault at block A's cost it
+comes to about 1130 s (18.8 minutes), close to its 20 minutes. The faults check of block B took 64 s,
+because a fault that names a row ran that row's runs only (30 for startup, 10 for
+cal_error_supply). Block B's spec check took 650 s on 2
+cores while its stack was drawn in one column (a run outside CI of the same day), against 405 s
+folded in two.
 
 The benches' cost in that run, by ``lirtas times``, is listed below.
 
 | bench           | block A runs | s a run | gmin steppings a run | block B runs | s a run | gmin steppings a run |
 |-----------------|--------------|---------|----------------------|--------------|---------|----------------------|
-| tempsweep       | 215          | 0.82    | 0.2                  | 215          | 0.89    | 0.1                  |
-| tempsweep_wide  | 5            | 0.94    | 0.0                  | 5            | 0.86    | 0.0                  |
-| supply          | 5            | 2.22    | 13.0                 | 5            | 5.68    | 25.0                 |
-| current         | 1            | 0.27    | 0.0                  | 1            | 0.50    | 0.0                  |
-| startup         | 230          | 1.47    | 0.7                  | 230          | 1.06    | 0.7                  |
-| startup_zero    | 20           | 1.55    | 0.7                  | 20           | 1.08    | 0.8                  |
-| startup_slow    | 20           | 4.45    | 0.7                  | 20           | 2.28    | 0.8                  |
+| tempsweep       | 215          | 0.86    | 0.2                  | 215          | 0.95    | 0.1                  |
+| tempsweep_wide  | 5            | 1.01    | 0.0                  | 5            | 1.06    | 0.2                  |
+| supply          | 5            | 1.86    | 12.8                 | 5            | 10.45   | 25.6                 |
+| current         | 1            | 0.34    | 0.0                  | 1            | 0.28    | 0.0                  |
+| startup         | 230          | 1.38    | 0.6                  | 230          | 1.75    | 0.8                  |
+| startup_zero    | 20           | 1.32    | 0.6                  | 20           | 1.59    | 0.8                  |
+| startup_slow    | 20           | 3.80    | 0.6                  | 20           | 4.36    | 0.8                  |
 
-Block A runs on its extraction and block B on its schematic. The spec check of block A fell from
-1735 s at 26b9fa4 to 339 s, because the options line takes ``klu`` and the dc decks seed their loop
-nodes from the block's own operating point at 0 C, both held to the figures of the old setting by
-the study of the sign-off solver and dc seeds (doc/solver.rst). The supply bench of either block
-still falls to gmin stepping in its sweeps of VDD at thirteen temperatures; which of its points
-take them was not studied (listed misses lirtas:misses:gmin_supply, gmin_supply_sample and
-gmin_supply_b).
+Both blocks run on their extraction. Block B's transient benches take about a quarter longer a run
+than block A's; its extraction holds 86 transistors, 1,172 resistors and 819 capacitors against
+block A's 54, 1,364 and 318. The spec check of block A fell from 1735 s at 26b9fa4 to 339 s, because the
+options line takes ``klu`` and the dc decks seed their loop nodes from the block's own operating
+point at 0 C, both held to the figures of the old setting by the study of the sign-off solver and
+dc seeds (doc/solver.rst). The supply bench of either block still falls to gmin stepping in its
+sweeps of VDD at thirteen temperatures; which of its points take them was not studied (listed
+misses lirtas:misses:gmin_supply, gmin_supply_sample and gmin_supply_b).
