@@ -182,3 +182,12 @@ def test_turn_after_an_odd_count_links():
     assert units[1].right == units[2].right == "N3"
     assert units[2].left == units[3].left == "N2"
     assert units[3].right == units[4].left == "N1"
+
+
+def test_lone_unit_off_the_first_column_turns_its_drain_to_the_trunks():
+    """Block B's MSP is one unit in the second column; with its drain on the
+    right, the drain wire to the SN trunk crossed its own rail via."""
+    drawn = plan("tsense_p")
+    unit = placed(drawn, "MSP")
+    assert unit.x != drawn.x_stack
+    assert (unit.left, unit.right) == ("SN", "VDD")
