@@ -82,10 +82,24 @@ def test_injector_source_faces_the_vo2_column(name):
 
 @pytest.mark.parametrize("name, top, bottom", [("tsense_n", "VDD", "VSS"), ("tsense_p", "VSS", "VDD")])
 def test_regions_take_the_rails_of_the_block(name, top, bottom):
+    """The ring taps and the n-well as painted, not as named: an N+ ring in an
+    n-well on VDD, a P+ ring alone on VSS."""
     drawn = plan(name)
     assert (drawn.top_rail, drawn.bottom_rail) == (top, bottom)
-    text = "\n".join(line for line in drawn.script.body if isinstance(line, str))
-    assert f"guard ring to {top}" in text and f"guard ring to {bottom}" in text
+    painted, box = {}, None
+    for entry in drawn.script.body:
+        if isinstance(entry, tuple) and entry[0] == "box":
+            box = entry[1:]
+        elif isinstance(entry, str) and entry.startswith("paint "):
+            painted.setdefault(entry.split()[1], []).append(box)
+
+    def covers(layer, y):
+        return any(x0 <= 0 <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in painted.get(layer, []))
+
+    for rail, y in ((top, drawn.y_ring_top), (bottom, drawn.y_ring_sense_bottom)):
+        assert covers("mvnsd", y) == (rail == "VDD")
+        assert covers("mvpsd", y) == (rail == "VSS")
+        assert covers("nwell", y) == (rail == "VDD")
 
 
 def test_island_of_block_b_keeps_the_well_gap():
