@@ -23,44 +23,47 @@ one command of the form
 
 ``signoff sim signoff/tsense_n.toml BENCH --corner C --at temp=T --at vdd=V --samples 0 -j 1 --out build/crossings/BENCH_N``
 
-on 2026-12-24, three runs at a time, each in its own folder. A run took 2.6 to 3.3 s with the
-current bench and 3.7 to 4.1 s with the startup bench. About 1.6 s of each is the extraction and
-LVS that every run repeats.
+on 2026-12-24, three runs at a time, and again on 2026-12-25, two at a time, each in its own
+folder. A run of 2026-12-24 took 2.6 to 3.3 s with the current bench and 3.7 to 4.1 s with the
+startup bench. About 1.6 s of each is the extraction and LVS that every run repeats.
 
 2. Results
 ==========
 
-The supply current and the settling time of each case are listed below, with the on state that
-both benches reported. The startup row of the specification is 100 us.
+The supply current and the settling time of each case are listed below, with the on state that both
+benches reported, from the runs of 2026-12-25 on the layout whose start-up holder MSP is five
+0.42/3.5 units in series ("lirtas design review table, release 1", section 12, S2). The startup row
+of the specification is 100 us.
 
 =====  ========  =======  ==========  ============  ============  ==========
 case   corner    T (C)    VDD (V)     idd (uA)      settle (us)   on state
 =====  ========  =======  ==========  ============  ============  ==========
-1      ss        -20      3.0         3.668         68.2          on
-2      ff        100      3.0         1.568         43.0          on
-3      sf        -20      3.0         3.538         59.7          on
-4      sf        -20      3.6         3.557         33.8          on
-5      sf        100      3.0         1.202         53.4          on
-6      sf        100      3.6         1.255         36.4          on
-7      fs        -20      3.0         4.758         53.7          on
-8      fs        -20      3.6         4.769         30.5          on
-9      fs        100      3.0         1.769         46.9          on
-10     fs        100      3.6         1.806         32.3          on
+1      ss        -20      3.0         3.668         35.9          on
+2      ff        100      3.0         1.613         26.8          on
+3      sf        -20      3.0         3.538         31.4          on
+4      sf        -20      3.6         3.598         20.5          on
+5      sf        100      3.0         1.247         32.6          on
+6      sf        100      3.6         1.491         24.8          on
+7      fs        -20      3.0         4.758         30.9          on
+8      fs        -20      3.6         4.775         19.7          on
+9      fs        100      3.0         1.780         30.0          on
+10     fs        100      3.6         1.950         22.3          on
 =====  ========  =======  ==========  ============  ============  ==========
 
 No case leaves its on state or misses the startup row. The block settles slowest at ss, -20 C,
-3.0 V (68.2 us, 31.8 us inside the row) and at sf, -20 C, 3.0 V (59.7 us). Every pair of cases
-settles later at 3.0 V than at 3.6 V, and the cold cases at 3.0 V are among the four slowest. The
-lowest current, 1.202 uA at sf, 100 C, 3.0 V, is 60 times the 20 nA floor, and the current falls
-with temperature at every corner.
+3.0 V (35.9 us, 64.1 us inside the row). Every pair of cases settles later at 3.0 V than at 3.6 V.
+The lowest current, 1.247 uA at sf, 100 C, 3.0 V, is 62 times the 20 nA floor, and the current
+falls with temperature at every corner.
+
+With MSP as four 0.42/20 units (runs of 2026-12-24, same sized core) the same cases settled within
+30.5 to 68.2 us, slowest at ss and sf, -20 C, 3.0 V, and drew 1.202 to 4.769 uA. The short units
+pull SN up harder while VO2 is low, and the block starts in about half the time; in the on state
+they add up to 0.24 uA at 100 C and 3.6 V (case 6), which MSN sinks.
 
 The 4 uA row of the specification is stated at tt and 27 C only. At fs and -20 C the sized block
-draws more than 4 uA (4.758 uA at 3.0 V and 4.769 uA at 3.6 V). No row binds the current there, so
-this fails nothing, but 4 uA is not a bound on the current over the range. The point sized before
-the solver change (W2 3.605 um, mirror unit 7.6 um, cascode unit 7.41 um) gave the same picture in
-the same work tree: 80.9 us at ss, -20 C, 3.0 V and 70.8 us at sf, -20 C, 3.0 V, and 4.789 uA at
-fs, -20 C, 3.0 V. At the unsized start point of main 5a244a1 the same cases drew 0.779 to
-2.984 uA.
+draws more than 4 uA (4.758 uA at 3.0 V and 4.775 uA at 3.6 V). No row binds the current there, so
+this fails nothing, but 4 uA is not a bound on the current over the range. At the unsized start
+point of main 5a244a1 the same cases drew 0.779 to 2.984 uA.
 
 3. What the crossings do not cover
 ==================================

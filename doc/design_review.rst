@@ -462,8 +462,8 @@ the part that must show it is not built yet.
      - tests/cases/tsense_p_m1p_long.toml fails naming device.M1P.l. ``lirtas op tsense_p
        --corner ff --temp 100 --vdd 3.6``: 0.024 % at the drain unit of M1P, the worst of the
        block. Supply bench at ff, -20 to 100 C: 0.064 C against the 0.5 C row. The same budget
-       on block A finds its start-up holder MSP at 3.4 %, a listed miss
-       (lirtas:misses:bulk_current_a), since block A's sizes are kept in this release.
+       on block A found its start-up holder MSP at 3.4 % in units of 20 um; it now takes units
+       of 3.5 um and meets it (section 12, S2).
    * - B-R3
      - high
      - Block B's start-up branch is its own: MSN pulls SN low while VO2P is near VDD, MSI pulls
@@ -485,3 +485,86 @@ the part that must show it is not built yet.
        ("tsense_p start point, block B", section 2). tests/test_oppoint.py holds both edges of
        the window and the fall-back past the bound. ``lirtas report tsense_p`` needs block B's
        sized tables and stands under lirtas:tool_sized_b.
+
+12. Review of block B's first cut and layout
+============================================
+
+The findings below came from running main at 7a514b6 on a fresh clone pinned to 2 cores (green in
+1870 s). Each row gives the case that failed, the fix and the test or run that shows it. The runs
+named here are of 2026-12-25: sign-off of both blocks on 2 cores each in copies of the work tree,
+the bench runs of tests/test_benches.py and tests/test_benches_p.py, and ``lirtas op``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - S1
+     - high
+     - Case: block B's startup_open was caught by 2 of the 30 runs of the startup row, at ss,
+       -20 C, 3.0 V only, since its core also starts through M1P on a fast ramp. Both
+       configurations carry startup_open_zero, the same patch of the floor plan with fails =
+       "spec:startup_zero": without its injector a block must not leave the powered zero state
+       at any corner.
+     - Sign-off runs of both blocks, 2026-12-25, 2 cores each in copies of the work tree:
+       startup_open_zero is caught on each by spec:startup_zero, no start in 20 of 20 runs.
+       startup_open is caught on block A by 30 of 30 startup runs and on block B by 2 of 30, as
+       before. tests/test_faults.py holds both blocks to the fault.
+   * - S2
+     - high
+     - Case: block A's start-up holder MSP, four 0.42/20 units, carried 3.4 % of its drain
+       current into its n-well at ff, 100 C, 3.6 V, against the 0.1 % budget of the op report.
+       Its drain unit takes 2.9 V in the on state, and the kit's pfet bins above 4 um carry
+       impact ionisation that the bin of 2 to 4 um does not (0.14 % for four units of 5 um,
+       0.013 % for eight of 2.5 um). MSP is now five 0.42/3.5 units in series: 313 nA at ff,
+       100 C, 3.6 V, which MSN at twice I1 holds down to 0.16 V (0.28 V at 125 C). Eight units
+       of 2.5 um met the budget as well, but their seven inner nodes cost the seeded tempsweeps up
+       to 12 gmin steppings at fs, and four units of 3.5 um left MSN 0.59 V at ff, 125 C, at the
+       edge of saturation. Block A's start table changed, so it was searched again.
+     - ``lirtas op tsense_n --corner ff --temp 100 --vdd 3.6``: 0.010 % at the drain unit of MSP;
+       at tt, 27 C, 3.3 V the supply current is 2.765 uA against 3 uA (2.753 uA with the old
+       holder). tests/test_oppoint.py: test_block_a_bulk_current_at_ff_hot now asserts the
+       budget, and lirtas:misses:bulk_current_a is off the list. The search of 2026-12-25
+       ends on the same point (search.txt unchanged, objective 0.8583); sizes.toml and
+       engine.toml differ in MSP only. Block A after extraction, in its sign-off run of
+       2026-12-25: DRC and LVS clean, 3305.3 um2 (3240 before), every binding row met
+       (inl_tt 0.421 C, supply_current 2.751 uA, startup 35.9 us, startup_zero 30.1 us and
+       startup_mc 36.3 us, all three at ss, -20 C, 3.0 V), and seven of its eight faults
+       caught; k22_sign_flip survives as before. "tsense_n crossings, block A", section 2:
+       on in all ten cases, settling within 35.9 us.
+   * - S3
+     - medium
+     - Case: the supply bench took 12 gmin steppings a run on block A and 25 on block B, at every
+       corner. A dc sweep point under hsa starts from the nodesets, which hold the vdd parameter
+       of the corner supply, while the source sweeps from 3.0 to 3.6 V. On block B, whose OUT and
+       VO2P nodesets hang from VDD, the points below 3.3 V at -20 to 70 C took them: a nodeset
+       above its node fails direct Newton, one below it does not. supply.sp now moves the
+       nodesets to a supply that the deck names (seed_vdd) and sets the source back to the
+       corner supply; block B's deck names 3.0 V. On block A the points that take them lie on
+       both sides of every supply tried for the nodesets (3.0, 3.15, 3.3, 3.45 and 3.6 V), and
+       nodesets moved to each of the thirteen supplies of the sweep brought it to 0 to 4
+       steppings at the cost of a circuit reset a step (0.17 s), which made a supply run 3.0 to
+       3.2 s against 1.9 to 2.4 s, so block A's deck keeps the corner supply. ngspice's dc
+       iteration limit (itl1 = 400) removed most of block A's steppings in a probe, but the
+       options line is shared by every bench and was left as the study of the sign-off solver and
+       dc seeds fixed it.
+     - tests/test_benches_p.py: test_supply_sweeps_take_no_gmin_stepping, none at the five corners
+       with and without mismatch sample 11, and
+       test_supply_seeds_at_the_bottom_keep_the_figures, where the deck without seed_vdd
+       takes gmin steppings at ss and prints the same shift_c and shift_mv within the
+       study's bounds of 1e-4 C and 1e-4 mV. tests/test_bench_figures.py:
+       test_supply_shift_by_hand fails when the source is not set back to the corner supply
+       (tried by deleting that line, then restored). Block B's supply figures before and
+       after at the five corners, with and without mismatch sample 11: on the schematic the
+       largest difference, after less before, is -2.6e-5 C and -6.1e-5 mV (fs, no sample),
+       within the bounds; on block B's extraction from its sign-off run of 2026-12-25, 9 of
+       the 10 pairs lie within them, and fs with sample 11 misses both, by -1.06e-4 C and
+       -2.44e-4 mV (lirtas:misses:seed_vdd_fs_sample), a tenth of the 2.2 uV that reltol =
+       1e-6 grants each point of OUT. In that sign-off run the supply bench took 2.94 s a
+       run and one gmin stepping in five runs, at the seed's operating point at sf, against
+       10.45 s and 25.6 a run in the CI run of a223543. lirtas:misses:gmin_supply_b is off
+       the list; lirtas:misses:gmin_supply and gmin_supply_sample stand with block A's
+       counts, 11 to 16 and 10 to 27 a run.

@@ -235,9 +235,11 @@ at fs against 1.0 C) are missed; the current and area stretch rows are met.
 7. Planted faults
 =================
 
-Block B carries block A's faults as [[fault]] entries of signoff/tsense_p.toml. startup_open and
-guard_ring_removed patch the shared floor plan, so both blocks run the same patch; the others are
-block B's own. The results of the CI run of a223543 are listed below.
+Block B carries block A's faults as [[fault]] entries of signoff/tsense_p.toml. startup_open,
+startup_open_zero and guard_ring_removed patch the shared floor plan, so both blocks run the same
+patch; the others are block B's own. startup_open_zero is startup_open held to the startup_zero
+row. The results are listed below, from the CI run of a223543 and, for startup_open_zero, from a
+sign-off run of 2026-12-25 on 2 cores in a copy of the work tree.
 
 =====================  ==============================================  =====================  ===========================================
 fault                  patched                                         caught by              seen
@@ -246,11 +248,14 @@ m2p_bulk_vdd           M2P's n-well ring on VDD, netlist and layout    spec:cal_
 m2p_bulk_vdd_layout    the same, layout only                           lvs                    OUT lacks the body of one PMOS
 m2p_bulk_vdd_netlist   the same, netlist only                          lvs                    OUT has the body of one more PMOS
 startup_open           the injector's drain wire left out              spec:startup           no start at ss, -20 C, 3.0 V (2 of 30 runs)
+startup_open_zero      the same                                        spec:startup_zero      no start in 20 of 20 runs
 vo1p_vo2p_short        first metal from M2P's source pad to its drain  lvs                    VO2P merged into OUT
 guard_ring_removed     the P+ ring to VSS not drawn                    rules/guard_ring.py    gate outside every closed ring
 =====================  ==============================================  =====================  ===========================================
 
 On the schematic block B without its injector still starts on the 10 us ramp
 (lirtas:misses:startup_ramp_without_injector_b). After extraction, with the injector's drain left
-open, the core stays off at ss, -20 C, 3.0 V, so the startup row catches the fault. On the
-schematic, startup_zero is the row that fails without the injector.
+open, the core stays off at ss, -20 C, 3.0 V, so the startup row catches the fault, at that one
+point only. From the powered zero state, after extraction, it stays off at every corner,
+temperature and supply of the startup_zero row; on the schematic tests/test_benches_p.py holds it
+off at tt, 27 C, 3.3 V.

@@ -8,8 +8,8 @@ import pytest
 
 from lirtas import ROOT
 from lirtas.runtimes import gmin_steps
-from lirtas.spice import PROCESSES
-from test_bench_figures import MIDDLE, SLOPE, SWEEPS, TSENSE_P, on_netlist, stand_in_runner, without_injector
+from lirtas.spice import PROCESSES, run_bench
+from test_bench_figures import MIDDLE, SLOPE, SWEEPS, TSENSE_P, figures, on_netlist, stand_in_runner, without_injector
 
 BLOCK = ROOT / "blocks" / "tsense_p" / "tsense_p.spice"
 
@@ -68,13 +68,32 @@ def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
     assert gmin_steps((tmp_path / "run.log").read_text()) == 0
 
 
-def test_supply_sweeps_take_no_gmin_stepping(tmp_path, listed_miss):
+@pytest.mark.parametrize("seed", [None, 11])
+def test_supply_sweeps_take_no_gmin_stepping(tmp_path, seed):
+    # nodesets at the bottom of the VDD sweep, seed_vdd of the deck
     steps = {}
     for process in PROCESSES:
-        found = block("supply", process=process, folder=tmp_path / process)
+        found = block("supply", process=process, folder=tmp_path / process, **({"seed": seed} if seed else {}))
         assert found["on_state"] == 1
         steps[process] = gmin_steps((tmp_path / process / "run.log").read_text())
-    listed_miss("gmin_supply_b", not any(steps.values()), f"gmin steppings by corner: {steps}")
+    assert not any(steps.values()), f"gmin steppings by corner: {steps}"
+
+
+def test_supply_seeds_at_the_bottom_keep_the_figures(tmp_path):
+    # Without seed_vdd the nodesets stay at the corner supply: the sweep falls to
+    # gmin stepping below it, and both print the same figures within the bounds
+    # of the study of the sign-off solver and dc seeds.
+    deck = (TSENSE_P.benches / "supply.sp").read_text()
+    corner = deck.replace("set seed_vdd = 3.0\n", "")
+    assert corner != deck
+    (tmp_path / "supply.sp").write_text(corner)
+    seeded = figures(run_bench(TSENSE_P.benches / "supply.sp", BLOCK, process="ss", folder=tmp_path / "bottom"))
+    plain = figures(run_bench(tmp_path / "supply.sp", BLOCK, process="ss", folder=tmp_path / "corner"))
+    assert gmin_steps((tmp_path / "bottom" / "run.log").read_text()) == 0
+    assert gmin_steps((tmp_path / "corner" / "run.log").read_text()) > 0
+    assert seeded["on_state"] == plain["on_state"] == 1
+    assert seeded["shift_c"] == pytest.approx(plain["shift_c"], abs=1e-4)
+    assert seeded["shift_mv"] == pytest.approx(plain["shift_mv"], abs=1e-4)
 
 
 def test_block_startup_settles():

@@ -300,9 +300,10 @@ def test_block_b_branches_by_hand():
     assert total == pytest.approx(current["total"], rel=1e-3)
 
 
-def test_block_a_bulk_current_at_ff_hot(listed_miss):
-    """The bulk-current budget of the plan holds for every device of both blocks."""
+def test_block_a_bulk_current_at_ff_hot():
+    """The bulk-current budget of the plan holds for every device of both blocks;
+    block A's start-up holder MSP took 3.4 % in units of 20 um."""
     nodes, result = measure(BLOCK, "ff", 100, 3.6)
     check, value, _, passed = next(row for row in judge(BLOCK, nodes, result, 3.6, FF_HOT)
                                    if row[0].startswith("bulk current"))
-    listed_miss("bulk_current_a", passed, f"{check} {value:.3g}")
+    assert passed, f"{check} {value:.3g}"

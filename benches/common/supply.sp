@@ -9,6 +9,16 @@ set onstate = 1
 set shift = 0
 set swing = 0
 
+* Nodesets of nodes near VDD follow the vdd parameter, and a point of the
+* VDD sweep whose nodesets lie above its nodes falls to gmin stepping. A
+* deck that sets seed_vdd moves them to that supply, and the source back.
+if $?seed_vdd
+  let corner = @vdd[dc]
+  alterparam vdd = $seed_vdd
+  reset
+  alter vdd dc = $&corner
+end
+
 foreach celsius -20 -10 0 10 20 30 40 50 60 70 80 90 100
   * local slope at the corner supply
   let below = $celsius - 1

@@ -19,6 +19,8 @@ set reading = "v(vdd)-v(out)"
 set held_node = "v(xdut.vo3p)"
 set seed_names = ( drop_out drop_vo2p seed_vo3p seed_vbn seed_x4 seed_x5 )
 set seed_readings = ( "v(vdd)-v(out)" "v(vdd)-v(xdut.vo2p)" "v(xdut.vo3p)" "v(xdut.vbn)" "v(xdut.x4)" "v(xdut.x5)" )
+* OUT and VO2P hang from VDD
+set seed_vdd = 3.0
 .endc
 .include $ROOT/benches/common/seed.sp
 .include $ROOT/benches/common/supply.sp

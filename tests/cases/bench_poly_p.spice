@@ -11,12 +11,16 @@
 .param idd=1u idd_tilt=0 idd_supply=0
 .param held=0.8 held_tilt=0 held_supply=0
 
+* The supply terms count from 3.3 V, not from the vdd parameter, which a
+* supply bench may move to place its nodesets.
+.param vnom=3.3
+
 .subckt tsense_p VDD VSS OUT
 Bout OUT VSS V = V(VDD) - {base} - {slope}*(temper-40) - {curve}*(temper-40)*(temper-40)
 + - {cubic}*(temper-40)*(temper-40)*(temper-40) - {ripple}*cos(3.14159265358979*temper)
-+ - ({supply} + {supply_tilt}*(temper-40))*(V(VDD)-{vdd})
-Bidd VDD VSS I = {idd} + {idd_tilt}*(temper-40) + {idd_supply}*(V(VDD)-{vdd})
-Bvo3p VO3P VSS V = {held} + {held_tilt}*(temper-40) + {held_supply}*(V(VDD)-{vdd})
++ - ({supply} + {supply_tilt}*(temper-40))*(V(VDD)-{vnom})
+Bidd VDD VSS I = {idd} + {idd_tilt}*(temper-40) + {idd_supply}*(V(VDD)-{vnom})
+Bvo3p VO3P VSS V = {held} + {held_tilt}*(temper-40) + {held_supply}*(V(VDD)-{vnom})
 
 * inner nets seeded by the dc decks; KLU takes a nodeset only on a net with a
 * diagonal entry, which a net driven by a B source alone lacks
