@@ -512,7 +512,8 @@ the bench runs of tests/test_benches.py and tests/test_benches_p.py, and ``lirta
      - Sign-off runs of both blocks, 2026-12-25, 2 cores each in copies of the work tree:
        startup_open_zero is caught on each by spec:startup_zero, no start in 20 of 20 runs.
        startup_open is caught on block A by 30 of 30 startup runs and on block B by 2 of 30, as
-       before. tests/test_faults.py holds both blocks to the fault.
+       before. The CI run of 8512d18 gave the same. tests/test_faults.py holds both blocks to the
+       fault.
    * - S2
      - high
      - Case: block A's start-up holder MSP, four 0.42/20 units, carried 3.4 % of its drain
@@ -530,11 +531,11 @@ the bench runs of tests/test_benches.py and tests/test_benches_p.py, and ``lirta
        budget, and lirtas:misses:bulk_current_a is off the list. The search of 2026-12-25
        ends on the same point (search.txt unchanged, objective 0.8583); sizes.toml and
        engine.toml differ in MSP only. Block A after extraction, in its sign-off run of
-       2026-12-25: DRC and LVS clean, 3305.3 um2 (3240 before), every binding row met
-       (inl_tt 0.421 C, supply_current 2.751 uA, startup 35.9 us, startup_zero 30.1 us and
-       startup_mc 36.3 us, all three at ss, -20 C, 3.0 V), and seven of its eight faults
-       caught; k22_sign_flip survives as before. "tsense_n crossings, block A", section 2:
-       on in all ten cases, settling within 35.9 us.
+       2026-12-25 and in the CI run of 8512d18: DRC and LVS clean, 3305.3 um2 (3240 before),
+       every binding row met (inl_tt 0.421 C, supply_current 2.751 uA, startup 35.9 us,
+       startup_zero 30.1 us and startup_mc 36.3 us, all three at ss, -20 C, 3.0 V), and
+       seven of its eight faults caught; k22_sign_flip survives as before. "tsense_n
+       crossings, block A", section 2: on in all ten cases, settling within 35.9 us.
    * - S3
      - medium
      - Case: the supply bench took 12 gmin steppings a run on block A and 25 on block B, at every

@@ -104,49 +104,53 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at a223543, pinned to 2 cores with an empty HOME
-(2026-12-25, green in 1794 s), are listed below with the projection for the CI once block B is
-sized by the tool and carries its k22_sign_flip fault.
+The measured times of .ci/run on a fresh clone at 8512d18, pinned to 2 cores with an empty HOME
+(2026-12-25, green in 2961 s), are listed below beside those of the CI run of a223543 (green in
+1794 s) in the same way.
 
-| part                                          | measured | projected, block B sized | basis of the projection                   |
-|-----------------------------------------------|----------|--------------------------|-------------------------------------------|
-| tools, venvs, netlists, both layouts          | 42 s     | 42 s                     |                                           |
-| search of block A (`make size`)               | 356 s    | 712 s                    | block B's search as block A's             |
-| pytest, 912 tests                             | 228 s    | 260 s                    | block B's sized tests added               |
-| sign-off of block A: lock, drc, lvs, pex, rebuilt | 9 s  | 9 s                      |                                           |
-| sign-off spec check of block A, extracted     | 323 s    | 323 s                    |                                           |
-| sign-off faults check of block A, seven faults | 370 s   | 370 s                    |                                           |
-| sign-off of block B: lock, drc, lvs, pex, rebuilt | 7 s  | 7 s                      |                                           |
-| sign-off spec check of block B, extracted     | 405 s    | 405 s                    |                                           |
-| sign-off faults check of block B, six faults  | 64 s     | 370 s                    | k22_sign_flip as block A's                |
-| whole CI                                      | 1794 s   | about 2450 s             |                                           |
+| part                                              | 8512d18  | a223543  |
+|---------------------------------------------------|----------|----------|
+| tools, venvs, netlists, both layouts              | 62 s     | 42 s     |
+| search of block A (`make size`)                   | 598 s    | 356 s    |
+| pytest                                            | 366 s, 921 tests | 228 s, 912 tests |
+| sign-off of block A: lock, drc, lvs, pex, rebuilt | 12 s     | 9 s      |
+| sign-off spec check of block A, extracted         | 561 s    | 323 s    |
+| sign-off faults check of block A                  | 617 s, eight faults | 370 s, seven faults |
+| sign-off of block B: lock, drc, lvs, pex, rebuilt | 10 s     | 7 s      |
+| sign-off spec check of block B, extracted         | 641 s    | 405 s    |
+| sign-off faults check of block B                  | 107 s, seven faults | 64 s, six faults |
+| whole CI                                          | 2961 s   | 1794 s   |
 
-Block A's share, its search, spec check and faults check, is 1049 s (17.5 minutes) against the 20
-minutes that each block is held to. Block B's share is its spec check and faults check, 469 s (7.8
-minutes), since it has no search yet; with a search and a k22_sign_flip fault at block A's cost it
-comes to about 1130 s (18.8 minutes), close to its 20 minutes. The faults check of block B took 64 s,
-because a fault that names a row ran that row's runs only (30 for startup, 10 for
-cal_error_supply). Block B's spec check took 650 s on 2
-cores while its stack was drawn in one column (a run outside CI of the same day), against 405 s
-folded in two.
+Block A's share, its search, spec check and faults check, is 1776 s (29.6 minutes) in the run of
+8512d18 against the 20 minutes that each block is held to, and stands on signoff/pending as
+lirtas:ci_share_a; it was 1049 s (17.5 minutes) in the run of a223543. Block B's share is its spec
+check and faults check, 748 s (12.5 minutes), since it has no search yet. The whole run was slower
+on this host, not only the parts that changed. Block B's tempsweep and startup benches, with the
+same decks on the same extraction, took 1.60 and 2.94 s a run against 0.95 and 1.75 s. A tempsweep
+run of the CI run of 8512d18, run again alone on an idle core afterwards, took 1.55 to 1.97 s. The
+search of block A at 7a514b6, before this change, run alone on 2 cores the same day, took 563 s.
+The faults check of block A holds one fault more (startup_open_zero, 20 runs of startup_zero), and
+that of block B too.
 
-The benches' cost in that run, by ``lirtas times``, is listed below.
+The benches' cost in the run of 8512d18, by ``lirtas times``, is listed below.
 
 | bench           | block A runs | s a run | gmin steppings a run | block B runs | s a run | gmin steppings a run |
 |-----------------|--------------|---------|----------------------|--------------|---------|----------------------|
-| tempsweep       | 215          | 0.86    | 0.2                  | 215          | 0.95    | 0.1                  |
-| tempsweep_wide  | 5            | 1.01    | 0.0                  | 5            | 1.06    | 0.2                  |
-| supply          | 5            | 1.86    | 12.8                 | 5            | 10.45   | 25.6                 |
-| current         | 1            | 0.34    | 0.0                  | 1            | 0.28    | 0.0                  |
-| startup         | 230          | 1.38    | 0.6                  | 230          | 1.75    | 0.8                  |
-| startup_zero    | 20           | 1.32    | 0.6                  | 20           | 1.59    | 0.8                  |
-| startup_slow    | 20           | 3.80    | 0.6                  | 20           | 4.36    | 0.8                  |
+| tempsweep       | 215          | 1.36    | 0.2                  | 215          | 1.60    | 0.1                  |
+| tempsweep_wide  | 5            | 1.78    | 1.6                  | 5            | 1.76    | 0.2                  |
+| supply          | 5            | 2.60    | 11.0                 | 5            | 2.62    | 0.2                  |
+| current         | 1            | 0.36    | 0.0                  | 1            | 0.43    | 0.0                  |
+| startup         | 230          | 2.51    | 0.6                  | 230          | 2.94    | 0.7                  |
+| startup_zero    | 20           | 2.56    | 0.8                  | 20           | 2.35    | 0.6                  |
+| startup_slow    | 20           | 7.45    | 0.8                  | 20           | 8.14    | 0.6                  |
 
-Both blocks run on their extraction. Block B's transient benches take about a quarter longer a run
-than block A's; its extraction holds 86 transistors, 1,172 resistors and 819 capacitors against
-block A's 54, 1,364 and 318. The spec check of block A fell from 1735 s at 26b9fa4 to 339 s, because the
-options line takes ``klu`` and the dc decks seed their loop nodes from the block's own operating
-point at 0 C, both held to the figures of the old setting by the study of the sign-off solver and
-dc seeds (doc/solver.rst). The supply bench of either block still falls to gmin stepping in its
-sweeps of VDD at thirteen temperatures; which of its points take them was not studied (listed
-misses lirtas:misses:gmin_supply, gmin_supply_sample and gmin_supply_b).
+Both blocks run on their extraction. Block B's supply bench places its nodesets at 3.0 V
+(seed_vdd of its deck) and takes no gmin stepping in its sweeps of VDD; its one stepping in five
+runs is at the operating point that seeds the deck. It took 2.62 s a run against 10.45 s and 25.6
+steppings in the run of a223543. Block A's supply bench keeps its nodesets at the corner supply and
+11 steppings a run, since no single supply for them clears its sweeps (listed misses
+lirtas:misses:gmin_supply and gmin_supply_sample; "lirtas design review table, release 1", section
+12, S3). The spec check of block A fell from 1735 s at 26b9fa4 to 321 s in the CI run of ee10ff3,
+because the options line takes ``klu`` and the dc decks seed their loop nodes from the block's own
+operating point at 0 C, both held to the figures of the old setting by the study of the sign-off
+solver and dc seeds (doc/solver.rst).
