@@ -122,15 +122,16 @@ The measured times of .ci/run on a fresh clone at 8512d18, pinned to 2 cores wit
 | whole CI                                          | 2961 s   | 1794 s   |
 
 Block A's share, its search, spec check and faults check, is 1776 s (29.6 minutes) in the run of
-8512d18 against the 20 minutes that each block is held to, and stands on signoff/pending as
-lirtas:ci_share_a; it was 1049 s (17.5 minutes) in the run of a223543. Block B's share is its spec
-check and faults check, 748 s (12.5 minutes), since it has no search yet. The whole run was slower
-on this host, not only the parts that changed. Block B's tempsweep and startup benches, with the
-same decks on the same extraction, took 1.60 and 2.94 s a run against 0.95 and 1.75 s. A tempsweep
-run of the CI run of 8512d18, run again alone on an idle core afterwards, took 1.55 to 1.97 s. The
-search of block A at 7a514b6, before this change, run alone on 2 cores the same day, took 563 s.
-The faults check of block A holds one fault more (startup_open_zero, 20 runs of startup_zero), and
-that of block B too.
+8512d18 against the 20 minutes that each block is held to, which that run misses; the pending list,
+narrowed from the locked one, has no row for run time, so the miss is stated here. It was 1049 s
+(17.5 minutes) in the run of a223543, and 564 + 506 + 631 = 1701 s (28.4 minutes) in the run of
+8f28c32, which stopped at block A's lock check. Block B's share is its spec check and faults check,
+748 s (12.5 minutes), since it has no search yet. The whole run was slower on this host, not only
+the parts that changed. Block B's tempsweep and startup benches, with the same decks on the same
+extraction, took 1.60 and 2.94 s a run against 0.95 and 1.75 s. A tempsweep run of the CI run of
+8512d18, run again alone on an idle core afterwards, took 1.55 to 1.97 s. The search of block A at
+7a514b6, before this change, run alone on 2 cores the same day, took 563 s. The faults check of
+block A holds one fault more (startup_open_zero, 20 runs of startup_zero), and that of block B too.
 
 The benches' cost in the run of 8512d18, by ``lirtas times``, is listed below.
 
