@@ -5,19 +5,15 @@
 PYTHON ?= python3.11
 VENV   := .venv
 HDL    := .venv-hdl
-BLOCK  := tsense_n
 BLOCKS := tsense_n tsense_p
 
-NETLIST  := build/netlist/$(BLOCK).spice
 NETLISTS := $(foreach block,$(BLOCKS),build/netlist/$(block).spice)
 LAYOUTS  := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
-SIZED   := build/size/$(BLOCK)/sizes.toml
+SIZED    := $(foreach block,$(BLOCKS),build/size/$(block)/sizes.toml)
 WORKERS ?= 2
 
-# what the search reads
-SEARCH  := blocks/$(BLOCK)/start.toml $(wildcard lirtas/*.py) \
-           $(foreach bench,tempsweep supply search_feasible,benches/$(BLOCK)/$(bench).sp) \
-           $(wildcard benches/common/*.sp)
+# what the search reads besides the block's start table and benches
+SEARCH  := $(wildcard lirtas/*.py) $(wildcard benches/common/*.sp)
 
 # size tables of tests/cases drawn at other mirror ratios, as CASE/BLOCK
 CASES   := $(foreach case,mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7,$(case)/tsense_n) \
@@ -52,8 +48,9 @@ $(HDL)/.done:
 # copied to blocks/, where sign-off holds them to the rebuilt ones.
 size: $(SIZED)
 
-$(SIZED): $(SEARCH) | venv
-	$(VENV)/bin/python -m lirtas size $(BLOCK) --workers $(WORKERS)
+build/size/%/sizes.toml: blocks/$$*/start.toml benches/$$*/tempsweep.sp benches/$$*/supply.sp \
+                         benches/$$*/search_feasible.sp $(SEARCH) | venv
+	$(VENV)/bin/python -m lirtas size $* --workers $(WORKERS)
 
 # ------------------------------------------------------------------------------
 #  Netlist and layout
@@ -64,8 +61,7 @@ netlist: $(NETLISTS)
 # Built under build/ so that sign-off can hold the committed netlist to it.
 # python -m, not the lirtas script: the venv's editable install points at this
 # tree, so a copy of the project (as sign-off makes for its faults) would
-# otherwise run and write here. Block B has no searched table yet, so its
-# netlist follows start.toml.
+# otherwise run and write here.
 build/netlist/%.spice: $$(wildcard blocks/$$*/sizes.toml blocks/$$*/start.toml) lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
 	$(VENV)/bin/python -m lirtas netlist $* --out $@
 

@@ -473,7 +473,7 @@ the part that must show it is not built yet.
        comes with block B's sizing.
      - ``lirtas op tsense_p`` at every corner, -20, 100 and 125 C, 3.0 and 3.6 V (30 runs): MSI
        carries 7e-25 of I2 at most, at fs, 125 C, 3.6 V. Supply bench at fs, -20 to 100 C:
-       0.061 C. The search condition stands under lirtas:tool_sized_b.
+       0.061 C. The search condition came with block B's sizing (section 13, Z1).
    * - B-R4
      - medium
      - Block B states its own inversion level for M2P and M3P, VSG - Vth of -0.05 to 0.15 V,
@@ -484,7 +484,7 @@ the part that must show it is not built yet.
        to 0.133 V, stage-1 error -15.2 to +11.1 mV, every op seeded from stage 1
        ("tsense_p start point, block B", section 2). tests/test_oppoint.py holds both edges of
        the window and the fall-back past the bound. ``lirtas report tsense_p`` needs block B's
-       sized tables and stands under lirtas:tool_sized_b.
+       sized tables, which came with its sizing (section 13, Z3).
 
 12. Review of block B's first cut and layout
 ============================================
@@ -569,3 +569,50 @@ the bench runs of tests/test_benches.py and tests/test_benches_p.py, and ``lirta
        10.45 s and 25.6 a run in the CI run of a223543. lirtas:misses:gmin_supply_b is off
        the list; lirtas:misses:gmin_supply and gmin_supply_sample stand with block A's
        counts, 11 to 16 and 10 to 27 a run.
+
+13. Block B sized
+=================
+
+Block B is sized by the tool from its start point (doc/sizing.rst, section 9). The rows below
+close what sections 11 and 12 left to that sizing, and name what it found. The runs are of
+2026-12-25: ``lirtas size`` of both blocks, ``lirtas engine`` and ``lirtas report tsense_p``,
+schematic bench runs, and sign-off of both blocks in copies of the work tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - Z1
+     - high
+     - B-R3's search condition: each search feasibility run of both blocks prints the largest
+       drain current of MSI over that of M3 from -20 to 125 C (startup_share), held to 0.1 %,
+       at the five corners, 3.0 and 3.6 V, unshifted and under the four shifts. It found block
+       A's searched point at 4.3 and 6.2 % at sf, 3.6 V with M3 3 sigma strong: MSN, at twice
+       I1, could sink no more than MSP's 357 nA at sf, 125 C. MSN is now two 0.6/15 units;
+       block A was searched again and reached the same point.
+     - tests/test_objective.py: the share just past and just within 0.1 %, and a missing or
+       garbled share, which fail. doc/sizing.rst, section 8.5: the worst share falls to 5e-24;
+       settling at ss, -20 C, 3.0 V from 34.9 to 40.7 us on the schematic; search.txt of block A
+       unchanged. Block B's searched point holds 7e-29 at tt, 3.0 V.
+   * - Z2
+     - high
+     - The engine takes block B in the frame of its sensing rail, so the figure is V(VDD) -
+       V(OUT); the device runs drive the PMOS core and the NMOS pair each from its own rail.
+     - tests/test_engine.py: the check at tt, 27 and 80 C on the start point within 10 %, at the
+       engine and searched points within 10 % of the start point's second derivative, and
+       failing when read with V(OUT); figures in doc/sizing.rst, section 9.1.
+   * - Z3
+     - medium
+     - B-R4's report: ``lirtas report tsense_p`` prints the start, engine and searched points
+       side by side with the engine's error.
+     - doc/sizing.rst, section 9.3.
+   * - Z4
+     - low
+     - Case: the sized netlist of block B takes one gmin stepping at sf in tempsweep.sp,
+       tempsweep_wide.sp and supply.sp, where its start point took none.
+     - tests/test_benches_p.py, listed misses lirtas:misses:gmin_tempsweep_b_sf,
+       gmin_tempsweep_wide_b_sf and gmin_supply_b.

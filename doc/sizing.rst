@@ -777,9 +777,12 @@ The objective and the feasibility rules are those of lirtas/objective.py: the la
 INL at tt to 0.5 C, of the worst INL of the five corners and of the four threshold-shift cases to
 1.0 C, and of the worst supply shift to 0.5 C; the on state at every corner from -20 to 125 C at
 3.0 and 3.6 V, with and without M1 and M3 shifted by 3 sigma in the four sign combinations, and
-VDSAT + 50 mV on M2, M3, M4, M4C, M5, M5C and Vov1 + 0.2 V on M1 at -20 C. A run in the zero state
-is run once more with VO3 seeded 0.3 V lower. The search deck probes the unit of M1 on VSS, the
-last of its chain. An evaluation in the search runs its 64 bench runs in stages and stops once the
+VDSAT + 50 mV on M2, M3, M4, M4C, M5, M5C and Vov1 + 0.2 V on M1 at -20 C. The same runs
+also hold the start-up current, the drain current of MSI over that of M3,
+to 0.1 % of I2 over the whole sweep (review B-R3), and block B's runs hold VO2P to VDSAT4N +
+VDSAT4NC + 0.1 V (section 9.2). A run in the zero state is run once more with VO3 seeded 0.3 V
+further from the mirror's rail. The search deck probes the unit of M1 on its rail, the last of
+its chain. An evaluation in the search runs its 64 bench runs in stages and stops once the
 objective cannot fall below the best found or a run is infeasible. The stages are listed below in
 their order.
 
@@ -1035,3 +1038,185 @@ missed its contact strip by 5 nm. The layout now takes the generator's drawn hal
 (layout/magic.py, tests/test_layout.py). The generator still draws the searched M2 of 3.685 um as
 3.69 um, which LVS passes and the extracted netlist carries; that stands as the listed miss
 lirtas:misses:drawn_width_m2.
+
+8.5 Start-up share and MSN
+--------------------------
+
+The search's feasibility gained the start-up share of review B-R3 (section 7.2). On block A's
+searched point it failed: at sf, 3.6 V, with M3 3 sigma strong, MSI fed 4.3 % (M1 weak) and
+6.2 % (M1 strong) of I2 into VO2, and the restoring search, which moves no device of the start-up
+branch, traded that share against M1's headroom at fs, -20 C, 3.0 V through W2. The cause was
+measured with ``op`` at sf, 125 C, 3.6 V on the searched point: MSP carries 357 nA there, and MSN,
+two units of 0.42/15 at twice I1, can sink about 360 nA. Unshifted, SN sat at 0.71 V; a 16 mV fall
+of VO2 with M3 strong took MSN out of saturation and SN to 2.6 V.
+
+MSN was widened to two units of 0.6/15 in block A's start table, a third more than the holder
+carries. The candidates are listed below from schematic runs of the searched point (2026-12-25):
+the worst share over sf, ff and fs at 3.6 V, unshifted and under the four shifts of the search,
+and settling of startup.sp and startup_zero.sp at ss, -20 C, 3.0 V.
+
+==========================  ===============  ============  =================
+holder and detector         worst share      startup (us)  startup_zero (us)
+==========================  ===============  ============  =================
+MSN 0.42/15 x 2, MSP x 5    6.7e-2           34.9          27.6
+MSN 0.5/15 x 2, MSP x 5     9.3e-20          37.6          30.5
+MSN 0.55/15 x 2, MSP x 5    6.8e-23          39.2          32.2
+MSN 0.6/15 x 2, MSP x 5     5.1e-24          40.7          33.9
+MSN 0.42/15 x 2, MSP x 7    4.4e-24          39.2          32.2
+==========================  ===============  ============  =================
+
+Seven units of MSP did as well, but add two inner nodes to a chain whose eight-unit form cost
+the seeded sweeps gmin steppings (section 12 of the design review, S2). With MSN of 0.6 um the
+search, re-run from the new start table, took the same 71 evaluations to the same point and wrote
+the same search.txt (``lirtas size tsense_n --workers 2 --no-cache`` in a copy of the work tree,
+797 s on 2 cores beside other runs).
+
+9. Block B sized
+================
+
+9.1 Engine of block B
+---------------------
+
+Block B's engine differentiates the three current balances of block A with every node measured
+from the rail of the sensing devices: VO1 = V(VDD) - V(OUT), VO2 = V(VDD) - V(VO2P) and VO3 =
+V(VDD) - V(VO3P). The biases, rows and system are block A's. In the device runs the PMOS core has
+its source and bulk at 0 with gate and drain below it, and the NMOS pair has its source at 0 and
+the cascode gate at VBN from VSS, moved with temperature along the operating point's path as
+block A's VBP. The check against central differences of V(VDD) - V(OUT), step 2 C, is listed
+below from ``lirtas engine tsense_p`` on the start, engine and searched tables (2026-12-25); the
+tempsweep noise was 0.008 uV.
+
+========  ======  ==========  ===============  ===============  =========  ===============
+point     T (C)   quantity    engine           ngspice          error      engine less
+                                                                           ngspice
+========  ======  ==========  ===============  ===============  =========  ===============
+start     27      dVO1/dT     -2.1598 mV/C     -2.1548 mV/C     +0.23 %    -0.0050 mV/C
+start     27      d2VO1/dT2   +0.2108 uV/C2    +0.2163 uV/C2    -2.56 %    -0.0055 uV/C2
+start     80      dVO1/dT     -2.1828 mV/C     -2.1791 mV/C     +0.17 %    -0.0037 mV/C
+start     80      d2VO1/dT2   -1.2223 uV/C2    -1.2044 uV/C2    +1.48 %    -0.0178 uV/C2
+engine    27      d2VO1/dT2   +0.8896 uV/C2    +0.8795 uV/C2    +1.16 %    +0.0102 uV/C2
+engine    80      d2VO1/dT2   -0.5361 uV/C2    -0.5289 uV/C2    +1.35 %    -0.0071 uV/C2
+searched  27      d2VO1/dT2   +0.5128 uV/C2    +0.5120 uV/C2    +0.16 %    +0.0008 uV/C2
+searched  80      d2VO1/dT2   -0.9401 uV/C2    -0.9256 uV/C2    +1.56 %    -0.0144 uV/C2
+========  ======  ==========  ===============  ===============  =========  ===============
+
+At the start point each figure is within 10 %. Ten percent of the start point's second
+derivative is 0.0216 uV/C2 at 27 C and 0.120 uV/C2 at 80 C, and the engine and searched points
+are within both. tests/test_engine.py holds all of these, and reads the engine against the
+central differences of V(OUT), block A's figure: the first derivative then misses by -200 %, and
+the check fails.
+
+9.2 Feasibility of block B
+--------------------------
+
+Block B's search deck, benches/tsense_p/search_feasible.sp, holds the on state by the 20 nA floor
+and VO3P at 0.3 V from -20 to 125 C, the start-up share, and at -20 C VSD1 - (VSG1 - Vth1) - 0.2 V
+on M1P, VDSAT + 50 mV on M2P, M3P, M4N, M4NC, M5N and M5NC, and VO2P - VDSAT4N - VDSAT4NC - 0.1
+V, the plan's budget, at or above 0. The 3 sigma shifts move the gates of M1P and M3P down, which
+lowers the magnitude of a PMOS threshold; the four sign combinations cover both senses. The PMOS
+Pelgrom coefficient is 13.1 mV um, from 100 instances of 0.42/5 and of 5/2.5 in the kit's tt_mm
+section at 27 C (13.07 mV um each; the nfet gives 8.91 mV um by the same runs). The search takes
+its sigmas from the start table, as on block A, so 3 sigma is 7.8 mV on M1P and 11.1 mV on M3P
+throughout; at the searched M3P of 2.81 by 2.5 um it would be 14.8 mV, and the searched point is
+not measured under that shift.
+
+9.3 Search
+----------
+
+The search of block B is listed below from ``lirtas size tsense_p --workers 5`` (2026-12-25, on 6
+cores beside other runs, 537 s, with 183 of its 1798 bench runs served by the cache of an
+interrupted run of the same code).
+
+=================================  ================================================================
+part                               result
+=================================  ================================================================
+start point measured               feasible, objective 0.5853
+engine point                       W2P 10 to 20 um, the bound, and W3P 5 to 2.09 um after 4 engine
+                                   runs; K21 + K22 from -1.68e-11 to -1.30e-11 A/C2, no zero
+                                   within the largest move
+engine point measured              feasible, objective 0.8909
+search                             two passes of 47 and 18 evaluations, the second gaining 0.00 %
+evaluations                        67, 1798 bench runs
+objective at the end               0.4114
+point at the end                   W2P 20, W3P 2.81, M4N 4 fingers, mirror unit 2.63, cascode unit
+                                   5.755, MBN 0.6, L2P 2.405, L3P 2.5 (um)
+=================================  ================================================================
+
+The three points are listed below from ``lirtas report tsense_p`` (2026-12-25), each as fresh batch
+runs of the sign-off benches on the schematic at 27 C and 3.3 V.
+
+========================================  ==========  ==========  ==========
+figure                                    start       engine      searched
+========================================  ==========  ==========  ==========
+INL at tt (C)                             0.2517      0.4455      0.2008
+INL at ss (C)                             0.1964      0.5158      0.2633
+INL at ff (C)                             0.3312      0.3572      0.1689
+INL at sf (C)                             0.2269      0.6586      0.4114
+INL at fs (C)                             0.5853      0.1772      0.4099
+supply shift, worst corner (C)            0.0669      0.1039      0.0864
+slope at tt (mV/C)                        -2.1685     -2.3060     -2.2651
+supply current at tt, 27 C (uA)           0.8539      0.8707      0.8341
+noise on OUT at tt (uV)                   0.0082      0.0098      0.0091
+========================================  ==========  ==========  ==========
+
+The engine point widens M2P to its bound and narrows M3P, and the sum of K21 and K22 falls by 22 %
+without a zero. The search then widens M3P to 2.81 um, keeps M2P at the bound, and lowers the
+objective, set by the worst corner's INL, from 0.5853 (fs) at the start point to 0.4114 (sf). On this block the start point is already feasible, and the search ends well
+inside the specification rather than on a headroom ridge.
+
+9.4 Sign-off after extraction
+-----------------------------
+
+The rows of block B's specification at the searched point are listed below, from ``signoff run
+signoff/tsense_p.toml`` in a copy of the work tree (2026-12-25, 4 cores, spec check 13 of 13 items
+passed in 383 s), on the extracted netlist at the five corners. DRC and LVS are clean; the layout
+is 36.58 by 75.75 um.
+
+================  ============  =====================================================
+row               limit         result
+================  ============  =====================================================
+inl_tt            0.5 C         0.212 C at tt
+cal_error         1.0 C         0.425 C at sf, worst of the five corners
+cal_error_mc      1.0 C         0.630 C at fs, sample 21, worst of 200 runs
+supply_current    4.0 uA        0.836 uA at tt, 27 C
+supply_shift      0.5 C         0.087 C at sf, worst of the five corners
+slope             -0.4 mV/C     -2.240 mV/C at sf, the least of the five corners
+startup           100 us        82.5 us at ss, -20 C, 3.0 V, worst of 30 runs
+startup_mc        100 us        85.4 us at ss, -20 C, 3.0 V, sample 3, worst of 200 runs
+startup_zero      100 us        97.1 us at ss, -20 C, 3.0 V, worst of 20 runs
+startup_slow      100 us        settled before the ramp ends (0 us in all 20 runs)
+inl_tt_supply     0.5 C         0.214 C at tt, 3.6 V
+cal_error_supply  1.0 C         0.427 C at sf, 3.6 V, worst of ten runs
+================  ============  =====================================================
+
+Every binding row is met. startup_zero has the least margin, 2.9 us at ss, -20 C, 3.0 V; the
+search does not see settling. The stretch rows inl_tt_stretch (0.212 C), cal_error_wide_stretch
+(1.161 C at fs) and area_stretch (2771 um2) are missed, and supply_current_stretch (0.836 uA) and
+inl_wide_stretch (0.430 C) are met, as sign-off notes.
+
+9.5 The planted fault k22_sign_flip
+-----------------------------------
+
+Block B carries the patch of block A's fault, built the same way. The results are listed below,
+from the faults check of the same sign-off run, which caught the other seven faults.
+
+=============================  ==================================================================
+part                           result
+=============================  ==================================================================
+engine point                   W2P 19.735, W3P 1.84 um after 4 engine runs (the sum with K22
+                               flipped from +2.97e-11 to +2.82e-11 A/C2), against 20 and 2.09 um
+                               with the true sign
+engine point measured          feasible, objective 1.1518
+search                         81 evaluations, 2008 bench runs, objective 0.4056, in 1354 s of
+                               the fault's build
+point at the end               W2P 20, W3P 2.845, mirror unit 2.63, cascode unit 5.755, MBN
+                               0.455, L2P and L3P 2.5 (um)
+inl_tt after extraction        0.207 C against the 0.5 C limit
+verdict                        not caught; stands on signoff/pending as
+                               tsense_p:faults:k22_sign_flip
+=============================  ==================================================================
+
+With either sign the sum has no zero within the engine's largest move, and the line along the
+gradient runs to the bound of W2P, so both engine points lie together and both searches end
+beside each other. As on block A, a wrong K22 does not show in the sized block, and the search is
+not changed to catch it.

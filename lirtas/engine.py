@@ -123,16 +123,8 @@ def biases(nodes, vdd):
             "M4": (vdd - vo3, vdd - vo2), "M5": (vdd - vo3, vdd - vo3)}
 
 
-def supported(block):
-    """The device runs below are written for block A's kinds and rails."""
-    if block.polarity != "n":
-        raise InputError(f"{block.name}: the engine's device runs take block A's polarity only, "
-                         f"not polarity {block.polarity!r}")
-
-
 def device_units(block, devices):
     """Kit units of each engine device: M1 chain, M2, M3, and the pairs with their cascodes."""
-    supported(block)
     roles = block.devices
     out, inp, out_c, inp_c = block.mirror
     owner = {roles.m1: "M1", roles.m2: "M2", roles.m3: "M3", out: "M4", out_c: "M4", inp: "M5", inp_c: "M5"}
@@ -144,29 +136,40 @@ def device_units(block, devices):
     return found
 
 
-def device_deck(found, bias, vbp, vdd, process, temp, vbp_slopes=(0.0, 0.0)):
-    """The five devices alone, each on its own sources, stepped through STENCIL."""
+def device_deck(found, bias, vbias, vdd, process, temp, vbias_slopes=(0.0, 0.0)):
+    """The five devices alone, each on its own sources, stepped through STENCIL.
+    Voltages are those of the sensing rail's frame; vbias is the cascode gate
+    from VSS, as the pairs see it."""
     lines = [f"* device partials\n{spice.header(process, temp)}"]
     probes = {}
     for name, members in found.items():
         d = name.lower()
         x, y = bias[name]
+        kind = members[0][1]
+        model = f"sky130_fd_pr__{kind}_g5v0d10v5"
         if name in ("M1", "M2", "M3"):
-            lines += [f"Vx{d} g{d} 0 {x}", f"Vy{d} r{d} 0 {y}"]
+            # source and bulk at 0; the PMOS takes its gate and drain below it
+            if kind == "nfet":
+                lines += [f"Vx{d} g{d} 0 {x}", f"Vy{d} r{d} 0 {y}"]
+            else:
+                lines += [f"Vx{d} 0 g{d} {x}", f"Vy{d} 0 r{d} {y}"]
             nodes = [f"r{d}"] + [f"n{d}{k}" for k in range(1, len(members))] + ["0"]
             for k, (_, _, w, l) in enumerate(members):
-                lines.append(f"X{d}u{k} {nodes[k]} g{d} {nodes[k + 1]} 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}")
-            probes[name] = f"@m.x{d}u{len(members) - 1}.msky130_fd_pr__nfet_g5v0d10v5[vth]"
+                lines.append(f"X{d}u{k} {nodes[k]} g{d} {nodes[k + 1]} 0 {model} w={w} l={l}")
+            probes[name] = f"@m.x{d}u{len(members) - 1}.m{model}[vth]"
         else:
-            # pair: fingers from VDD to the inner node, cascodes on to the drain
-            lines += [f"Vs{d} s{d} 0 {vdd}", f"Vx{d} s{d} g{d} {x}", f"Vy{d} s{d} r{d} {y}",
-                      f"Vb{d} b{d} 0 {vbp}"]
+            # pair: fingers from the mirror rail to the inner node, cascodes on to the drain
+            if kind == "pfet":
+                lines += [f"Vs{d} s{d} 0 {vdd}", f"Vx{d} s{d} g{d} {x}", f"Vy{d} s{d} r{d} {y}"]
+            else:
+                lines += [f"Vs{d} s{d} 0 0", f"Vx{d} g{d} s{d} {x}", f"Vy{d} r{d} s{d} {y}"]
+            lines.append(f"Vb{d} b{d} 0 {vbias}")
             for k, (device, _, w, l) in enumerate(members):
                 if device.endswith("C"):
-                    lines.append(f"X{d}u{k} r{d} b{d} i{d} s{d} sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}")
+                    lines.append(f"X{d}u{k} r{d} b{d} i{d} s{d} {model} w={w} l={l}")
                 else:
-                    lines.append(f"X{d}u{k} i{d} g{d} s{d} s{d} sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}")
-                    probes.setdefault(name, f"@m.x{d}u{k}.msky130_fd_pr__pfet_g5v0d10v5[vth]")
+                    lines.append(f"X{d}u{k} i{d} g{d} s{d} s{d} {model} w={w} l={l}")
+                    probes.setdefault(name, f"@m.x{d}u{k}.m{model}[vth]")
     lines += [".control", "set numdgt=15", "save all " + " ".join(probes.values())]
     for index, (dx, dy, dt) in enumerate(STENCIL):
         for name in found:
@@ -175,9 +178,10 @@ def device_deck(found, bias, vbp, vdd, process, temp, vbp_slopes=(0.0, 0.0)):
             lines.append(f"alter vx{d} dc = {x + dx * VOLT_STEP:.9f}")
             lines.append(f"alter vy{d} dc = {y + dy * VOLT_STEP:.9f}")
             if name not in ("M1", "M2", "M3"):
-                # VBP follows temperature as on the operating point's path
+                # the cascode bias follows temperature as on the operating point's path
                 step = dt * TEMP_STEP
-                lines.append(f"alter vb{d} dc = {vbp + vbp_slopes[0] * step + vbp_slopes[1] * step * step / 2:.9f}")
+                lines.append(f"alter vb{d} dc = "
+                             f"{vbias + vbias_slopes[0] * step + vbias_slopes[1] * step * step / 2:.9f}")
         lines.append(f"option temp = {temp + dt * TEMP_STEP}")
         lines.append("op")
         # each op is a plot of its own, so its values are printed at once
@@ -194,8 +198,8 @@ def device_deck(found, bias, vbp, vdd, process, temp, vbp_slopes=(0.0, 0.0)):
     return "\n".join(lines)
 
 
-def device_partials(found, bias, vbp, vdd, process, temp, folder=None, vbp_slopes=(0.0, 0.0)):
-    values = spice.values(spice.run(device_deck(found, bias, vbp, vdd, process, temp, vbp_slopes), folder))
+def device_partials(found, bias, vbias, vdd, process, temp, folder=None, vbias_slopes=(0.0, 0.0)):
+    values = spice.values(spice.run(device_deck(found, bias, vbias, vdd, process, temp, vbias_slopes), folder))
 
     def one(key):
         numbers = values.get(key)
@@ -227,22 +231,30 @@ class Evaluation:
     op_units: list = field(default_factory=list)
 
 
+def from_sensing_rail(block, nodes, vdd):
+    """VO1, VO2 and VO3 measured from the rail of the sensing devices, so that block
+    B's rows read as block A's; the cascode bias stays as measured from VSS."""
+    return dict({role: block.from_rail(nodes[role], vdd) for role in ("vo1", "vo2", "vo3")},
+                vbias=nodes["vbias"])
+
+
 def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3, workers=1):
     from .oppoint import measure, netlisted
 
-    supported(block)
     devices = load(sizes, block)
     text = netlisted(block, sizes)
     # The cascode bias comes from the bias branch, outside the three rows, so the
-    # pairs see VBP as it moves with temperature on the operating point's path.
+    # pairs see it move with temperature on the operating point's path.
     with ThreadPoolExecutor(workers) as pool:
         ops = list(pool.map(lambda t: measure(block, process, t, vdd, sizes=sizes, netlist=text),
                             (temp, temp - TEMP_STEP, temp + TEMP_STEP)))
-    (nodes, op_units), (below, _), (above, _) = ops
+    (measured, op_units), (below, _), (above, _) = ops
+    nodes = from_sensing_rail(block, measured, vdd)
     slopes = ((above["vbias"] - below["vbias"]) / (2 * TEMP_STEP),
-              (above["vbias"] - 2 * nodes["vbias"] + below["vbias"]) / TEMP_STEP ** 2)
+              (above["vbias"] - 2 * measured["vbias"] + below["vbias"]) / TEMP_STEP ** 2)
     found = device_units(block, devices)
-    partials = device_partials(found, biases(nodes, vdd), nodes["vbias"], vdd, process, temp, vbp_slopes=slopes)
+    partials = device_partials(found, biases(nodes, vdd), measured["vbias"], vdd, process, temp,
+                               vbias_slopes=slopes)
     return Evaluation(process, temp, vdd, nodes, partials, solve(partials), op_units)
 
 
@@ -271,10 +283,10 @@ class Check:
 
 
 def out_at(block, sizes, devices, process, temp, vdd, step=CHECK_STEP):
-    """OUT at temp - step, temp and temp + step from one seeded dc sweep."""
+    """The block's figure (OUT, or VDD - OUT for block B) at temp - step, temp and
+    temp + step from one seeded dc sweep."""
     from .oppoint import netlisted
 
-    supported(block)
     _, solution = squarelaw.stage1(block, devices, process, temp, vdd)
     body = netlisted(block, sizes)
     deck = "\n".join([

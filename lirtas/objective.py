@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import ROOT, InputError
 from . import spice
+from .oppoint import LEAKAGE_SHARE
 from .search import Outcome
 from .session import Session
 
@@ -21,9 +22,15 @@ SHIFT      = 0.5         # C, row supply_shift
 FLOOR_NA   = 20.0        # nA, on-state current
 OUT_FLOOR  = 0.3         # V, on-state OUT
 ROOM       = 0.05        # V above VDSAT
-RESEED     = 0.3         # V, second nodeset of VO3 below the first
+RESEED     = 0.3         # V, second nodeset of VO3 away from the mirror rail
+SHARE      = "startup_share"    # start-up current over I2, search_feasible
 
-NODESET = re.compile(r"^(\.param\b.*\bdrop_vo3=)([0-9.]+)", re.I | re.M)
+
+def reseeded(block):
+    """The .param of the VO3 nodeset, measured from the mirror rail: drop_vo3 below
+    VDD in block A, seed_vo3p above VSS in block B."""
+    name = ("drop_" if block.rails.mirror == "VDD" else "seed_") + block.nodes.vo3.lower()
+    return name, re.compile(rf"^(\.param\b.*\b{name}=)([0-9.]+)", re.I | re.M)
 
 FIGURE = {"tempsweep": "inl_c", "supply": "shift_c"}
 SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasible": "-20 to 125 C"}
@@ -34,7 +41,7 @@ SHIFTS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
 
 def shifted(block, netlist, dv1, dv3):
     """The block netlist with the gates of M1 and M3 moved by dv1 and dv3 below their nets,
-    a threshold shift for the search deck only."""
+    a threshold shift for the search deck only: up for an NMOS, down in magnitude for a PMOS."""
     m1, m3 = block.devices.m1, block.devices.m3
     chain, single = f"x{m1.lower()}_", f"x{m3.lower()}"
     lines = netlist.split("\n")
@@ -71,7 +78,7 @@ class Evaluator:
         self.hardest = (0, 0)                 # shift of the last infeasible run
 
     def deck(self, bench, text, seed):
-        """The bench deck for this netlist: the bottom unit of M1 where the deck
+        """The bench deck for this netlist: the unit of M1 on its rail where the deck
         probes it, and the second nodeset where seed is 1."""
         deck = (ROOT / "benches" / self.block.name / f"{bench}.sp").read_text()
         chain = f"x{self.block.devices.m1.lower()}_"
@@ -80,9 +87,11 @@ class Evaluator:
             # the unit with its source on the rail
             deck = deck.replace(f"{chain}1.", f"{chain}{max(units)}.")
         if seed:
-            deck, count = NODESET.subn(lambda m: f"{m[1]}{float(m[2]) + RESEED:g}", deck)
+            name, pattern = reseeded(self.block)
+            deck, count = pattern.subn(lambda m: f"{m[1]}{float(m[2]) + RESEED:g}", deck)
             if not count:
-                raise InputError(f"benches/{self.block.name}/{bench}.sp: no nodeset of VO3 to lower")
+                raise InputError(f"benches/{self.block.name}/{bench}.sp: no .param {name} of the "
+                                 f"{self.block.nodes.vo3} nodeset to move")
         return deck
 
     def session(self, fingers, bench, corner, shift=(0, 0), seed=0):
@@ -187,13 +196,16 @@ def feasible_run(key, figures):
         return False
     if key[0] != "search_feasible":
         return True
-    return all(values[-1] >= need(name) for name, values in figures.items() if name.startswith("room_"))
+    share = figures.get(SHARE)
+    return (bool(share) and share[-1] <= LEAKAGE_SHARE
+            and all(values[-1] >= need(name) for name, values in figures.items() if name.startswith("room_")))
 
 
 def need(name):
-    """Headroom asked of a room_ figure in V: 50 mV over VDSAT, and 0 for M1,
-    whose figure has its 0.2 V over Vov1 taken off in the bench."""
-    return 0.0 if name[5:].upper() == "M1" else ROOM
+    """Headroom asked of a room_ figure in V: 50 mV over VDSAT, and 0 for M1 and
+    VO2P, whose figures have their margins (0.2 V over Vov1, 0.1 V over the two
+    NMOS saturation voltages) taken off in the bench."""
+    return 0.0 if name[5:].upper() in ("M1", "VO2P") else ROOM
 
 
 def judge(results):
@@ -210,6 +222,15 @@ def judge(results):
             violation += 1.0
             continue
         if bench == "search_feasible":
+            share = figures.get(SHARE)
+            if not share:
+                reasons.append(f"no {SHARE} in {where}")
+                violation += 1.0
+            elif not share[-1] <= LEAKAGE_SHARE:
+                reasons.append(f"start-up current {share[-1] * 100:.3g} % of I2 from -20 to 125 C in {where}")
+                # in V as the headroom: 0.1 V for each tenfold past the budget, at most 1
+                ratio = share[-1] / LEAKAGE_SHARE
+                violation += min(1.0, 0.1 * (1 + math.log10(ratio))) if math.isfinite(ratio) else 1.0
             for name, values in figures.items():
                 if name.startswith("room_"):
                     if values[-1] < need(name):

@@ -50,12 +50,13 @@ def assert_on(deck, found):
 
 @pytest.mark.parametrize("deck", SEEDED)
 @pytest.mark.parametrize("process", PROCESSES)
-def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
+def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process, listed_miss):
     # The seeds from the block's own operating point bring every fresh operating
     # point of the sweep in by direct Newton.
     found = block(deck, process=process, folder=tmp_path)
     assert_on(deck, found)
-    assert gmin_steps((tmp_path / "run.log").read_text()) == 0
+    steps = gmin_steps((tmp_path / "run.log").read_text())
+    listed_miss(f"gmin_{deck}_{process}", steps == 0, f"{steps} gmin steppings")
 
 
 @pytest.mark.parametrize("deck", SEEDED)

@@ -62,21 +62,23 @@ def test_output_below_0_3_v_is_no_zero_state(bench, deck):
 
 @pytest.mark.parametrize("deck", SWEEPS)
 @pytest.mark.parametrize("process", PROCESSES)
-def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process):
+def test_block_sweep_takes_no_gmin_stepping(tmp_path, deck, process, listed_miss):
     found = block(deck, process=process, folder=tmp_path)
     assert found["on_state"] == 1
-    assert gmin_steps((tmp_path / "run.log").read_text()) == 0
+    steps = gmin_steps((tmp_path / "run.log").read_text())
+    listed_miss(f"gmin_{deck}_b_{process}", steps == 0, f"{steps} gmin steppings")
 
 
 @pytest.mark.parametrize("seed", [None, 11])
-def test_supply_sweeps_take_no_gmin_stepping(tmp_path, seed):
+def test_supply_sweeps_take_no_gmin_stepping(tmp_path, seed, listed_miss):
     # nodesets at the bottom of the VDD sweep, seed_vdd of the deck
     steps = {}
     for process in PROCESSES:
         found = block("supply", process=process, folder=tmp_path / process, **({"seed": seed} if seed else {}))
         assert found["on_state"] == 1
         steps[process] = gmin_steps((tmp_path / process / "run.log").read_text())
-    assert not any(steps.values()), f"gmin steppings by corner: {steps}"
+    listed_miss("gmin_supply_b" + (f"_sample{seed}" if seed else ""), not any(steps.values()),
+                f"gmin steppings by corner: {steps}")
 
 
 def test_supply_seeds_at_the_bottom_keep_the_figures(tmp_path):

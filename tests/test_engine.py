@@ -8,7 +8,7 @@ from scipy.optimize import fsolve
 
 from lirtas import ROOT, spice
 from lirtas import engine
-from lirtas.engine import (DEVICES, DRAIN, GATE, ROWS, STENCIL, Check, Partials, check, solve)
+from lirtas.engine import (CHECK_LIMIT, DEVICES, DRAIN, GATE, ROWS, STENCIL, Check, Partials, check, solve)
 from lirtas.sizes import load
 from lirtas.topology import resolve
 
@@ -217,7 +217,7 @@ def test_cascode_bias_follows_temperature_in_the_stencil():
     found = {"M1": [("M1", "nfet", 0.42, 15)], "M2": [("M2", "nfet", 1, 2.5)], "M3": [("M3", "nfet", 1, 2.5)],
              "M4": [("M4", "pfet", 8, 4), ("M4C", "pfet", 8, 4)], "M5": [("M5", "pfet", 8, 4), ("M5C", "pfet", 8, 4)]}
     bias = {name: (1.0, 1.0) for name in found}
-    deck = device_deck(found, bias, 2.0, 3.3, "tt", 27.0, vbp_slopes=(2e-3, 1e-4))
+    deck = device_deck(found, bias, 2.0, 3.3, "tt", 27.0, vbias_slopes=(2e-3, 1e-4))
     values = [float(line.split("=")[1]) for line in deck.split("\n") if line.startswith("alter vbm4 dc")]
     assert len(values) == len(STENCIL)
     for (_, _, dt), value in zip(STENCIL, values):
@@ -225,3 +225,64 @@ def test_cascode_bias_follows_temperature_in_the_stencil():
         # 2.0 V, plus 2 mV/C and half of 0.1 mV/C2 times the step squared
         assert value == pytest.approx(2.0 + 2e-3 * step + 0.5e-4 * step * step, abs=1e-9)
     assert not any(line.startswith("alter vbm1") for line in deck.split("\n"))
+
+
+# ------------------------------------------------------------------------------
+#  Block B
+# ------------------------------------------------------------------------------
+
+BLOCK_B = resolve("tsense_p")
+START_B = ROOT / "blocks/tsense_p/start.toml"
+TEMPS   = (27.0, 80.0)
+
+
+def test_block_b_deck_drives_each_kind_from_its_own_rail():
+    """PMOS core with sources at 0 and gate and drain below; NMOS pair with its source
+    at 0 and the cascode gate at VBN from VSS."""
+    found = engine.device_units(BLOCK_B, load(START_B, BLOCK_B))
+    bias = engine.biases({"vo1": 1.15, "vo2": 2.3, "vo3": 2.45}, 3.3)
+    deck = engine.device_deck(found, bias, 1.15, 3.3, "tt", 27.0)
+    lines = deck.split("\n")
+    assert "Vxm1 0 gm1 2.3" in lines and "Vym1 0 rm1 2.45" in lines
+    assert "Vxm3 0 gm3 1.15" in lines and "Vym3 0 rm3 1.15" in lines
+    assert "Vsm4 sm4 0 0" in lines and "Vbm4 bm4 0 1.15" in lines
+    gate = next(line.split() for line in lines if line.startswith("Vxm4 "))
+    assert gate[1:3] == ["gm4", "sm4"] and float(gate[3]) == pytest.approx(0.85)
+    assert any(line.startswith("Xm1u11 nm111 gm1 0 0 sky130_fd_pr__pfet_g5v0d10v5") for line in lines)
+    assert any(line.startswith("Xm4u0 im4 gm4 sm4 sm4 sky130_fd_pr__nfet_g5v0d10v5") for line in lines)
+    assert any(line.startswith("Xm4u4 rm4 bm4 im4 sm4 sky130_fd_pr__nfet_g5v0d10v5") for line in lines)
+
+
+@pytest.fixture(scope="module")
+def start_b():
+    """Engine report of block B's start point at tt, 27 C and 80 C."""
+    return {temp: engine.report(BLOCK_B, START_B, "tt", temp, 3.3) for temp in TEMPS}
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_block_b_derivative_check_at_the_start_point(start_b, temp):
+    """Engine of V(VDD) - V(OUT) against its central differences, within 10 %."""
+    text, evaluation, rows = start_b[temp]
+    assert all(row.passed for row in rows), text
+
+
+def test_block_b_read_with_block_a_sign_fails_the_check(start_b):
+    """V(OUT) in place of V(VDD) - V(OUT): the engine's slopes no longer match."""
+    import dataclasses
+    _, evaluation, _ = start_b[27.0]
+    wrong = dataclasses.replace(BLOCK_B, reading="v(out)")
+    outs = engine.out_at(wrong, START_B, load(START_B, BLOCK_B), "tt", 27.0, 3.3)
+    rows = check(evaluation, outs, 0.0)
+    assert not rows[0].passed and not rows[1].passed
+    assert rows[0].error == pytest.approx(-2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("table", ["engine.toml", "sizes.toml"])
+@pytest.mark.parametrize("temp", TEMPS)
+def test_block_b_engine_error_within_a_tenth_of_the_start_point(start_b, table, temp):
+    """At the engine and searched points the second derivative is driven towards zero,
+    so the engine's error is held to 10 % of the start point's value."""
+    _, _, start_rows = start_b[temp]
+    text, _, rows = engine.report(BLOCK_B, ROOT / "blocks/tsense_p" / table, "tt", temp, 3.3)
+    second = rows[1]
+    assert abs(second.absolute) <= CHECK_LIMIT * abs(start_rows[1].simulated), text

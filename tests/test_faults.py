@@ -29,11 +29,12 @@ def test_every_patch_has_an_entry():
 
 
 @pytest.mark.parametrize("block", ["tsense_n", "tsense_p"])
-def test_each_block_carries_the_layout_faults(block):
+def test_each_block_carries_the_same_faults(block):
     names = {key.split(":")[1] for key in FAULTS if key.startswith(block + ":")}
     upper = {"tsense_n": "m2_bulk_ground", "tsense_p": "m2p_bulk_vdd"}[block]
     short = {"tsense_n": "vo1_vo2_short", "tsense_p": "vo1p_vo2p_short"}[block]
-    assert {upper, upper + "_layout", upper + "_netlist", "startup_open", "startup_open_zero", short, "guard_ring_removed"} <= names
+    assert {upper, upper + "_layout", upper + "_netlist", "startup_open", "startup_open_zero", short, "guard_ring_removed",
+            "k22_sign_flip"} <= names
 
 
 @pytest.mark.parametrize("name", sorted(key for key, fault in FAULTS.items() if "build" in fault))

@@ -25,12 +25,14 @@ def healthy(inl_tt=0.4, inl=0.6, shift=0.2):
         results[("tempsweep", corner, (0, 0), None)] = {"on_state": [1], "inl_c": [inl_tt if corner == "tt" else inl]}
         results[("supply", corner, (0, 0), None)] = {"on_state": [1], "shift_c": [shift]}
         for vdd in SUPPLIES:
-            results[("search_feasible", corner, (0, 0), vdd)] = {"idd_min_na": [300.0], "out_min_v": [0.7], **room}
+            results[("search_feasible", corner, (0, 0), vdd)] = {"idd_min_na": [300.0], "out_min_v": [0.7],
+                                                                  "startup_share": [1e-20], **room}
     for sign in SHIFTS:
         results[("tempsweep", "tt", sign, None)] = {"on_state": [1], "inl_c": [inl]}
         for vdd in SUPPLIES:
             for corner in CORNERS:
-                results[("search_feasible", corner, sign, vdd)] = {"idd_min_na": [300.0], "out_min_v": [0.7], **room}
+                results[("search_feasible", corner, sign, vdd)] = {"idd_min_na": [300.0], "out_min_v": [0.7],
+                                                                   "startup_share": [1e-20], **room}
     return results
 
 
@@ -93,6 +95,41 @@ def test_headroom_edge(room, feasible):
 def test_m1_headroom_edge(room, feasible):
     results = healthy()
     results[("search_feasible", "ss", (0, 0), 3.0)]["room_m1"] = [room]
+    assert judge(results).feasible is feasible
+
+
+@pytest.mark.parametrize("share, feasible", [(1.01e-3, False), (0.99e-3, True)])
+def test_startup_share_edge(share, feasible):
+    """B-R3: start-up current at most 0.1 % of I2, here at fs, 3.6 V under a shift."""
+    results = healthy()
+    results[("search_feasible", "fs", (1, 1), 3.6)]["startup_share"] = [share]
+    outcome = judge(results)
+    assert outcome.feasible is feasible
+    if not feasible:
+        assert outcome.reason == "start-up current 0.101 % of I2 from -20 to 125 C in search_feasible at fs, 3.6 V, shift (1, 1)"
+        assert outcome.violation == pytest.approx(0.1 * (1 + math.log10(1.01)))
+
+
+@pytest.mark.parametrize("share", [None, [float("nan")]])
+def test_missing_or_garbled_startup_share_is_infeasible(share):
+    results = healthy()
+    figures = results[("search_feasible", "tt", (0, 0), 3.0)]
+    if share is None:
+        del figures["startup_share"]
+    else:
+        figures["startup_share"] = share
+    outcome = judge(results)
+    assert not outcome.feasible and outcome.violation == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("room, feasible", [(-0.001, False), (0.001, True)])
+def test_vo2p_headroom_edge(room, feasible):
+    """Block B's VO2P budget carries its own 0.1 V, so its figure is held to 0."""
+    results = healthy()
+    for figures in results.values():
+        if "room_m1" in figures:
+            figures["room_vo2p"] = [0.2]
+    results[("search_feasible", "sf", (-1, -1), 3.0)]["room_vo2p"] = [room]
     assert judge(results).feasible is feasible
 
 
@@ -230,9 +267,17 @@ def test_second_nodeset_lowers_vo3_by_0_3_v(tmp_path):
     assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
 
 
+def test_second_nodeset_raises_vo3p_by_0_3_v(tmp_path):
+    block = resolve("tsense_p")
+    found = Evaluator(block, {"M1P": 0.001, "M3P": 0.001}, lambda fingers: NETLIST, tmp_path)
+    first = re.search(r"\bseed_vo3p=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=0))
+    second = re.search(r"\bseed_vo3p=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=1))
+    assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
+
+
 def test_deck_without_a_vo3_nodeset_fails(tmp_path):
     found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
-    with pytest.raises(InputError, match="no nodeset of VO3"):
+    with pytest.raises(InputError, match="no .param drop_vo3 of the VO3 nodeset"):
         found.deck("startup", NETLIST, seed=1)
 
 
@@ -251,9 +296,32 @@ def test_shift_moves_only_the_gates_of_m1_and_m3():
 
 
 def test_sigma_by_hand():
-    # 8.9 mV um over sqrt(0.42 x 15 x 2) and sqrt(1.0 x 2.5)
-    assert sigma("M1", 0.42, 15, 2) == pytest.approx(AVT / math.sqrt(12.6), rel=1e-12)
-    assert sigma("M3", 1.0, 2.5) == pytest.approx(5.629e-3, rel=1e-3)
+    # 8.9 mV um over sqrt(0.42 x 15 x 2) and sqrt(1.0 x 2.5); 13.1 mV um over sqrt(0.42 x 5 x 12)
+    assert sigma("nfet", 0.42, 15, 2) == pytest.approx(AVT["nfet"] / math.sqrt(12.6), rel=1e-12)
+    assert sigma("nfet", 1.0, 2.5) == pytest.approx(5.629e-3, rel=1e-3)
+    assert sigma("pfet", 0.42, 5, 12) == pytest.approx(2.610e-3, rel=1e-3)
+
+
+def test_sigma_of_an_unknown_type_fails():
+    with pytest.raises(InputError, match="'nokit' has no Pelgrom coefficient"):
+        sigma("nokit", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("kind, w, l", [("nfet", 0.42, 15), ("pfet", 0.42, 5), ("pfet", 5.0, 2.5)])
+def test_pelgrom_coefficient_against_the_kit(kind, w, l):
+    """Second simulation: sigma of Vth over 100 instances of the kit's tt_mm section."""
+    import statistics
+    from lirtas import spice
+    count = 100
+    model = f"sky130_fd_pr__{kind}_g5v0d10v5"
+    sign = -1 if kind == "pfet" else 1
+    lines = [f"* pelgrom\n{spice.header('tt', 27, seed=7)}", f"Vg g 0 {sign * 1.5}", f"Vd d 0 {sign * 0.1}"]
+    lines += [f"X{k} d g 0 0 {model} w={w} l={l}" for k in range(count)]
+    lines += [".control", "op"] + [f"let v{k} = @m.x{k}.m{model}[vth]" for k in range(count)]
+    lines += ["print " + " ".join(f"v{k}" for k in range(first, first + 10)) for first in range(0, count, 10)]
+    values = spice.values(spice.run("\n".join(lines + [".endc", ".end", ""])))
+    spread = statistics.stdev(values[f"v{k}"][-1] for k in range(count))
+    assert spread == pytest.approx(sigma(kind, w, l), rel=0.02)
 
 
 def test_table_text_sets_the_searched_sizes():

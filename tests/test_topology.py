@@ -163,7 +163,8 @@ def test_roles_of_each_block():
     assert tuple(b.mirror) == ("M4N", "M5N", "M4NC", "M5NC")
     assert (a.reading, b.reading) == ("v(out)", "v(vdd)-v(out)")
     assert a.table == ROOT / "blocks/tsense_n/sizes.toml"
-    assert b.table == ROOT / "blocks/tsense_p/start.toml"
+    assert b.table == ROOT / "blocks/tsense_p/sizes.toml"
+    assert b.start == ROOT / "blocks/tsense_p/start.toml"
     assert resolve("tsense_n") is a
 
 
@@ -282,11 +283,6 @@ def test_block_b_op_report(capsys, table_b):
     assert re.search(r"(?m)^nodes: out [\d.]+ V  vo2p [\d.]+ V  vo3p [\d.]+ V  vbn [\d.]+ V  x4 [\d.]+ V$", text)
     assert re.search(r"(?m)^M1P_7 ", text) and re.search(r"(?m)^M4NC_1 ", text)
     assert re.search(r"(?m)^M1P VDS - \(Vov1 \+ 0\.2 V\) ", text)
-
-
-def test_engine_refuses_block_b(table_b):
-    with pytest.raises(InputError, match="polarity"):
-        engine.evaluate(resolve("tsense_p"), table_b)
 
 
 # ------------------------------------------------------------------------------

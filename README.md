@@ -4,9 +4,9 @@ lirtas sizes the self-biased threshold-extraction temperature sensor of "Highly 
 Untrimmed On-Chip Temperature Sensor with Second and Third Order Temperature Compensation" and proves
 the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is the NMOS sensor. Its
 start point, the sizes found by the tool's search, its netlist, benches and layout are in this
-repository. Block B (tsense_p), the PMOS counterpart, has its start point, netlist, benches and
-layout, and its start point meets every row of the specification after extraction; it is not yet
-sized by the tool. signoff/pending lists every open item.
+repository. Block B (tsense_p), the PMOS counterpart, is sized by the same tool from its own start
+point, and has the same views. Both sized blocks meet every binding row of the specification
+after extraction (doc/sizing.rst, sections 8 and 9). signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -81,11 +81,12 @@ ngspice at each corner and at -20, 27 and 100 C. `python -m lirtas.closedform` p
 zero-lambda closed forms and second-order terms of the paper beside their derivation.
 `lirtas engine tsense_n --temp 27` runs stage 2. It prints the device partials, the system of (16)
 and (17), the temperature derivatives of VO1, VO2 and VO3, the printed square-law terms beside the
-numeric ones, the conditions (19) to (21), and the check against central differences of OUT; it
-exits with 1 when the check misses its 10 %.
+numeric ones, the conditions (19) to (21), and the check against central differences of the
+block's figure, V(OUT) for block A and V(VDD) - V(OUT) for block B; it exits with 1 when the check
+misses its 10 %.
 `lirtas size tsense_n` runs stage 3 in ngspice sessions: the engine point, then the coordinate
 search, and writes build/size/tsense_n/ with sizes.toml (the searched point), engine.toml (the
-engine point) and search.txt (the search log). `make size` runs it, and the block takes those files
+engine point) and search.txt (the search log). `make size` runs it for both blocks, and the block takes those files
 once they are copied to blocks/tsense_n/, where sign-off holds them to the rebuilt ones. The search
 keeps the figures of every bench run in build/cache/BLOCK, under the hash of the whole run: the
 ngspice version and settings, the model section, the options line, the netlist at its sizes and
