@@ -1071,6 +1071,23 @@ search, re-run from the new start table, took the same 71 evaluations to the sam
 the same search.txt (``lirtas size tsense_n --workers 2 --no-cache`` in a copy of the work tree,
 797 s on 2 cores beside other runs).
 
+The rows that the start-up branch moves are listed below after extraction, from ``signoff run
+signoff/tsense_n.toml`` in a copy of the work tree with MSN of 0.6 um (2026-12-25, 2 cores, spec
+check 13 of 13 items passed in 647 s), beside the work-tree sign-off of issue 25 with MSN of 0.42
+um. inl_tt (0.421 C), supply_current (2.751 uA), cal_error (0.649 C at ss) and supply_shift
+(0.279 C at ss) read the same to the digits shown; cal_error_mc is 0.751 C at sf, sample 23.
+
+================  ============  =====================  =====================
+row               limit         MSN 0.6 um             MSN 0.42 um
+================  ============  =====================  =====================
+startup           100 us        41.9 us                35.9 us
+startup_zero      100 us        37.1 us                30.1 us
+startup_mc        100 us        42.4 us, sample 4      36.3 us
+================  ============  =====================  =====================
+
+Each is at ss, -20 C, 3.0 V. The faults check of the same run caught seven of its eight faults;
+k22_sign_flip survives as before, its search ending at objective 0.8476 with inl_tt 0.408 C.
+
 9. Block B sized
 ================
 

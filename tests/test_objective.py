@@ -11,6 +11,7 @@ from lirtas import ROOT
 from lirtas import InputError
 from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, shifted
 from lirtas.sizer import AVT, sigma, table_text
+from lirtas.sizes import load
 from lirtas.topology import resolve
 
 BLOCK   = resolve("tsense_n")
@@ -374,3 +375,50 @@ def test_circuit_point_that_fails_only_under_a_shift(circuit):
     assert not outcome.feasible
     assert outcome.reason.startswith("M4 headroom") and "shift (-1, -1)" in outcome.reason
     assert len(outcome.reasons) == 1
+
+
+# ------------------------------------------------------------------------------
+#  Feasibility figures against the op report
+# ------------------------------------------------------------------------------
+
+def search_deck(block, netlist_text, folder):
+    """The search's feasibility deck as the evaluator writes it for this netlist."""
+    found = Evaluator(block, {}, lambda fingers: netlist_text, folder)
+    deck = folder / "search_feasible.sp"
+    deck.write_text(found.deck("search_feasible", netlist_text, seed=0))
+    return deck
+
+
+def test_startup_share_against_the_op_report(tmp_path):
+    """Second simulation: block A's searched point with MSN at 0.42 um and M3 3 sigma
+    strong feeds 6.7 % of I2 at sf, 3.6 V; the sweep's largest share, at 125 C, against
+    MSI over M3 in the op report at 125 C."""
+    from lirtas import spice
+    from lirtas.oppoint import branches, measure, netlisted
+    table = tmp_path / "msn_narrow.toml"
+    text = (ROOT / "blocks/tsense_n/sizes.toml").read_text()
+    table.write_text(re.sub(r"(\[device\.MSN\]\ntype += \"nfet\"\nw += )[0-9.]+", r"\g<1>0.42", text))
+    devices = load(table, BLOCK)
+    m1, m3 = devices["M1"], devices["M3"]
+    netlist = shifted(BLOCK, netlisted(BLOCK, table),
+                      3 * sigma("nfet", m1.w, m1.l, m1.series), -3 * sigma("nfet", m3.w, m3.l))
+    cell = tmp_path / "tsense_n.spice"
+    cell.write_text(netlist)
+    share = spice.run_bench(search_deck(BLOCK, netlist, tmp_path), cell, "sf", 27, 3.6)["startup_share"][-1]
+    nodes, result = measure(BLOCK, "sf", 125, 3.6, sizes=table, netlist=netlist)
+    current = branches(BLOCK, nodes, result)
+    assert share > 0.01
+    assert share == pytest.approx(current["injector"] / current["i2"], rel=0.05)
+
+
+def test_vo2p_room_against_the_op_report(tmp_path):
+    """Second simulation: block B's room_vo2p at sf, -20 C, 3.0 V plus its 0.1 V against
+    VO2P - VDSAT4 - VDSAT4C of the op report."""
+    from lirtas import spice
+    from lirtas.oppoint import judge as budgets, measure
+    block = resolve("tsense_p")
+    netlist = block.netlist.read_text()
+    room = spice.run_bench(search_deck(block, netlist, tmp_path), block.netlist, "sf", 27, 3.0)["room_vo2p"][-1]
+    nodes, result = measure(block, "sf", -20, 3.0)
+    checks = {check: value for check, value, _, _ in budgets(block, nodes, result, 3.0)}
+    assert room + 0.1 == pytest.approx(checks["VO2P - VDSAT4 - VDSAT4C"], abs=2e-3)
