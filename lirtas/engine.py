@@ -325,7 +325,7 @@ def tempsweep_noise(block, sizes, process):
 
 
 def check(evaluation, outs, noise):
-    """Engine against central differences of OUT; fails outright above the noise bound."""
+    """Engine against central differences of the block's figure; fails outright above the noise bound."""
     low, middle, high = outs
     step = CHECK_STEP
     first = (high - low) / (2 * step)
@@ -450,7 +450,7 @@ def report(block, sizes, process="tt", temp=27.0, vdd=3.3, with_check=True):
         outs = out_at(block, sizes, devices, process, temp, vdd)
         noise = tempsweep_noise(block, sizes, process)
         checks = check(evaluation, outs, noise)
-        lines += ["", f"derivative check against central differences of OUT, step {CHECK_STEP:g} C "
+        lines += ["", f"derivative check against central differences of {block.reading}, step {CHECK_STEP:g} C "
                       f"(tempsweep noise {noise:.4g} uV, bound {NOISE_BOUND:g} uV)"]
         for row in checks:
             unit, scale = ("mV/C", 1e3) if row.quantity.startswith("dV") else ("uV/C2", 1e6)

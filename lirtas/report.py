@@ -43,7 +43,7 @@ def measure(block, table, folder, workers):
 
 
 def second_derivative(block, table):
-    """The engine's d2VO1/dT2 against central differences of OUT at tt, 27 C."""
+    """The engine's d2VO1/dT2 against central differences of the block's figure at tt, 27 C."""
     from .engine import CHECK_STEP, check, evaluate, out_at
     devices = load(table, block)
     evaluation = evaluate(block, table)

@@ -105,51 +105,61 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The measured times of .ci/run on a fresh clone at 8512d18, pinned to 2 cores with an empty HOME
-(2026-12-25, green in 2961 s), are listed below beside those of the CI run of a223543 (green in
-1794 s) in the same way.
+The measured times of .ci/run on a fresh clone at 50291d8, pinned to 2 cores with an empty HOME
+(2026-12-25, green in 4725 s), are listed below beside those of the CI run of 8512d18 (green in
+2961 s) in the same way. The run of 50291d8 searches both blocks at once (`make -j2 size`), so
+each search shares the two cores with the other.
 
-| part                                              | 8512d18  | a223543  |
+| part                                              | 50291d8  | 8512d18  |
 |---------------------------------------------------|----------|----------|
-| tools, venvs, netlists, both layouts              | 62 s     | 42 s     |
-| search of block A (`make size`)                   | 598 s    | 356 s    |
-| pytest                                            | 366 s, 921 tests | 228 s, 912 tests |
-| sign-off of block A: lock, drc, lvs, pex, rebuilt | 12 s     | 9 s      |
-| sign-off spec check of block A, extracted         | 561 s    | 323 s    |
-| sign-off faults check of block A                  | 617 s, eight faults | 370 s, seven faults |
-| sign-off of block B: lock, drc, lvs, pex, rebuilt | 10 s     | 7 s      |
-| sign-off spec check of block B, extracted         | 641 s    | 405 s    |
-| sign-off faults check of block B                  | 107 s, seven faults | 64 s, six faults |
-| whole CI                                          | 2961 s   | 1794 s   |
+| tools, venvs, netlists, both layouts              | 74 s     | 62 s     |
+| searches of both blocks (`make -j2 size`)         | 1521 s: block A 1148 s, block B 1520 s | block A only, 598 s |
+| pytest                                            | 496 s, 942 tests | 366 s, 921 tests |
+| sign-off of block A: lock, drc, lvs, pex, rebuilt | 11 s     | 12 s     |
+| sign-off spec check of block A, extracted         | 554 s    | 561 s    |
+| sign-off faults check of block A                  | 595 s, eight faults | 617 s, eight faults |
+| sign-off of block B: lock, drc, lvs, pex, rebuilt | 8 s      | 10 s     |
+| sign-off spec check of block B, extracted         | 573 s    | 641 s    |
+| sign-off faults check of block B                  | 905 s, eight faults | 107 s, seven faults |
+| whole CI                                          | 4725 s   | 2961 s   |
 
-Block A's share, its search, spec check and faults check, is 1776 s (29.6 minutes) in the run of
-8512d18 against the 20 minutes that each block is held to, which that run misses; the pending list,
-narrowed from the locked one, has no row for run time, so the miss is stated here. It was 1049 s
-(17.5 minutes) in the run of a223543, and 564 + 506 + 631 = 1701 s (28.4 minutes) in the run of
-8f28c32, which stopped at block A's lock check. Block B's share is its spec check and faults check,
-748 s (12.5 minutes), since it has no search yet. The whole run was slower on this host, not only
-the parts that changed. Block B's tempsweep and startup benches, with the same decks on the same
-extraction, took 1.60 and 2.94 s a run against 0.95 and 1.75 s. A tempsweep run of the CI run of
-8512d18, run again alone on an idle core afterwards, took 1.55 to 1.97 s. The search of block A at
-7a514b6, before this change, run alone on 2 cores the same day, took 563 s. The faults check of
-block A holds one fault more (startup_open_zero, 20 runs of startup_zero), and that of block B too.
+The run of 50291d8 misses both of its time limits, and the pending list, narrowed from the locked
+one, has no row for run time, so the misses are stated here. The whole run took 78.8 minutes
+against 60. Each block's share, its search, spec check and faults check, is listed below against
+the 20 minutes that each block is held to; the two searches overlap in time.
 
-The benches' cost in the run of 8512d18, by ``lirtas times``, is listed below.
+| block | search  | spec check | faults check | share             | limit  |
+|-------|---------|------------|--------------|-------------------|--------|
+| A     | 1148 s  | 554 s      | 595 s        | 2297 s, 38.3 min  | 20 min |
+| B     | 1520 s  | 573 s      | 905 s        | 2998 s, 50.0 min  | 20 min |
+
+Four searches make up most of the run: one of each block in `make size`, and one in each block's
+fault k22_sign_flip, which re-runs the search on the patched engine (526 s for block A and 818 s
+for block B in the run of 50291d8). A search is bound by the CPU: block B's alone took 1090 s
+with 2 workers on 2 cores beside other runs, and block A's 797 s (2026-12-25). Most of a search's
+bench runs are its feasibility runs, 50 of the 64 of a full evaluation, at 0.9 s each in a session
+on block B's searched point; in batch runs of the same deck its seeded operating point and second
+circuit reset took 0.57 s of 1.42 s (2026-12-25, one core). This host is
+also slower than that of 8512d18's run: the CI run of 6513b2e on it the same day, stopped after
+block A's sign-off, took 726 s for block A's search, 418 s for pytest and 850 s for block A's
+faults check, against 598, 366 and 617 s.
+
+The benches' cost in the run of 50291d8, by ``lirtas times``, is listed below.
 
 | bench           | block A runs | s a run | gmin steppings a run | block B runs | s a run | gmin steppings a run |
 |-----------------|--------------|---------|----------------------|--------------|---------|----------------------|
-| tempsweep       | 215          | 1.36    | 0.2                  | 215          | 1.60    | 0.1                  |
-| tempsweep_wide  | 5            | 1.78    | 1.6                  | 5            | 1.76    | 0.2                  |
-| supply          | 5            | 2.60    | 11.0                 | 5            | 2.62    | 0.2                  |
+| tempsweep       | 215          | 1.46    | 0.4                  | 215          | 1.40    | 0.1                  |
+| tempsweep_wide  | 5            | 1.73    | 1.2                  | 5            | 1.75    | 0.2                  |
+| supply          | 5            | 3.12    | 11.0                 | 5            | 2.59    | 0.2                  |
 | current         | 1            | 0.36    | 0.0                  | 1            | 0.43    | 0.0                  |
-| startup         | 230          | 2.51    | 0.6                  | 230          | 2.94    | 0.7                  |
-| startup_zero    | 20           | 2.56    | 0.8                  | 20           | 2.35    | 0.6                  |
-| startup_slow    | 20           | 7.45    | 0.8                  | 20           | 8.14    | 0.6                  |
+| startup         | 230          | 2.40    | 0.6                  | 230          | 2.66    | 0.6                  |
+| startup_zero    | 20           | 2.13    | 0.6                  | 20           | 2.30    | 0.7                  |
+| startup_slow    | 20           | 7.34    | 0.6                  | 20           | 7.04    | 0.7                  |
 
 Both blocks run on their extraction. Block B's supply bench places its nodesets at 3.0 V
-(seed_vdd of its deck) and takes no gmin stepping in its sweeps of VDD; its one stepping in five
-runs is at the operating point that seeds the deck. It took 2.62 s a run against 10.45 s and 25.6
-steppings in the run of a223543. Block A's supply bench keeps its nodesets at the corner supply and
+(seed_vdd of its deck). On its sized extraction it takes one gmin stepping in five runs (on the
+schematic one at sf, listed miss lirtas:misses:gmin_supply_b), and 2.59 s a run, against 10.45 s and 25.6 steppings
+a run at its start point in the run of a223543. Block A's supply bench keeps its nodesets at the corner supply and
 11 steppings a run, since no single supply for them clears its sweeps (listed misses
 lirtas:misses:gmin_supply and gmin_supply_sample; "lirtas design review table, release 1", section
 12, S3). The spec check of block A fell from 1735 s at 26b9fa4 to 321 s in the CI run of ee10ff3,
