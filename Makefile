@@ -20,7 +20,7 @@ CASES   := $(foreach case,mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
            $(foreach case,tsense_p_odd_rows,$(case)/tsense_p)
 
 .SECONDEXPANSION:
-.PHONY: all venv size netlist layout rules cases signoff test clean
+.PHONY: all venv size netlist layout rules cases start crossings signoff test clean
 
 all: size netlist layout signoff
 
@@ -82,6 +82,42 @@ build/cases/%.spice: tests/cases/$$(*D).toml lirtas/netlist.py lirtas/topology.p
 
 build/cases/%.gds: tests/cases/$$(*D).toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
 	$(VENV)/bin/python -m layout.$(*F) --sizes $< --out $(@D)
+
+# ------------------------------------------------------------------------------
+#  Studies outside CI
+# ------------------------------------------------------------------------------
+
+# Start tables netlisted and drawn as the sized ones, for
+# signoff run signoff/start.toml -D block=BLOCK (doc/sizing.rst, section 10).
+start: $(foreach block,$(BLOCKS),build/start/$(block)/$(block).spice build/start/$(block)/$(block).gds)
+
+build/start/%.spice: blocks/$$(*F)/start.toml lirtas/netlist.py lirtas/topology.py lirtas/sizes.py | venv
+	$(VENV)/bin/python -m lirtas netlist $(*F) --sizes $< --out $@
+
+build/start/%.gds: blocks/$$(*F)/start.toml lirtas/topology.py lirtas/sizes.py $(wildcard layout/*.py) | venv
+	$(VENV)/bin/python -m layout.$(*F) --sizes $< --out $(@D)
+
+# Range crossings of the sized extractions: every corner at -20 and 100 C and
+# at 3.0 and 3.6 V, one bench run each (doc/crossings.rst). Each target is
+# build/crossings/BLOCK/BENCH_CORNER_TEMP_VDD.txt, the output of one run.
+# signoff sim exits 1 where a row is missed at the crossing; that run is kept,
+# any other failure stops make.
+CROSS_BENCHES := current startup
+CROSS_CORNERS := tt ss ff sf fs
+CROSS_TEMPS   := -20 100
+CROSS_VDDS    := 3.0 3.6
+CROSSINGS := $(foreach block,$(BLOCKS),$(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),\
+             $(foreach temp,$(CROSS_TEMPS),$(foreach vdd,$(CROSS_VDDS),\
+             build/crossings/$(block)/$(bench)_$(corner)_$(temp)_$(vdd).txt)))))
+
+crossings: $(CROSSINGS)
+
+build/crossings/%.txt: $(NETLISTS) $(LAYOUTS)
+	mkdir -p $(@D)
+	signoff sim signoff/$(*D).toml $(word 1,$(subst _, ,$(*F))) --corner $(word 2,$(subst _, ,$(*F))) \
+	    --at temp=$(word 3,$(subst _, ,$(*F))) --at vdd=$(word 4,$(subst _, ,$(*F))) \
+	    --samples 0 -j 1 --out build/crossings/$* > $@.part || grep -q '^row .*, missed:' $@.part
+	mv $@.part $@
 
 # ------------------------------------------------------------------------------
 #  Sign-off and tests

@@ -12,8 +12,9 @@ of M2 over M3 carries I2, and the PMOS mirror of M5 and M4 gives I2 = M I1. This
 where the derivation in lirtas/closedform.py and the printed equations of Sections II and III of the
 paper agree, where they disagree, and the corrected form of each disagreement. It then gives stage
 1 against ngspice, the seeds of the tool's operating points, stage 2 (the engine of temperature
-derivatives) with its check, the ngspice sessions, the stage-3 search, and block A as the tool
-sized it.
+derivatives) with its check, the ngspice sessions, the stage-3 search, both blocks as the tool
+sized them, their start points beside the sized points after extraction, and what the engine point
+buys.
 
 2. Closed forms and second-order terms
 ======================================
@@ -1237,3 +1238,183 @@ With either sign the sum has no zero within the engine's largest move, and the l
 gradient runs to the bound of W2P, so both engine points lie together and both searches end
 beside each other. As on block A, a wrong K22 does not show in the sized block, and the search is
 not changed to catch it.
+
+10. Start and sized points after extraction
+===========================================
+
+Each block's start table is netlisted and drawn by the same code as its sized table (``make
+start``, into build/start/NAME/), and measured after extraction with parasitics = "rc" by the
+block's own sign-off benches: ``signoff run signoff/start.toml -D block=NAME``. That configuration
+includes the block's limits and project rows and rebuilds nothing; it has no fault, so its verdict
+judges the rows, DRC and LVS only. Both start runs ran on 2026-12-25 in a copy of the work tree on
+top of main 930901f, each pinned to 2 cores beside other runs: block A's spec check took 726 s,
+block B's 612 s. DRC and LVS were clean on both start layouts. The sized figures are those of the
+sign-off runs in the CI run of 930901f (2026-12-25, 2 cores).
+
+10.1 Block A
+------------
+
+The rows of block A are listed below, each at its worst corner, condition or sample.
+
+========================  ==========  ================================  ================================
+row                       limit       start (start-tsense_n)            sized (CI run of 930901f)
+========================  ==========  ================================  ================================
+inl_tt                    0.5 C       0.335 C                           0.421 C
+cal_error                 1.0 C       0.686 C at ff                     0.649 C at ss
+cal_error_mc              1.0 C       3.458 C at fs, sample 35;         0.751 C at sf, sample 23
+                                      missed, 14 of 200 outside
+supply_current            4.0 uA      4.324 uA, missed                  2.751 uA
+supply_shift              0.5 C       33.796 C at fs; missed, 4 of 5    0.279 C at ss
+                                      outside
+slope                     -0.4 mV/C   -2.192 mV/C at ss                 -2.140 mV/C at ss
+startup                   100 us      50.9 us at ss, -20 C, 3.0 V       41.9 us at ss, -20 C, 3.0 V
+inl_tt_supply             0.5 C       1.482 C at 3.0 V, missed          0.432 C at 3.0 V
+cal_error_supply          1.0 C       19.723 C at fs, 3.0 V; missed,    0.661 C at ss, 3.0 V
+                                      3 of 10 outside
+startup_zero              100 us      47.7 us at ss, -20 C, 3.0 V       37.1 us at ss, -20 C, 3.0 V
+startup_slow              100 us      0 us (settled before the ramp     0 us
+                                      ends, all 20 runs)
+startup_mc                100 us      51.4 us at ss, sample 4           42.4 us at ss, sample 4
+inl_tt_stretch            0.1 C       0.335 C, missed                   0.421 C, missed
+supply_current_stretch    1.0 uA      4.324 uA, missed                  2.751 uA, missed
+inl_wide_stretch          0.5 C       0.652 C, missed                   0.904 C, missed
+cal_error_wide_stretch    1.0 C       3.034 C at fs, missed             1.316 C at ss, missed
+area_stretch              2500 um2    3487 um2, missed                  3327 um2, missed
+========================  ==========  ================================  ================================
+
+The start point misses four binding and project rows of twelve after extraction: supply_current,
+supply_shift, cal_error_mc, and inl  _tt_supply and cal_error_supply at 3.0 V. The op report of the start table
+finds M1, M4C and the room of VO2 out of their budgets at -20 C and 3.0 V (doc/tsense_n_start.rst,
+section 3), M4C and the room of VO2 furthest at fs, the corner of the largest misses (a supply
+shift of 33.8 C, and 19.7 C of error at 3.0 V). The sized point meets all twelve. It
+gives up INL at tt (0.421 against 0.335 C) and over -40 to 125 C for the headroom that the supply
+rows need, and draws 36 % less current. The start point settles 9 us later.
+
+10.2 Block B
+------------
+
+The rows of block B are listed below in the same way.
+
+========================  ==========  ================================  ================================
+row                       limit       start (start-tsense_p)            sized (CI run of 930901f)
+========================  ==========  ================================  ================================
+inl_tt                    0.5 C       0.244 C                           0.212 C
+cal_error                 1.0 C       0.577 C at fs                     0.425 C at sf
+cal_error_mc              1.0 C       0.768 C at fs, sample 1           0.630 C at fs, sample 21
+supply_current            4.0 uA      0.855 uA                          0.836 uA
+supply_shift              0.5 C       0.067 C at sf                     0.087 C at sf
+slope                     -0.4 mV/C   -2.139 mV/C at sf                 -2.240 mV/C at sf
+startup                   100 us      69.6 us at ss, -20 C, 3.0 V       82.5 us at ss, -20 C, 3.0 V
+inl_tt_supply             0.5 C       0.245 C at 3.0 V                  0.214 C at 3.6 V
+cal_error_supply          1.0 C       0.578 C at fs, 3.0 V              0.427 C at sf, 3.6 V
+startup_zero              100 us      79.5 us at ss, -20 C, 3.0 V       97.1 us at ss, -20 C, 3.0 V
+startup_slow              100 us      0 us (all 20 runs)                0 us
+startup_mc                100 us      73.3 us at ss, sample 6           85.4 us at ss, sample 3
+inl_tt_stretch            0.1 C       0.244 C, missed                   0.212 C, missed
+supply_current_stretch    1.0 uA      0.855 uA, met                     0.836 uA, met
+inl_wide_stretch          0.5 C       0.722 C, missed                   0.430 C, met
+cal_error_wide_stretch    1.0 C       1.424 C at fs, missed             1.161 C at fs, missed
+area_stretch              2500 um2    2391 um2, met                     2771 um2, missed
+========================  ==========  ================================  ================================
+
+Block B's start point meets every binding and project row after extraction, so its start table
+reads SIGNOFF PASS on signoff/start.toml; that verdict covers the rows, DRC and LVS, with no fault,
+no rebuilt view and no LEF. The sized point lowers the INL rows (0.212 against 0.244 C at tt, 0.430
+against 0.722 C over -40 to 125 C, which meets inl_wide_stretch) and the error after calibration
+at every corner and over the mismatch samples. It pays in the rows that the search does not see:
+settling is 12 to 18 us slower in each start-up row, and startup_zero keeps 2.9 us of margin
+against 20.5 us; the supply shift rises from 0.067 to 0.087 C, still within its row by a factor of
+5.7; and the wider M2P (20 against 10 um) takes the layout from 2391 to 2771 um2, past the 2500
+um2 stretch row.
+
+11. What the engine point buys
+==============================
+
+Each block was searched twice from its start table on 2026-12-25, in copies of the work tree on
+top of main 930901f: once as CI does, through the engine point (``lirtas size NAME --workers 2
+--no-cache``), and once from the start point itself (the same with ``--no-engine``). The four
+searches ran at once, each pinned to 2 of the machine's 8 cores. The two runs with the engine
+point wrote the committed search.txt of their block again, line for line. Each end point was then
+netlisted, drawn and measured after extraction by ``signoff run signoff/NAME.toml --only
+spec,drc,lvs,pex`` in its copy (2 cores); for the points with the engine these are the points of
+blocks/NAME/sizes.toml, and the figures after extraction are those of the CI run of 930901f. INL at
+tt on the schematic is the tempsweep at tt of ``signoff sim ... --schematic``, the figure that the
+search's objective divides by 0.5 C.
+
+11.1 Block A
+------------
+
+The two searches of block A are listed below.
+
+=============================  ==================================  ==================================
+figure                         with the engine point               without
+=============================  ==================================  ==================================
+evaluations                    71, and 9 engine runs               73
+bench runs                     1617                                1463
+time on 2 cores                552 s                               485 s
+objective at the end           0.8583                              0.7946
+set by                         INL at tt                           INL at tt
+inl_tt, schematic              0.429 C                             0.397 C
+inl_tt after extraction        0.421 C                             0.373 C
+point reached (um)             W2 3.685, W3 0.525                  W2 2.645, W3 0.6
+                               mirror unit 8.0, cascode 5.27,      mirror unit 8.0, cascode 5.27,
+                               MBP 1.335, L2 2.5, L3 2.5, 8:2      MBP 1.335, L2 2.5, L3 2.5, 8:2
+=============================  ==================================  ==================================
+
+Both searches start infeasible, on M1's headroom at ff and fs, -20 C, 3.0 V, and restore it by
+widening M2. From the start point, W2 of 1.0 um reaches feasibility at 3.29 um in four steps; from
+the engine point (W2 0.69, W3 0.525 um) it takes six, to 4.46 um. The search then narrows M2 until
+the same headroom binds again. Without the engine point W3 stays at the start's 0.6 um, and M2
+narrows to 2.645 um before M1's headroom at fs, -20 C, 3.0 V stops it (2.545 um misses by
+10 mV under a shift); with the engine's M3 of 0.525 um it stops at 3.685 um (3.63 um misses by
+1 mV at ss). The point with the wider M2 reads more INL at tt. After extraction the point without the engine
+meets every binding and project row (cal_error 0.605 C at ss, cal_error_mc 0.665 C, supply_shift
+0.271 C, supply_current 2.816 uA, startup 41.7 us, startup_zero 36.9 us), with the same area of
+3327 um2.
+
+11.2 Block B
+------------
+
+The two searches of block B are listed below.
+
+=============================  ==================================  ==================================
+figure                         with the engine point               without
+=============================  ==================================  ==================================
+evaluations                    67, and 4 engine runs               107
+bench runs                     1798                                2413
+time on 2 cores                898 s                               1289 s
+objective at the end           0.4114                              0.2808
+set by                         INL at sf                           INL at fs
+inl_tt, schematic              0.201 C                             0.130 C
+inl_tt after extraction        0.212 C                             0.141 C
+point reached (um)             W2P 20, W3P 2.81, L2P 2.405,        W2P 2.955, W3P 5.0, L2P 2.5,
+                               L3P 2.5, mirror unit 2.63,          L3P 2.0, mirror unit 5.755,
+                               cascode 5.755, MBN 0.6, 4:1         cascode 2.63, MBN 0.6, 4:1
+=============================  ==================================  ==================================
+
+Block B's start point is feasible. The engine point widens M2P from 10 um to its 20 um bound and
+narrows M3P to 2.09 um, and the search stays beside it. Without the engine point the search's first
+moves go the other way: M2P narrows from 10 to 4.61 um in its first pass (objective 0.5853 to
+0.3571) and to 2.955 um in its second. After extraction the point without the engine lowers every
+error row: cal_error 0.292 C at sf against 0.425 C, cal_error_mc 0.388 C against 0.630 C,
+inl_wide_stretch 0.317 C against 0.430 C. It meets cal_error_wide_stretch (0.811 C against 1.161 C)
+and area_stretch (2166 um2), and settles faster (startup 63.3 us, startup_zero 71.0 us against
+82.5 and 97.1 us). It draws more current (0.929 against 0.836 uA) and shifts more over the supply
+(0.107 against 0.087 C at sf).
+
+11.3 Finding
+------------
+
+On neither block does the engine point buy anything. On both, the search from the start point
+ends at a lower objective, with less INL at tt after extraction (0.373 against 0.421 C on block A,
+0.141 against 0.212 C on block B), and meets every binding and project row. On block A the engine
+point costs bench runs and time (1617 against 1463 runs, 552 against 485 s), for two more
+restoring steps of all 64 runs each. On block B it moves M2P the other way from the one in which
+the objective falls, and saves 40 evaluations only because the search then ends sooner, on a worse
+point. K21 + K22 = 0 at tt, 27 C is a condition on the curvature at one temperature, not on INL
+over -20 to 100 C under the budgets: on block A the engine point lies outside the budgets, and on
+block B inside them at an objective of 0.8909 against the start point's 0.5853. The engine stays,
+since its derivatives are the tool's own proof (section 9.1). The sized points of
+blocks/NAME/sizes.toml are still those of the search through the engine point, which CI rebuilds
+and sign-off holds; the points without it are not adopted here, since the plan's next step makes
+the engine point a solve within the budgets and sizes both blocks from it.

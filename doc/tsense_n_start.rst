@@ -5,121 +5,124 @@ tsense_n start point, block A
 1. Circuit and sizes
 ====================
 
-This document holds the first start point of block A (1:1 mirror, M1 of two units), which the
-search could not size; the start point was redrawn for the search on 2026-12-24 (doc/sizing.rst,
-section 7.1), and tests/cases/mirror_1_1.toml keeps the first one.
+This document holds the start point of blocks/tsense_n/start.toml, from which the tool's search
+sizes block A. It replaces the first start point (a 1:1 mirror on M1 of two units), which the
+search could not size (doc/sizing.rst, section 7.1); tests/cases/mirror_1_1.toml keeps that one.
+Every figure below is of the current start table, but for the study of section 7, which ran on
+the first one.
 
 Block A is the NMOS threshold-extraction sensor with a cascoded PMOS mirror. M1 senses VO2 and sets
-I1, the diode stack M2 over M3 carries I2 = I1 from the mirror, and OUT is VO1, the gate-source
+I1, the mirror returns I2 = 4 I1 into the diode stack M2 over M3, and OUT is VO1, the gate-source
 voltage of M3. M2 sits in its own p-well over deep n-well with its bulk on OUT. MBN copies I1 at a
 quarter into the diode MBP, whose VSG sets VBP for the cascodes M4C and M5C. The start-up branch
 drives VO2 through MSI while VO2 is low, and MSN turns MSI off once the core runs.
 
-The hand-chosen start sizes of blocks/tsense_n/start.toml are listed below. Series devices are equal
-units of one gate, because nfet_g5v0d10v5 has no model bin above 20 um. The mirror devices are
-parallel fingers of one unit: M4 of a fingers and M5 of b, so that I2/I1 = a/b, with the cascodes at
-the same counts (section 6).
+The hand-chosen start sizes are listed below. Series devices are equal units of one gate, because
+nfet_g5v0d10v5 has no model bin above 20 um. The mirror devices are parallel fingers of one unit:
+M4 of a fingers and M5 of b, so that I2/I1 = a/b, with the cascodes at the same counts.
 
-=======  ======  ==========  ==========  ==============  =====================================
-device   type    W (um)      L (um)      units           role
-=======  ======  ==========  ==========  ==============  =====================================
-M1       nfet    0.42        15          2 in series     senses VO2, sets I1
-M2       nfet    1.0         2.5         1               upper diode, own p-well
-M3       nfet    1.0         2.5         1               lower diode, OUT
-M4, M5   pfet    2.0         4           2 fingers each  mirror, 1:1, ABBA
-M4C, M5C pfet    2.0         4           2 fingers each  cascodes
-MBN      nfet    0.42        15          8 in series     I1/4 copy into the bias diode
-MBP      pfet    0.42        17.5        1               bias diode, sets VBP
-MSI      nfet    0.42        2           1               start-up injector into VO2
-MSN      nfet    0.42        15          1               holds SN low in the on state
-MSP      pfet    0.42        20          4 in series     pulls SN high while VO2 is low
-=======  ======  ==========  ==========  ==============  =====================================
+=========  ======  ==========  ==========  ==============  =====================================
+device     type    W (um)      L (um)      units           role
+=========  ======  ==========  ==========  ==============  =====================================
+M1         nfet    0.42        15          4 in series     senses VO2, sets I1
+M2         nfet    1.0         2.5         1               upper diode, own p-well
+M3         nfet    0.6         2.5         1               lower diode, OUT
+M4, M5     pfet    8.0         4           8 and 2         mirror, 4:1, fingers
+M4C, M5C   pfet    8.0         4           8 and 2         cascodes, fingers
+MBN        nfet    0.42        15          16 in series    I1/4 copy into the bias diode
+MBP        pfet    1.2         17.5        1               bias diode, sets VBP
+MSI        nfet    0.42        2           1               start-up injector into VO2
+MSN        nfet    0.6         15          2 in series     holds SN low in the on state
+MSP        pfet    0.42        3.5         5 in series     pulls SN high while VO2 is low
+=========  ======  ==========  ==========  ==============  =====================================
 
-The cascodes are 4 um long because at 2 um their impact-ionisation current into VO2 reached 15 nA
-at ff, 100 C, 3.6 V and moved OUT by 5 mV between 3.0 and 3.6 V. At 4 um the same move is 0.2 mV.
+The comments of start.toml give the reason for each choice. The cascodes are 4 um long because at
+2 um their impact-ionisation current into VO2 moved OUT by 5 mV between 3.0 and 3.6 V at ff,
+100 C; MSN and MSP are those of doc/sizing.rst, section 8.5, and of the design review, section 12.
 
 2. Operating point
 ==================
 
 The branch currents and the overdrive of M2 and M3 at 3.3 V are listed below, from
-``lirtas op tsense_n --corner C --temp T --vdd 3.3`` (run 2026-12-23). The same runs on the netlist
-with the mirror in 2 um fingers (2026-12-24) gave the same currents and overdrives to the digits
-shown. M2 and M3 carry the same current at the same size and M2 has no body effect, so their
-VGS - Vth agree.
+``lirtas op tsense_n --sizes blocks/tsense_n/start.toml --corner C --temp T --vdd 3.3`` (run
+2026-12-25, tree of 930901f). The start-up columns give the current of the branch MSP, MSN from
+VDD to VSS; MSI carries no channel current that ngspice resolves (below 1e-32 of I2).
 
-======  =========  =========  =========  ==========  ==========  ==============  ===============
-corner  I1 (nA)    I2 (nA)    bias (nA)  start (nA)  total (uA)  M2, M3 27 C     M2, M3 100 C
-======  =========  =========  =========  ==========  ==========  ==============  ===============
-tt      771        771        186        12.8        1.741       0.187 V         0.146 V
-ss      690        690        168        7.7         1.557       0.179 V         0.141 V
-ff      841        841        201        20.1        1.904       0.192 V         0.148 V
-sf      655        655        157        19.9        1.486       0.169 V         0.124 V
-fs      893        893        216        7.2         2.009       0.204 V         0.166 V
-======  =========  =========  =========  ==========  ==========  ==============  ===============
+======  ========  ========  =========  =========  ==========  ==========  ============  ============
+corner  I1 (nA)   I2 (nA)   bias (nA)  start-up   start-up    total (uA)  M2, M3        M2, M3
+                                       27 C (nA)  100 C (nA)              27 C (V)      100 C (V)
+======  ========  ========  =========  =========  ==========  ==========  ============  ============
+tt      823       3293      202        0.07       24.6        4.319       0.419, 0.529  0.358, 0.452
+ss      722       2886      178        0.02       12.2        3.786       0.399, 0.517  0.346, 0.449
+ff      915       3659      224        0.34       46.1        4.798       0.435, 0.535  0.366, 0.450
+sf      685       2740      168        1.47       57.9        3.595       0.379, 0.478  0.316, 0.399
+fs      968       3873      238        0.00       6.6         5.079       0.458, 0.579  0.399, 0.503
+======  ========  ========  =========  =========  ==========  ==========  ============  ============
 
-The bias branch runs at I1/4.1 and the start-up branch draws at most 20 nA at 27 C, against budgets
-of I1/4 and 0.2 uA. At ff, 100 C the injector MSI carries no channel current that ngspice resolves
-(below 1e-20 A against the 0.1 % of I2 allowed).
+The bias branch runs at I1/4.1 and the mirror at I2/I1 = 4.0. The supply current at tt, 27 C is
+4.319 uA, past the tool's budget of 3.0 uA and the specification's 4 uA; the start point is not
+sized, and its narrow M3 (0.6 against 1.0 um of M2) gives M3 the larger overdrive.
 
-3. Headroom at the slow and cold corners
-========================================
+3. Headroom at the cold end
+===========================
 
-VDS - VDSAT of the devices held to saturation at -20 C and 3.0 V is listed below, from
-``lirtas op tsense_n --corner ss|fs --temp -20 --vdd 3.0`` (run 2026-12-24, on the netlist that
-writes each mirror finger as its own 2 um device). For M1 the row gives VO3 - (Vov1 + 0.2 V), with
-Vov1 the overdrive of its bottom unit. For a fingered device the row gives its least finger.
+The margins held by the search's feasibility at -20 C and 3.0 V are listed below, from
+``lirtas op tsense_n --sizes blocks/tsense_n/start.toml --corner C --temp -20 --vdd 3.0`` (same
+day and tree). Each row is VDS - VDSAT of the device's least unit, against a budget of 0.05 V,
+except M1, whose row is VO3 - (Vov1 + 0.2 V) against 0, and the room of VO2 for the mirror,
+VO2 - VDSAT4 - VDSAT4C against 0.1 V.
 
-=======================  ==========  ==========  ==========  ===========================
-device                   ss (V)      fs (V)      budget (V)  run 2026-12-23, 4 um (ss, fs)
-=======================  ==========  ==========  ==========  ===========================
-M4                       0.174       0.196       0.05        0.164, 0.186
-M5                       0.176       0.199       0.05        0.165, 0.189
-M4C                      0.230       0.040       0.05        0.250, 0.058
-M5C                      0.733       0.575       0.05        0.773, 0.613
-M2, M3                   0.926       0.975       0.05        0.926, 0.975
-M1 (VO3 - Vov1 - 0.2 V)  0.177       0.189       0           0.157, 0.171
-=======================  ==========  ==========  ==========  ===========================
+========================  ==========  ==========  ==========  ==========  ==========
+margin                    ss (V)      fs (V)      ff (V)      sf (V)      budget (V)
+========================  ==========  ==========  ==========  ==========  ==========
+M4                        0.075       -0.010      0.098       0.111       0.05
+M5                        0.120       0.137       0.139       0.113       0.05
+M4C                       -0.106      -0.243      -0.104      0.144       0.05
+M5C                       0.897       0.754       0.791       0.945       0.05
+M2                        1.002       1.049       0.966       0.904       0.05
+M3                        1.012       1.058       0.952       0.891       0.05
+M1                        -0.325      -0.271      -0.273      -0.222      0
+VO2 - VDSAT4 - VDSAT4C    -0.031      -0.253      -0.005      0.255       0.1
+========================  ==========  ==========  ==========  ==========  ==========
 
-Up to 2026-12-23 the netlist wrote M4, M5 and their cascodes as one 4 um device each, while the
-layout drew two 2 um fingers. The kit's 5 V PMOS is not the same device in the two forms: in a
-probe at tt, 27 C, VSG 1.3 V and VSD 0.5 V (2026-12-24), two 2/4 fingers drew 13 % more current
-than one 4/4 device, with a threshold 25 mV lower and VDSAT 20 mV higher. At the same branch
-currents this moves each margin by up to 40 mV. As drawn, M4C at fs,
--20 C keeps 0.040 V, which misses the 0.05 V budget by 10 mV. The start point is not sized, and the
-budget belongs to the search's feasibility test (lirtas:search, lirtas:tool_sized_a). At sf,
-125 C and 3.0 V, which is outside the specified range, M4 kept only 0.041 V above VDSAT in the
-run of 2026-12-23.
+The start point misses the M1 budget at all four corners, and those of M4C and of the room of VO2
+at three. These are the margins that the search restores first, by widening M2 (doc/sizing.rst,
+section 7.3).
 
 4. Figures at the five corners
 ==============================
 
 The worst figure of each bench at each corner is listed below, on the schematic
-(``signoff sim signoff/tsense_n.toml BENCH --schematic --samples 0``) and on the netlist that
-sign-off extracts with parasitics = "rc" (``signoff run signoff/tsense_n.toml``), both of 2026-12-24
-on the netlist with the mirror in 2 um fingers, at 3.3 V unless the bench sweeps VDD. The start-up
-figures are the worst over -20 and 100 C and the supplies of each row.
+(``signoff sim signoff/start.toml BENCH --schematic --samples 0 -D block=tsense_n``) and on the
+netlist that sign-off extracts with parasitics = "rc" (``signoff run signoff/start.toml -D
+block=tsense_n``), both of 2026-12-25 in a copy of the work tree on top of main 930901f, at 3.3 V
+unless the bench sweeps VDD. The start-up figures are the worst over -20 and 100 C and the
+supplies of each row.
 
-=========================  ======  =========  =========  =========  =========  =========  ========
-figure                     netlist tt         ss         ff         sf         fs         limit
-=========================  ======  =========  =========  =========  =========  =========  ========
-inl_c, -20 to 100 C (C)    schem.  1.721      1.791      1.683      2.060      1.489      0.5 tt, 1.0
-..                         extr.   1.719      1.762      1.713      2.058      1.487      0.5 tt, 1.0
-slope_mv_c (mV/C)          schem.  -1.779     -1.733     -1.823     -1.817     -1.748     -0.4
-..                         extr.   -1.779     -1.742     -1.814     -1.817     -1.748     -0.4
-shift_c (C)                schem.  0.145      0.154      0.135      0.134      0.168      0.5
-..                         extr.   0.145      0.157      0.133      0.134      0.168      0.5
-settle_us, startup (us)    schem.  21.3       24.2       19.1       21.9       21.2       100
-..                         extr.   21.5       24.5       19.2       22.3       21.2       100
-settle_us, startup_zero    schem.  12.1       14.6       10.4       12.5       11.9       100
-..                         extr.   13.7       16.8       11.3       14.4       13.3       100
-inl_c, -40 to 125 C (C)    schem.  3.397      3.515      3.350      4.104      2.921      stretch
-..                         extr.   3.394      3.461      3.406      4.100      2.917      stretch
-=========================  ======  =========  =========  =========  =========  =========  ========
+=========================  ========  =========  =========  =========  =========  =========  ========
+figure                     netlist   tt         ss         ff         sf         fs         limit
+=========================  ========  =========  =========  =========  =========  =========  ========
+inl_c, -20 to 100 C (C)    schem.    0.294      0.134      0.645      0.373      0.652      0.5 tt, 1.0
+..                         extr.     0.335      0.102      0.686      0.411      0.656      0.5 tt, 1.0
+slope_mv_c (mV/C)          schem.    -2.313     -2.179     -2.436     -2.333     -2.268     -0.4
+..                         extr.     -2.319     -2.192     -2.434     -2.338     -2.273     -0.4
+shift_c (C)                schem.    2.683      2.984      2.035      0.424      33.395     0.5
+..                         extr.     2.752      3.503      1.811      0.426      33.796     0.5
+settle_us, startup (us)    schem.    40.3       50.1       33.5       41.4       39.4       100
+..                         extr.     41.0       50.9       34.0       42.0       40.2       100
+settle_us, startup_zero    schem.    34.0       44.4       26.8       35.1       33.0       100
+..                         extr.     36.6       47.7       28.9       37.7       36.0       100
+inl_c, -40 to 125 C (C)    schem.    0.573      0.309      1.236      0.709      2.995      stretch
+..                         extr.     0.652      0.252      1.316      0.782      3.034      stretch
+=========================  ========  =========  =========  =========  =========  =========  ========
 
-The supply current at tt, 27 C is 1.741 uA on both netlists (limit 4 uA, stretch 1 uA). The 40
-mismatch samples at each corner on the extracted netlist give inl_c of 1.41 to 2.17 C (cal_error_mc,
-worst at sf). The start point meets the supply, slope, current and start-up rows and misses the INL
-rows, which the sizing stages address. Every row that is missed stands on signoff/pending.
+The supply current at tt, 27 C is 4.319 uA on the schematic and 4.324 uA extracted, past the 4 uA
+row. The 40 mismatch samples at each corner on the extracted netlist give inl_c of 0.058 to
+3.458 C, worst at fs, where 14 of the 40 samples are above 1.0 C; the worst of the other corners
+is 0.820 C at ff. The start point meets the inl_tt, cal_error, slope and start-up rows and misses
+supply_current, supply_shift, cal_error_mc, inl_tt_supply and cal_error_supply: at 3.0 V and -20 C
+M1 and the cascode M4C leave their budgets (section 3). doc/sizing.rst, section 10.1, sets these
+rows beside the sized point.
 
 5. Start-up
 ===========
@@ -129,29 +132,30 @@ Three start-up benches hold the block. The startup row of the specification ramp
 powered zero state (VO3, VBP, X4 and X5 at VDD, VO2 and OUT at 0 V), where a branch that starts the
 loop only through supply coupling would stay dead. The startup_slow row ramps VDD in 10 ms and
 requires OUT settled within 100 us of the end of the ramp. On every corner the block is settled
-before the slow ramp ends (it starts at about 2.5 V), so that figure is 0 us and shows only that the
-block is on and settled at full supply. The startup_mc row runs the 10 us ramp on 10 mismatch
-samples at every corner, -20 and 100 C, 3.0 and 3.6 V. Its worst settling on the extracted netlist
-is 25.3 us in the sign-off run of 2026-12-24 (25.5 us, ss, in that of 2026-12-23).
+before the slow ramp ends, so that figure is 0 us and shows only that the block is on and settled
+at full supply. The startup_mc row runs the 10 us ramp on 10 mismatch samples at every corner,
+-20 and 100 C, 3.0 and 3.6 V. Its worst settling on the extracted netlist is 51.4 us (ss, -20 C,
+3.0 V, sample 4) in the run of section 4.
 
 Every bench prints its figures only when the supply current stays at 20 nA or more and OUT at
 0.3 V or more. OUT is the gate-source voltage of M3, which carries the core current, so the second
-check catches a dead core while the start-up branch still draws current. In the sign-off runs of
-2026-12-23 and 2026-12-24 the lowest OUT of the on state over -20 to 100 C was 0.769 V (sf) at the
-corners and 0.744 V over the mismatch samples. The zero state holds OUT at a few mV.
+check catches a dead core while the start-up branch still draws current. In the schematic runs of
+section 4 the lowest OUT of the on state over -20 to 100 C was 1.034 V (sf). The zero state holds
+OUT at a few mV.
 
 6. Layout
 =========
 
-The layout (build/layout/tsense_n.gds, written by ``python -m layout.tsense_n``) measures
-31.58 um by 31.75 um, 1002.8 um2 against the 2500 um2 stretch row. It is clean in the kit's
-KLayout DRC deck and in Magic's full rules, and matches blocks/tsense_n/tsense_n.spice in LVS, in
-the sign-off runs of 2026-12-23 and 2026-12-24. The PMOS row holds M4 and M5 as fingers in ABBA order with a dummy at
-each end, under one closed N+ ring to VDD. M2 lies in a p-well hole over deep n-well inside the same
-n-well. The NMOS devices lie inside one closed P+ ring to VSS, which is the only substrate tie.
-``make rules`` runs rules/guard_ring.py, in KLayout Python, which fails unless every tap ring is
-closed and every gate lies inside the hole of one. On this layout it finds the closed P+ and N+
-rings and all 31 gates inside them.
+The start table is drawn by the same writer as the sized one (``make start``, into
+build/start/tsense_n/). The layout measures 61.58 um by 56.63 um, 3487 um2 against the 2500 um2
+stretch row, in the run of section 4. It is
+clean in the kit's KLayout DRC deck and in Magic's full rules, and matches the start netlist in
+LVS (51 devices, 3 ports). The PMOS row holds M4 and M5 as fingers in common centroid with a dummy
+at each end, under one closed N+ ring to VDD. M2 lies in a p-well hole over deep n-well inside the
+same n-well. The NMOS devices lie inside one closed P+ ring to VSS, which is the only substrate
+tie. rules/guard_ring.py, in KLayout Python, fails unless every tap ring is closed and every gate
+lies inside the hole of one; on this layout it finds the closed P+ and N+ rings and passes
+(2026-12-25).
 
 The layout writer draws any mirror that the size table can state: M4 of a and M5 of b fingers of
 one unit, a and b from 1 to 8. The row is a palindrome, so both centroids lie on the row centre,
@@ -178,7 +182,8 @@ mirror_8_7 is above the 2500 um2 stretch row: a row of 2 um by 4 um fingers grow
 7. Simulation cost of the dc benches
 ====================================
 
-The kit's ngspice set-up asserts ``ngbehavior=hsa``, and sign-off and the tool's own runs keep it.
+The study of this section ran on 2026-12-24 on the first start point (tests/cases/mirror_1_1.toml,
+a 1:1 mirror on M1 of two units), and its figures are of that circuit. The kit's ngspice set-up asserts ``ngbehavior=hsa``, and sign-off and the tool's own runs keep it.
 Under that setting ngspice 45 solves every point of a ``dc`` sweep as a fresh operating point from
 the devices' junction start values, instead of starting Newton from the previous point. A point
 whose direct Newton does not converge within 100 iterations (itl1) falls back to dynamic gmin

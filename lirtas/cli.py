@@ -6,6 +6,7 @@ import argparse
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 from . import HDL_PYTHON, ROOT, InputError
 from . import topology
@@ -57,8 +58,9 @@ def size(args):
     from .cache import FOLDER, Cache
     from .search import BUDGET
     cache = None if args.no_cache else Cache(FOLDER / args.block.name)
-    sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache)
-    target = ROOT / "build" / "size" / args.block.name
+    sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache,
+                 from_engine=not args.no_engine)
+    target = Path(args.out) if args.out else ROOT / "build" / "size" / args.block.name
     target.mkdir(parents=True, exist_ok=True)
     (target / "search.txt").write_text(log_text(args.block, sizing))
     evaluations = sum(1 for *_, repeat in sizing.records if not repeat)
@@ -73,7 +75,8 @@ def size(args):
     # Under build/: the block takes the searched sizes once they are copied to
     # blocks/BLOCK/sizes.toml, which the netlist, the layout and sign-off read.
     (target / "sizes.toml").write_text(sizing.table)
-    (target / "engine.toml").write_text(sizing.engine_table)
+    if sizing.engine_table:
+        (target / "engine.toml").write_text(sizing.engine_table)
     print(target / "sizes.toml")
     return 0
 
@@ -124,6 +127,9 @@ def main(argv=None):
     one.add_argument("--budget", type=int, help="evaluations at most (default 200)")
     one.add_argument("--workers", type=int, default=5, help="ngspice sessions running at once")
     one.add_argument("--no-cache", action="store_true", help="run every bench, serving none from build/cache")
+    one.add_argument("--no-engine", action="store_true",
+                     help="search from the start point, without the engine point (no engine.toml)")
+    one.add_argument("--out", help="write the tables and log here (default build/size/BLOCK)")
     one.set_defaults(run=size)
     one = commands.add_parser("report", help="start, engine and searched points side by side")
     one.add_argument("block")

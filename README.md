@@ -92,7 +92,14 @@ keeps the figures of every bench run in build/cache/BLOCK, under the hash of the
 ngspice version and settings, the model section, the options line, the netlist at its sizes and
 the bench deck. A run whose text was run before is served from there, so the search of a planted
 fault in sign-off's copy of the project reuses the runs it shares with the search of CI, and never
-a figure of another circuit. `--no-cache` runs every bench.
+a figure of another circuit. `--no-cache` runs every bench. `--no-engine` searches from the start
+point without the engine point, and `--out DIR` writes the tables and log to DIR (doc/sizing.rst,
+section 11).
+`make start` netlists and draws the start table of each block under build/start/NAME/, and
+`signoff run signoff/start.toml -D block=tsense_p` measures it after extraction with the block's
+own benches, outside CI (doc/sizing.rst, section 10). `make crossings` runs the current and
+startup benches of both sized extractions at every corner, at -20 and 100 C and at 3.0 and 3.6 V,
+one `signoff sim` run each, into build/crossings/NAME/ (doc/crossings.rst).
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
 fresh runs and prints them side by side with the engine's second derivative (doc/sizing.rst,
 section 8). `python benchmarks/search_cost.py` times the whole search on one core beside one
