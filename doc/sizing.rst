@@ -1418,3 +1418,46 @@ since its derivatives are the tool's own proof (section 9.1). The sized points o
 blocks/NAME/sizes.toml are still those of the search through the engine point, which CI rebuilds
 and sign-off holds; the points without it are not adopted here, since the plan's next step makes
 the engine point a solve within the budgets and sizes both blocks from it.
+
+12. INL predicted by the engine
+===============================
+
+The engine predicts INL at tt from its own derivatives, with no temperature sweep
+(lirtas/engine.py, ``predicted_inl``). It is run at tt, 3.3 V at -20, 40 and 100 C; the quadratic
+through the three values of d2VO1/dT2, about 40 C, integrated twice with dVO1/dT at 40 C as the
+linear term, gives VO1 over the range less a constant. The prediction is that curve's largest
+distance from its end-point line over -20 to 100 C, divided by the end-point slope, which is how
+the tempsweep bench measures inl_c. For block B every derivative is of V(VDD) - V(OUT), which turns
+the curve over and leaves the INL as it is.
+
+tests/test_engine.py holds the prediction against two hand calculations. A constant d2VO1/dT2 of
+1 uV/C2 bows VO1 by 1.8 mV at the middle of 120 C, 0.9 C at 2 mV/C. Block A's sized point, with
++0.359, -0.501 and -1.528 uV/C2, bows by 1003.1 uV near 55 C, 0.451 C at -2.2237 mV/C. The same
+file runs the prediction and the tempsweep bench on block A's sized schematic, a second
+simulation, and holds them within 20 % or 0.05 C, whichever is larger.
+
+``lirtas report NAME`` prints the prediction beside the tempsweep at tt and holds it at the engine
+and searched points to the same bound; it exits with 1 where either misses. The runs of 2026-12-25
+on the committed tables, at 3 workers each beside the CI run of d106409, are listed below with the
+end points of the searches without the engine point (section 11), predicted by the same code and
+measured by ``signoff sim ... --schematic``.
+
+========  ==================  ===================================  ============  ============  ==========
+block     point               d2VO1/dT2 at -20, 40, 100 C (uV/C2)  predicted     measured      bound
+                                                                   (C)           (C)           (C)
+========  ==================  ===================================  ============  ============  ==========
+A         start               +1.070, +0.325, -0.197               0.290         0.294         0.059
+A         engine              -38.52, +0.656, +0.421               3.760         3.555         0.711
+A         searched            +0.359, -0.501, -1.528               0.452         0.429         0.086
+A         without engine      +0.311, -0.439, -1.238               0.404         0.397         0.079
+B         start               +0.889, -0.101, -1.890               0.259         0.252         0.050
+B         engine              +1.141, +0.631, -1.310               0.443         0.446         0.089
+B         searched            +0.880, +0.239, -1.716               0.191         0.201         0.050
+B         without engine      +0.383, +0.183, -1.222               0.117         0.130         0.050
+========  ==================  ===================================  ============  ============  ==========
+
+Every prediction lies within its bound; the largest miss is 0.205 C at block A's engine point,
+5.8 % of the 3.555 C measured. There, at tt, -20 C, 3.3 V, the op report finds M1 0.338 V and M4C
+0.240 V short of their budgets, and d2VO1/dT2 is -38.5 uV/C2. Away from that point the
+prediction is within 0.025 C. This is the objective with which the engine point is to be solved
+within the budgets; the solve itself is not built yet.

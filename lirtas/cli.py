@@ -82,10 +82,10 @@ def size(args):
 
 
 def report(args):
-    from .report import columns, held, text
+    from .report import columns, held, predictions, text
     found = columns(args.block, args.workers)
     print(text(args.block, found))
-    return 0 if all(met for *_, met in held(found)) else 1
+    return 0 if all(met for *_, met in held(found) + predictions(found)) else 1
 
 
 def times(args):

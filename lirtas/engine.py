@@ -339,6 +339,79 @@ def check(evaluation, outs, noise):
 
 
 # ------------------------------------------------------------------------------
+#  INL predicted from the engine's derivatives
+# ------------------------------------------------------------------------------
+
+PREDICT_TEMPS = (-20.0, 40.0, 100.0)   # C, ends and middle of the INL range
+PREDICT_LIMIT = (0.20, 0.05)           # of the measured INL, and C: the larger holds
+
+
+@dataclass
+class Prediction:
+    temps: tuple
+    second: tuple        # d2VO1/dT2 at each temperature, V/C2
+    first: float         # dVO1/dT at the middle temperature, V/C
+    slope: float         # end-point slope, V/C
+    bow: float           # largest distance from the end-point line, V
+    inl: float           # C
+
+
+def predicted_inl(temps, second, first):
+    """INL over the range of three temperatures from the engine's derivatives alone.
+
+    d2VO1/dT2 at the three temperatures gives the quadratic through them, about the
+    middle one; integrated twice, with dVO1/dT there as the linear term, it is VO1
+    less a constant. The INL is that curve's largest distance from its end-point
+    line, divided by the end-point slope, as the tempsweep bench measures it.
+    """
+    temps, second = [float(t) for t in temps], [float(v) for v in second]
+    if len(temps) != 3 or len(second) != 3:
+        raise InputError(f"predicted INL: three temperatures and three second derivatives needed, "
+                         f"got {len(temps)} and {len(second)}")
+    if not all(map(math.isfinite, temps + second)):
+        raise InputError(f"predicted INL: second derivative or temperature not finite: {second} at {temps}")
+    if not math.isfinite(first):
+        raise InputError(f"predicted INL: first derivative not finite: {first}")
+    order = sorted(range(3), key=lambda k: temps[k])
+    temps, second = [temps[k] for k in order], [second[k] for k in order]
+    if temps[0] == temps[1] or temps[1] == temps[2]:
+        raise InputError(f"predicted INL: temperatures must differ: {temps}")
+    middle = temps[1]
+    x = np.array(temps) - middle
+    p2, p1, p0 = np.polyfit(x, second, 2)            # d2 = p0 + p1 x + p2 x^2
+
+    def curve(v):                                    # VO1 less its value and slope at the middle
+        return p0 * v ** 2 / 2 + p1 * v ** 3 / 6 + p2 * v ** 4 / 12
+
+    low, high = x[0], x[2]
+    chord = (curve(high) - curve(low)) / (high - low)
+    slope = first + chord
+    if slope == 0:
+        raise InputError("predicted INL: the end-point slope is zero")
+    # extremes of curve(v) - chord v, where its derivative is zero
+    roots = np.roots([p2 / 3, p1 / 2, p0, -chord]) if any((p0, p1, p2)) else np.array([])
+    inside = [r.real for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9 and low <= r.real <= high]
+    bow = max([abs(curve(v) - curve(low) - chord * (v - low)) for v in inside], default=0.0)
+    return Prediction(tuple(temps), tuple(second), float(first), float(slope), float(bow), float(bow / abs(slope)))
+
+
+def predict(block, sizes, process="tt", vdd=3.3, workers=3, temps=PREDICT_TEMPS):
+    """The engine at each of three temperatures, and the INL it predicts over them."""
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(lambda t: evaluate(block, sizes, process, t, vdd), temps))
+    middle = sorted(range(len(temps)), key=lambda k: temps[k])[1]
+    return predicted_inl(temps, [e.system.second[0] for e in found], found[middle].system.first[0])
+
+
+def prediction_held(predicted, measured, limit=PREDICT_LIMIT):
+    """Predicted INL within 20 % of the measured, or 0.05 C, whichever is larger."""
+    for name, value in (("predicted", predicted), ("measured", measured)):
+        if not math.isfinite(value) or value < 0:
+            raise InputError(f"{name} INL is {value}; a finite figure of 0 or more is needed")
+    return abs(predicted - measured) <= max(limit[0] * measured, limit[1])
+
+
+# ------------------------------------------------------------------------------
 #  Square-law comparison and conditions (19) to (21)
 # ------------------------------------------------------------------------------
 

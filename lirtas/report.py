@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import ROOT, InputError
 from . import spice
+from .engine import predict, prediction_held
 from .oppoint import netlisted
 from .sizes import load
 
@@ -24,6 +25,7 @@ class Column:
     table: Path
     figures: dict        # (bench, corner) -> {name: [numbers]}
     check: object = None # engine against ngspice, d2VO1/dT2
+    prediction: object = None  # INL at tt that the engine predicts
 
 
 def measure(block, table, folder, workers):
@@ -67,13 +69,14 @@ def columns(block, workers=4):
             raise InputError(f"{table}: no such size table; run 'lirtas size {block.name}' and copy its tables")
         with tempfile.TemporaryDirectory(prefix=f"lirtas-report-{name}-") as scratch:
             found.append(Column(name, table, measure(block, table, scratch, workers),
-                                second_derivative(block, table)))
+                                second_derivative(block, table), predict(block, table, workers=min(workers, 3))))
     return found
 
 
 def rows(found):
     """(label, unit, [value of each column]) for the table."""
-    table = [("INL at tt", "C", [figure(c, "tempsweep", "tt", "inl_c") for c in found])]
+    table = [("INL at tt", "C", [figure(c, "tempsweep", "tt", "inl_c") for c in found]),
+             ("INL at tt, engine prediction", "C", [c.prediction.inl for c in found])]
     for corner in CORNERS[1:]:
         table.append((f"INL at {corner}", "C", [figure(c, "tempsweep", corner, "inl_c") for c in found]))
     table.append(("Supply shift, worst corner", "C",
@@ -94,6 +97,16 @@ def held(found):
     return [(c.name, c.check.absolute, bound, abs(c.check.absolute) <= bound) for c in found[1:]]
 
 
+def predictions(found):
+    """The engine's INL at tt against the tempsweep at the engine and searched points,
+    within 20 % or 0.05 C. [(name, predicted, measured, met)]"""
+    rows = []
+    for c in found[1:]:
+        measured = figure(c, "tempsweep", "tt", "inl_c")
+        rows.append((c.name, c.prediction.inl, measured, prediction_held(c.prediction.inl, measured)))
+    return rows
+
+
 def text(block, found):
     names = [c.name for c in found]
     width = 40
@@ -105,4 +118,7 @@ def text(block, found):
     lines += ["", "Engine error against 10 % of the start point's d2VO1/dT2 (review R1):", ""]
     for name, error, bound, met in held(found):
         lines.append(f"  {name:9s} {error * 1e6:+8.4f} uV/C2 against {bound * 1e6:.4f}  {'met' if met else 'MISSED'}")
+    lines += ["", "Engine's INL at tt against the tempsweep, within 20 % or 0.05 C:", ""]
+    for name, predicted, measured, met in predictions(found):
+        lines.append(f"  {name:9s} {predicted:8.4f} C against {measured:.4f} C  {'met' if met else 'MISSED'}")
     return "\n".join(lines)

@@ -2,13 +2,16 @@
 #  test_engine.py    stage 2 system, partials and derivative check
 # ==============================================================================
 
+import math
+
 import numpy as np
 import pytest
 from scipy.optimize import fsolve
 
-from lirtas import ROOT, spice
+from lirtas import ROOT, InputError, spice
 from lirtas import engine
-from lirtas.engine import (CHECK_LIMIT, DEVICES, DRAIN, GATE, ROWS, STENCIL, Check, Partials, check, solve)
+from lirtas.engine import (CHECK_LIMIT, DEVICES, DRAIN, GATE, ROWS, STENCIL, Check, Partials, check, predicted_inl,
+                           prediction_held, solve)
 from lirtas.sizes import load
 from lirtas.topology import resolve
 
@@ -286,3 +289,88 @@ def test_block_b_engine_error_within_a_tenth_of_the_start_point(start_b, table, 
     text, _, rows = engine.report(BLOCK_B, ROOT / "blocks/tsense_p" / table, "tt", temp, 3.3)
     second = rows[1]
     assert abs(second.absolute) <= CHECK_LIMIT * abs(start_rows[1].simulated), text
+
+
+# ------------------------------------------------------------------------------
+#  INL predicted from the engine's derivatives
+# ------------------------------------------------------------------------------
+
+
+def test_predicted_inl_of_a_parabola_by_hand():
+    # d2 = 1 uV/C2 everywhere: VO1 bows by k x^2 / 2, 1800 uV at the middle of
+    # 120 C against the end-point line; 1.8 mV over 2 mV/C is 0.9 C
+    found = predicted_inl((-20, 40, 100), (1e-6, 1e-6, 1e-6), -2e-3)
+    assert found.slope == pytest.approx(-2e-3)
+    assert found.bow == pytest.approx(1.8e-3, rel=1e-9)
+    assert found.inl == pytest.approx(0.9, rel=1e-9)
+
+
+def test_predicted_inl_of_block_a_by_hand():
+    """d2VO1/dT2 of +0.359, -0.501 and -1.528 uV/C2 at -20, 40 and 100 C (block A's sized
+    point, issue 26). By hand, with x = T - 40 C: d2 = p0 + p1 x + p2 x^2 with p0 = -0.501,
+    p1 = (-1.528 - 0.359) / 120 = -0.015725 and p2 = (-1.528 + 0.359 + 1.002) / 7200 =
+    -2.3194e-5 uV/C2. The bow e(x) = p0 x^2/2 + p1 x^3/6 + p2 x^4/12 - e(-60) - 600 p1 (x + 60)
+    peaks near x = 15 C at 1003.1 uV, and the end-point slope is the middle slope plus 600 p1.
+    With an end-point slope of -2.2237 mV/C that is 0.451 C."""
+    p1 = -0.015725e-6
+    found = predicted_inl((-20, 40, 100), (0.359e-6, -0.501e-6, -1.528e-6), -2.2237e-3 - 600 * p1)
+    assert found.slope == pytest.approx(-2.2237e-3, rel=1e-9)
+    assert found.bow == pytest.approx(1003.1e-6, rel=1e-3)
+    assert found.inl == pytest.approx(0.451, abs=5e-4)
+
+
+def test_predicted_inl_is_the_same_in_any_order_and_sign():
+    temps, second = (-20, 40, 100), (0.359e-6, -0.501e-6, -1.528e-6)
+    first = predicted_inl(temps, second, -2.2e-3).inl
+    assert predicted_inl(temps[::-1], second[::-1], -2.2e-3).inl == pytest.approx(first, rel=1e-12)
+    assert predicted_inl((40, 100, -20), (second[1], second[2], second[0]), -2.2e-3).inl == pytest.approx(first, rel=1e-12)
+    # block B's figure, VDD - OUT, turns every derivative over
+    assert predicted_inl(temps, [-v for v in second], 2.2e-3).inl == pytest.approx(first, rel=1e-12)
+
+
+def test_predicted_inl_grows_with_the_cubic_term():
+    # a d2 that falls with temperature bows the curve more than its mean alone
+    flat_one = predicted_inl((-20, 40, 100), (-0.5e-6, -0.5e-6, -0.5e-6), -2e-3).inl
+    tilted = predicted_inl((-20, 40, 100), (0.5e-6, -0.5e-6, -1.5e-6), -2e-3).inl
+    assert tilted > flat_one
+
+
+@pytest.mark.parametrize("temps, second, first, field", [
+    ((-20, 40), (1e-6, 1e-6), -2e-3, "three temperatures"),
+    ((-20, 40, 100), (1e-6, math.nan, 1e-6), -2e-3, "not finite"),
+    ((-20, 40, 100), (1e-6, 1e-6, 1e-6), math.inf, "first derivative"),
+    ((-20, 40, 40), (1e-6, 1e-6, 1e-6), -2e-3, "must differ"),
+    ((-20, 40, 100), (0.0, 0.0, 0.0), 0.0, "slope is zero"),
+])
+def test_predicted_inl_refuses_bad_input(temps, second, first, field):
+    with pytest.raises(InputError, match=field):
+        predicted_inl(temps, second, first)
+
+
+@pytest.mark.parametrize("predicted, measured, held", [
+    (0.5995, 0.5, True), (0.6005, 0.5, False), (0.4005, 0.5, True), (0.3995, 0.5, False),   # 20 %
+    (0.1495, 0.1, True), (0.1505, 0.1, False), (0.0505, 0.1, True), (0.0495, 0.1, False),   # 0.05 C
+])
+def test_prediction_held_to_the_larger_bound(predicted, measured, held):
+    assert prediction_held(predicted, measured) is held
+
+
+@pytest.mark.parametrize("predicted, measured", [(math.nan, 0.4), (0.4, -0.1), (0.4, math.inf)])
+def test_prediction_held_refuses_a_figure_that_is_not_one(predicted, measured):
+    with pytest.raises(InputError, match="INL is"):
+        prediction_held(predicted, measured)
+
+
+def test_prediction_against_the_tempsweep_at_block_a_sized_point(tmp_path):
+    """Second simulation: the engine's prediction at tt, 3.3 V against the tempsweep bench
+    on the same schematic, within 20 % or 0.05 C."""
+    from lirtas.oppoint import netlisted
+    table = ROOT / "blocks/tsense_n/sizes.toml"
+    found = engine.predict(BLOCK, table)
+    cell = tmp_path / "tsense_n.spice"
+    cell.write_text(netlisted(BLOCK, table))
+    figures = spice.run_bench(ROOT / "benches/tsense_n/tempsweep.sp", cell, "tt", 27, 3.3)
+    measured = figures["inl_c"][-1]
+    slope = figures["slope_mv_c"][-1] * 1e-3
+    assert found.slope == pytest.approx(slope, rel=0.02)
+    assert prediction_held(found.inl, measured), (found, measured)

@@ -101,8 +101,8 @@ own benches, outside CI (doc/sizing.rst, section 10). `make crossings` runs the 
 startup benches of both sized extractions at every corner, at -20 and 100 C and at 3.0 and 3.6 V,
 one `signoff sim` run each, into build/crossings/NAME/ (doc/crossings.rst).
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
-fresh runs and prints them side by side with the engine's second derivative (doc/sizing.rst,
-section 8). `python benchmarks/search_cost.py` times the whole search on one core beside one
+fresh runs and prints them side by side with the engine's second derivative and the INL at tt
+that the engine predicts from d2VO1/dT2 at -20, 40 and 100 C (doc/sizing.rst, sections 8 and 12). `python benchmarks/search_cost.py` times the whole search on one core beside one
 evaluation in fresh runs.
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
