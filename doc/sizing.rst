@@ -13,8 +13,9 @@ where the derivation in lirtas/closedform.py and the printed equations of Sectio
 paper agree, where they disagree, and the corrected form of each disagreement. It then gives stage
 1 against ngspice, the seeds of the tool's operating points, stage 2 (the engine of temperature
 derivatives) with its check, the ngspice sessions, the stage-3 search, both blocks as the tool
-sized them, their start points beside the sized points after extraction, and what the engine point
-buys.
+sized them, their start points beside the sized points after extraction, what the engine point
+buys, the INL that the engine predicts, and the first runs of the engine point solved within the
+budgets.
 
 2. Closed forms and second-order terms
 ======================================
@@ -1460,4 +1461,84 @@ Every prediction lies within its bound; the largest miss is 0.205 C at block A's
 5.8 % of the 3.555 C measured. There, at tt, -20 C, 3.3 V, the op report finds M1 0.338 V and M4C
 0.240 V short of their budgets, and d2VO1/dT2 is -38.5 uV/C2. Away from that point the
 prediction is within 0.025 C. This is the objective with which the engine point is to be solved
-within the budgets; the solve itself is not built yet.
+within the budgets; the solve is section 13.
+
+13. The engine point within the budgets, first runs
+===================================================
+
+13.1 What is built
+------------------
+
+lirtas/solve.py solves one pair of mirror ratio and M1 count: SLSQP (scipy.optimize) minimises the
+INL that the engine predicts (section 12) over W2, W3, L2 and L3 in log-size, subject to every
+budget at 0 or more. Sizes are snapped to the 5 nm grid before they are simulated, and each
+snapped point is evaluated once. The gradients are central differences of at least two grid
+steps and 1 % a side, so that no step lands on the same netlist; SLSQP's own step of 1.5e-8 gives
+a zero gradient on snapped sizes and stays at its start (tests/test_solve.py). SLSQP runs in a box
+of a factor 1.5 each way about its last point, box after box, at most eight: in a first run
+without the box, its first step took block A's start from W3 0.6 to 12.4 um on the linearised
+budgets, and the engine found no operating point a few steps later. A pair's result is accepted
+only when SLSQP ends with success inside its box and the snapped point passes the search's full
+feasibility test; a pair stopped by its count of evaluations, or without an operating point, is
+dropped and printed, and with no pair accepted the search restores from the start point.
+
+lirtas/sizer.py poses the problem for a block. Each evaluation is the engine at -20, 40 and 100 C
+at tt, 3.3 V for the prediction, the 50 runs of search_feasible.sp (five corners, 3.0 and 3.6 V,
+unshifted and under the four shifts) and the current bench at tt, 27 C, 3.3 V. The margins are the
+least over the runs of each room figure less its need in V, of OUT and the floor current over
+their floors (block A's deck prints them; block B's holds them in the deck), of the start-up
+share in tenths of a decade under 0.1 %, and the supply current under 3.0 uA. tests/test_sizer.py
+holds each margin just inside and just past its limit, the least of two runs in both orders, a
+zero-state run, and a missing figure, which fails.
+
+Not built yet: the other pairs of mirror ratio and M1 count, the wiring into ``lirtas size``, the
+search's supply-current condition and its objective against inl_tt_tool, and a solve that fits
+in CI.
+
+13.2 Runs
+---------
+
+The solve ran once on each block's start pair, outside CI, by ``benchmarks/engine_solve.py NAME
+--workers 3`` on 3 cores beside the CI run of d106409 (2026-12-25), with a count of 200
+evaluations. The results are listed below.
+
+=============================  ==================================  ==================================
+figure                         block A, 8:2, M1 of 4 units         block B, 4:1, M1P of 12 units
+=============================  ==================================  ==================================
+evaluations, time              200 (the count), 2550 s             34, 651 s
+SLSQP's end                    stopped by the count after its      success in its first box
+                               first box
+point                          best met: W2 1.49, W3 0.555,        W2P 8.81, W3P 4.19, L2P 2.775,
+                               L2 1.755, L3 2.005 (evaluation      L3P 2.215
+                               189)
+active budgets                 M1 room (+0.2 mV)                   none
+predicted INL at tt            0.298 C                             0.113 C
+accepted                       no: stopped by the count            yes
+=============================  ==================================  ==================================
+
+Each point was then measured on the schematic with the tempsweep, supply and current benches at
+27 C, 3.3 V and by the search's full evaluation (64 runs). The sized points are listed beside them
+from the report runs of section 12.
+
+==================================  ============  ============  ============  ============
+figure                              A, solve      A, sized      B, solve      B, sized
+==================================  ============  ============  ============  ============
+INL at tt (C)                       0.285         0.429         0.125         0.201
+worst INL of the five corners (C)   0.561 (sf)    0.657 (ss)    0.376 (fs)    0.411 (sf)
+supply shift, worst corner (C)      0.217 (fs)    0.281         0.071 (sf)    0.086
+supply current at tt, 27 C (uA)     2.714         2.765         0.875         0.834
+search objective                    0.570         0.858         0.376         0.411
+feasible in the search              yes           yes           yes           yes
+==================================  ============  ============  ============  ============
+
+On both blocks the solve reaches a point of lower objective than the searched one, before any
+search from it. Block A's best point met lowers INL at tt from 0.429 to 0.285 C with M2 narrower
+and M2 and M3 shorter (W2 1.49, L2 1.755 and L3 2.005 um against 3.685, 2.5 and 2.5 um of the
+searched point), on the ridge of M1's room at -20 C. Both predictions are within 0.013 C of the tempsweep. Neither point
+is measured after extraction yet.
+
+The cost is the open part: 13 to 19 s an evaluation on 3 cores, so block A's solve took 2550 s and
+was still moving when its count ran out, against about 175 s a solve that block A's share of CI
+allows ("lirtas design review, first release", section 7, E-R5). The three fresh engine runs
+took 4.6 s on 3 cores in a run of their own, and the 50 search_feasible runs and the current
+bench the rest, about 8 s of each of block A's evaluations.

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import InputError
+from . import ROOT, InputError
 from .objective import Evaluator
 from .oppoint import netlisted
 from .search import BUDGET, Coordinate, Outcome, search
@@ -330,3 +330,130 @@ def log_text(block, sizing):
     else:
         lines.append("No feasible point found.")
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  Engine point within the budgets
+# ------------------------------------------------------------------------------
+
+CURRENT_UA  = 3.0        # uA, supply current at tt, 27 C, 3.3 V
+SOLVE_SIZES = ("w", "m2"), ("w", "m3"), ("l", "m2"), ("l", "m3")
+SOLVE_BOUND = {"w": (0.42, 20.0), "l": (0.5, 20.0)}
+SHARE_FLOOR = 1e-30      # start-up share counted as this where ngspice resolves none
+
+
+FLOORS = {"out_min_v": (0.3, 1.0), "idd_min_na": (20.0, 1e-3)}   # floor, and scale to the margin
+
+
+def room_names(block):
+    """The headroom and floor figures that the block's search_feasible deck prints;
+    a deck that prints on_state alone holds its floors inside the deck."""
+    deck = (ROOT / "benches" / block.name / "search_feasible.sp").read_text()
+    printed = set(re.findall(r'^echo "(\w+) = ', deck, re.M))
+    names = sorted(name for name in printed if name.startswith("room_"))
+    if not names:
+        raise InputError(f"benches/{block.name}/search_feasible.sp prints no room_ figure")
+    return names + [name for name in FLOORS if name in printed]
+
+
+def margins(results, names, current_ua):
+    """Least margin of each budget over the search_feasible runs, 0 or more when met:
+    rooms in V over their need, OUT over its floor in V, the floor current in uA, the
+    start-up share as a tenth of a decade under its budget, and the supply current
+    under CURRENT_UA in uA. A run in the zero state counts -1 on every budget."""
+    from .objective import SHARE, need, on
+    from .oppoint import LEAKAGE_SHARE
+    if not results:
+        raise InputError("no search_feasible run to take margins from")
+    if not math.isfinite(current_ua):
+        raise InputError(f"supply current at tt, 27 C is {current_ua}")
+    keys = list(names) + [SHARE]
+    found = {key: math.inf for key in keys}
+
+    def least(key, value):
+        found[key] = min(found[key], value)
+
+    for job, figures in results.items():
+        if not on(figures):
+            for key in keys:
+                least(key, -1.0)
+            continue
+        for name in keys:
+            values = figures.get(name)
+            if not values or not math.isfinite(values[-1]):
+                raise InputError(f"search_feasible run {job} printed no {name}")
+            if name in FLOORS:
+                floor, scale = FLOORS[name]
+                least(name, (values[-1] - floor) * scale)
+            elif name == SHARE:
+                least(name, 0.1 * math.log10(LEAKAGE_SHARE / max(values[-1], SHARE_FLOOR)))
+            else:
+                least(name, values[-1] - need(name))
+    found["supply_current"] = CURRENT_UA - current_ua
+    return found
+
+
+def budget_problem(block, start_text, devices, evaluator_, folder, workers=3, budget=200, log=None):
+    """The solve of the start table's mirror ratio and M1: W2, W3, L2 and L3 in log-size
+    against the INL that the engine predicts at tt, within the search's budgets."""
+    from .engine import predict
+    from .objective import CORNERS, SHIFTS, SUPPLIES
+    from .oppoint import ZeroState
+    from .solve import NoPoint, Point, Problem
+    roles = block.devices
+    b = devices[block.mirror.input].fingers
+    a = devices[roles.m4].fingers
+    names = room_names(block)
+    size_names = [parameter(key, getattr(roles, device)) for key, device in SOLVE_SIZES]
+    start = {name: point_of(block, devices)[name] for name in size_names}
+    bounds = {name: SOLVE_BOUND[name[0]] for name in size_names}
+    jobs = [("search_feasible", corner, shift, vdd) for shift in ((0, 0),) + SHIFTS
+            for vdd in SUPPLIES for corner in CORNERS]
+    count = [0]
+
+    def full(sizes):
+        return point_of(block, devices, **sizes)
+
+    def evaluate(sizes):
+        point = full(sizes)
+        count[0] += 1
+        table = Path(folder) / f"solve_{count[0]}.toml"
+        table.write_text(table_text(block, start_text, point))
+        try:
+            predicted = predict(block, table, workers=workers).inl
+        except ZeroState as stop:
+            raise NoPoint(f"{sizes}: {stop}") from None
+        fingers = (a, b)
+        plain = {k: v for k, v in point.items() if k not in ("a", "b")}
+        results = {}
+        evaluator_.runs(fingers, plain, jobs, results)
+        current = evaluator_.run(fingers, plain, "current", "tt").get("idd_ua")
+        if not current or not math.isfinite(current[-1]):
+            raise InputError(f"the current bench at {sizes} printed no idd_ua")
+        found = Point(predicted, margins(results, names, current[-1]))
+        if log:
+            worst = min(found.margins, key=found.margins.get)
+            log(f"  {count[0]:3d}  " + "  ".join(f"{k} {v:g}" for k, v in sizes.items())
+                + f"  predicted {predicted:.4f} C  least margin {worst} {found.margins[worst]:+.4f}")
+        return found
+
+    def feasible(sizes):
+        outcome = evaluator_.outcome(full(sizes))
+        return outcome.feasible, outcome.reason
+
+    return Problem(f"{a}:{b}, M1 x{devices[roles.m1].series}", start, bounds, evaluate, feasible, budget)
+
+
+def solve_engine_point(block, workers=3, budget=200, log=print, cache=None):
+    """The engine point within the budgets for the start table's pair: (best, solutions, seconds)."""
+    from .solve import engine_point as solved
+    folder = tempfile.TemporaryDirectory(prefix="lirtas-solve-")
+    evaluator_, devices, start_text = evaluator(block, folder.name, workers, cache)
+    started = time.monotonic()
+    try:
+        problem = budget_problem(block, start_text, devices, evaluator_, folder.name, workers, budget, log)
+        best, solutions = solved([problem], log)
+    finally:
+        evaluator_.close()
+        folder.cleanup()
+    return best, solutions, time.monotonic() - started

@@ -139,3 +139,94 @@ def test_search_with_engine_asks_for_the_engine_point(bowl):
     from lirtas.sizer import size
     with pytest.raises(AssertionError, match="engine point was sought"):
         size(bowl, budget=60, log=lambda line: None)
+
+
+# ------------------------------------------------------------------------------
+#  Margins of the engine-point solve
+# ------------------------------------------------------------------------------
+
+def feasible_figures(**changes):
+    figures = {"idd_min_na": [900.0], "out_min_v": [1.0], "startup_share": [1e-20],
+               "room_m1": [0.2], "room_m4": [0.1]}
+    figures.update({name: [value] for name, value in changes.items()})
+    return figures
+
+
+def test_room_names_of_both_decks():
+    from lirtas.sizer import room_names
+    from lirtas.topology import resolve
+    a = room_names(resolve("tsense_n"))
+    assert a == ["room_m1", "room_m2", "room_m3", "room_m4", "room_m4c", "room_m5", "room_m5c",
+                 "out_min_v", "idd_min_na"]
+    assert room_names(resolve("tsense_p")) == ["room_m1", "room_m2", "room_m3", "room_m4", "room_m4c",
+                                               "room_m5", "room_m5c", "room_vo2p"]   # floors held in the deck
+
+
+@pytest.mark.parametrize("room, current, met", [(0.0501, 2.999, True), (0.0499, 2.999, False),
+                                                (0.0501, 3.001, False)])
+def test_margins_just_past_each_limit(room, current, met):
+    from lirtas.sizer import margins
+    found = margins({("search_feasible", "fs", (0, 0), 3.0): feasible_figures(room_m4=room)},
+                    ["room_m1", "room_m4", "out_min_v"], current)
+    assert (min(found.values()) >= 0) is met
+    assert found["room_m4"] == pytest.approx(room - 0.05)
+    assert found["supply_current"] == pytest.approx(3.0 - current)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_margins_take_the_least_run_in_either_order(order):
+    from lirtas.sizer import margins
+    runs = [(("search_feasible", "ss", (0, 0), 3.0), feasible_figures(room_m1=0.12, out_min_v=0.9)),
+            (("search_feasible", "fs", (1, -1), 3.0), feasible_figures(room_m1=-0.03, out_min_v=1.1))]
+    found = margins(dict(runs[k] for k in order), ["room_m1", "room_m4", "out_min_v", "idd_min_na"], 2.0)
+    assert found["room_m1"] == pytest.approx(-0.03)
+    assert found["out_min_v"] == pytest.approx(0.6)
+    assert found["idd_min_na"] == pytest.approx(0.88)
+
+
+def test_margins_of_the_start_up_share():
+    from lirtas.oppoint import LEAKAGE_SHARE
+    from lirtas.sizer import margins
+    at = margins({"k": feasible_figures(startup_share=LEAKAGE_SHARE)}, ["room_m1"], 2.0)
+    past = margins({"k": feasible_figures(startup_share=LEAKAGE_SHARE * 10)}, ["room_m1"], 2.0)
+    none = margins({"k": feasible_figures(startup_share=0.0)}, ["room_m1"], 2.0)
+    assert at["startup_share"] == pytest.approx(0.0, abs=1e-12)
+    assert past["startup_share"] == pytest.approx(-0.1)
+    assert none["startup_share"] > 1.0
+
+
+def test_zero_state_run_counts_against_every_budget():
+    from lirtas.sizer import margins
+    found = margins({"on": feasible_figures(), "off": feasible_figures(idd_min_na=0.01, out_min_v=0.02)},
+                    ["room_m1", "room_m4", "out_min_v", "idd_min_na"], 2.0)
+    assert all(found[key] == -1.0 for key in ("room_m1", "room_m4", "out_min_v", "idd_min_na", "startup_share"))
+
+
+@pytest.mark.parametrize("drop", ["room_m4", "startup_share"])
+def test_margins_without_a_figure_fail(drop):
+    from lirtas import InputError
+    from lirtas.sizer import margins
+    figures = feasible_figures()
+    del figures[drop]
+    with pytest.raises(InputError, match=f"printed no {drop}"):
+        margins({"k": figures}, ["room_m1", "room_m4"], 2.0)
+
+
+def test_margins_without_runs_or_current_fail():
+    from lirtas import InputError
+    from lirtas.sizer import margins
+    with pytest.raises(InputError, match="no search_feasible run"):
+        margins({}, ["room_m1"], 2.0)
+    with pytest.raises(InputError, match="supply current"):
+        margins({"k": feasible_figures()}, ["room_m1"], math.nan)
+
+
+def test_margins_of_a_deck_that_holds_its_floors():
+    # block B's deck prints on_state, and no floor figures
+    from lirtas.sizer import margins
+    figures = {"on_state": [1], "startup_share": [1e-25], "room_m1": [0.1], "room_vo2p": [-0.02]}
+    found = margins({"k": figures}, ["room_m1", "room_vo2p"], 0.9)
+    assert found["room_vo2p"] == pytest.approx(-0.02)
+    assert sorted(found) == ["room_m1", "room_vo2p", "startup_share", "supply_current"]
+    off = margins({"k": dict(figures, on_state=[0])}, ["room_m1", "room_vo2p"], 0.9)
+    assert off["room_m1"] == -1.0

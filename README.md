@@ -103,7 +103,9 @@ one `signoff sim` run each, into build/crossings/NAME/ (doc/crossings.rst).
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
 fresh runs and prints them side by side with the engine's second derivative and the INL at tt
 that the engine predicts from d2VO1/dT2 at -20, 40 and 100 C (doc/sizing.rst, sections 8 and 12). `python benchmarks/search_cost.py` times the whole search on one core beside one
-evaluation in fresh runs.
+evaluation in fresh runs. `python benchmarks/engine_solve.py tsense_n` solves the engine point
+of the start table's mirror ratio within the budgets (lirtas/solve.py), outside CI and not yet
+used by `lirtas size` (doc/sizing.rst, section 13).
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c. `python benchmarks/solver_study.py`
