@@ -1534,8 +1534,41 @@ feasible in the search              yes           yes           yes           ye
 On both blocks the solve reaches a point of lower objective than the searched one, before any
 search from it. Block A's best point met lowers INL at tt from 0.429 to 0.285 C with M2 narrower
 and M2 and M3 shorter (W2 1.49, L2 1.755 and L3 2.005 um against 3.685, 2.5 and 2.5 um of the
-searched point), on the ridge of M1's room at -20 C. Both predictions are within 0.013 C of the tempsweep. Neither point
-is measured after extraction yet.
+searched point), on the ridge of M1's room at -20 C. Both predictions are within 0.013 C of the
+tempsweep.
+
+Both points were then laid out and measured after extraction, each in a copy of the work tree on
+top of main 77c6e43 with its table as blocks/NAME/sizes.toml, by ``signoff run
+signoff/NAME.toml --only spec,drc,lvs,pex`` (2026-12-25, 2 cores each beside two CI runs). DRC and
+LVS were clean, and every binding and project row was met. The rows are listed below beside the
+sized points of the CI run of 930901f.
+
+========================  ==========  ============  ============  ============  ============
+row                       limit       A, solve      A, sized      B, solve      B, sized
+========================  ==========  ============  ============  ============  ============
+inl_tt                    0.5 C       0.270         0.421         0.137         0.212
+cal_error                 1.0 C       0.546 (sf)    0.649 (ss)    0.366 (fs)    0.425 (sf)
+cal_error_mc              1.0 C       0.621         0.751         0.511         0.630
+supply_current            4.0 uA      2.713         2.751         0.877         0.836
+supply_shift              0.5 C       0.216         0.279         0.072         0.087
+slope                     -0.4 mV/C   -1.952        -2.140        -2.183        -2.240
+startup                   100 us      50.0          41.9          69.6          82.5
+startup_zero              100 us      46.8          37.1          79.5          97.1
+startup_mc                100 us      50.3          42.4          72.2          85.4
+inl_tt_supply             0.5 C       0.278         0.432         0.138         0.214
+cal_error_supply          1.0 C       0.552         0.661         0.368         0.427
+inl_wide_stretch          0.5 C       0.637         0.904         0.432         0.430
+cal_error_wide_stretch    1.0 C       1.219         1.316         1.014         1.161
+area_stretch              2500 um2    3487          3327          2347          2771
+========================  ==========  ============  ============  ============  ============
+
+After extraction the solved points lower INL at tt by 0.151 C on block A and 0.075 C on block B,
+and the error after calibration, over the mismatch samples and at the ends of the supply, on
+both. Block A settles 8 to 10 us later in each start-up row, and its slope falls to 1.952 mV/C in
+magnitude at ss; block B settles 13 to 18 us sooner, keeps 20.5 us of margin in startup_zero
+against 2.9 us, and meets area_stretch. Block A's point is not accepted by the solve as built
+(its count ran out), and neither point is yet the block's sized point: that takes the solve within
+``lirtas size``, the search from it, and its time within CI.
 
 The cost is the open part: 13 to 19 s an evaluation on 3 cores, so block A's solve took 2550 s and
 was still moving when its count ran out, against about 175 s a solve that block A's share of CI

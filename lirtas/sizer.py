@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, InputError
-from .objective import Evaluator
+from .objective import FLOOR_NA, OUT_FLOOR, Evaluator
 from .oppoint import netlisted
 from .search import BUDGET, Coordinate, Outcome, search
 from .sizes import load
@@ -341,8 +341,8 @@ SOLVE_SIZES = ("w", "m2"), ("w", "m3"), ("l", "m2"), ("l", "m3")
 SOLVE_BOUND = {"w": (0.42, 20.0), "l": (0.5, 20.0)}
 SHARE_FLOOR = 1e-30      # start-up share counted as this where ngspice resolves none
 
-
-FLOORS = {"out_min_v": (0.3, 1.0), "idd_min_na": (20.0, 1e-3)}   # floor, and scale to the margin
+# floor figures of search_feasible: the floor, and the scale of the margin (V, uA)
+FLOORS = {"out_min_v": (OUT_FLOOR, 1.0), "idd_min_na": (FLOOR_NA, 1e-3)}
 
 
 def room_names(block):
