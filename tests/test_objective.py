@@ -404,7 +404,10 @@ def test_startup_share_against_the_op_report(tmp_path):
                       3 * sigma("nfet", m1.w, m1.l, m1.series), -3 * sigma("nfet", m3.w, m3.l))
     cell = tmp_path / "tsense_n.spice"
     cell.write_text(netlist)
-    share = spice.run_bench(search_deck(BLOCK, netlist, tmp_path), cell, "sf", 27, 3.6)["startup_share"][-1]
+    figures = spice.run_bench(search_deck(BLOCK, netlist, tmp_path), cell, "sf", 27, 3.6)
+    share = figures["startup_share"][-1]
+    # the largest over the 30 points of the sweep, not the last operating point alone
+    assert figures["share_points"][-1] == 30
     nodes, result = measure(BLOCK, "sf", 125, 3.6, sizes=table, netlist=netlist)
     current = branches(BLOCK, nodes, result)
     assert share > 0.01
@@ -418,7 +421,9 @@ def test_vo2p_room_against_the_op_report(tmp_path):
     from lirtas.oppoint import judge as budgets, measure
     block = resolve("tsense_p")
     netlist = block.netlist.read_text()
-    room = spice.run_bench(search_deck(block, netlist, tmp_path), block.netlist, "sf", 27, 3.0)["room_vo2p"][-1]
+    figures = spice.run_bench(search_deck(block, netlist, tmp_path), block.netlist, "sf", 27, 3.0)
+    room = figures["room_vo2p"][-1]
+    assert figures["share_points"][-1] == 30
     nodes, result = measure(block, "sf", -20, 3.0)
     checks = {check: value for check, value, _, _ in budgets(block, nodes, result, 3.0)}
     assert room + 0.1 == pytest.approx(checks["VO2P - VDSAT4 - VDSAT4C"], abs=2e-3)

@@ -31,6 +31,9 @@ echo "idd_min_na = $&idd_min_na"
 echo "out_min_v = $&out_min_v"
 let share = vecmax(abs(@m.xdut.xmsi.msky130_fd_pr__nfet_g5v0d10v5[id]) / abs(@m.xdut.xm3.msky130_fd_pr__nfet_g5v0d10v5[id]))
 echo "startup_share = $&share"
+* points of the sweep in the share, 30 unless the save above is lost
+let share_points = length(@m.xdut.xmsi.msky130_fd_pr__nfet_g5v0d10v5[id])
+echo "share_points = $&share_points"
 
 * headroom at -20 C; xm1_1 is M1's unit on VSS at two units, and the
 * search puts in the last unit of the table's chain

@@ -29,6 +29,9 @@ let onstate = (vecmin(idd) ge 20e-9) and (vecmin(v(xdut.vo3p)) ge 0.3)
 echo "on_state = $&onstate"
 let share = vecmax(abs(@m.xdut.xmsi.msky130_fd_pr__pfet_g5v0d10v5[id]) / abs(@m.xdut.xm3p.msky130_fd_pr__pfet_g5v0d10v5[id]))
 echo "startup_share = $&share"
+* points of the sweep in the share, 30 unless the save above is lost
+let share_points = length(@m.xdut.xmsi.msky130_fd_pr__pfet_g5v0d10v5[id])
+echo "share_points = $&share_points"
 
 * headroom at -20 C; xm1p_1 stands for M1P's unit on VDD, which the
 * search puts in as the last unit of the table's chain
