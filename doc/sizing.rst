@@ -1339,8 +1339,9 @@ point wrote the committed search.txt of their block again, line for line. Each e
 netlisted, drawn and measured after extraction by ``signoff run signoff/NAME.toml --only
 spec,drc,lvs,pex`` in its copy (2 cores); for the points with the engine these are the points of
 blocks/NAME/sizes.toml, and the figures after extraction are those of the CI run of 930901f. INL at
-tt on the schematic is the tempsweep at tt of ``signoff sim ... --schematic``, the figure that the
-search's objective divides by 0.5 C.
+tt on the schematic is the tempsweep at tt, the figure that the search's objective divides by
+0.5 C: ``signoff sim ... --schematic`` for the points without the engine, and the report runs of
+section 12 for the searched points.
 
 11.1 Block A
 ------------

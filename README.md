@@ -114,6 +114,13 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
+The latest measured run, .ci/run on a fresh clone of d106409 pinned to 2 cores with an empty HOME
+(2026-12-25, green in 4092 s, 68.2 minutes), took 1227 s for the two searches at once (block A
+955 s, block B 1227 s), 363 s for pytest (949 tests), 477 s and 507 s for block A's spec and
+faults checks, and 499 s and 964 s for block B's. Block A's share is 1939 s (32.3 minutes) and
+block B's 2690 s (44.8 minutes), against 20 minutes each, and the whole run is over its 60
+minutes. The parts of the earlier runs are listed below.
+
 The measured times of .ci/run on a fresh clone at 50291d8, pinned to 2 cores with an empty HOME
 (2026-12-25, green in 4725 s), are listed below beside those of the CI run of 8512d18 (green in
 2961 s) in the same way. The run of 50291d8 searches both blocks at once (`make -j2 size`), so
