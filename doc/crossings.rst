@@ -18,8 +18,8 @@ of two 0.6/15 units (doc/sizing.rst, section 8.5); block B is its searched point
 section 9).
 
 Two benches ran at each case. The current bench solves one operating point with the loop nodes
-seeded, and prints idd_ua only when the supply current is 20 nA or more and OUT, read from the
-sensing rail, is 0.3 V or more. The startup bench ramps VDD from 0 V in 10 us with every node at
+seeded, and prints idd_ua only when the supply current is 20 nA or more and the block's held node
+is 0.3 V or more: OUT on block A, VO3P from VSS on block B. The startup bench ramps VDD from 0 V in 10 us with every node at
 0 V, checks the same on state over the last 100 us of a 300 us transient, and prints settle_us,
 the last time at which OUT leaves a 0.5 mV band around its operating point, counted from the start
 of the ramp. ``make crossings`` runs the 80 cases of both blocks, each as one command of the form
@@ -28,7 +28,8 @@ of the ramp. ``make crossings`` runs the 80 cases of both blocks, each as one co
 
 with its printed lines kept in build/crossings/NAME/BENCH_C_T_V.txt. The run of 2026-12-25, in a
 copy of the work tree on top of main 930901f with ``taskset -c 2,3,4 make -j3 crossings``, took
-about 3 minutes. About 1.6 s of each run is the extraction and LVS that every run repeats.
+about 3 minutes. Every run repeats the extraction and LVS, about 1.6 s of each in the runs of
+2026-12-24.
 
 2. Block A
 ==========
