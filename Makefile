@@ -48,8 +48,9 @@ $(HDL)/.done:
 # copied to blocks/, where sign-off holds them to the rebuilt ones.
 size: $(SIZED)
 
-build/size/%/sizes.toml: blocks/$$*/start.toml benches/$$*/tempsweep.sp benches/$$*/supply.sp \
-                         benches/$$*/search_feasible.sp $(SEARCH) | venv
+build/size/%/sizes.toml: blocks/$$*/start.toml blocks/$$*/guard.toml benches/$$*/tempsweep.sp \
+                         benches/$$*/supply.sp benches/$$*/current.sp benches/$$*/search_feasible.sp \
+                         $(SEARCH) | venv
 	$(VENV)/bin/python -m lirtas size $* --workers $(WORKERS)
 
 # ------------------------------------------------------------------------------

@@ -38,7 +38,7 @@ def cpu():
 def jobs():
     """The bench runs of one full evaluation."""
     found = [("tempsweep", corner, (0, 0), None) for corner in CORNERS]
-    found += [("tempsweep", "tt", shift, None) for shift in SHIFTS]
+    found += [("tempsweep", "tt", shift, None) for shift in SHIFTS] + [("current", "tt", (0, 0), None)]
     found += [("supply", corner, (0, 0), None) for corner in CORNERS]
     found += [("search_feasible", corner, shift, vdd) for shift in ((0, 0),) + SHIFTS
               for vdd in SUPPLIES for corner in CORNERS]
@@ -83,7 +83,7 @@ def main():
         sys.exit(f"search_cost: {error}")
 
     print(f"search of {args.block}: {evaluations} evaluations, {sizing.runs} bench runs, "
-          f"{len(sizing.engine_runs)} engine runs, stopped: {sizing.result.stopped}")
+          f"{sizing.solve_evaluations} engine evaluations, stopped: {sizing.result.stopped}")
     print(f"{'':28s} {'CPU s':>9s} {'per evaluation s':>17s}")
     print(f"{'whole search, sessions':28s} {spent:9.1f} {spent / evaluations:17.2f}")
     print(f"{'one full evaluation, fresh':28s} {batch:9.1f} {batch:17.2f}   ({runs} batch runs)")

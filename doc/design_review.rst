@@ -9,7 +9,8 @@ This table answers every finding of the design review of the plan ("lirtas desig
 release", sections 1 to 4), every case of the second review (cases 1 to 3), and the findings of
 the review of block A's first cut (section 5 of that review, rows V1 to V3, and its CI time), with
 the crossings and the planted faults of block A in sections 8 and 9, and rows V4 and V5 of the
-review of block A sized (section 6 of that review) in section 10. Each row gives the
+review of block A sized (section 6 of that review) in section 10, and findings E-R2, E-R3 and
+E-R5 of the review of the sizing (section 7 of that review) in section 14. Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -616,3 +617,62 @@ schematic bench runs, and sign-off of both blocks in copies of the work tree.
        tempsweep_wide.sp and supply.sp, where its start point took none.
      - tests/test_benches_p.py, listed misses lirtas:misses:gmin_tempsweep_b_sf,
        gmin_tempsweep_wide_b_sf and gmin_supply_b.
+
+14. Engine point within the budgets
+===================================
+
+The rows below answer findings E-R2, E-R3 and E-R5 of the review of the sizing ("lirtas design
+review, first release", section 7). E-R1 (the tool's own INL row and the fault held against it),
+E-R4 (the Monte Carlo runner) and E-R6 (the model's output resistance) come with the parts that
+they guard. The runs are of 2026-12-25: ``lirtas size`` of both blocks on 2 cores each, the solve
+of ``benchmarks/engine_solve.py`` with a count of 187, and sign-off of both blocks in copies of
+the work tree (doc/sizing.rst, section 14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - E-R2
+     - high
+     - The supply current at tt, 27 C, 3.3 V of at most 3.0 uA is a budget of the solve and a
+       feasibility condition of the search, run with the tempsweep at tt in the search's first
+       stage; a point over it counts 0.1 V of violation for each uA in the restoring search.
+     - tests/test_sizer.py: block A's sized point with its mirror at 7:1
+       (tests/cases/mirror_7_1.toml) is refused by the search on its current, past 4 uA, after
+       the two runs of the first stage; tests/test_objective.py: the current just past and just
+       within 3.0 uA, and a missing figure, which is infeasible. The op report at block A's
+       engine point (``lirtas op tsense_n --sizes blocks/tsense_n/engine.toml``) reads 2.738 uA,
+       met.
+   * - E-R3
+     - medium
+     - Central differences of at least two 5 nm grid steps and 1 % a side on snapped sizes;
+       a pair's result accepted only when SLSQP ends with success inside its box and the snapped
+       point passes the search's full feasibility test; SLSQP holds each margin 0.01 inside
+       its budget, with 0.01 C of tolerance, so that a result within its tolerance meets the
+       budget; its steps take the least-margin run of each budget out of the 50 runs of
+       search_feasible, and a box's result is checked on all 50, a run out of the set that
+       breaks a budget being taken in; with no pair accepted the search restores from the start
+       point and search.txt says so.
+     - tests/test_solve.py: a snapped toy problem whose gradient a sub-grid step zeroes, an
+       infeasible SLSQP return (incompatible budgets), a success that fails the search's
+       feasibility, a pair stopped by its count, a run out of the working set that widens it,
+       and the points of a gradient run together; tests/test_sizer.py: the search from the
+       start point when no pair is accepted, with its line in search.txt. Both blocks' solves
+       in ``lirtas size`` were accepted (block A after 89 evaluations, block B after 32).
+   * - E-R5
+     - medium
+     - The solve's count is 90 engine evaluations a block, the most that block A's start pair
+       took to be accepted; only the start table's pair is solved within it. Each evaluation
+       reuses the pair's netlist with its sizes as parameters, takes the cascode bias either
+       side of each temperature from one ngspice run (one run of three), and runs the working
+       set of search_feasible; a gradient's eight points run their netlists and engine runs on
+       both workers. ``lirtas size`` prints the solve's count and time, and .ci/run prints them
+       with the stage.
+     - Block A's solve took 351 s on 2 cores (89 evaluations, 3.9 s each) against 2550 s for
+       200 evaluations in the first runs (doc/sizing.rst, section 13). Block A's share of CI was
+       already past its 20 minutes before the solve (1882 s in the CI run of 18810f7), so no
+       count fits the remainder; README section 5 gives the run that carries the solve.

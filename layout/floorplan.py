@@ -217,7 +217,8 @@ class Floorplan:
         self.y_inject = snap(edge - self.inject.poly_y)
         self.x_inject = snap(self.columns[-1] + self.dummy.diff_x + HVI_GAP + self.inject.diff_x)
         self.y_lower = snap(edge - self.lower.poly_y)
-        self.x_lower = self.x_upper
+        # left pads of both diodes on the column of the OUT trunk
+        self.x_lower = snap(self.x_upper - self.upper.pad_x + self.lower.pad_x)
         short = max(short, self.x_inject + self.inject.diff_x + 0.5 - (self.x_lower - self.lower.diff_x))
 
         # trunk columns

@@ -59,13 +59,15 @@ def size(args):
     from .search import BUDGET
     cache = None if args.no_cache else Cache(FOLDER / args.block.name)
     sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache,
-                 from_engine=not args.no_engine)
+                 from_engine=not args.no_engine, solve_budget=args.solve_budget)
     target = Path(args.out) if args.out else ROOT / "build" / "size" / args.block.name
     target.mkdir(parents=True, exist_ok=True)
     (target / "search.txt").write_text(log_text(args.block, sizing))
     evaluations = sum(1 for *_, repeat in sizing.records if not repeat)
+    print(f"solve {args.block.name}: {sizing.solve_evaluations} engine evaluations over "
+          f"{len(sizing.solutions)} pairs, {sizing.solve_seconds:.0f} s")
     print(f"size {args.block.name}: {evaluations} evaluations, {sizing.runs} bench runs, "
-          f"{len(sizing.engine_runs)} engine runs, {sizing.seconds:.0f} s")
+          f"{sizing.seconds:.0f} s with the solve")
     if cache is not None:
         print(f"cache: {cache.served} of {cache.asked} bench runs served from {cache.folder}")
     if not sizing.feasible:
@@ -78,6 +80,15 @@ def size(args):
     if sizing.engine_table:
         (target / "engine.toml").write_text(sizing.engine_table)
     print(target / "sizes.toml")
+    return 0
+
+
+def guard(args):
+    from .sizer import guard_path, guard_text
+    text = guard_text(args.block, args.report, args.workers)
+    target = Path(args.out) if args.out else guard_path(args.block)
+    target.write_text(text)
+    print(target)
     return 0
 
 
@@ -130,7 +141,14 @@ def main(argv=None):
     one.add_argument("--no-engine", action="store_true",
                      help="search from the start point, without the engine point (no engine.toml)")
     one.add_argument("--out", help="write the tables and log here (default build/size/BLOCK)")
+    one.add_argument("--solve-budget", type=int, help="engine evaluations of the solve over all pairs")
     one.set_defaults(run=size)
+    one = commands.add_parser("guard", help="write blocks/BLOCK/guard.toml from the start table's sign-off run")
+    one.add_argument("block")
+    one.add_argument("--report", required=True, help="report.json of signoff run signoff/start.toml -D block=BLOCK")
+    one.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    one.add_argument("--out", help="write here instead of blocks/BLOCK/guard.toml")
+    one.set_defaults(run=guard)
     one = commands.add_parser("report", help="start, engine and searched points side by side")
     one.add_argument("block")
     one.add_argument("--workers", type=int, default=4, help="ngspice runs at once")

@@ -238,20 +238,20 @@ def from_sensing_rail(block, nodes, vdd):
                 vbias=nodes["vbias"])
 
 
-def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3, workers=1):
+def evaluate(block, sizes, process="tt", temp=27.0, vdd=3.3, netlist=None):
+    """The engine at one condition; netlist, where given, is the table's netlist text."""
     from .oppoint import measure, netlisted
 
     devices = load(sizes, block)
-    text = netlisted(block, sizes)
+    text = netlist if netlist is not None else netlisted(block, sizes)
     # The cascode bias comes from the bias branch, outside the three rows, so the
-    # pairs see it move with temperature on the operating point's path.
-    with ThreadPoolExecutor(workers) as pool:
-        ops = list(pool.map(lambda t: measure(block, process, t, vdd, sizes=sizes, netlist=text),
-                            (temp, temp - TEMP_STEP, temp + TEMP_STEP)))
-    (measured, op_units), (below, _), (above, _) = ops
+    # pairs see it move with temperature on the operating point's path; one run
+    # solves it again a step either side, from the same seeds.
+    measured, op_units = measure(block, process, temp, vdd, sizes=sizes, netlist=text,
+                                 also=(temp - TEMP_STEP, temp + TEMP_STEP))
+    below, above = measured["vbias_at"]
     nodes = from_sensing_rail(block, measured, vdd)
-    slopes = ((above["vbias"] - below["vbias"]) / (2 * TEMP_STEP),
-              (above["vbias"] - 2 * measured["vbias"] + below["vbias"]) / TEMP_STEP ** 2)
+    slopes = ((above - below) / (2 * TEMP_STEP), (above - 2 * measured["vbias"] + below) / TEMP_STEP ** 2)
     found = device_units(block, devices)
     partials = device_partials(found, biases(nodes, vdd), measured["vbias"], vdd, process, temp,
                                vbias_slopes=slopes)
@@ -395,10 +395,17 @@ def predicted_inl(temps, second, first):
     return Prediction(tuple(temps), tuple(second), float(first), float(slope), float(bow), float(bow / abs(slope)))
 
 
-def predict(block, sizes, process="tt", vdd=3.3, workers=3, temps=PREDICT_TEMPS):
+def predict(block, sizes, process="tt", vdd=3.3, workers=3, temps=PREDICT_TEMPS, netlist=None):
     """The engine at each of three temperatures, and the INL it predicts over them."""
+    from .oppoint import netlisted
+    text = netlist if netlist is not None else netlisted(block, sizes)
     with ThreadPoolExecutor(workers) as pool:
-        found = list(pool.map(lambda t: evaluate(block, sizes, process, t, vdd), temps))
+        found = list(pool.map(lambda t: evaluate(block, sizes, process, t, vdd, netlist=text), temps))
+    return predicted_from(temps, found)
+
+
+def predicted_from(temps, found):
+    """The prediction from the engine's evaluations at temps, in the same order."""
     middle = sorted(range(len(temps)), key=lambda k: temps[k])[1]
     return predicted_inl(temps, [e.system.second[0] for e in found], found[middle].system.first[0])
 

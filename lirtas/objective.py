@@ -16,11 +16,14 @@ from .session import Session
 
 CORNERS    = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES   = (3.0, 3.6)
-INL_TT     = 0.5         # C, row inl_tt
+INL_TT     = 0.5         # C, row inl_tt; the objective's own figure is the block's guard.toml
+INL_TOOL   = 0.25        # C, row inl_tt_tool, less the guard band of each block
 INL_CORNER = 1.0         # C, row cal_error
 SHIFT      = 0.5         # C, row supply_shift
 FLOOR_NA   = 20.0        # nA, on-state current
 OUT_FLOOR  = 0.3         # V, on-state OUT
+CURRENT_UA = 3.0         # uA, supply current at tt, 27 C, 3.3 V
+CURRENT_V  = 0.1         # V of violation for each uA over CURRENT_UA
 ROOM       = 0.05        # V above VDSAT
 RESEED     = 0.3         # V, second nodeset of VO3 away from the mirror rail
 SHARE      = "startup_share"    # start-up current over I2, search_feasible
@@ -33,7 +36,8 @@ def reseeded(block):
     return name, re.compile(rf"^(\.param\b.*\b{name}=)([0-9.]+)", re.I | re.M)
 
 FIGURE = {"tempsweep": "inl_c", "supply": "shift_c"}
-SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasible": "-20 to 125 C"}
+SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasible": "-20 to 125 C",
+          "current": "27 C"}
 
 # 3 sigma threshold shifts of M1 and M3, each sign
 SHIFTS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
@@ -64,8 +68,9 @@ def shifted(block, netlist, dv1, dv3):
 class Evaluator:
     """Objective and feasibility of size points, in sessions kept per netlist and corner."""
 
-    def __init__(self, block, sigma, netlists, folder=None, workers=5, cache=None):
+    def __init__(self, block, sigma, netlists, folder=None, workers=5, cache=None, inl_tt=INL_TT):
         self.block = block
+        self.inl_tt = inl_tt                  # C, what INL at tt is scored against
         self.cache = cache
         self.sigma = sigma                    # {M1: V, M3: V} by device name
         self.netlists = netlists              # fingers (a, b) -> netlist text
@@ -126,7 +131,8 @@ class Evaluator:
         """Outcome of a point. With a finite bound (the objective to beat) the runs go
         in stages and stop once the objective cannot fall below the bound or the point
         is infeasible: tt; feasibility under the shift that last made a point
-        infeasible; the other figures; feasibility under each other shift."""
+        infeasible; the other figures; feasibility under each other shift. The
+        first stage holds the supply current at tt, 27 C, 3.3 V too."""
         fingers = (int(point["a"]), int(point["b"]))
         sizes = {name: value for name, value in point.items() if name not in ("a", "b")}
         figures = [("tempsweep", corner, (0, 0), None) for corner in CORNERS[1:]]
@@ -139,18 +145,19 @@ class Evaluator:
             # in full: the restoring search needs the whole violation
             feasibility = [[job for stage in feasibility for job in stage], []]
         results = {}
-        for stage in [[("tempsweep", "tt", (0, 0), None)], feasibility[0], figures] + feasibility[1:]:
+        first = [("tempsweep", "tt", (0, 0), None), ("current", "tt", (0, 0), None)]
+        for stage in [first, feasibility[0], figures] + feasibility[1:]:
             self.runs(fingers, sizes, stage, results)
             if math.isfinite(bound):
                 failed = [key for key, figures in results.items() if not feasible_run(key, figures)]
                 if failed:
                     self.hardest = min(failed, key=str)[2]
-                    return judge(results)
-                low = lower_bound(results)
+                    return judge(results, self.inl_tt)
+                low = lower_bound(results, self.inl_tt)
                 if low >= bound:
                     return Outcome(low, True, f"no gain: {low:.4f} or more after {len(results)} runs",
                                    runs=len(results))
-        return judge(results)
+        return judge(results, self.inl_tt)
 
     def runs(self, fingers, sizes, jobs, results):
         # one worker a session, so sessions are never shared between threads
@@ -166,7 +173,7 @@ class Evaluator:
             list(pool.map(work, by_session.values()))
 
 
-def lower_bound(results):
+def lower_bound(results, inl_tt=INL_TT):
     """The least the objective can be, from the figures found so far."""
     ratios = [0.0]
     for (bench, corner, shift, vdd), figures in results.items():
@@ -176,7 +183,7 @@ def lower_bound(results):
         if bench == "tempsweep":
             ratios.append(value[-1] / INL_CORNER)
             if corner == "tt" and shift == (0, 0):
-                ratios.append(value[-1] / INL_TT)
+                ratios.append(value[-1] / inl_tt)
         elif bench == "supply":
             ratios.append(value[-1] / SHIFT)
     return max(ratios)
@@ -194,6 +201,9 @@ def feasible_run(key, figures):
     """False for a run in the zero state, or a feasibility run short of headroom."""
     if not on(figures):
         return False
+    if key[0] == "current":
+        current = figures.get("idd_ua")
+        return bool(current) and current[-1] <= CURRENT_UA
     if key[0] != "search_feasible":
         return True
     share = figures.get(SHARE)
@@ -208,9 +218,11 @@ def need(name):
     return 0.0 if name[5:].upper() in ("M1", "VO2P") else ROOM
 
 
-def judge(results):
+def judge(results, inl_tt=INL_TT):
     """Outcome of one point from the figures of every run; an infeasible point also
-    carries its violation, the headroom missing in V summed, and 1 for each zero state."""
+    carries its violation, the headroom missing in V summed, CURRENT_V for each uA
+    of supply current over CURRENT_UA, and 1 for each zero state. A feasible one
+    carries its figures: INL at tt, the worst INL, the worst supply shift, in C."""
     inl = {}
     shifts = []
     reasons = []
@@ -236,6 +248,14 @@ def judge(results):
                     if values[-1] < need(name):
                         reasons.append(f"{name[5:].upper()} headroom {values[-1]:.3f} V at -20 C in {where}")
                         violation += need(name) - values[-1]
+        elif bench == "current":
+            current = figures.get("idd_ua")
+            if not current or not math.isfinite(current[-1]):
+                reasons.append(f"no idd_ua in {where}")
+                violation += 1.0
+            elif current[-1] > CURRENT_UA:
+                reasons.append(f"supply current {current[-1]:.3f} uA over {CURRENT_UA:g} uA in {where}")
+                violation += CURRENT_V * (current[-1] - CURRENT_UA)
         elif bench in FIGURE:
             value = figures.get(FIGURE[bench])
             if not value:
@@ -248,5 +268,13 @@ def judge(results):
     if reasons:
         more = f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""
         return Outcome(math.nan, False, reasons[0] + more, violation, runs=len(results), reasons=reasons)
-    ratios = [inl[("tt", (0, 0))] / INL_TT, max(inl.values()) / INL_CORNER, max(shifts) / SHIFT]
-    return Outcome(max(ratios), True, "", runs=len(results))
+    figures = {"inl_tt": inl[("tt", (0, 0))], "inl_worst": max(inl.values()), "shift_worst": max(shifts)}
+    return Outcome(scored(figures, inl_tt), True, "", runs=len(results), figures=figures)
+
+
+def scored(figures, inl_tt=INL_TT):
+    """The objective of a feasible point's figures: the largest of INL at tt over
+    inl_tt, the worst INL over INL_CORNER and the worst shift over SHIFT."""
+    if not inl_tt > 0:
+        raise InputError(f"INL at tt is scored against {inl_tt} C; a figure above 0 is needed")
+    return max(figures["inl_tt"] / inl_tt, figures["inl_worst"] / INL_CORNER, figures["shift_worst"] / SHIFT)

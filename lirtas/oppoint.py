@@ -91,11 +91,15 @@ def node_vector(block, role):
     return f"v({node})" if node == "out" else f"v(xdut.{node})"
 
 
-def deck(block, found, seeds=""):
+def deck(block, found, seeds="", also=()):
+    """The op deck; also: temperatures at which the same run solves the op again
+    and prints the cascode bias alone, as vbias_at_K."""
     saves = " ".join(probe(name, kind, quantity) for name, kind, *_ in found for quantity in QUANTITIES)
-    echoes = "\n".join(f"echo {name.lower()}.{quantity} = $&{probe(name, kind, quantity)}"
+    echoes = "\n".join(shown(f"{name.lower()}.{quantity}", probe(name, kind, quantity))
                        for name, kind, *_ in found for quantity in QUANTITIES)
-    nodes = "\n".join(f"echo {role} = $&{node_vector(block, role)}" for role in NODE_ROLES)
+    nodes = "\n".join(shown(role, node_vector(block, role)) for role in NODE_ROLES)
+    for k, temp in enumerate(also):
+        echoes += f"\noption temp = {temp!r}\nop\n" + shown(f"vbias_at_{k}", node_vector(block, "vbias"))
     return f"""Vdd vdd 0 {{vdd}}
 Xdut vdd 0 out {block.name}
 Cload out 0 1p
@@ -103,11 +107,17 @@ Cload out 0 1p
 .control
 save all {saves}
 op
-echo idd = $&i(vdd)
+{shown("idd", "i(vdd)")}
 {nodes}
 {echoes}
 .endc
 """
+
+
+def shown(name, vector):
+    """Lines that print one value as name = value to numdgt digits; echo of $&
+    gives six, which leaves the cascode bias's curvature in steps of 1e-5 V/C2."""
+    return f"let {name} = {vector}\nprint {name}"
 
 
 def parse(log, found):
@@ -125,11 +135,13 @@ def parse(log, found):
     return nodes, result
 
 
-def measure(block, process, temp, vdd, folder=None, sizes=None, seed=True, netlist=None):
+def measure(block, process, temp, vdd, folder=None, sizes=None, seed=True, netlist=None, also=()):
     """Operating point of the committed netlist, or of a size table netlisted afresh.
 
     The loop nodes are seeded with the stage-1 solution unless seed is false; a
-    netlist text given replaces the block's own, for cases built from it.
+    netlist text given replaces the block's own, for cases built from it. At each
+    temperature of also the same run solves again from the same seeds, and the
+    nodes carry the cascode bias there as vbias_at, in the order of also.
     """
     if sizes is None:
         # The units come from the table that the committed netlist was written from.
@@ -145,8 +157,16 @@ def measure(block, process, temp, vdd, folder=None, sizes=None, seed=True, netli
     where = f"{process}, {temp:g} C, {vdd:g} V"
 
     def run(seeds):
-        text = f"* op report\n{spice.header(process, temp)}{body}\n{deck(block, found, seeds)}.param vdd={vdd}\n.end\n"
-        return parse(spice.run(text, folder), found)
+        text = f"* op report\n{spice.header(process, temp)}{body}\n{deck(block, found, seeds, also)}.param vdd={vdd}\n.end\n"
+        log = spice.run(text, folder)
+        nodes, result = parse(log, found)
+        if also:
+            values = spice.values(log)
+            at = [values.get(f"vbias_at_{k}") for k in range(len(also))]
+            if not all(v and math.isfinite(v[-1]) for v in at):
+                raise spice.SimulationError(f"the operating point printed no cascode bias at {also} C")
+            nodes["vbias_at"] = [v[-1] for v in at]
+        return nodes, result
 
     if not seed:
         nodes, result = run("")

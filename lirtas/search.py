@@ -49,6 +49,7 @@ class Outcome:
     violation: float = 0.0      # V of headroom missing, summed, and 1 for each zero state
     runs: int = 0               # bench runs it took
     reasons: list = field(default_factory=list)     # every failure of an infeasible point
+    figures: dict = field(default_factory=dict)     # of a point measured in full
 
 
 @dataclass

@@ -2,18 +2,20 @@
 #  sizer.py    lirtas size: the search on a block's start point
 # ==============================================================================
 
+import json
 import math
 import re
 import tempfile
 import time
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, InputError
-from .objective import FLOOR_NA, OUT_FLOOR, Evaluator
+from .objective import CURRENT_UA, FLOOR_NA, INL_TOOL, INL_TT, OUT_FLOOR, Evaluator, scored
 from .oppoint import netlisted
 from .search import BUDGET, Coordinate, Outcome, search
-from .sizes import load
+from .sizes import parse
 
 # Pelgrom coefficients of the 5 V thresholds, V um; test_objective.py measures
 # them again on 100 instances of the kit's tt_mm section at 27 C.
@@ -31,12 +33,6 @@ def sigma(kind, w, l, series=1):
 # PMOS row lies more than 15 um of diffusion from its tap (LU.3), and block
 # B's NMOS row takes the same floor plan.
 MIRROR_W_MAX = 8.0       # um
-
-# Engine point: Newton steps on K21 + K22 in log W2 and log W3
-ENGINE_STEP  = 0.10      # relative, finite differences of the gradient
-ENGINE_TRIES = 6         # steps along the gradient at most
-ENGINE_TOL   = 0.05      # of |K21 + K22| at the start
-ENGINE_MOVE  = 1.0       # largest move of log W, about a factor of 2.7
 
 
 def parameter(key, device):
@@ -71,23 +67,27 @@ def table_text(block, start_text, point):
     for name, devices in ((parameter("w", m4c), (m4c, m5c)), (parameter("w", diode), (diode,))):
         if name in point:
             changes.update({(device, "w"): point[name] for device in devices})
+    if "units" in point:
+        changes[(roles.m1, "series")] = point["units"]
     for (device, key), value in changes.items():
         pattern = rf"(\[device\.{device}\]\n(?:[a-z]+ *= *.*\n)*?{key} *= *)[^\n]*"
-        value = int(value) if key == "fingers" else round(value, 3)
+        value = int(value) if key in ("fingers", "series") else round(value, 3)
         text, count = re.subn(pattern, lambda m: m.group(1) + str(value), text, count=1)
         if not count:
             raise InputError(f"the size table has no device.{device}.{key}")
     return text
 
 
-def evaluator(block, folder, workers=5, cache=None):
-    """(Evaluator, devices, start text) for the block's start point, sessions under folder."""
-    start_text = block.start.read_text()
-    devices = load(block.start, block)
+def evaluator(block, folder, workers=5, cache=None, text=None, inl_tt=INL_TT):
+    """(Evaluator, devices, table text) of a table text, the block's start table by
+    default, with its sessions under folder; INL at tt is scored against inl_tt."""
+    start_text = block.start.read_text() if text is None else text
+    devices = parse(start_text, str(block.start) if text is None else "table", block)
     roles = block.devices
     m1, m2, m3, m4 = (devices[name] for name in (roles.m1, roles.m2, roles.m3, roles.m4))
     sigmas = {m1.name: sigma(m1.type, m1.w, m1.l, m1.series), m3.name: sigma(m3.type, m3.w, m3.l)}
     written = {}
+    Path(folder).mkdir(parents=True, exist_ok=True)
 
     def netlists(fingers):
         if fingers not in written:
@@ -98,7 +98,8 @@ def evaluator(block, folder, workers=5, cache=None):
             written[fingers] = netlisted(block, path)
         return written[fingers]
 
-    return Evaluator(block, sigmas, netlists, Path(folder) / "sessions", workers, cache), devices, start_text
+    return (Evaluator(block, sigmas, netlists, Path(folder) / "sessions", workers, cache, inl_tt),
+            devices, start_text)
 
 
 def with_input(block, point, fingers):
@@ -115,88 +116,21 @@ def point_of(block, devices, **changes):
     return with_input(block, point, devices[block.mirror.input].fingers)
 
 
-def engine_sum(block, start_text, devices, folder, w2, w3, workers=1):
-    """K21 + K22 of the engine at tt, 27 C, 3.3 V with W2 and W3 put in, A/C2."""
-    from .engine import evaluate
-    path = Path(folder) / f"engine_w2_{w2:g}_w3_{w3:g}.toml"
-    widths = {parameter("w", block.devices.m2): w2, parameter("w", block.devices.m3): w3}
-    path.write_text(table_text(block, start_text, point_of(block, devices, **widths)))
-    forcing = evaluate(block, path, workers=workers).system.second_forcing
-    return forcing[0] + forcing[1]
-
-
-def on_grid(value, low=0.42, high=20.0):
-    return round(min(max(value, low), high) * 200) / 200
-
-
-def engine_point(value, w2, w3, log=print, names=("w_m2", "w_m3")):
-    """W2 and W3 at the nearest zero of value(w2, w3) in log widths: the gradient at
-    the start, then steps along it. Returns (w2, w3, [(w2, w3, value)])."""
-    seen = []
-
-    def one(a, b):
-        a, b = on_grid(a), on_grid(b)
-        found = value(a, b)
-        seen.append((a, b, found))
-        log(f"engine {len(seen):2d}  {names[0]} {a:g}  {names[1]} {b:g}  K21 + K22 {found:.4e} A/C2")
-        return found
-
-    g0 = one(w2, w3)
-    gradient = [(one(w2 * (1 + ENGINE_STEP), w3) - g0) / math.log(1 + ENGINE_STEP),
-                (one(w2, w3 * (1 + ENGINE_STEP)) - g0) / math.log(1 + ENGINE_STEP)]
-    norm = gradient[0] ** 2 + gradient[1] ** 2
-    if norm == 0:
-        return w2, w3, seen
-    # the least move that zeroes the linear model, along the gradient
-    direction = [-g0 * g / norm for g in gradient]
-    largest = max(abs(d) for d in direction)
-    if largest > ENGINE_MOVE:
-        direction = [d * ENGINE_MOVE / largest for d in direction]
-    reach = ENGINE_MOVE / max(abs(d) for d in direction)
-
-    def at(s):
-        return w2 * math.exp(s * direction[0]), w3 * math.exp(s * direction[1])
-
-    # Along the gradient: regula falsi with the Illinois halving once the zero is
-    # bracketed, since the sum need not be monotonic there; else the least |sum| seen.
-    best = (abs(g0), 0.0)
-    low, high = (0.0, g0), None
-    s = 1.0
-    for _ in range(ENGINE_TRIES):
-        g = one(*at(s))
-        best = min(best, (abs(g), s))
-        if abs(g) <= ENGINE_TOL * abs(g0):
-            break
-        if high is None:
-            if (g > 0) != (g0 > 0):
-                high = (s, g)
-            elif s >= reach or g == low[1]:
-                break              # no zero within the largest move
-            else:
-                # secant on, up to the largest move
-                low, s = (s, g), min(s - g * (s - low[0]) / (g - low[1]), reach)
-                continue
-        elif (g > 0) == (high[1] > 0):
-            high, low = (s, g), (low[0], low[1] / 2)
-        else:
-            low, high = (s, g), (high[0], high[1] / 2)
-        s = (low[0] * high[1] - high[0] * low[1]) / (high[1] - low[1])
-    a, b = at(best[1])
-    return on_grid(a), on_grid(b), seen
-
-
 @dataclass
 class Sizing:
     """What 'lirtas size' found, for the table and the log."""
     start: dict
     engine: dict
-    engine_runs: list
+    solutions: list
     records: list
     result: object
     restored: object = None
+    screens: list = field(default_factory=list)
     seconds: float = 0.0
+    solve_seconds: float = 0.0
     runs: int = 0
     retries: int = 0
+    inl_tt: float = INL_TT
     table: str = ""
     engine_table: str = ""
 
@@ -204,15 +138,26 @@ class Sizing:
     def feasible(self):
         return self.result is not None and math.isfinite(self.result.objective)
 
+    @property
+    def solve_evaluations(self):
+        return len(self.screens) + sum(solution.evaluations for solution in self.solutions)
 
-def size(block, budget=BUDGET, workers=5, log=print, cache=None, from_engine=True):
+
+def size(block, budget=BUDGET, workers=5, log=print, cache=None, from_engine=True, solve_budget=None):
     """The searched point of a block, as a Sizing; its result is None where no feasible
-    point was found. A cache serves bench runs of decks already run. Without the engine
-    point (from_engine false) the search starts from the start point itself."""
+    point was found. A cache serves bench runs of decks already run. The search starts
+    from the engine point within the budgets; without it (from_engine false), or where
+    no pair is accepted, from the start point."""
     folder = tempfile.TemporaryDirectory(prefix="lirtas-size-")
-    evaluator_, devices, start_text = evaluator(block, folder.name, workers, cache)
-    b = devices[block.mirror.input].fingers
+    inl_tt = inl_target(block)
     started = time.monotonic()
+    solutions, screens, best, text = [], [], None, block.start.read_text()
+    if from_engine:
+        best, solutions, text, screens = solve_pairs(block, text, workers, solve_budget or SOLVE_BUDGET,
+                                                     Path(folder.name) / "solve", cache, log, inl_tt)
+    solve_seconds = time.monotonic() - started
+    evaluator_, devices, start_text = evaluator(block, Path(folder.name) / "search", workers, cache, text, inl_tt)
+    b = devices[block.mirror.input].fingers
     records = []
 
     done = {}
@@ -238,22 +183,15 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None, from_engine=Tru
 
     steps = coordinates(block, devices)
     try:
-        start = {c.name: c.value for c in steps}
-        first = evaluate(start, phase="start")
-        engine, engine_runs = None, []
-        if from_engine:
-            w2, w3, engine_runs = engine_point(
-                lambda w2, w3: engine_sum(block, start_text, devices, folder.name, w2, w3, min(workers, 3)),
-                start[parameter("w", block.devices.m2)], start[parameter("w", block.devices.m3)], log,
-                (parameter("w", block.devices.m2), parameter("w", block.devices.m3)))
-            steps[0].value, steps[1].value = w2, w3
-            engine = {c.name: c.value for c in steps}
-            first = evaluate(engine, phase="engine")
-        sizing = Sizing(start, engine, engine_runs, records, None)
+        first_point = {c.name: c.value for c in steps}
+        first = evaluate(first_point, phase="engine" if best else "start")
+        sizing = Sizing(point_of(block, parse(block.start.read_text(), str(block.start), block)),
+                        first_point if best else None, solutions, records, None,
+                        screens=screens, solve_seconds=solve_seconds, inl_tt=inl_tt)
         # An infeasible first point is moved to the nearest feasible point, with the
         # headroom missing as the objective, so that the search proper starts feasible.
         if not first.feasible:
-            log(f"{'engine' if from_engine else 'start'} point infeasible ({first.reason}); restoring feasibility")
+            log(f"{'engine' if best else 'start'} point infeasible ({first.reason}); restoring feasibility")
             sizing.restored = search(violation, steps, budget=budget - len(records), target=0.0)
             for coordinate in steps:
                 coordinate.step, coordinate.direction = 0.2, 1
@@ -266,8 +204,8 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None, from_engine=Tru
     sizing.seconds = time.monotonic() - started
     sizing.runs = sum(outcome.runs for _, _, outcome, repeat in records if not repeat)
     sizing.retries = evaluator_.retries
-    if engine is not None:
-        sizing.engine_table = generated(block, table_text(block, start_text, engine), "engine.toml", "engine point")
+    if best is not None:
+        sizing.engine_table = generated(block, start_text, "engine.toml", f"engine point, pair {best.label}")
     if sizing.feasible:
         sizing.table = generated(block, table_text(block, start_text, sizing.result.point), "sizes.toml",
                                  "searched sizes")
@@ -292,21 +230,39 @@ def describe(outcome):
 
 
 def log_text(block, sizing):
-    """The search log as a short report: every evaluation, and the count of each pass."""
+    """The search log as a short report: the solve of each pair, every evaluation of
+    the search, and the count of each pass."""
     lines = [f"# search.txt: generated by 'lirtas size {block.name}'; do not edit", "",
-             "Engine point: K21 + K22 of the engine at tt, 27 C, 3.3 V", ""]
-    if sizing.engine is None:
+             f"INL at tt scored against {sizing.inl_tt:.4f} C: inl_tt_tool {INL_TOOL:g} C less the guard band "
+             f"of blocks/{block.name}/guard.toml", ""]
+    if not sizing.solutions and sizing.engine is None:
         lines[0] = f"# search.txt: generated by 'lirtas size {block.name} --no-engine'; do not edit"
-        lines[2] = "Engine point: not run; the search starts from the start point"
-    w2_name, w3_name = parameter("w", block.devices.m2), parameter("w", block.devices.m3)
-    lines += [f"  engine {k:2d}  {w2_name} {w2:g}  {w3_name} {w3:g}  K21 + K22 {value:+.4e} A/C2"
-              for k, (w2, w3, value) in enumerate(sizing.engine_runs, 1)]
+        lines += ["Engine point: not run; the search starts from the start point"]
+    else:
+        if sizing.screens:
+            lines += ["Other pairs at the start sizes: supply current at tt, 27 C and predicted INL, "
+                      "in the order solved", ""]
+            lines += [f"  pair {one.label}: {one.current_ua:.3f} uA, predicted {one.predicted:.4f} C"
+                      + (f"; {one.reason}" if one.reason else "")
+                      for one in sorted(sizing.screens, key=lambda one: one.order)] + [""]
+        else:
+            lines += ["Pairs: the start table's alone, none screened", ""]
+        lines += ["Engine point: least INL predicted at tt within the budgets, one solve a pair", ""]
+        for solution in sizing.solutions:
+            verdict = "accepted" if solution.accepted else (
+                f"dropped: {solution.message}" if not solution.success else f"dropped: {solution.reason}")
+            lines.append(f"  pair {solution.label}: predicted {solution.predicted:.4f} C, {solution.evaluations} "
+                         f"evaluations, active {', '.join(solution.active) or 'none'}; {verdict}")
+            lines.append("    " + "  ".join(f"{k} {v:g}" for k, v in solution.sizes.items()))
+        lines.append("")
+        chosen = min((s for s in sizing.solutions if s.accepted), key=lambda s: s.predicted, default=None)
+        lines.append(f"Engine point: pair {chosen.label}, predicted {chosen.predicted:.4f} C" if chosen else
+                     "Engine point: no pair accepted; the search restores feasibility from the start point")
     lines += ["", "Evaluations: number, phase, pass, coordinate, value, outcome ('*' taken, "
               "'=' measured before, not run again)", ""]
     logs = {"restore": list(sizing.restored.log) if sizing.restored else [],
             "search": list(sizing.result.log) if sizing.result else []}
     per_pass = {}
-    previous = None
     for number, (phase, point, outcome, repeat) in enumerate(sizing.records, 1):
         record = logs[phase].pop(0) if phase in logs and logs[phase] else None
         coordinate = record.coordinate if record else phase
@@ -317,29 +273,111 @@ def log_text(block, sizing):
             per_pass[pass_number] = per_pass.get(pass_number, 0) + 1
         lines.append(f"  {number:4d} {phase:8s} {pass_number:2d}  {coordinate:6s} {step:>7s} "
                      f"{'=' if repeat else mark} {describe(outcome)}")
-        previous = point
     lines += ["", "Evaluations of the search per pass (pass 0 is its start point)", ""]
     lines += [f"  pass {k:2d}  {count:4d}" for k, count in sorted(per_pass.items())]
     stopped = sizing.result.stopped if sizing.result else (sizing.restored.stopped if sizing.restored else "")
     lines += ["", f"Stopped: {stopped}",
               f"Evaluations: {sum(1 for *_, repeat in sizing.records if not repeat)} "
-              f"(engine runs {len(sizing.engine_runs)})", ""]
+              f"(engine evaluations {sizing.solve_evaluations})", ""]
     if sizing.feasible:
         lines.append("Searched point: " + "  ".join(f"{k} {v:g}" for k, v in sizing.result.point.items())
                      + f"  objective {sizing.result.objective:.4f}")
+        figures = searched_figures(sizing)
+        if figures:
+            lines.append("Figures on the schematic: " + "  ".join(f"{k} {v:.4f} C" for k, v in figures.items())
+                         + f"  objective with inl_tt over {INL_TT:g} C {scored(figures):.4f}")
     else:
         lines.append("No feasible point found.")
     return "\n".join(lines) + "\n"
+
+
+def searched_figures(sizing):
+    """INL at tt, worst INL and worst supply shift of the searched point, where measured in full."""
+    wanted = tuple(sorted(sizing.result.point.items()))
+    for _, point, outcome, _ in sizing.records:
+        if outcome.figures and tuple(sorted(point.items())) == wanted:
+            return outcome.figures
+    return {}
+
+
+# ------------------------------------------------------------------------------
+#  Guard band of INL at tt
+# ------------------------------------------------------------------------------
+
+GUARD_KEYS = ("inl_tt_extracted", "inl_tt_schematic")
+
+
+def guard_path(block):
+    return block.folder / "guard.toml"
+
+
+def inl_target(block, path=None):
+    """INL at tt that the search scores against: INL_TOOL less the guard band, the
+    extraction shift of INL at tt measured at the start point where it is positive."""
+    path = Path(path or guard_path(block))
+    if not path.is_file():
+        raise InputError(f"{path}: no such file; write it with 'lirtas guard {block.name} --report REPORT'")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: not valid TOML: {error}") from None
+    if data.get("block") != block.name:
+        raise InputError(f"{path}: 'block' is {data.get('block')!r}, not {block.name!r}")
+    for key in GUARD_KEYS:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise InputError(f"{path}: '{key}' must be a figure in C of 0 or more, not {value!r}")
+    guard = max(data["inl_tt_extracted"] - data["inl_tt_schematic"], 0.0)
+    if not guard < INL_TOOL:
+        raise InputError(f"{path}: a guard band of {guard:.4f} C leaves nothing of {INL_TOOL} C")
+    return INL_TOOL - guard
+
+
+def guard_text(block, report, workers=2):
+    """guard.toml of a block: INL at tt of its start table after extraction, from the
+    report.json of 'signoff run signoff/start.toml -D block=NAME', and on the schematic
+    from the search's own tempsweep at tt."""
+    report = Path(report)
+    if not report.is_file():
+        raise InputError(f"{report}: no such report")
+    try:
+        data = json.loads(report.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{report}: not valid JSON: {error}") from None
+    extracted = (data.get("figures") or {}).get("spec.inl_tt")
+    if isinstance(extracted, bool) or not isinstance(extracted, (int, float)) or not math.isfinite(extracted):
+        raise InputError(f"{report}: no figure 'spec.inl_tt'")
+    with tempfile.TemporaryDirectory(prefix="lirtas-guard-") as folder:
+        evaluator_, devices, _ = evaluator(block, folder, workers)
+        try:
+            point = point_of(block, devices)
+            plain = {k: v for k, v in point.items() if k not in ("a", "b")}
+            figures = evaluator_.run((int(point["a"]), int(point["b"])), plain, "tempsweep", "tt")
+        finally:
+            evaluator_.close()
+    schematic = figures.get("inl_c")
+    if not schematic or not math.isfinite(schematic[-1]):
+        raise InputError(f"the tempsweep of {block.name}'s start table at tt printed no inl_c")
+    return (f"# guard.toml: generated by 'lirtas guard {block.name}' from {report.parent.name}/report.json "
+            f"and the start table; do not edit\n"
+            f"# {'=' * 78}\n#  guard.toml    block {block.name}, extraction shift of INL at tt\n# {'=' * 78}\n\n"
+            f"# Sign-off run {data.get('name')!r} (signoff {data.get('version')}, verdict {data.get('verdict')}); "
+            f"the\n# schematic figure is the search's tempsweep at tt, 27 C, 3.3 V.\n\n"
+            f'block = "{block.name}"\n'
+            f"inl_tt_extracted = {extracted:.6f}\n"
+            f"inl_tt_schematic = {schematic[-1]:.6f}\n")
 
 
 # ------------------------------------------------------------------------------
 #  Engine point within the budgets
 # ------------------------------------------------------------------------------
 
-CURRENT_UA  = 3.0        # uA, supply current at tt, 27 C, 3.3 V
 SOLVE_SIZES = ("w", "m2"), ("w", "m3"), ("l", "m2"), ("l", "m3")
 SOLVE_BOUND = {"w": (0.42, 20.0), "l": (0.5, 20.0)}
 SHARE_FLOOR = 1e-30      # start-up share counted as this where ngspice resolves none
+PAIRS       = 8          # pairs of mirror count and M1 units at most
+PAIR_LEAST  = 90         # evaluations a pair solved at least: block A's took 64 and 89 (doc/sizing.rst, 14)
+SOLVE_BUDGET = 90        # engine evaluations of the solve in 'lirtas size' (README, section 5)
 
 # floor figures of search_feasible: the floor, and the scale of the margin (V, uA)
 FLOORS = {"out_min_v": (OUT_FLOOR, 1.0), "idd_min_na": (FLOOR_NA, 1e-3)}
@@ -356,104 +394,263 @@ def room_names(block):
     return names + [name for name in FLOORS if name in printed]
 
 
-def margins(results, names, current_ua):
-    """Least margin of each budget over the search_feasible runs, 0 or more when met:
-    rooms in V over their need, OUT over its floor in V, the floor current in uA, the
-    start-up share as a tenth of a decade under its budget, and the supply current
-    under CURRENT_UA in uA. A run in the zero state counts -1 on every budget."""
+def run_margins(job, figures, names):
+    """Margin of each budget in one search_feasible run, 0 or more when met: rooms in
+    V over their need, OUT over its floor in V, the floor current in uA, the start-up
+    share as a tenth of a decade under its budget. A run in the zero state counts -1
+    on every budget."""
     from .objective import SHARE, need, on
     from .oppoint import LEAKAGE_SHARE
+    keys = list(names) + [SHARE]
+    if not on(figures):
+        return {key: -1.0 for key in keys}
+    found = {}
+    for name in keys:
+        values = figures.get(name)
+        if not values or not math.isfinite(values[-1]):
+            raise InputError(f"search_feasible run {job} printed no {name}")
+        if name in FLOORS:
+            floor, scale = FLOORS[name]
+            found[name] = (values[-1] - floor) * scale
+        elif name == SHARE:
+            found[name] = 0.1 * math.log10(LEAKAGE_SHARE / max(values[-1], SHARE_FLOOR))
+        else:
+            found[name] = values[-1] - need(name)
+    return found
+
+
+def margins(results, names, current_ua):
+    """Least margin of each budget over the search_feasible runs (run_margins), and
+    the supply current under CURRENT_UA in uA."""
     if not results:
         raise InputError("no search_feasible run to take margins from")
     if not math.isfinite(current_ua):
         raise InputError(f"supply current at tt, 27 C is {current_ua}")
-    keys = list(names) + [SHARE]
-    found = {key: math.inf for key in keys}
-
-    def least(key, value):
-        found[key] = min(found[key], value)
-
+    found = {}
     for job, figures in results.items():
-        if not on(figures):
-            for key in keys:
-                least(key, -1.0)
-            continue
-        for name in keys:
-            values = figures.get(name)
-            if not values or not math.isfinite(values[-1]):
-                raise InputError(f"search_feasible run {job} printed no {name}")
-            if name in FLOORS:
-                floor, scale = FLOORS[name]
-                least(name, (values[-1] - floor) * scale)
-            elif name == SHARE:
-                least(name, 0.1 * math.log10(LEAKAGE_SHARE / max(values[-1], SHARE_FLOOR)))
-            else:
-                least(name, values[-1] - need(name))
+        for key, value in run_margins(job, figures, names).items():
+            found[key] = min(found.get(key, math.inf), value)
     found["supply_current"] = CURRENT_UA - current_ua
     return found
 
 
-def budget_problem(block, start_text, devices, evaluator_, folder, workers=3, budget=200, log=None):
-    """The solve of the start table's mirror ratio and M1: W2, W3, L2 and L3 in log-size
-    against the INL that the engine predicts at tt, within the search's budgets."""
-    from .engine import predict
+def working_set(per_run):
+    """The run of least margin of each budget, the runs that the solve steps on."""
+    budgets = sorted({key for margins_ in per_run.values() for key in margins_})
+    return sorted({min(per_run, key=lambda job: (per_run[job][key], str(job))) for key in budgets}, key=str)
+
+
+def pairs(block, devices, count=PAIRS):
+    """(a, M1 units) of the solve: the start table's and those around it, nearest first."""
+    a0, units0 = devices[block.devices.m4].fingers, devices[block.devices.m1].series
+    found = [(a, units) for a in range(max(1, a0 - 2), min(8, a0 + 2) + 1)
+             for units in range(max(1, units0 - 1), units0 + 2)]
+    found.sort(key=lambda pair: (abs(pair[0] - a0) + abs(pair[1] - units0), abs(pair[1] - units0), pair))
+    return found[:count]
+
+
+def pair_text(block, start_text, a, units):
+    """The start table with the pair's mirror count and M1 units put in."""
+    devices = parse(start_text, "start table", block)
+    return table_text(block, start_text, point_of(block, devices, a=a, units=units))
+
+
+def budget_problem(block, text, folder, workers=2, budget=60, cache=None, log=None, inl_tt=INL_TT):
+    """The solve of one table's mirror count and M1: W2, W3, L2 and L3 in log-size
+    against the INL that the engine predicts at tt, within the search's budgets.
+    Returns (Problem, Evaluator); the caller closes the evaluator."""
+    from concurrent.futures import ThreadPoolExecutor
+    from .engine import PREDICT_TEMPS, evaluate as engine_at, predicted_from
     from .objective import CORNERS, SHIFTS, SUPPLIES
     from .oppoint import ZeroState
+    from .session import parameter_line, parameterise, snap
     from .solve import NoPoint, Point, Problem
+    evaluator_, devices, text = evaluator(block, folder, workers, cache, text, inl_tt)
     roles = block.devices
-    b = devices[block.mirror.input].fingers
-    a = devices[roles.m4].fingers
+    fingers = (devices[roles.m4].fingers, devices[block.mirror.input].fingers)
     names = room_names(block)
     size_names = [parameter(key, getattr(roles, device)) for key, device in SOLVE_SIZES]
     start = {name: point_of(block, devices)[name] for name in size_names}
     bounds = {name: SOLVE_BOUND[name[0]] for name in size_names}
-    jobs = [("search_feasible", corner, shift, vdd) for shift in ((0, 0),) + SHIFTS
-            for vdd in SUPPLIES for corner in CORNERS]
-    count = [0]
+    every = [("search_feasible", corner, shift, vdd) for shift in ((0, 0),) + SHIFTS
+             for vdd in SUPPLIES for corner in CORNERS]
+    state = {"count": 0, "working": None}
+    label = label_of(block, text)
 
     def full(sizes):
         return point_of(block, devices, **sizes)
 
-    def evaluate(sizes):
-        point = full(sizes)
-        count[0] += 1
-        table = Path(folder) / f"solve_{count[0]}.toml"
-        table.write_text(table_text(block, start_text, point))
-        try:
-            predicted = predict(block, table, workers=workers).inl
-        except ZeroState as stop:
-            raise NoPoint(f"{sizes}: {stop}") from None
-        fingers = (a, b)
-        plain = {k: v for k, v in point.items() if k not in ("a", "b")}
+    def plain(sizes):
+        return {k: v for k, v in full(sizes).items() if k not in ("a", "b")}
+
+    # the pair's netlist once, with its sizes as parameters, as the sessions take it
+    base = Path(folder) / "pair.toml"
+    base.write_text(text)
+    body, written = parameterise(netlisted(block, base))
+
+    def netlisted_table(sizes):
+        state["count"] += 1
+        table = Path(folder) / f"solve_{state['count']}.toml"
+        table.write_text(table_text(block, text, full(sizes)))
+        values = dict(written, **{name: snap(value) for name, value in sizes.items()})
+        return table, body.replace(parameter_line(written), parameter_line(values), 1)
+
+    def feasibility(sizes, jobs):
+        """Margins of the runs in jobs and the supply current, and each run's margins."""
         results = {}
-        evaluator_.runs(fingers, plain, jobs, results)
-        current = evaluator_.run(fingers, plain, "current", "tt").get("idd_ua")
+        evaluator_.runs(fingers, plain(sizes), jobs, results)
+        current = evaluator_.run(fingers, plain(sizes), "current", "tt").get("idd_ua")
         if not current or not math.isfinite(current[-1]):
             raise InputError(f"the current bench at {sizes} printed no idd_ua")
-        found = Point(predicted, margins(results, names, current[-1]))
+        per_run = {job: run_margins(job, figures, names) for job, figures in results.items()}
+        return margins(results, names, current[-1]), per_run
+
+    def point(sizes, prediction):
+        if state["working"] is None:
+            found, per_run = feasibility(sizes, every)
+            state["working"] = working_set(per_run)
+            if log:
+                log(f"  pair {label}: working set of {len(state['working'])} runs of {len(every)}")
+        else:
+            found, _ = feasibility(sizes, state["working"])
         if log:
-            worst = min(found.margins, key=found.margins.get)
-            log(f"  {count[0]:3d}  " + "  ".join(f"{k} {v:g}" for k, v in sizes.items())
-                + f"  predicted {predicted:.4f} C  least margin {worst} {found.margins[worst]:+.4f}")
-        return found
+            worst = min(found, key=found.get)
+            log(f"  {label}  " + "  ".join(f"{k} {v:g}" for k, v in sizes.items())
+                + f"  predicted {prediction.inl:.4f} C  least margin {worst} {found[worst]:+.4f}")
+        return Point(prediction.inl, found)
+
+    def evaluate_many(many):
+        with ThreadPoolExecutor(workers) as pool:
+            tables = list(pool.map(netlisted_table, many))
+            jobs = [(k, t) for k in range(len(many)) for t in PREDICT_TEMPS]
+            try:
+                found = list(pool.map(lambda job: engine_at(block, tables[job[0]][0], "tt", job[1], 3.3,
+                                                            netlist=tables[job[0]][1]), jobs))
+            except ZeroState as stop:
+                raise NoPoint(f"{label}: {stop}") from None
+        predictions = [predicted_from(PREDICT_TEMPS, found[k * len(PREDICT_TEMPS):(k + 1) * len(PREDICT_TEMPS)])
+                       for k in range(len(many))]
+        return [point(sizes, prediction) for sizes, prediction in zip(many, predictions)]
+
+    def evaluate(sizes):
+        return evaluate_many([sizes])[0]
+
+    def confirm(sizes):
+        found, per_run = feasibility(sizes, every)
+        broken = [job for job, run in per_run.items()
+                  if job not in state["working"] and min(run.values()) < 0]
+        if broken:
+            state["working"] = sorted(set(state["working"]) | set(broken), key=str)
+            if log:
+                log(f"  pair {label}: {len(broken)} runs out of the working set broke a budget; "
+                    f"{len(state['working'])} runs now")
+        return not broken
 
     def feasible(sizes):
         outcome = evaluator_.outcome(full(sizes))
         return outcome.feasible, outcome.reason
 
-    return Problem(f"{a}:{b}, M1 x{devices[roles.m1].series}", start, bounds, evaluate, feasible, budget)
+    problem = Problem(label, start, bounds, evaluate, feasible, budget, evaluate_many, confirm)
+    return problem, evaluator_
 
 
-def solve_engine_point(block, workers=3, budget=200, log=print, cache=None):
-    """The engine point within the budgets for the start table's pair: (best, solutions, seconds)."""
-    from .solve import engine_point as solved
-    folder = tempfile.TemporaryDirectory(prefix="lirtas-solve-")
-    evaluator_, devices, start_text = evaluator(block, folder.name, workers, cache)
-    started = time.monotonic()
+@dataclass
+class Screen:
+    """A pair at the start table's sizes: supply current at tt, 27 C and predicted INL."""
+    pair: tuple
+    current_ua: float
+    predicted: float
+    reason: str = ""
+
+    @property
+    def label(self):
+        return f"{self.pair[0]}:{self.pair[2]}, M1 x{self.pair[1]}"
+
+    @property
+    def order(self):
+        """Current over CURRENT_UA first, then predicted INL; a pair with no on state last."""
+        if not (math.isfinite(self.current_ua) and math.isfinite(self.predicted)):
+            return (math.inf, math.inf)
+        return (max(0.0, self.current_ua - CURRENT_UA), self.predicted)
+
+
+def screen(block, text, pair, folder, workers=2, cache=None):
+    """The pair's table at its start sizes: one engine prediction and one current bench."""
+    from .engine import predict
+    from .oppoint import ZeroState
+    evaluator_, devices, text = evaluator(block, folder, 1, cache, text)
+    point = point_of(block, devices)
+    fingers = (int(point["a"]), int(point["b"]))
+    table = Path(folder) / "screen.toml"
+    table.write_text(text)
     try:
-        problem = budget_problem(block, start_text, devices, evaluator_, folder.name, workers, budget, log)
-        best, solutions = solved([problem], log)
+        current = evaluator_.run(fingers, {k: v for k, v in point.items() if k not in ("a", "b")},
+                                 "current", "tt").get("idd_ua")
+        if not current or not math.isfinite(current[-1]):
+            return Screen(pair, math.nan, math.nan, "no on state in the current bench")
+        predicted = predict(block, table, workers=workers).inl
+    except ZeroState as stop:
+        return Screen(pair, current[-1], math.nan, f"no on state: {stop}")
     finally:
         evaluator_.close()
-        folder.cleanup()
-    return best, solutions, time.monotonic() - started
+    return Screen(pair, current[-1], predicted)
+
+
+def solve_pairs(block, start_text, workers=2, budget=SOLVE_BUDGET, folder=None, cache=None, log=print,
+                inl_tt=INL_TT):
+    """The engine point within the budgets over the pairs: (best Solution or None,
+    every Solution, table text of the best, or start_text where none is accepted,
+    the screen of every pair). The start table's pair is solved first; where the
+    budget gives more than one pair PAIR_LEAST evaluations, every other pair is
+    screened at the start sizes, one evaluation each, and the first in screen order
+    are solved too. The budget left after the screens is shared equally."""
+    from .solve import engine_point as solved
+    spare = None if folder else tempfile.TemporaryDirectory(prefix="lirtas-solve-")
+    folder = Path(folder or spare.name)
+    devices = parse(start_text, "start table", block)
+    b = devices[block.mirror.input].fingers
+    around = pairs(block, devices)
+    texts = {}
+    for a, units in around:
+        texts[(a, units)] = pair_text(block, start_text, a, units)
+    screens = []
+    try:
+        left, count = budget, max(1, budget // PAIR_LEAST)
+        if count > 1:
+            for a, units in around[1:]:
+                found = screen(block, texts[(a, units)], (a, units, b), folder / f"screen_a{a}_m{units}",
+                               workers, cache)
+                screens.append(found)
+                log(f"screen {found.label}: supply current {found.current_ua:.3f} uA, predicted "
+                    f"{found.predicted:.4f} C" + (f"; {found.reason}" if found.reason else ""))
+            left = budget - len(screens)
+            count = max(1, left // PAIR_LEAST)
+        chosen = [around[0]] + [one.pair[:2] for one in sorted(screens, key=lambda one: one.order)][:count - 1]
+        each = left // len(chosen)
+
+        def problems():
+            # one pair's sessions at a time
+            for a, units in chosen:
+                problem, evaluator_ = budget_problem(block, texts[(a, units)], folder / f"a{a}_m{units}", workers,
+                                                     each, cache, log, inl_tt)
+                try:
+                    yield problem
+                finally:
+                    evaluator_.close()
+
+        best, solutions = solved(problems(), log)
+    finally:
+        if spare:
+            spare.cleanup()
+    if best is None:
+        return None, solutions, start_text, screens
+    text = next(texts[pair] for pair in chosen if label_of(block, texts[pair]) == best.label)
+    devices = parse(text, "pair table", block)
+    return best, solutions, table_text(block, text, point_of(block, devices, **best.sizes)), screens
+
+
+def label_of(block, text):
+    """a:b, M1 xN of a table, as the solve names its pair."""
+    devices = parse(text, "table", block)
+    roles = block.devices
+    return f"{devices[roles.m4].fingers}:{devices[block.mirror.input].fingers}, M1 x{devices[roles.m1].series}"

@@ -16,8 +16,9 @@ REL_STEP   = 0.01        # relative, least step of a difference
 MAX_ITER   = 30          # SLSQP iterations a box
 BOX        = math.log(1.5)  # largest move of a log-size in one box
 BOXES      = 8           # boxes a pair
-TOLERANCE  = 1e-3        # C, SLSQP's stopping tolerance on the predicted INL
-ACTIVE     = 0.01        # V or uA of margin under which a budget counts as active
+TOLERANCE  = 0.01        # C, SLSQP's stopping tolerance: neighbouring grid points differ by up to 0.02 C
+INSIDE     = TOLERANCE   # margin that SLSQP holds, so a violation within its tolerance still meets the budget
+ACTIVE     = 0.02        # V or uA of margin under which a budget counts as active: twice INSIDE
 
 
 class Budget(Exception):
@@ -38,13 +39,19 @@ class Point:
 @dataclass
 class Problem:
     """One pair of the solve. evaluate(sizes) -> Point, on snapped sizes in um;
-    feasible(sizes) -> (bool, reason), the search's own test of the snapped result."""
+    feasible(sizes) -> (bool, reason), the search's own test of the snapped result.
+    evaluate_many(list of sizes) -> list of Point runs the points of a gradient at
+    once where given. confirm(sizes) -> bool, where given, checks a result of a
+    box on every run of the budgets; false when a run left out of the working set
+    broke a budget and was taken into it, which makes the points seen stale."""
     label: str
     start: dict
     bounds: dict
     evaluate: object
     feasible: object
     budget: int = 200        # evaluations, a count
+    evaluate_many: object = None
+    confirm: object = None
 
 
 @dataclass
@@ -75,22 +82,49 @@ class Counted:
         self.problem = problem
         self.names = list(problem.start)
         self.seen = {}
+        self.count = 0           # evaluations run, a confirmation counted as one
 
     def sizes(self, x):
         return snapped({name: math.exp(value) for name, value in zip(self.names, x)})
 
+    def key(self, sizes):
+        return tuple(sizes[name] for name in self.names)
+
+    def spend(self, count):
+        if self.count + count > self.problem.budget:
+            raise Budget(f"{self.problem.budget} evaluations")
+        self.count += count
+
+    def checked(self, sizes, point):
+        if not isinstance(point, Point) or not math.isfinite(point.predicted) or not point.margins \
+                or not all(math.isfinite(v) for v in point.margins.values()):
+            raise InputError(f"{self.problem.label}: evaluation at {sizes} gave no finite prediction "
+                             f"and margins: {point}")
+        self.seen[self.key(sizes)] = point
+        return point
+
     def at(self, sizes):
-        key = tuple(sizes[name] for name in self.names)
+        key = self.key(sizes)
         if key not in self.seen:
-            if len(self.seen) >= self.problem.budget:
-                raise Budget(f"{self.problem.budget} evaluations")
-            point = self.problem.evaluate(dict(sizes))
-            if not isinstance(point, Point) or not math.isfinite(point.predicted) or not point.margins \
-                    or not all(math.isfinite(v) for v in point.margins.values()):
-                raise InputError(f"{self.problem.label}: evaluation at {sizes} gave no finite prediction "
-                                 f"and margins: {point}")
-            self.seen[key] = point
+            self.spend(1)
+            self.checked(sizes, self.problem.evaluate(dict(sizes)))
         return self.seen[key]
+
+    def all_at(self, points):
+        """Every point not seen yet, at once where the problem runs several."""
+        missing = []
+        for sizes in points:
+            if self.key(sizes) not in self.seen and self.key(sizes) not in map(self.key, missing):
+                missing.append(sizes)
+        if len(missing) > 1 and self.problem.evaluate_many:
+            self.spend(len(missing))
+            found = self.problem.evaluate_many([dict(sizes) for sizes in missing])
+            if len(found) != len(missing):
+                raise InputError(f"{self.problem.label}: {len(found)} evaluations returned for {len(missing)} points")
+            for sizes, point in zip(missing, found):
+                self.checked(sizes, point)
+        for sizes in missing:
+            self.at(sizes)
 
     def best(self):
         """Sizes of the least prediction seen with every margin at 0 or more, or None."""
@@ -118,7 +152,9 @@ class Counted:
     def gradient(self, x, pick):
         """Central differences in log-size of pick(point), a number or an array."""
         rows = []
-        for (down, up), name in zip(self.steps(x), self.names):
+        steps = self.steps(x)
+        self.all_at([sizes for pair in steps for sizes in pair])
+        for (down, up), name in zip(steps, self.names):
             span = math.log(up[name]) - math.log(down[name])
             rows.append((np.asarray(pick(self.at(up)), float) - np.asarray(pick(self.at(down)), float)) / span)
         return np.array(rows).T
@@ -145,7 +181,7 @@ def solve(problem):
             budgets = sorted(point.margins)
         if sorted(point.margins) != budgets:
             raise InputError(f"{problem.label}: the budgets changed between evaluations")
-        return np.array([point.margins[name] for name in budgets])
+        return np.array([point.margins[name] - INSIDE for name in budgets])
 
     x0 = np.array([math.log(problem.start[name]) for name in names])
     bounds = [(math.log(problem.bounds[name][0]), math.log(problem.bounds[name][1])) for name in names]
@@ -168,6 +204,15 @@ def solve(problem):
             x = found.x
             success = bool(found.success) and not edge
             message = f"{found.message} (status {found.status}) in box {box_number}" + (" at its edge" if edge else "")
+            if success and problem.confirm:
+                counted.spend(1)
+                if not problem.confirm(counted.sizes(x)):
+                    # SLSQP starts again from here on the wider working set
+                    counted.seen.clear()
+                    budgets = None
+                    margins(x)
+                    success = False
+                    message += "; a run out of the working set broke a budget there"
             if success:
                 break
     except Budget as stop:
@@ -183,7 +228,7 @@ def solve(problem):
     except (Budget, NoPoint):
         point = None
     solution = Solution(problem.label, sizes, point.predicted if point else math.nan, success, message,
-                        evaluations=len(counted.seen))
+                        evaluations=counted.count)
     if point:
         solution.active = sorted(name for name, value in point.margins.items() if value < ACTIVE)
     if success:

@@ -113,6 +113,23 @@ def test_island_of_block_b_keeps_the_well_gap():
 
 
 @pytest.mark.parametrize("name", ROWS)
+@pytest.mark.parametrize("upper, lower", [(2.865, 2.11), (2.11, 2.865)])
+def test_left_pads_of_both_diodes_lie_on_the_out_column(tmp_path, name, upper, lower):
+    # block B's M2P of 2.865 um over M3P of 2.11 um left the OUT via 0.105 um off M3P's strip (met1.2)
+    block = resolve(name)
+    text = block.table.read_text()
+    for device, length in ((block.devices.m2, upper), (block.devices.m3, lower)):
+        text, count = re.subn(rf"(\[device\.{device}\]\n(?:[a-z]+ *= *.*\n)*?l *= *)[^\n]*",
+                              rf"\g<1>{length}", text, count=1)
+        assert count == 1
+    table = tmp_path / "sizes.toml"
+    table.write_text(text)
+    drawn = plan(name, table)
+    assert placed(drawn, block.devices.m3).pad("left")[0] == pytest.approx(drawn.x_out, abs=1e-9)
+    assert placed(drawn, block.devices.m2).pad("left")[0] == pytest.approx(drawn.x_out, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ROWS)
 def test_stack_lengths_must_agree(tmp_path, name):
     block = resolve(name)
     text = block.table.read_text()

@@ -45,9 +45,10 @@ def test_width_off_the_10_nm_grid_is_clean_in_drc(tmp_path, width):
 def test_drawn_width_equals_the_table(tmp_path, listed_miss):
     """The generator centres a device, so a width off the 10 nm grid comes out
     5 nm wider; the searched M2 of the size table is off that grid."""
-    width = load(ROOT / "blocks/tsense_n/sizes.toml", resolve("tsense_n"))["M2"].w
+    m2 = load(ROOT / "blocks/tsense_n/sizes.toml", resolve("tsense_n"))["M2"]
+    width = m2.w
     draw(tmp_path, width)
-    cell = (tmp_path / f"{Unit('nfet', width, 2.5).cell}.mag").read_text()
+    cell = (tmp_path / f"{Unit('nfet', width, m2.l).cell}.mag").read_text()
     assert "magscale 1 2" in cell
     rect = re.search(r"<< mvnmos >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)", cell)
     drawn = (int(rect[4]) - int(rect[2])) * 0.005

@@ -9,7 +9,7 @@ import pytest
 
 from lirtas import ROOT
 from lirtas import InputError
-from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, shifted
+from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, scored, shifted
 from lirtas.sizer import AVT, sigma, table_text
 from lirtas.sizes import load
 from lirtas.topology import resolve
@@ -28,6 +28,7 @@ def healthy(inl_tt=0.4, inl=0.6, shift=0.2):
         for vdd in SUPPLIES:
             results[("search_feasible", corner, (0, 0), vdd)] = {"idd_min_na": [300.0], "out_min_v": [0.7],
                                                                   "startup_share": [1e-20], **room}
+    results[("current", "tt", (0, 0), None)] = {"on_state": [1], "idd_ua": [2.5]}
     for sign in SHIFTS:
         results[("tempsweep", "tt", sign, None)] = {"on_state": [1], "inl_c": [inl]}
         for vdd in SUPPLIES:
@@ -45,6 +46,48 @@ def test_objective_is_the_largest_ratio_to_its_row():
     assert judge(healthy(inl_tt=0.4, inl=0.6, shift=0.2)).objective == pytest.approx(0.8)
     assert judge(healthy(inl_tt=0.2, inl=0.9, shift=0.2)).objective == pytest.approx(0.9)
     assert judge(healthy(inl_tt=0.2, inl=0.3, shift=0.45)).objective == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("current, feasible", [(2.999, True), (3.001, False)])
+def test_supply_current_edge(current, feasible):
+    results = healthy()
+    results[("current", "tt", (0, 0), None)]["idd_ua"] = [current]
+    outcome = judge(results)
+    assert outcome.feasible is feasible
+    if not feasible:
+        assert "supply current 3.001 uA over 3 uA" in outcome.reason
+        assert outcome.violation == pytest.approx(0.1 * 0.001)
+
+
+def test_missing_supply_current_is_infeasible():
+    results = healthy()
+    del results[("current", "tt", (0, 0), None)]["idd_ua"]
+    outcome = judge(results)
+    assert not outcome.feasible and "no idd_ua" in outcome.reason
+
+
+def test_inl_at_tt_is_scored_against_the_target_given():
+    # 0.2 C against 0.2082 C is 0.961; against the 0.5 C of the row, 0.4
+    outcome = judge(healthy(inl_tt=0.2, inl=0.3, shift=0.1), 0.2082)
+    assert outcome.objective == pytest.approx(0.2 / 0.2082)
+    assert outcome.figures == {"inl_tt": 0.2, "inl_worst": 0.3, "shift_worst": 0.1}
+    assert scored(outcome.figures) == pytest.approx(0.4)
+    assert lower_bound(healthy(inl_tt=0.2, inl=0.3, shift=0.1), 0.2082) == pytest.approx(0.2 / 0.2082)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_score_takes_the_greater_ratio_in_either_order(order):
+    pair = [("inl_tt", 0.1), ("inl_worst", 0.9)]
+    figures = dict([pair[k] for k in order], shift_worst=0.1)
+    assert scored(figures, 0.2) == pytest.approx(0.9)
+    figures["inl_tt"] = 0.2
+    assert scored(figures, 0.2) == pytest.approx(1.0)
+
+
+def test_score_against_no_target_fails():
+    from lirtas import InputError
+    with pytest.raises(InputError, match="scored against 0"):
+        scored({"inl_tt": 0.1, "inl_worst": 0.1, "shift_worst": 0.1}, 0)
 
 
 @pytest.mark.parametrize("first, second", [(0.7, 0.95), (0.95, 0.7)])
@@ -232,8 +275,8 @@ def test_hardest_shift_runs_before_the_other_figures():
     canned.hardest = (1, 1)
     outcome = canned.outcome(POINT, bound=1.0)
     assert not outcome.feasible
-    assert canned.asked[0] == ("tempsweep", "tt", (0, 0), None)
-    assert len(canned.asked) == 1 + len(CORNERS) * len(SUPPLIES)
+    assert canned.asked[:2] == [("tempsweep", "tt", (0, 0), None), ("current", "tt", (0, 0), None)]
+    assert len(canned.asked) == 2 + len(CORNERS) * len(SUPPLIES)
 
 
 def test_unbounded_evaluation_runs_every_feasibility_run():

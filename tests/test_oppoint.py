@@ -291,13 +291,15 @@ def test_bench_seeds_need_the_deck(monkeypatch, tmp_path):
 
 def test_block_b_branches_by_hand():
     """I2 = 4 I1 through the 4:1 mirror, the bias copy I1/4 through four times the units
-    of M1P, and the supply current the sum of the branches."""
+    of M1P, and the supply current the sum of the branches and of the drain-to-bulk
+    currents, 0.88 nA of M3P's impact ionisation at the sized point."""
     nodes, result = measure(BLOCK_B, "tt", 27, 3.3)
     current = branches(BLOCK_B, nodes, result)
     assert current["i2"] / current["i1"] == pytest.approx(4.0, rel=0.01)
     assert current["bias"] / current["i1"] == pytest.approx(0.25, rel=0.02)
     total = current["i1"] + current["i2"] + current["bias"] + current["startup"] + current["injector"]
-    assert total == pytest.approx(current["total"], rel=1e-3)
+    total += sum(abs(unit.isub) for unit in result)
+    assert total == pytest.approx(current["total"], rel=1e-4)
 
 
 def test_block_a_bulk_current_at_ff_hot():
@@ -307,3 +309,31 @@ def test_block_a_bulk_current_at_ff_hot():
     check, value, _, passed = next(row for row in judge(BLOCK, nodes, result, 3.6, FF_HOT)
                                    if row[0].startswith("bulk current"))
     assert passed, f"{check} {value:.3g}"
+
+
+# ------------------------------------------------------------------------------
+#  Cascode bias a step either side, in the same run
+# ------------------------------------------------------------------------------
+
+def test_bias_either_side_equals_the_ops_run_apart():
+    from lirtas.oppoint import measure
+    block = resolve("tsense_n")
+    nodes, _ = measure(block, "tt", 40.0, 3.3, also=(39.0, 41.0))
+    apart = [measure(block, "tt", temp, 3.3)[0]["vbias"] for temp in (39.0, 41.0)]
+    # within the op's convergence, tens of nV on block A
+    assert nodes["vbias_at"] == pytest.approx(apart, abs=1e-7)
+    assert nodes["vbias_at"][0] != nodes["vbias_at"][1]
+
+
+def test_op_without_the_bias_at_a_second_temperature_fails(monkeypatch):
+    from lirtas import spice
+    from lirtas.oppoint import measure
+    real = spice.run
+
+    def cut(text, folder=None, minutes=10):
+        return "\n".join(line for line in real(text, folder, minutes).split("\n")
+                         if not line.startswith("vbias_at_1"))
+
+    monkeypatch.setattr(spice, "run", cut)
+    with pytest.raises(spice.SimulationError, match="no cascode bias at"):
+        measure(resolve("tsense_n"), "tt", 40.0, 3.3, also=(39.0, 41.0))

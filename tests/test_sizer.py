@@ -1,53 +1,10 @@
 # ==============================================================================
-#  test_sizer.py    engine point on synthetic forcing sums
+#  test_sizer.py    search flow, guard band, pairs and margins of the solve
 # ==============================================================================
 
 import math
 
 import pytest
-
-from lirtas.sizer import ENGINE_MOVE, engine_point, on_grid
-
-
-def linear(c2, c3, offset):
-    """A sum linear in log W2 and log W3, zero on one line."""
-    return lambda w2, w3: offset + c2 * math.log(w2) + c3 * math.log(w3)
-
-
-def test_linear_sum_lands_on_its_nearest_zero():
-    value = linear(2e-11, -1e-11, -1.5e-11)
-    w2, w3, seen = engine_point(value, 1.0, 1.0, log=lambda line: None)
-    # nearest zero in log widths: 0.6 and -0.3
-    assert math.log(w2) == pytest.approx(0.6, abs=0.01)
-    assert math.log(w3) == pytest.approx(-0.3, abs=0.01)
-    assert abs(value(w2, w3)) < 0.05 * 1.5e-11
-    assert len(seen) <= 7
-
-
-@pytest.mark.parametrize("sign", [+1, -1])
-def test_sign_of_the_sum_sets_the_direction(sign):
-    w2, w3, _ = engine_point(linear(1e-11, 0.0, sign * 2e-12), 1.0, 1.0, log=lambda line: None)
-    assert (w2 < 1.0) == (sign > 0)
-    assert w3 == 1.0
-
-
-def test_move_is_bounded():
-    w2, w3, _ = engine_point(linear(1e-11, 0.0, -1e-10), 1.0, 1.0, log=lambda line: None)
-    assert math.log(w2) == pytest.approx(ENGINE_MOVE, abs=0.01)
-
-
-def test_curved_sum_is_refined_along_the_gradient():
-    # zero at w2 = 1.5 along w2 alone, curved in log w2
-    value = lambda w2, w3: (math.log(w2) - math.log(1.5)) * (1 + 3 * math.log(w2) ** 2) * 1e-11
-    w2, w3, seen = engine_point(value, 1.0, 1.0, log=lambda line: None)
-    assert w2 == pytest.approx(1.5, abs=0.02)
-    assert len(seen) > 4
-
-
-def test_widths_stay_on_the_grid():
-    assert on_grid(1.0012) == 1.0
-    assert on_grid(0.1) == 0.42
-    assert on_grid(33.0) == 20.0
 
 
 # ------------------------------------------------------------------------------
@@ -73,18 +30,8 @@ def test_table_without_its_banner_fails():
         generated(resolve("tsense_n"), 'block = "tsense_n"\n', "sizes.toml", "searched sizes")
 
 
-def test_sum_that_dips_before_its_zero_is_bracketed():
-    # along falling w2 the sum first dips, then crosses zero at log w2 = -0.239, as on block A
-    def value(w2, w3):
-        x = math.log(w2)
-        return (-1.0 - 2.0 * x if x >= 0 else -1.0 + 3.0 * x + 30.0 * x * x) * 1e-11
-    w2, w3, seen = engine_point(value, 1.0, 1.0, log=lambda line: None)
-    assert math.log(w2) == pytest.approx(-0.239, abs=0.03)
-    assert abs(value(w2, w3)) < 0.2e-11
-
-
 # ------------------------------------------------------------------------------
-#  Search without the engine point
+#  Search from the start point or the engine point
 # ------------------------------------------------------------------------------
 
 class Bowl:
@@ -105,18 +52,19 @@ class Bowl:
 @pytest.fixture
 def bowl(monkeypatch):
     import lirtas.sizer as sizer
-    from lirtas.sizes import load
+    from lirtas.sizes import parse
     from lirtas.topology import resolve
     block = resolve("tsense_n")
 
-    def fake(block, folder, workers=5, cache=None):
-        return Bowl(), load(block.start, block), block.start.read_text()
+    def fake(block, folder, workers=5, cache=None, text=None, inl_tt=0.5):
+        text = text or block.start.read_text()
+        return Bowl(), parse(text, "table", block), text
 
-    def no_engine(*args, **kwargs):
+    def no_solve(*args, **kwargs):
         raise AssertionError("the engine point was sought")
 
     monkeypatch.setattr(sizer, "evaluator", fake)
-    monkeypatch.setattr(sizer, "engine_point", no_engine)
+    monkeypatch.setattr(sizer, "solve_pairs", no_solve)
     return block
 
 
@@ -126,7 +74,7 @@ def test_search_without_engine_starts_from_the_start_point(bowl):
     phases = [phase for phase, *_ in sizing.records]
     assert phases[0] == "start" and "engine" not in phases
     assert sizing.records[0][1]["w_m2"] == 1.0
-    assert sizing.engine is None and sizing.engine_runs == [] and sizing.engine_table == ""
+    assert sizing.engine is None and sizing.solutions == [] and sizing.engine_table == ""
     # infeasible at 1.0 um: restored, then searched towards the bowl's floor at 2 um
     assert "restore" in phases and sizing.feasible
     assert sizing.result.point["w_m2"] == pytest.approx(2.0, rel=0.1)
@@ -139,6 +87,173 @@ def test_search_with_engine_asks_for_the_engine_point(bowl):
     from lirtas.sizer import size
     with pytest.raises(AssertionError, match="engine point was sought"):
         size(bowl, budget=60, log=lambda line: None)
+
+
+def solution(label, predicted, accepted, sizes=None):
+    from lirtas.solve import Solution
+    return Solution(label, sizes or {"w_m2": 1.0}, predicted, accepted, "converged" if accepted else "stopped",
+                    feasible=accepted, evaluations=9)
+
+
+def test_no_pair_accepted_restores_from_the_start_point_and_says_so(bowl, monkeypatch):
+    import lirtas.sizer as sizer
+    dropped = [solution("8:2, M1 x4", 0.2, False)]
+    monkeypatch.setattr(sizer, "solve_pairs", lambda block, text, *a, **k: (None, dropped, text, []))
+    sizing = sizer.size(bowl, budget=60, log=lambda line: None)
+    phases = [phase for phase, *_ in sizing.records]
+    assert phases[0] == "start" and "restore" in phases and sizing.engine is None
+    text = sizer.log_text(bowl, sizing)
+    assert "Engine point: no pair accepted; the search restores feasibility from the start point" in text
+    assert "pair 8:2, M1 x4: predicted 0.2000 C, 9 evaluations" in text
+
+
+def test_accepted_engine_point_starts_the_search_on_its_pair(bowl, monkeypatch):
+    import lirtas.sizer as sizer
+    best = solution("7:2, M1 x5", 0.1, True, {"w_m2": 2.5})
+
+    def solved(block, text, *a, **k):
+        text = sizer.pair_text(block, text, 7, 5)
+        devices = sizer.parse(text, "pair", block)
+        return best, [solution("8:2, M1 x4", 0.3, True), best], sizer.table_text(
+            block, text, sizer.point_of(block, devices, w_m2=2.5)), []
+
+    monkeypatch.setattr(sizer, "solve_pairs", solved)
+    sizing = sizer.size(bowl, budget=60, log=lambda line: None)
+    assert sizing.records[0][0] == "engine" and sizing.records[0][1]["w_m2"] == 2.5
+    assert sizing.records[0][1]["a"] == 7
+    assert "series = 5" in sizing.engine_table and "series = 5" in sizing.table
+    text = sizer.log_text(bowl, sizing)
+    assert "Engine point: pair 7:2, M1 x5, predicted 0.1000 C" in text
+    assert "Pairs: the start table's alone, none screened" in text
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_screened_pairs_are_listed_current_first_then_prediction(bowl, monkeypatch, order):
+    import lirtas.sizer as sizer
+    screens = [sizer.Screen((8, 5, 2), 2.7, 0.12), sizer.Screen((7, 4, 2), 3.3, 0.10),
+               sizer.Screen((6, 4, 2), 2.5, 0.24)]
+    monkeypatch.setattr(sizer, "solve_pairs", lambda block, text, *a, **k: (
+        None, [solution("8:2, M1 x4", 0.3, False)], text, [screens[k] for k in order]))
+    text = sizer.log_text(bowl, sizer.size(bowl, budget=60, log=lambda line: None))
+    listed = [line.split(": ")[0].strip() for line in text.split("\n") if line.startswith("  pair ") and " uA," in line]
+    # within the 3.0 uA first, by predicted INL; 7:2 is 0.3 uA over
+    assert listed == ["pair 8:2, M1 x5", "pair 6:2, M1 x4", "pair 7:2, M1 x4"]
+    assert "Pairs: the start table's alone" not in text
+
+
+def test_screen_without_an_on_state_comes_last():
+    import math
+    from lirtas.sizer import Screen
+    off = Screen((6, 3, 2), math.nan, math.nan, "no on state in the current bench")
+    assert sorted([off, Screen((8, 4, 2), 9.0, 16.8)], key=lambda one: one.order)[-1] is off
+
+
+# ------------------------------------------------------------------------------
+#  Guard band of INL at tt
+# ------------------------------------------------------------------------------
+
+def guard(tmp_path, **values):
+    fields = {"block": '"tsense_n"', "inl_tt_extracted": "0.335", "inl_tt_schematic": "0.294"}
+    fields.update(values)
+    path = tmp_path / "guard.toml"
+    path.write_text("".join(f"{k} = {v}\n" for k, v in fields.items() if v is not None))
+    return path
+
+
+@pytest.mark.parametrize("extracted, schematic, target", [(0.335, 0.294, 0.209), (0.244, 0.252, 0.25),
+                                                          (0.5, 0.2501, 0.0001)])
+def test_target_is_the_row_less_a_positive_shift(tmp_path, extracted, schematic, target):
+    from lirtas.sizer import inl_target
+    from lirtas.topology import resolve
+    path = guard(tmp_path, inl_tt_extracted=str(extracted), inl_tt_schematic=str(schematic))
+    assert inl_target(resolve("tsense_n"), path) == pytest.approx(target, abs=1e-9)
+
+
+def test_guard_band_of_the_whole_row_fails(tmp_path):
+    from lirtas import InputError
+    from lirtas.sizer import inl_target
+    from lirtas.topology import resolve
+    with pytest.raises(InputError, match="leaves nothing"):
+        inl_target(resolve("tsense_n"), guard(tmp_path, inl_tt_extracted="0.5", inl_tt_schematic="0.25"))
+
+
+@pytest.mark.parametrize("change, field", [({"inl_tt_schematic": None}, "inl_tt_schematic"),
+                                           ({"inl_tt_extracted": '"x"'}, "inl_tt_extracted"),
+                                           ({"inl_tt_extracted": "-0.1"}, "inl_tt_extracted"),
+                                           ({"block": '"tsense_p"'}, "block")])
+def test_guard_without_a_good_field_fails_and_names_it(tmp_path, change, field):
+    from lirtas import InputError
+    from lirtas.sizer import inl_target
+    from lirtas.topology import resolve
+    with pytest.raises(InputError, match=f"'{field}'"):
+        inl_target(resolve("tsense_n"), guard(tmp_path, **change))
+
+
+def test_missing_or_garbled_guard_fails(tmp_path):
+    from lirtas import InputError
+    from lirtas.sizer import inl_target
+    from lirtas.topology import resolve
+    with pytest.raises(InputError, match="no such file"):
+        inl_target(resolve("tsense_n"), tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("block = \n")
+    with pytest.raises(InputError, match="not valid TOML"):
+        inl_target(resolve("tsense_n"), tmp_path / "bad.toml")
+
+
+def test_committed_guards_give_the_targets_of_both_blocks():
+    # shifts of 0.0418 C for block A and -0.0078 C for block B (doc/sizing.rst, section 14)
+    from lirtas.sizer import inl_target
+    from lirtas.topology import resolve
+    assert inl_target(resolve("tsense_n")) == pytest.approx(0.25 - (0.335402 - 0.293624))
+    assert inl_target(resolve("tsense_p")) == 0.25
+
+
+def test_guard_from_a_report_without_the_figure_fails(tmp_path):
+    from lirtas import InputError
+    from lirtas.sizer import guard_text
+    from lirtas.topology import resolve
+    (tmp_path / "report.json").write_text('{"figures": {"spec.cal_error": 0.5}}')
+    with pytest.raises(InputError, match="spec.inl_tt"):
+        guard_text(resolve("tsense_n"), tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('{"figures": ')
+    with pytest.raises(InputError, match="not valid JSON"):
+        guard_text(resolve("tsense_n"), tmp_path / "report.json")
+    with pytest.raises(InputError, match="no such report"):
+        guard_text(resolve("tsense_n"), tmp_path / "none.json")
+
+
+# ------------------------------------------------------------------------------
+#  Pairs of the solve
+# ------------------------------------------------------------------------------
+
+def test_pairs_of_block_a_stay_in_the_mirror_and_come_nearest_first():
+    from lirtas.sizer import pairs
+    from lirtas.sizes import load
+    from lirtas.topology import resolve
+    block = resolve("tsense_n")
+    found = pairs(block, load(block.start, block))
+    assert found[0] == (8, 4) and len(found) == 8
+    assert all(1 <= a <= 8 for a, _ in found) and (9, 4) not in found
+    assert found[1:4] == [(7, 4), (8, 3), (8, 5)]
+    assert pairs(block, load(block.start, block), 1) == [(8, 4)]
+
+
+def test_pair_text_puts_in_the_mirror_count_and_m1_units():
+    from lirtas.sizer import pair_text
+    from lirtas.sizes import parse
+    from lirtas.topology import resolve
+    block = resolve("tsense_p")
+    devices = parse(pair_text(block, block.start.read_text(), 3, 13), "pair", block)
+    assert devices["M4N"].fingers == 3 and devices["M4NC"].fingers == 3 and devices["M1P"].series == 13
+    assert devices["M5N"].fingers == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_working_set_takes_the_least_run_of_each_budget_in_either_order(order):
+    from lirtas.sizer import working_set
+    runs = [("ss", {"room_m1": 0.1, "room_m4": 0.3}), ("fs", {"room_m1": 0.2, "room_m4": -0.1}),
+            ("ff", {"room_m1": 0.05, "room_m4": 0.4})]
+    assert working_set(dict(runs[k] for k in order)) == ["ff", "fs"]
 
 
 # ------------------------------------------------------------------------------
@@ -230,3 +345,23 @@ def test_margins_of_a_deck_that_holds_its_floors():
     assert sorted(found) == ["room_m1", "room_vo2p", "startup_share", "supply_current"]
     off = margins({"k": dict(figures, on_state=[0])}, ["room_m1", "room_vo2p"], 0.9)
     assert off["room_m1"] == -1.0
+
+
+# ------------------------------------------------------------------------------
+#  Supply current in the search's feasibility
+# ------------------------------------------------------------------------------
+
+def test_search_refuses_a_7_to_1_mirror_by_its_current(tmp_path):
+    from lirtas import ROOT
+    from lirtas.sizer import evaluator, point_of
+    from lirtas.topology import resolve
+    block = resolve("tsense_n")
+    found, devices, _ = evaluator(block, tmp_path, 2, text=(ROOT / "tests/cases/mirror_7_1.toml").read_text())
+    try:
+        outcome = found.outcome(point_of(block, devices), bound=1.0)
+    finally:
+        found.close()
+    assert not outcome.feasible and outcome.reason.startswith("supply current")
+    # past the 4 uA row, not only the search's 3.0 uA
+    assert float(outcome.reason.split()[2]) > 4.0
+    assert outcome.runs == 2

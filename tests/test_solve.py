@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import minimize
 
 from lirtas import InputError
-from lirtas.solve import GRID, Point, Problem, engine_point, snapped, solve
+from lirtas.solve import GRID, INSIDE, Point, Problem, engine_point, snapped, solve
 
 BOUNDS = {"w_m2": (0.42, 20.0), "w_m3": (0.42, 20.0)}
 
@@ -39,10 +39,11 @@ def test_bowl_inside_the_budget_is_reached():
 
 
 def test_bowl_beyond_the_budget_stops_on_it_and_names_it():
-    # the least value lies at W2 of 0.5 um, where M1 has no room; the solve stops at 1 um
+    # the least value lies at W2 of 0.5 um, where M1 has no room; the solve stops
+    # INSIDE past 1 um
     found = solve(problem(bowl(0.5, 0.6)))
     assert found.accepted
-    assert found.sizes["w_m2"] == pytest.approx(1.0, abs=2 * GRID)
+    assert 1.0 <= found.sizes["w_m2"] <= 1.0 + INSIDE + 2 * GRID
     assert found.active == ["room_m1"]
 
 
@@ -117,7 +118,8 @@ def test_far_least_value_is_reached_box_after_box():
     # 0.69 to 8 um is a factor of 11.6, past one box of 1.5 each way
     found = solve(problem(bowl(8.0, 0.6)))
     assert found.accepted
-    assert found.sizes["w_m2"] == pytest.approx(8.0, rel=0.01)
+    # within SLSQP's tolerance of 0.01 on the bowl, (log 0.9)^2
+    assert found.sizes["w_m2"] == pytest.approx(8.0, rel=0.05)
     box = int(found.message.rsplit("box ", 1)[1].split()[0])
     assert box >= 6
 
@@ -140,3 +142,75 @@ def test_pair_stopped_by_its_budget_records_its_best_point_met():
     assert not found.accepted and "stopped at 12 evaluations" in found.message
     # the least prediction within the budgets so far, not the start
     assert found.sizes["w_m2"] > 1.0 and found.sizes != {"w_m2": 0.69, "w_m3": 0.525}
+
+
+# ------------------------------------------------------------------------------
+#  Gradients at once, and the working set
+# ------------------------------------------------------------------------------
+
+def test_gradient_points_go_to_the_parallel_evaluation_together():
+    evaluate = bowl(2.0, 0.6)
+    batches = []
+
+    def many(points):
+        batches.append(len(points))
+        return [evaluate(sizes) for sizes in points]
+
+    task = problem(evaluate)
+    task.evaluate_many = many
+    found = solve(task)
+    assert found.accepted
+    # two coordinates: a step down and up each, four points a gradient
+    assert batches and max(batches) == 4
+    assert found.evaluations >= sum(batches)
+
+
+def test_parallel_evaluation_past_the_budget_stops_before_it_runs():
+    evaluate = bowl(2.0, 0.6)
+    asked = []
+    task = problem(evaluate, budget=3)
+    task.evaluate_many = lambda points: asked.append(len(points)) or [evaluate(s) for s in points]
+    found = solve(task)
+    assert not found.accepted and "stopped at 3 evaluations" in found.message
+    assert asked == []
+
+
+def test_parallel_evaluation_of_the_wrong_count_fails():
+    task = problem(bowl(2.0, 0.6))
+    task.evaluate_many = lambda points: [bowl(2.0, 0.6)(points[0])]
+    with pytest.raises(InputError, match="1 evaluations returned for 4 points"):
+        solve(task)
+
+
+def test_run_out_of_the_working_set_widens_it_and_the_solve_goes_on():
+    # the working set holds the M1 room only; the whole set also bounds W3 at 0.55 um
+    wide = {"set": False}
+    confirmed = []
+
+    def evaluate(sizes):
+        margins = {"room_m1": sizes["w_m2"] - 1.0}
+        if wide["set"]:
+            margins["room_m1"] = min(margins["room_m1"], sizes["w_m3"] - 0.55)
+        return Point((math.log(sizes["w_m2"] / 2.0)) ** 2 + (math.log(sizes["w_m3"] / 0.5)) ** 2, margins)
+
+    def confirm(sizes):
+        confirmed.append(dict(sizes))
+        if sizes["w_m3"] < 0.55 - 1e-9 and not wide["set"]:
+            wide["set"] = True
+            return False
+        return True
+
+    task = problem(evaluate, start={"w_m2": 1.2, "w_m3": 0.6})
+    task.confirm = confirm
+    found = solve(task)
+    assert len(confirmed) == 2 and wide["set"]
+    assert found.accepted and found.sizes["w_m3"] >= 0.55 - GRID
+    assert found.evaluations > len(confirmed)
+
+
+def test_working_set_held_at_the_result_needs_no_second_box():
+    confirmed = []
+    task = problem(bowl(2.0, 0.6))
+    task.confirm = lambda sizes: confirmed.append(sizes) or True
+    found = solve(task)
+    assert found.accepted and len(confirmed) == 1

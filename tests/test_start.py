@@ -33,6 +33,6 @@ def test_start_netlist_carries_the_start_sizes():
     subprocess.run(["make", "-s", "build/start/tsense_p/tsense_p.spice"], cwd=ROOT, check=True, capture_output=True)
     start = (ROOT / "build" / "start" / "tsense_p" / "tsense_p.spice").read_text()
     sized = (ROOT / "blocks" / "tsense_p" / "tsense_p.spice").read_text()
-    # M2P: 10 um at the start, 20 um searched
-    assert "w='10'" in start and "w='20'" not in start
-    assert "w='20'" in sized
+    # M2P: 10 um at the start, 8.495 um searched
+    assert "w='10'" in start and "w='8.495'" not in start
+    assert "w='8.495'" in sized and "w='10'" not in sized

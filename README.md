@@ -84,17 +84,23 @@ and (17), the temperature derivatives of VO1, VO2 and VO3, the printed square-la
 numeric ones, the conditions (19) to (21), and the check against central differences of the
 block's figure, V(OUT) for block A and V(VDD) - V(OUT) for block B; it exits with 1 when the check
 misses its 10 %.
-`lirtas size tsense_n` runs stage 3 in ngspice sessions: the engine point, then the coordinate
-search, and writes build/size/tsense_n/ with sizes.toml (the searched point), engine.toml (the
-engine point) and search.txt (the search log). `make size` runs it for both blocks, and the block takes those files
+`lirtas size tsense_n` runs stage 3 in ngspice sessions: the engine point, solved by SLSQP as the
+least INL that the engine predicts at tt within the search's budgets (lirtas/solve.py), then the
+coordinate search from it, and writes build/size/tsense_n/ with sizes.toml (the searched point),
+engine.toml (the engine point) and search.txt (the solve and search log). The search scores INL
+at tt against inl_tt_tool's 0.25 C less the block's guard band, blocks/tsense_n/guard.toml, and
+holds the supply current at tt, 27 C, 3.3 V to 3.0 uA; `lirtas guard tsense_n --report REPORT`
+writes the guard band from the start table's sign-off run (doc/sizing.rst, section 14).
+`--solve-budget N` sets the solve's count of engine evaluations (90 by default), and a count of
+two pairs' or more solves other pairs of mirror count and M1 units too. `make size` runs it for both blocks, and the block takes those files
 once they are copied to blocks/tsense_n/, where sign-off holds them to the rebuilt ones. The search
 keeps the figures of every bench run in build/cache/BLOCK, under the hash of the whole run: the
 ngspice version and settings, the model section, the options line, the netlist at its sizes and
 the bench deck. A run whose text was run before is served from there, so the search of a planted
 fault in sign-off's copy of the project reuses the runs it shares with the search of CI, and never
 a figure of another circuit. `--no-cache` runs every bench. `--no-engine` searches from the start
-point without the engine point, and `--out DIR` writes the tables and log to DIR (doc/sizing.rst,
-section 11).
+point without the engine point (no solve), and `--out DIR` writes the tables and log to DIR
+(doc/sizing.rst, section 11).
 `make start` netlists and draws the start table of each block under build/start/NAME/, and
 `signoff run signoff/start.toml -D block=tsense_p` measures it after extraction with the block's
 own benches, outside CI (doc/sizing.rst, section 10). `make crossings` runs the current and
@@ -103,9 +109,9 @@ one `signoff sim` run each, into build/crossings/NAME/ (doc/crossings.rst).
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
 fresh runs and prints them side by side with the engine's second derivative and the INL at tt
 that the engine predicts from d2VO1/dT2 at -20, 40 and 100 C (doc/sizing.rst, sections 8 and 12). `python benchmarks/search_cost.py` times the whole search on one core beside one
-evaluation in fresh runs. `python benchmarks/engine_solve.py tsense_n` solves the engine point
-of the start table's mirror ratio within the budgets (lirtas/solve.py), outside CI and not yet
-used by `lirtas size` (doc/sizing.rst, section 13).
+evaluation in fresh runs. `python benchmarks/engine_solve.py tsense_n --budget 187` runs the
+solve of `lirtas size` alone with a count that screens every pair and solves two (doc/sizing.rst,
+section 14).
 `lirtas times build/signoff/tsense_n` prints the time of each check and bench of a sign-off run,
 which .ci/run prints after every run. `python benchmarks/sweep_cost.py RUN ...` re-runs sign-off run
 decks alone and prints their time, gmin steppings and inl_c. `python benchmarks/solver_study.py`
