@@ -1492,9 +1492,9 @@ share in tenths of a decade under 0.1 %, and the supply current under 3.0 uA. te
 holds each margin just inside and just past its limit, the least of two runs in both orders, a
 zero-state run, and a missing figure, which fails.
 
-Not built yet: the other pairs of mirror ratio and M1 count, the wiring into ``lirtas size``, the
-search's supply-current condition and its objective against inl_tt_tool, and a solve that fits
-in CI.
+The other pairs of mirror ratio and M1 count, the wiring into ``lirtas size``, the search's
+supply-current condition and its objective against inl_tt_tool, and a cheaper evaluation came
+after these runs (section 14).
 
 13.2 Runs
 ---------
@@ -1576,3 +1576,232 @@ was still moving when its count ran out, against about 175 s a solve that block 
 allows ("lirtas design review, first release", section 7, E-R5). The three fresh engine runs
 took 4.6 s on 3 cores in a run of their own, and the 50 search_feasible runs and the current
 bench the rest, about 8 s of each of block A's evaluations.
+
+14. The engine point in the sizing
+==================================
+
+14.1 What is built
+------------------
+
+``lirtas size`` now solves the engine point within the budgets and searches from it. The parts
+that changed since section 13 are listed below.
+
+================================  ==============================================================
+part                              as built
+================================  ==============================================================
+INL at tt in the objective        scored against inl_tt_tool's 0.25 C less the guard band, the
+                                  extraction shift of INL at tt at the start point where it is
+                                  positive, in place of 0.5 C; every other ratio stays
+guard band                        blocks/NAME/guard.toml, written by ``lirtas guard NAME --report
+                                  REPORT`` from the start table's sign-off run of section 10 and
+                                  the search's own tempsweep at tt on the start table
+supply current in the search      the current bench at tt, 27 C, 3.3 V, at most 3.0 uA, run with
+                                  the tempsweep at tt in the search's first stage; 0.1 V of
+                                  violation for each uA over it in the restoring search
+pairs                             (a, M1 units) with a within 2 of the start's (1 to 8) and the
+                                  units within 1, nearest first, at most eight; the start
+                                  table's pair is solved first, and where the count gives two
+                                  pairs 90 evaluations or more, every other pair is screened by
+                                  one evaluation at the start sizes (current over 3.0 uA first,
+                                  then predicted INL) and solved in that order
+count                             90 engine evaluations in ``lirtas size``, so CI solves the
+                                  start table's pair alone; ``--solve-budget`` sets another
+evaluation                        the pair's netlist written once, with its sizes as parameters;
+                                  the cascode bias a degree either side of each temperature from
+                                  the op's own ngspice run, one run a temperature in place of
+                                  three; the op values printed to 10 digits, where ``echo`` gave
+                                  6 and left the bias's curvature in steps of 1e-5 V/C2
+working set                       the first evaluation of a pair runs all 50 search_feasible
+                                  runs and keeps the run of least margin of each budget (4 to 8
+                                  runs in the runs below); SLSQP steps on those, and each box's
+                                  result is run on all 50, a run that breaks a budget there being
+                                  taken in before SLSQP goes on
+gradient                          the eight points of a gradient are netlisted and run through
+                                  the engine on both workers together, then their feasibility
+                                  runs on both workers
+tolerance                         SLSQP stops at 0.01 C and holds every margin 0.01 inside its
+                                  budget, so that a result within its tolerance meets it
+================================  ==============================================================
+
+The tolerance follows the prediction's own roughness. On block A's 7:2 pair at its start sizes
+the prediction read 0.1196, 0.1256 and 0.1054 C at W2 of 0.99, 1.0 and 1.01 um (2026-12-25, with
+the op values at 10 digits): neighbouring grid points differ by up to 0.02 C. With SLSQP at
+1e-3 C and no margin held inside, the solves of block A's 8:2 pair with five units and 6:2 pair
+with four both ran out of a count of 46 unaccepted, on the edge of M1's or M4C's room. The op
+values at 10 digits matter to the engine: on the sized tables of main 18810f7, the cascode
+bias's second difference over a degree read 0, 0 and -10 uV/C2 at -20, 40 and 100 C on block A
+and 10, 0 and -4 uV/C2 on block B with six digits, and -1.2, -2.2 and -1.0 and -1.0, -1.9 and
+-3.5 uV/C2 with ten. The prediction at block A's former sized point (section 12) moved from
+0.452 to 0.444 C with them, against 0.429 C measured. The op a degree either side from the same
+run equals the ops run apart within 20 nV on those tables (tests/test_oppoint.py holds it within
+0.1 uV).
+
+14.2 Pairs tried
+----------------
+
+``benchmarks/engine_solve.py NAME --budget 187`` ran the solve of ``lirtas size`` with a count
+that screens every other pair and solves two, on 2 cores each beside two sign-off runs
+(2026-12-25). The screens are listed below, in the order solved after the start table's pair.
+
+=====  ===============  ==================  ==================  ============================
+block  pair             current (uA)        predicted INL (C)   solved
+=====  ===============  ==================  ==================  ============================
+A      8:2, M1 x5       2.683               0.1233              yes, second
+A      6:2, M1 x4       2.540               0.2360              no
+A      7:2, M1 x5       2.145               0.3639              no
+A      7:2, M1 x4       3.326               0.1256              no
+A      6:2, M1 x3       4.646               0.2256              no
+A      7:2, M1 x3       6.477               2.2316              no
+A      8:2, M1 x3       8.828               16.7968             no
+B      4:1, M1P x11     0.948               0.1730              yes, second
+B      5:1, M1P x12     1.073               0.2146              no
+B      4:1, M1P x13     0.777               0.3430              no
+B      6:1, M1P x12     1.307               0.3929              no
+B      3:1, M1P x11     0.720               0.4706              no
+B      3:1, M1P x12     0.652               0.5723              no
+B      2:1, M1P x12     0.468               1.0639              no
+=====  ===============  ==================  ==================  ============================
+
+The solves are listed below. The start pairs' results are those that ``lirtas size`` reached in
+its runs for the committed tables, to the digit.
+
+======  ==============  ===========  ==============================  ===================  =========
+block   pair            evaluations  end                             predicted INL (C)    accepted
+======  ==============  ===========  ==============================  ===================  =========
+A       8:2, M1 x4      89           success in box 1; W2 1.485,     0.3579               yes
+                                     W3 0.635, L2 2.13, L3 1.985
+A       8:2, M1 x5      90           stopped by the count; best met  0.3175               no
+                                     W2 1.015, W3 0.48, L2 1.665,
+                                     L3 2.0
+B       4:1, M1P x12    32           success in box 1; W2P 8.495,    0.1007               yes
+                                     W3P 4.005, L2P 2.865, L3P 2.11
+B       4:1, M1P x11    34           success in box 1                0.1225               yes
+======  ==============  ===========  ==============================  ===================  =========
+
+Block B's second pair is accepted and predicts more INL than its start pair, so the engine point
+stays on 4:1 with twelve units. Block A's second pair ends on the M1 and M4C rooms, as the issue's
+probes found, still moving when its count ran out. In a run of its own on the work tree of that
+day, block A's 7:2 pair with four units was accepted after 64 evaluations at 0.326 C predicted
+(W2 1.5, W3 0.465, L2 1.895, L3 1.975 um, rooms of M1, M4 and M5 active); the screen puts it fourth of
+block A's seven, since its start sizes draw 3.326 uA. CI's count of 90 solves the start pairs
+alone.
+
+14.3 Start, engine and searched points
+--------------------------------------
+
+The guard bands come from the start runs of section 10: block A's INL at tt is 0.3354 C after
+extraction against 0.2936 C on the schematic, a shift of 0.0418 C, so its search scores INL at tt
+against 0.2082 C; block B's is 0.2439 against 0.2517 C, a negative shift, so its search scores
+against 0.25 C. Both solves were accepted on the start table's pair, and both searches started
+feasible from the engine point. ``lirtas report NAME`` measured the three points of each block on
+the committed tables (2026-12-25, 2 and 4 workers); the figures are listed below.
+
+======================================  =========  =========  =========  =========  =========  =========
+figure                                  A start    A engine   A search   B start    B engine   B search
+======================================  =========  =========  =========  =========  =========  =========
+INL at tt, tempsweep (C)                0.2936     0.3482     0.3404     0.2517     0.1045     0.1040
+INL at tt, engine prediction (C)        0.2859     0.3579     0.3491     0.2578     0.1007     0.1008
+worst INL of the five corners (C)       0.6521     0.5852     0.5740     0.5853     0.3450     0.3456
+supply shift, worst corner (C)          33.3954    0.2020     0.2261     0.0669     0.0719     0.0746
+supply current at tt, 27 C (uA)         4.3189     2.7382     2.7382     0.8539     0.8789     0.8788
+d2VO1/dT2 at 27 C, engine (uV/C2)       0.4166     -0.1627    -0.1431    0.2101     0.3172     0.3158
+======================================  =========  =========  =========  =========  =========  =========
+
+Every prediction lies within 20 % or 0.05 C of the tempsweep, within 0.011 C. Block A's engine
+point widens M2 from 1.0 to 1.485 um and M3 from 0.6 to 0.635 um and shortens both, L2 to 2.13
+and L3 to 1.985 um; it cuts the supply current from 4.32 to 2.74 uA and the supply shift at fs
+from 33.4 to 0.20 C, and gives up 0.055 C of INL at tt against the start. Its one active budget
+is M1's room at -20 C. The search from it moves only the mirror and cascode units (8.0 to 7.315
+and 8.0 to 5.27 um): every step of W2, W3, L2 or L3 is either infeasible, on M1's room at fs, 3.0
+V or on the supply current (W3 of 0.51 um draws 3.006 uA), or has no gain. Block B's engine point
+narrows M2P from 10 to 8.495 um and M3P from 5 to 4.005 um, lengthens L2P to 2.865 and shortens
+L3P to 2.11 um, with no budget active, and lowers INL at tt from 0.252 to 0.105 C; the search
+moves the mirror unit (4.0 to 2.63 um), the cascode unit (4.0 to 5.015 um) and MBN (0.42 to 0.6
+um), for 0.4 % of its objective.
+
+Each search.txt prints the searched point's figures and its objective under the former formula,
+INL at tt over 0.5 C, which the issue holds against block A's former 0.858. The searches are
+listed below beside those of the tables of main 18810f7 (section 11, with the engine point).
+
+===================================  ==============  ==============  ==============  ==============
+figure                               A, now          A, before       B, now          B, before
+===================================  ==============  ==============  ==============  ==============
+engine evaluations                   89, 351 s       9 engine runs   32, 236 s       4 engine runs
+search evaluations                   64              71              46              67
+whole run on 2 cores                 667 s           552 s           596 s           898 s
+objective, INL at tt over target     1.6348          none            0.4160          none
+objective, INL at tt over 0.5 C      0.6808          0.8583          0.3456          0.4114
+INL at tt, schematic (C)             0.3404          0.429           0.1040          0.201
+===================================  ==============  ==============  ==============  ==============
+
+The times now are of ``lirtas size NAME --workers 2 --out DIR``, the two blocks at once, each
+pinned to 2 cores (2026-12-25, this change in a work tree on top of main 18810f7), with the bench
+cache of earlier runs, which served 96 and 78 runs; the times before are those of section 11,
+with no cache. The runs wrote the committed tables and search.txt; the line of search.txt that
+names the pairs screened was then put in the generator's later wording, and CI's rebuild, which
+sign-off holds equal to the committed files, checks that.
+
+14.4 After extraction
+---------------------
+
+Both sized points were netlisted, drawn and signed off in copies of the work tree (``signoff run
+signoff/NAME.toml``, 2026-12-25, 2 cores each): DRC and LVS clean, and every binding and project
+row met. The rows are listed below beside the sized points of the CI run of 930901f (section 10).
+
+========================  ==========  ============  ============  ============  ============
+row                       limit       A, now        A, before     B, now        B, before
+========================  ==========  ============  ============  ============  ============
+inl_tt                    0.5 C       0.340         0.421         0.107         0.212
+cal_error                 1.0 C       0.575 (sf)    0.649 (ss)    0.343 (fs)    0.425 (sf)
+cal_error_mc              1.0 C       0.744         0.751         0.497         0.630
+supply_current            4.0 uA      2.732         2.751         0.880         0.836
+supply_shift              0.5 C       0.224 (fs)    0.279 (ss)    0.075 (sf)    0.087 (sf)
+slope                     -0.4 mV/C   -1.895 (ss)   -2.140 (ss)   -2.198 (sf)   -2.240 (sf)
+startup                   100 us      41.2          41.9          77.3          82.5
+startup_zero              100 us      36.3          37.1          90.6          97.1
+startup_mc                100 us      41.7          42.4          78.9          85.4
+inl_tt_supply             0.5 C       0.348         0.432         0.109         0.214
+cal_error_supply          1.0 C       0.581         0.661         0.344         0.427
+inl_wide_stretch          0.5 C       0.767         0.904         0.413, met    0.430, met
+cal_error_wide_stretch    1.0 C       1.263         1.316         0.962, met    1.161
+area_stretch              2500 um2    3277          3327          2323, met     2771
+========================  ==========  ============  ============  ============  ============
+
+Block A's INL at tt falls from 0.421 to 0.340 C after extraction, and every error row falls with
+it; the slope is 11 % smaller in magnitude at ss, and the start-up rows are within 1 us of the
+former point. Its extraction shift is 0.0003 C (0.3404 C on the schematic), against the 0.0418 C
+of the start point that the guard band takes. Block B's INL at tt halves to 0.107 C, its error
+rows fall by a fifth to a half, it settles 5 to 7 us sooner, with 9.4 us of margin in
+startup_zero against 2.9 us, and it now meets three stretch rows. Block A's point stays short of
+inl_tt_tool's 0.25 C by 0.090 C after extraction; that row and what binds there are the next
+issue's.
+
+14.5 The planted k22_sign_flip
+------------------------------
+
+The fault flips K22 in the engine, so the INL that the engine predicts is wrong and the solve
+steers by it. Its rebuild in each sign-off run above is listed below.
+
+======  =================================================  =================  =================
+block   solve with K22 flipped                             search's end       inl_tt extracted
+======  =================================================  =================  =================
+A       no point accepted: the count of 90 stopped it      objective 1.9080   0.373 C
+        after 85 evaluations; the search restores from
+        the start point
+B       accepted at W2P 20, W3P 9.235, L2P 3.975, L3P      objective 0.6022   0.148 C
+        2.0 um, 3.34 C by the flipped engine
+======  =================================================  =================  =================
+
+Both survive the 0.5 C row of inl_tt, which is all that k22_sign_flip names, and stand on
+signoff/pending with these records. On block A the flipped solve finds nothing and the search
+ends where the search without the engine point ended in section 11 (W2 2.645, W3 0.6 um, 0.373 C
+after extraction); on block B the flipped solve moves far, and the search comes back to 0.148 C.
+Held against inl_tt_tool's 0.25 C, block A's rebuild would fail and block B's would not.
+
+14.6 Time
+---------
+
+The solve runs in ``make size`` and again in the rebuild of k22_sign_flip, on each block. In the
+sign-off runs above the faults check took 891 s on block A and 1390 s on block B, of which the
+rebuild took 832 s and 1299 s: block B's flipped search ran 93 evaluations in three passes, and
+its flipped solve 85 evaluations in 568 s. README section 5 gives the CI run.
