@@ -461,7 +461,7 @@ def budget_problem(block, text, folder, workers=2, budget=60, cache=None, log=No
     Returns (Problem, Evaluator); the caller closes the evaluator."""
     from concurrent.futures import ThreadPoolExecutor
     from .engine import PREDICT_TEMPS, evaluate as engine_at, predicted_from
-    from .objective import CORNERS, SHIFTS, SUPPLIES
+    from .objective import CORNERS, SHIFTS, SUPPLIES, on
     from .oppoint import ZeroState
     from .session import parameter_line, parameterise, snap
     from .solve import NoPoint, Point, Problem
@@ -474,7 +474,7 @@ def budget_problem(block, text, folder, workers=2, budget=60, cache=None, log=No
     bounds = {name: SOLVE_BOUND[name[0]] for name in size_names}
     every = [("search_feasible", corner, shift, vdd) for shift in ((0, 0),) + SHIFTS
              for vdd in SUPPLIES for corner in CORNERS]
-    state = {"count": 0, "working": None}
+    state = {"working": None}
     label = label_of(block, text)
 
     def full(sizes):
@@ -489,8 +489,8 @@ def budget_problem(block, text, folder, workers=2, budget=60, cache=None, log=No
     body, written = parameterise(netlisted(block, base))
 
     def netlisted_table(sizes):
-        state["count"] += 1
-        table = Path(folder) / f"solve_{state['count']}.toml"
+        # named by its sizes: the points of a gradient are written at once
+        table = Path(folder) / ("solve_" + "_".join(f"{value:g}" for value in sizes.values()) + ".toml")
         table.write_text(table_text(block, text, full(sizes)))
         values = dict(written, **{name: snap(value) for name, value in sizes.items()})
         return table, body.replace(parameter_line(written), parameter_line(values), 1)
@@ -499,7 +499,10 @@ def budget_problem(block, text, folder, workers=2, budget=60, cache=None, log=No
         """Margins of the runs in jobs and the supply current, and each run's margins."""
         results = {}
         evaluator_.runs(fingers, plain(sizes), jobs, results)
-        current = evaluator_.run(fingers, plain(sizes), "current", "tt").get("idd_ua")
+        figures = evaluator_.run(fingers, plain(sizes), "current", "tt")
+        if not on(figures):
+            raise NoPoint(f"{label}: the current bench at {sizes} is in the zero state")
+        current = figures.get("idd_ua")
         if not current or not math.isfinite(current[-1]):
             raise InputError(f"the current bench at {sizes} printed no idd_ua")
         per_run = {job: run_margins(job, figures, names) for job, figures in results.items()}
