@@ -120,12 +120,30 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The latest measured run, .ci/run on a fresh clone of d106409 pinned to 2 cores with an empty HOME
-(2026-12-25, green in 4092 s, 68.2 minutes), took 1227 s for the two searches at once (block A
-955 s, block B 1227 s), 363 s for pytest (949 tests), 477 s and 507 s for block A's spec and
-faults checks, and 499 s and 964 s for block B's. Block A's share is 1939 s (32.3 minutes) and
-block B's 2690 s (44.8 minutes), against 20 minutes each, and the whole run is over its 60
-minutes. The parts of the earlier runs are listed below.
+The latest measured run, .ci/run on a fresh clone of c7858e7 pinned to 2 cores with an empty HOME
+(2026-12-25, green in 4443 s, 74.1 minutes), is the first that solves the engine point within the
+budgets in each block's sizing and again in each k22_sign_flip rebuild. Its parts are listed below
+beside the run of d106409 (green in 4092 s), measured in the same way.
+
+| part                                      | c7858e7                                   | d106409          |
+|-------------------------------------------|-------------------------------------------|------------------|
+| both sizings at once (`make -j2 size`)    | 1093 s: block A 1093 s, of which its solve 605 s (89 engine evaluations); block B 996 s, its solve 390 s (32) | 1227 s: block A 955 s, block B 1227 s |
+| pytest                                    | 323 s, 1034 tests                         | 363 s, 949 tests |
+| spec and faults checks of block A         | 459 s and 755 s                           | 477 s and 507 s  |
+| spec and faults checks of block B         | 528 s and 1236 s                          | 499 s and 964 s  |
+| whole CI                                  | 4443 s                                    | 4092 s           |
+
+Block A's share is 2307 s (38.5 minutes) and block B's 2760 s (46.0 minutes), against 20 minutes
+each, and the whole run is over its 60 minutes. Each `lirtas size` prints its solve's count and
+time in the size stage. Block A's share was already 1882 s without the solve in the CI run of
+18810f7, so no count of engine evaluations fits the remainder of its 20 minutes; the count of 90
+is the most that block A's start pair took to be accepted (doc/sizing.rst, section 14). The
+sizings grew less than their solves, since the searches from the engine points end sooner (64
+and 46 evaluations against 71 and 67): block B's took less time than before. The faults checks
+grew by the rebuild of k22_sign_flip, whose flipped solves took 85 evaluations on each block
+(block A's stopped by its count, block B's accepted) and whose search on block B took 93
+evaluations in three passes, in the sign-off runs of doc/sizing.rst, section 14.6. The parts of
+the earlier runs are listed below.
 
 The measured times of .ci/run on a fresh clone at 50291d8, pinned to 2 cores with an empty HOME
 (2026-12-25, green in 4725 s), are listed below beside those of the CI run of 8512d18 (green in
