@@ -185,11 +185,11 @@ def solve(problem):
 
     x0 = np.array([math.log(problem.start[name]) for name in names])
     bounds = [(math.log(problem.bounds[name][0]), math.log(problem.bounds[name][1])) for name in names]
-    margins(x0)
     # SLSQP in a box of BOX about the last point, box after box: its linearised
     # budgets would otherwise send the first step far out of the on state.
     x, success, message = x0, False, "no box run"
     try:
+        margins(x0)
         for box_number in range(1, BOXES + 1):
             box = [(max(low, value - BOX), min(high, value + BOX)) for value, (low, high) in zip(x, bounds)]
             found = minimize(objective, x, method="SLSQP", bounds=box,

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import pytest
 
@@ -365,3 +366,93 @@ def test_search_refuses_a_7_to_1_mirror_by_its_current(tmp_path):
     # past the 4 uA row, not only the search's 3.0 uA
     assert float(outcome.reason.split()[2]) > 4.0
     assert outcome.runs == 2
+
+
+# ------------------------------------------------------------------------------
+#  The problem of one pair, on stand-in runs
+# ------------------------------------------------------------------------------
+
+NETLIST = """.subckt tsense_n VDD VSS OUT
+xM2 VO2 VO2 OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w='1.0' l='2.5'
+xM3 OUT OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w='0.6' l='2.5'
+.ends
+"""
+
+
+class Runs:
+    """Stand-in sessions: M1's room at fs, 3.0 V under shift (1, 1) is W2 less 1.2 um,
+    every other run has room to spare; the current bench reads current_ua."""
+
+    def __init__(self, current_ua=2.0, on=1):
+        self.current_ua, self.on, self.asked = current_ua, on, []
+
+    def figures(self, job, sizes):
+        rooms = {f"room_{name}": [0.3] for name in ("m1", "m2", "m3", "m4", "m4c", "m5", "m5c")}
+        if job == ("search_feasible", "fs", (1, 1), 3.0):
+            rooms["room_m1"] = [sizes["w_m2"] - 1.2]
+        return dict(rooms, idd_min_na=[500.0], out_min_v=[0.8], startup_share=[1e-20])
+
+    def runs(self, fingers, sizes, jobs, results):
+        self.asked.append(len(jobs))
+        for job in jobs:
+            results[job] = self.figures(job, sizes)
+
+    def run(self, fingers, sizes, bench, corner, shift=(0, 0), vdd=None):
+        return {"on_state": [self.on], "idd_ua": [self.current_ua]} if self.on else {"on_state": [0]}
+
+    def outcome(self, point, bound=math.inf):
+        from lirtas.search import Outcome
+        return Outcome(1.0, point["w_m2"] >= 1.2, "")
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    import lirtas.engine as engine
+    import lirtas.sizer as sizer
+    from lirtas.sizes import parse
+    from lirtas.topology import resolve
+    block = resolve("tsense_n")
+    runs = Runs()
+
+    def fake_evaluator(block, folder, workers=5, cache=None, text=None, inl_tt=0.5):
+        text = text or block.start.read_text()
+        return runs, parse(text, "table", block), text
+
+    class Evaluation:
+        def __init__(self, w2):
+            # d2VO1/dT2 grows with W2, so the least prediction lies on M1's room at 1.2 um
+            self.system = type("System", (), {"second": [2e-7 * w2], "first": [-2e-3]})()
+
+    def fake_engine(block, table, process, temp, vdd, netlist=None):
+        w2 = float(re.search(r"\bw_m2=([0-9.]+)", netlist)[1])
+        return Evaluation(w2)
+
+    monkeypatch.setattr(sizer, "evaluator", fake_evaluator)
+    monkeypatch.setattr(sizer, "netlisted", lambda block, table: NETLIST)
+    monkeypatch.setattr(engine, "evaluate", fake_engine)
+    return block, runs
+
+
+def test_pair_takes_the_least_run_of_each_budget_and_runs_the_rest_at_its_result(stand_in, tmp_path):
+    from lirtas.sizer import budget_problem
+    from lirtas.solve import solve
+    block, runs = stand_in
+    problem, _ = budget_problem(block, block.start.read_text(), tmp_path, budget=60)
+    found = solve(problem)
+    # the first evaluation runs all 50, then the working set; the box's result all 50 again
+    assert runs.asked[0] == 50 and min(runs.asked) < 50 and runs.asked.count(50) >= 2
+    # on M1's room, within SLSQP's tolerance
+    assert found.accepted and 1.2 <= found.sizes["w_m2"] < 1.3
+
+
+def test_pair_whose_current_bench_is_off_has_no_operating_point(stand_in, tmp_path):
+    from lirtas.sizer import budget_problem
+    from lirtas.solve import solve
+    block, runs = stand_in
+    runs.on = 0
+    problem, _ = budget_problem(block, block.start.read_text(), tmp_path, budget=60)
+    found = solve(problem)
+    assert not found.accepted and "zero state" in found.message
