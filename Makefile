@@ -101,8 +101,9 @@ build/start/%.gds: blocks/$$(*F)/start.toml lirtas/topology.py lirtas/sizes.py $
 # Range crossings of the sized extractions: every corner at -20 and 100 C and
 # at 3.0 and 3.6 V, one bench run each (doc/crossings.rst). Each target is
 # build/crossings/BLOCK/BENCH_CORNER_TEMP_VDD.txt, the output of one run.
-# signoff sim exits 1 where a row is missed at the crossing; that run is kept,
-# any other failure stops make.
+# signoff sim exits 1 where a row is missed at the crossing; that run is kept
+# only when it is whole and a row says missed. A run that stopped partway
+# stops make. 'lirtas crossings build/crossings/BLOCK' prints the table.
 CROSS_BENCHES := current startup
 CROSS_CORNERS := tt ss ff sf fs
 CROSS_TEMPS   := -20 100
@@ -117,7 +118,8 @@ build/crossings/%.txt: $(NETLISTS) $(LAYOUTS)
 	mkdir -p $(@D)
 	signoff sim signoff/$(*D).toml $(word 1,$(subst _, ,$(*F))) --corner $(word 2,$(subst _, ,$(*F))) \
 	    --at temp=$(word 3,$(subst _, ,$(*F))) --at vdd=$(word 4,$(subst _, ,$(*F))) \
-	    --samples 0 -j 1 --out build/crossings/$* > $@.part || grep -q '^row .*, missed:' $@.part
+	    --samples 0 -j 1 --out build/crossings/$* > $@.part || $(VENV)/bin/python -m lirtas crossings --check --missed $@.part
+	$(VENV)/bin/python -m lirtas crossings --check $@.part
 	mv $@.part $@
 
 # ------------------------------------------------------------------------------

@@ -9,8 +9,9 @@ This table answers every finding of the design review of the plan ("lirtas desig
 release", sections 1 to 4), every case of the second review (cases 1 to 3), and the findings of
 the review of block A's first cut (section 5 of that review, rows V1 to V3, and its CI time), with
 the crossings and the planted faults of block A in sections 8 and 9, and rows V4 and V5 of the
-review of block A sized (section 6 of that review) in section 10, and findings E-R2, E-R3 and
-E-R5 of the review of the sizing (section 7 of that review) in section 14. Each row gives the
+review of block A sized (section 6 of that review) in section 10, findings E-R2, E-R3 and
+E-R5 of the review of the sizing (section 7 of that review) in section 14, and findings V10 to
+V12 and E-R7 of the review of the engine point (section 8 of that review) in section 15. Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -676,3 +677,88 @@ the work tree (doc/sizing.rst, section 14).
        200 evaluations in the first runs (doc/sizing.rst, section 13). Block A's share of CI was
        already past its 20 minutes before the solve (1882 s in the CI run of 18810f7), so no
        count fits the remainder; README section 5 gives the run that carries the solve.
+
+15. The engine checked before it steers
+=======================================
+
+The rows below answer findings V10 to V12 and E-R7 of the review of the engine point ("lirtas
+design review, first release", section 8), and the items named at the last stops. V13 (block B's
+settling under mismatch) and E-R8 to E-R11 (the run time, the start-up benches and block A's
+pairs) come with the parts that they guard. The runs are of 2026-12-26: ``lirtas size`` of both
+blocks, ``lirtas report`` of both, ``make crossings``, and sign-off of both blocks in copies of
+the work tree (doc/sizing.rst, section 15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - V10
+     - high
+     - ``lirtas size`` runs the engine's check at the start table, tt, 27 C, 3.3 V, before its
+       solve, and where a figure misses its 10 % stops with an error that gives the figure's
+       line, writes nothing under build/size and exits 1; ``--no-engine`` sizes without it.
+       k22_sign_flip keeps its case (fails spec:inl_tt); its rebuild stops at the check, which
+       sign-off counts as no catch ("the fault's build failed, which is no catch"), so it stands
+       on signoff/pending with that reason and the flipped figures.
+     - tests/test_sizer.py: a stand-in engine 10.01 % over ngspice's d2VO1/dT2 is refused by
+       ``lirtas size`` with exit 1, no output folder and the MISSED line in its error; one
+       9.99 % over goes on to the solve; one 10.01 % under is refused. With the patch applied to
+       a copy, ``lirtas size tsense_n`` stopped on d2VO1/dT2 -8.3749 against 0.4549 uV/C2 and
+       wrote no folder. In the sign-offs the faults check took 78 s on block A and 110 s on
+       block B, against 755 and 1236 s in the CI run of c7858e7; README section 5 gives the CI
+       run.
+   * - E-R7
+     - high
+     - k22_sign_flip_check, on both blocks: the same patch, no build, and as its command the
+       check at the start table, ``lirtas engine NAME --sizes blocks/NAME/start.toml --temp
+       27``, the same function that ``lirtas size`` runs; it must print "MISSED (10 %)". It is
+       not run at the sized tables, where block A's d2VO1/dT2 is -0.103 uV/C2 and the 10 %
+       window 0.010 uV/C2.
+     - Caught on both blocks in the sign-offs. The check at the start tables: clean -8.427 % and
+       -2.890 %, flipped -1941 % and -3553 % (doc/sizing.rst, section 15.2).
+       tests/test_faults.py holds that both blocks carry the fault, with no build, the patch of
+       k22_sign_flip and the command at the start table.
+   * - V11
+     - medium
+     - ``make crossings`` ran on the sized extractions of this change. make keeps a run that
+       signoff sim fails only when ``lirtas crossings --check --missed`` reads every line, finds
+       the bench's figure line with its on state and the closing line, and finds a row that
+       says missed; any other run stops make. ``lirtas crossings build/crossings/NAME`` prints
+       the block's table.
+     - doc/crossings.rst with the run of 2026-12-26 (129 s): every case of both blocks on;
+       block A's five cases at -20 C over 4 uA, which the specification states at tt, 27 C only,
+       listed as lirtas:misses:crossings_current_a. tests/test_crossings.py: a whole run kept,
+       a failed run with no missed row refused, a run with no closing line, no figure line, a
+       figure that is nan or not name=number, a foreign line or another condition refused, and
+       a table with a bench absent refused.
+   * - V12
+     - medium
+     - Each run under a 3 sigma shift takes it from the sizes it is sent: the shift sources of
+       M1 and M3 hold 3 A_VT / sqrt(W L n) as an ngspice expression of the session's size
+       parameters, n the series units. The cache key, the whole deck, holds the expression and
+       the sizes. Both blocks were sized again under it.
+     - tests/test_objective.py: in one session, ngspice applies +5.319 mV to M1 (0.42/15, four
+       units) and -16.887 and -8.443 mV to M3 at 1.0/2.5 and 4.0/2.5 um, each against the hand
+       figure within 0.1 %, and the two cache keys differ and hold the expression. Block B's M3P
+       shift at its sized table is 16.27 mV, against the 11.12 mV of the start table that its
+       former search used (doc/sizing.rst, section 15.3).
+   * - stop items
+     - low
+     - The op report prints ten digits and a test holds it; one function, topology.on_grid,
+       snaps a size to the 5 nm grid for the session, the solve, the search and the tables;
+       one, sizer.pair_label, names a pair. seed_vdd_fs_sample and the gmin counts were
+       measured again on the sized points of this change.
+     - tests/test_oppoint.py: test_op_report_prints_ten_digits, which failed with the former
+       ``echo`` line put back (idd printed as -2.47084E-06); tests/test_topology.py: the
+       nearest step either side, no number refused, and the session, the solve and the search
+       giving one size; tests/test_sizer.py: the screen and the table name a pair alike. Block
+       B's supply bench on its sized extraction, nodesets at 3.0 V against the corner supply,
+       at the five corners with and without mismatch sample 11: every pair within 1e-4 C and
+       1e-4 mV (largest -3.93e-5 C, -9.2e-5 mV at fs), so lirtas:misses:seed_vdd_fs_sample is
+       off the list. The gmin rows of signoff/pending give the new counts: block A's supply 8
+       to 19 a run, 10 to 21 with sample 11; block B one at sf in its tempsweep,
+       tempsweep_wide and supply decks, with and without sample 11.

@@ -1805,3 +1805,164 @@ The solve runs in ``make size`` and again in the rebuild of k22_sign_flip, on ea
 sign-off runs above the faults check took 891 s on block A and 1390 s on block B, of which the
 rebuild took 832 s and 1299 s: block B's flipped search ran 93 evaluations in three passes, and
 its flipped solve 85 evaluations in 568 s. README section 5 gives the CI run.
+
+15. The engine checked before it steers, and the search's own shifts
+=====================================================================
+
+15.1 What is built
+------------------
+
+Two changes alter what ``lirtas size`` does, and both blocks were sized again with them. They are
+listed below with the parts that came with them.
+
+================================  ==============================================================
+part                              as built
+================================  ==============================================================
+engine check before the solve     ``lirtas size`` runs the engine's check against central
+                                  differences of ngspice (stage 2) at the start table, tt, 27 C,
+                                  3.3 V, the check that ``lirtas engine NAME --sizes
+                                  blocks/NAME/start.toml`` prints; where a figure misses its
+                                  10 %, it stops with an error that gives the figure's line,
+                                  writes nothing under build/size and exits 1.
+                                  ``--no-engine`` sizes without the engine point and without
+                                  the check
+k22_sign_flip                     the case as it was (fails spec:inl_tt); its rebuild now stops
+                                  at that check, which sign-off counts as no catch, so it stands
+                                  on signoff/pending with that reason
+k22_sign_flip_check               the same patch, no build; its command is the check at the
+                                  start table, which must print its MISSED line
+threshold shifts                  each run under a 3 sigma shift takes it from the sizes it is
+                                  sent: the shift sources of M1 and M3 hold 3 A_VT /
+                                  sqrt(W L n) as an ngspice expression of the size parameters
+                                  of the session, n the series units, so the shift follows each
+                                  evaluated point and the cache key, the whole deck, holds it
+one snap                          topology.on_grid snaps a size to the 5 nm grid; the session's
+                                  text, the solve's sizes, the search's steps, the table writer
+                                  and the table reader take it
+one pair label                    sizer.pair_label names a pair (a:b, M1 xN) for the solve, the
+                                  screen and search.txt
+================================  ==============================================================
+
+15.2 The check at the start tables
+----------------------------------
+
+The check's figures at the start tables are listed below: clean from the two sizings of this
+section, and with the patch of k22_sign_flip applied to a copy of the work tree, where
+``lirtas engine NAME --sizes blocks/NAME/start.toml --temp 27`` took 8.9 s on block A and 9.6 s on
+block B and exited 1, and ``lirtas size tsense_n`` stopped with that error and wrote no folder
+(2026-12-26).
+
+======  ==========================  ===========  ===========  ===========  =========
+block   engine                      d2VO1/dT2    ngspice      error        verdict
+                                    (uV/C2)      (uV/C2)
+======  ==========================  ===========  ===========  ===========  =========
+A       clean                       0.4166       0.4549       -8.427 %     met
+A       K22 flipped                 -8.3749      0.4549       -1941.045 %  MISSED
+B       clean                       0.2101       0.2163       -2.890 %     met
+B       K22 flipped                 -7.4695      0.2163       -3553.103 %  MISSED
+======  ==========================  ===========  ===========  ===========  =========
+
+dVO1/dT was met in all four (-0.303 % and +0.232 %). Block A's clean engine sits at -8.4 % of its
+10 % there; the check's criterion is not changed, so a later change that moves it past is an
+engine error to mend, and ``make size`` stops on it before sign-off. The check is not run at the
+sized tables: block A's d2VO1/dT2 lies near zero there (-0.103 uV/C2 below), and 10 % of it is a
+window of 0.010 uV/C2.
+
+15.3 The shifts at the evaluated sizes
+--------------------------------------
+
+The search had taken its shifts from the start table's sizes. The 3 sigma shifts at the start and
+the sized tables are listed below, by the Pelgrom coefficients of 8.9 and 13.1 mV um
+(tests/test_objective.py measures them again on the kit).
+
+======  ======  ==================  ==========  ===========================  ==========
+block   device  start (um)          3 sigma     sized (um)                   3 sigma
+======  ======  ==================  ==========  ===========================  ==========
+A       M1      0.42/15, 4 units    5.32 mV     0.42/15, 4 units             5.32 mV
+A       M3      0.6/2.5             21.80 mV    0.565/2.01                   25.05 mV
+B       M1P     0.42/5, 12 units    7.83 mV     0.42/5, 12 units             7.83 mV
+B       M3P     5.0/2.5             11.12 mV    3.495/1.67                   16.27 mV
+======  ======  ==================  ==========  ===========================  ==========
+
+The sized point of c7858e7 on block B, M3P 4.005/2.11 um, takes 13.52 mV; it had been searched
+under 11.12 mV.
+
+15.4 Both blocks sized again
+----------------------------
+
+``lirtas size NAME --workers 2`` sized both blocks at once in the work tree of this change
+(2026-12-26, each with 2 workers on a host of 8 cores, with no bench cache but their own). The
+solve and the search of each are listed below beside those of the CI run of c7858e7 (section 14).
+
+===================================  ==============  ==============  ==============  ==============
+figure                               A, now          A, c7858e7      B, now          B, c7858e7
+===================================  ==============  ==============  ==============  ==============
+engine point, W2 W3 L2 L3 (um)       1.5, 0.565,     1.485, 0.635,   6.83, 3.495,    8.495, 4.005,
+                                     1.715, 2.01     2.13, 1.985     3.385, 1.67     2.865, 2.11
+engine evaluations, active rooms     57; M1, M4, M5  89; M1          42; none        32; none
+searched point, other moves          M4 7.02, M4C    M4 7.315, M4C   W2P 7.08, M4N   M4N 2.63, M4NC
+                                     5.4             5.27            2.63, M4NC       5.015, MBN 0.6
+                                                                     5.205, MBN 0.6
+search evaluations                   69              64              73              46
+whole run                            543 s           1093 s in CI    799 s           996 s in CI
+INL at tt, schematic (C)             0.3176          0.3404          0.1179          0.1040
+objective, INL at tt over 0.5 C      0.6353          0.6808          0.3709          0.3456
+===================================  ==============  ==============  ==============  ==============
+
+``lirtas report NAME --workers 2`` measured the three points of each block on the committed tables
+(2026-12-26); the figures are listed below.
+
+======================================  =========  =========  =========  =========  =========  =========
+figure                                  A start    A engine   A search   B start    B engine   B search
+======================================  =========  =========  =========  =========  =========  =========
+INL at tt, tempsweep (C)                0.2936     0.3257     0.3176     0.2517     0.1244     0.1179
+INL at tt, engine prediction (C)        0.2859     0.3402     0.3300     0.2578     0.1111     0.1184
+worst INL of the five corners (C)       0.6521     0.6124     0.6010     0.5853     0.3599     0.3709
+supply shift, worst corner (C)          33.3954    0.2076     0.2334     0.0669     0.0727     0.0742
+supply current at tt, 27 C (uA)         4.3189     2.6726     2.6726     0.8539     0.8981     0.8945
+d2VO1/dT2 at 27 C, ngspice (uV/C2)      0.4549     -0.1148    -0.1031    0.2163     0.3445     0.3338
+======================================  =========  =========  =========  =========  =========  =========
+
+Every prediction lies within 20 % or 0.05 C of the tempsweep. On block A the solve now ends with
+three rooms active and a shorter M2 (L2 1.715 against 2.13 um) in 57 evaluations, and the point
+it reaches is better: INL at tt 0.3176 C on the schematic against 0.3404. The narrower M3 of the
+engine point takes a larger shift there (25.05 mV), under which every step of the search in W2,
+W3, L2 or L3 was either infeasible on M1's room at fs, 3.0 V, -20 C or without gain. On block B the shift of M3P rose from
+11.12 to 16.27 mV, and the point it reaches gives up 0.014 C of INL at tt against c7858e7's
+(0.1179 against 0.1040 C), which had never been measured under its own shift.
+
+15.5 After extraction
+---------------------
+
+Both sized points were netlisted, drawn and signed off in copies of the work tree (``signoff run
+signoff/NAME.toml``, 2026-12-26, 2 cores each): DRC and LVS clean, and every binding and project
+row met. The rows are listed below beside those of the points of c7858e7 (section 14.4).
+
+========================  ==========  ============  ============  ============  ============
+row                       limit       A, now        A, c7858e7    B, now        B, c7858e7
+========================  ==========  ============  ============  ============  ============
+inl_tt                    0.5 C       0.304         0.340         0.127         0.107
+cal_error                 1.0 C       0.590 (sf)    0.575 (sf)    0.363 (fs)    0.343 (fs)
+cal_error_mc              1.0 C       0.747         0.744         0.532         0.497
+supply_current            4.0 uA      2.668         2.732         0.896         0.880
+supply_shift              0.5 C       0.232 (ss)    0.224 (fs)    0.075 (sf)    0.075 (sf)
+slope                     -0.4 mV/C   -1.941 (ss)   -1.895 (ss)   -2.209 (sf)   -2.198 (sf)
+startup                   100 us      41.7          41.2          78.6          77.3
+startup_zero              100 us      36.9          36.3          92.4          90.6
+startup_mc                100 us      42.4          41.7          83.4          78.9
+inl_tt_supply             0.5 C       0.312         0.348         0.128         0.109
+cal_error_supply          1.0 C       0.595         0.581         0.365         0.344
+inl_wide_stretch          0.5 C       0.703         0.767         0.430, met    0.413, met
+cal_error_wide_stretch    1.0 C       1.306         1.263         0.984, met    0.962, met
+area_stretch              2500 um2    3267          3277          2278, met     2323, met
+========================  ==========  ============  ============  ============  ============
+
+Block A's INL at tt falls to 0.304 C after extraction, 0.054 C short of inl_tt_tool's 0.25 C
+against 0.090 C before; its other binding and project rows move by less than 0.04 C or 1 us. Block B's INL at tt rises
+to 0.127 C, still half of 0.25 C, and it keeps its four stretch rows. Block B settles from the
+zero state 1.8 us later (92.4 us), the least margin of either block; that settling under mismatch
+is a review finding of its own (design review, section 8, V13).
+
+In these runs the faults check took 78 s on block A and 110 s on block B, against 755 and 1236 s
+in the CI run of c7858e7: k22_sign_flip's rebuild stops at the check within seconds, and
+k22_sign_flip_check was caught on both blocks. README section 5 gives the CI run of this change.

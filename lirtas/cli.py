@@ -54,12 +54,16 @@ def engine(args):
 
 
 def size(args):
-    from .sizer import log_text, size as run
+    from .sizer import EngineMissed, log_text, size as run
     from .cache import FOLDER, Cache
     from .search import BUDGET
     cache = None if args.no_cache else Cache(FOLDER / args.block.name)
-    sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache,
-                 from_engine=not args.no_engine, solve_budget=args.solve_budget)
+    try:
+        sizing = run(args.block, budget=args.budget or BUDGET, workers=args.workers, cache=cache,
+                     from_engine=not args.no_engine, solve_budget=args.solve_budget)
+    except EngineMissed as error:
+        print(f"lirtas size {args.block.name}: {error}", file=sys.stderr)
+        return 1
     target = Path(args.out) if args.out else ROOT / "build" / "size" / args.block.name
     target.mkdir(parents=True, exist_ok=True)
     (target / "search.txt").write_text(log_text(args.block, sizing))
@@ -89,6 +93,17 @@ def guard(args):
     target = Path(args.out) if args.out else guard_path(args.block)
     target.write_text(text)
     print(target)
+    return 0
+
+
+def crossings(args):
+    from .crossings import read, table
+    if args.check:
+        run = read(args.path, missed=args.missed)
+        print(f"{args.path}: {run.bench} at {run.corner}, {run.temp:g} C, {run.vdd:g} V, whole"
+              + (f", missed {', '.join(run.missed)}" if run.missed else ""))
+        return 0
+    print(table(args.path))
     return 0
 
 
@@ -149,6 +164,11 @@ def main(argv=None):
     one.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     one.add_argument("--out", help="write here instead of blocks/BLOCK/guard.toml")
     one.set_defaults(run=guard)
+    one = commands.add_parser("crossings", help="table of a block's crossing runs, or one run checked whole")
+    one.add_argument("path", help="build/crossings/BLOCK, or one run file with --check")
+    one.add_argument("--check", action="store_true", help="check one run file: every line read, the run whole")
+    one.add_argument("--missed", action="store_true", help="with --check: signoff sim failed, so a row must say missed")
+    one.set_defaults(run=crossings)
     one = commands.add_parser("report", help="start, engine and searched points side by side")
     one.add_argument("block")
     one.add_argument("--workers", type=int, default=4, help="ngspice runs at once")

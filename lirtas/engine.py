@@ -324,6 +324,24 @@ def tempsweep_noise(block, sizes, process):
     return noise[-1]
 
 
+def checked(block, sizes, process="tt", temp=27.0, vdd=3.3, evaluation=None):
+    """The derivative check at one table: (evaluation, rows, tempsweep noise in uV)."""
+    devices = load(sizes, block)
+    if evaluation is None:
+        evaluation = evaluate(block, sizes, process, temp, vdd)
+    outs = out_at(block, sizes, devices, process, temp, vdd)
+    noise = tempsweep_noise(block, sizes, process)
+    return evaluation, check(evaluation, outs, noise), noise
+
+
+def check_line(row):
+    """One row of the check as printed: the figure, both values, the error and the verdict."""
+    unit, scale = ("mV/C", 1e3) if row.quantity.startswith("dV") else ("uV/C2", 1e6)
+    return (f"{row.quantity:10s} engine {row.engine * scale:9.4f}  ngspice {row.simulated * scale:9.4f} {unit:5s}"
+            f"  error {row.error * 100:+7.3f} %  absolute {row.absolute * scale:+8.4f} {unit}  "
+            f"{'met' if row.passed else 'MISSED'} ({row.limit * 100:g} %)")
+
+
 def check(evaluation, outs, noise):
     """Engine against central differences of the block's figure; fails outright above the noise bound."""
     low, middle, high = outs
@@ -527,14 +545,8 @@ def report(block, sizes, process="tt", temp=27.0, vdd=3.3, with_check=True):
         lines.append(f"  {label}  {as_printed:11.4e}  {as_derived:11.4e}")
     checks = None
     if with_check:
-        outs = out_at(block, sizes, devices, process, temp, vdd)
-        noise = tempsweep_noise(block, sizes, process)
-        checks = check(evaluation, outs, noise)
+        _, checks, noise = checked(block, sizes, process, temp, vdd, evaluation)
         lines += ["", f"derivative check against central differences of {block.reading}, step {CHECK_STEP:g} C "
                       f"(tempsweep noise {noise:.4g} uV, bound {NOISE_BOUND:g} uV)"]
-        for row in checks:
-            unit, scale = ("mV/C", 1e3) if row.quantity.startswith("dV") else ("uV/C2", 1e6)
-            lines.append(f"  {row.quantity:10s} engine {row.engine * scale:9.4f}  ngspice {row.simulated * scale:9.4f} {unit:5s}"
-                         f"  error {row.error * 100:+7.3f} %  absolute {row.absolute * scale:+8.4f} {unit}  "
-                         f"{'met' if row.passed else 'MISSED'} (10 %)")
+        lines += ["  " + check_line(row) for row in checks]
     return "\n".join(lines), evaluation, checks

@@ -42,10 +42,33 @@ SPAN   = {"tempsweep": "-20 to 100 C", "supply": "-20 to 100 C", "search_feasibl
 # 3 sigma threshold shifts of M1 and M3, each sign
 SHIFTS = ((+1, +1), (+1, -1), (-1, +1), (-1, -1))
 
+# Pelgrom coefficients of the 5 V thresholds, V um; test_objective.py measures
+# them again on 100 instances of the kit's tt_mm section at 27 C.
+AVT = {"nfet": 8.9e-3, "pfet": 13.1e-3}
+
+
+def sigma(kind, w, l, series=1):
+    """One sigma of the threshold in V, for series units of w by l."""
+    if kind not in AVT:
+        raise InputError(f"device type {kind!r} has no Pelgrom coefficient; known: {', '.join(AVT)}")
+    return AVT[kind] / math.sqrt(w * l * series)
+
+
+def shift_expression(kind, device, series, sign):
+    """sign times 3 sigma of a device's threshold, as an ngspice expression of its
+    size parameters, so that a session's shift follows the sizes it is sent."""
+    if kind not in AVT:
+        raise InputError(f"device type {kind!r} has no Pelgrom coefficient; known: {', '.join(AVT)}")
+    if sign not in (-1, 1) or not (isinstance(series, int) and series >= 1):
+        raise InputError(f"shift of {device}: sign {sign!r} and series units {series!r}")
+    name = device.lower()
+    return f"{{{3 * sign}*{AVT[kind]!r}/sqrt(w_{name}*l_{name}*{series})}}"
+
 
 def shifted(block, netlist, dv1, dv3):
     """The block netlist with the gates of M1 and M3 moved by dv1 and dv3 below their nets,
-    a threshold shift for the search deck only: up for an NMOS, down in magnitude for a PMOS."""
+    a threshold shift for the search deck only: up for an NMOS, down in magnitude for a PMOS.
+    Each is a number in V or an expression in braces."""
     m1, m3 = block.devices.m1, block.devices.m3
     chain, single = f"x{m1.lower()}_", f"x{m3.lower()}"
     lines = netlist.split("\n")
@@ -59,8 +82,9 @@ def shifted(block, netlist, dv1, dv3):
             gate = "M1G" if device.startswith(chain) else "M3G"
             line = f"+ {drain} {gate} {source} {bulk}"
         if line.upper().startswith(".ENDS"):
-            result += [f"Vshift1 {block.connections[m1].gate} M1G {dv1:.6f}",
-                       f"Vshift3 {block.connections[m3].gate} M3G {dv3:.6f}"]
+            dv1, dv3 = (dv if isinstance(dv, str) else f"{dv:.6f}" for dv in (dv1, dv3))
+            result += [f"Vshift1 {block.connections[m1].gate} M1G {dv1}",
+                       f"Vshift3 {block.connections[m3].gate} M3G {dv3}"]
         result.append(line)
     return "\n".join(result)
 
@@ -68,11 +92,11 @@ def shifted(block, netlist, dv1, dv3):
 class Evaluator:
     """Objective and feasibility of size points, in sessions kept per netlist and corner."""
 
-    def __init__(self, block, sigma, netlists, folder=None, workers=5, cache=None, inl_tt=INL_TT):
+    def __init__(self, block, mismatch, netlists, folder=None, workers=5, cache=None, inl_tt=INL_TT):
         self.block = block
         self.inl_tt = inl_tt                  # C, what INL at tt is scored against
         self.cache = cache
-        self.sigma = sigma                    # {M1: V, M3: V} by device name
+        self.mismatch = mismatch              # {M1: (type, series units), M3: ...} by device name
         self.netlists = netlists              # fingers (a, b) -> netlist text
         self.spare = None if folder else tempfile.TemporaryDirectory(prefix="lirtas-search-")
         self.folder = Path(folder or self.spare.name)
@@ -107,8 +131,10 @@ class Evaluator:
             deck = self.folder / f"{name}.sp"
             deck.write_text(self.deck(bench, text, seed))
             if shift != (0, 0):
-                m1, m3 = self.block.devices.m1, self.block.devices.m3
-                text = shifted(self.block, text, 3 * self.sigma[m1] * shift[0], 3 * self.sigma[m3] * shift[1])
+                (m1, kind1, series1), (m3, kind3, series3) = (
+                    (device, *self.mismatch[device]) for device in (self.block.devices.m1, self.block.devices.m3))
+                text = shifted(self.block, text, shift_expression(kind1, m1, series1, shift[0]),
+                               shift_expression(kind3, m3, series3, shift[1]))
             path = self.folder / f"{name}.spice"
             path.write_text(text)
             self.sessions[key] = Session(corner, deck, netlist=path, folder=self.folder / name, cache=self.cache)

@@ -5,6 +5,8 @@
 import math
 from dataclasses import dataclass, field
 
+from .topology import GRID_UM, on_grid
+
 FIRST_STEP  = 0.20       # relative step of a coordinate's first try
 HALVINGS    = 2          # 20, 10, 5 %
 FLOOR       = 0.01       # a step below 1 % of the size ends the coordinate
@@ -20,7 +22,7 @@ class Coordinate:
     """One size of the search: a width or length in um on a grid, or a whole count."""
     name: str
     value: float
-    grid: float = 0.005
+    grid: float = GRID_UM
     low: float = 0.0
     high: float = math.inf
     step: float = FIRST_STEP
@@ -32,7 +34,7 @@ class Coordinate:
         if self.whole:
             target = self.value + sign * max(1, round(self.value * step))
         else:
-            target = round(self.value * (1 + sign * step) / self.grid) * self.grid
+            target = on_grid(self.value * (1 + sign * step))
         target = min(max(target, self.low), self.high)
         change = abs(target - self.value)
         if change < self.grid / 2 or (not self.whole and change < FLOOR * self.value):

@@ -15,7 +15,6 @@ from . import InputError
 from . import spice, topology
 
 BLOCK_NETLIST = topology.resolve("tsense_n").netlist
-STEPS_PER_UM  = 200         # 5 nm grid
 VDD           = 3.3         # V, supply of the bench decks
 TIMEOUT       = 120         # s, one request
 LOAD_TIMEOUT  = 300         # s, start and model load
@@ -37,13 +36,11 @@ class Broken(Exception):
 
 def snap(um):
     """A size in um on the 5 nm grid, as the text ngspice is sent."""
-    if not isinstance(um, (int, float)) or not math.isfinite(um):
-        raise InputError(f"size {um!r} is not a finite number")
-    steps = round(um * STEPS_PER_UM)
-    if steps <= 0:
+    value = topology.on_grid(um)
+    if value <= 0:
         raise InputError(f"size {um!r} um is not above the 5 nm grid")
     # decimal text, no binary residue
-    return f"{steps / STEPS_PER_UM:.3f}".rstrip("0").rstrip(".")
+    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def number(value):

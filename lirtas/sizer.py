@@ -16,18 +16,7 @@ from .objective import CURRENT_UA, FLOOR_NA, INL_TOOL, INL_TT, OUT_FLOOR, Evalua
 from .oppoint import netlisted
 from .search import BUDGET, Coordinate, Outcome, search
 from .sizes import parse
-
-# Pelgrom coefficients of the 5 V thresholds, V um; test_objective.py measures
-# them again on 100 instances of the kit's tt_mm section at 27 C.
-AVT = {"nfet": 8.9e-3, "pfet": 13.1e-3}
-
-
-def sigma(kind, w, l, series=1):
-    """One sigma of the threshold in V, for series units of w by l."""
-    if kind not in AVT:
-        raise InputError(f"device type {kind!r} has no Pelgrom coefficient; known: {', '.join(AVT)}")
-    return AVT[kind] / math.sqrt(w * l * series)
-
+from .topology import on_grid
 
 # Widest unit of the mirror and cascodes: at 10 um the middle of block A's
 # PMOS row lies more than 15 um of diffusion from its tap (LU.3), and block
@@ -71,7 +60,7 @@ def table_text(block, start_text, point):
         changes[(roles.m1, "series")] = point["units"]
     for (device, key), value in changes.items():
         pattern = rf"(\[device\.{device}\]\n(?:[a-z]+ *= *.*\n)*?{key} *= *)[^\n]*"
-        value = int(value) if key in ("fingers", "series") else round(value, 3)
+        value = int(value) if key in ("fingers", "series") else on_grid(value)
         text, count = re.subn(pattern, lambda m: m.group(1) + str(value), text, count=1)
         if not count:
             raise InputError(f"the size table has no device.{device}.{key}")
@@ -85,7 +74,8 @@ def evaluator(block, folder, workers=5, cache=None, text=None, inl_tt=INL_TT):
     devices = parse(start_text, str(block.start) if text is None else "table", block)
     roles = block.devices
     m1, m2, m3, m4 = (devices[name] for name in (roles.m1, roles.m2, roles.m3, roles.m4))
-    sigmas = {m1.name: sigma(m1.type, m1.w, m1.l, m1.series), m3.name: sigma(m3.type, m3.w, m3.l)}
+    # each run's shifts follow its own sizes of M1 and M3
+    mismatch = {m1.name: (m1.type, m1.series), m3.name: (m3.type, m3.series)}
     written = {}
     Path(folder).mkdir(parents=True, exist_ok=True)
 
@@ -98,7 +88,7 @@ def evaluator(block, folder, workers=5, cache=None, text=None, inl_tt=INL_TT):
             written[fingers] = netlisted(block, path)
         return written[fingers]
 
-    return (Evaluator(block, sigmas, netlists, Path(folder) / "sessions", workers, cache, inl_tt),
+    return (Evaluator(block, mismatch, netlists, Path(folder) / "sessions", workers, cache, inl_tt),
             devices, start_text)
 
 
@@ -143,11 +133,34 @@ class Sizing:
         return len(self.screens) + sum(solution.evaluations for solution in self.solutions)
 
 
+class EngineMissed(Exception):
+    """The engine's check at the start table missed: the solve would steer by it."""
+
+
+def engine_gate(block, log=print):
+    """The engine's check at the start table, tt, 27 C, 3.3 V, before the solve;
+    raises EngineMissed naming each figure that misses."""
+    from .engine import check_line, checked
+    _, rows, _ = checked(block, block.start)
+    for row in rows:
+        log(f"engine check at the start table: {check_line(row)}")
+    missed = [row for row in rows if not row.passed]
+    if missed:
+        raise EngineMissed(
+            "the engine's check at the start table (tt, 27 C, 3.3 V) missed "
+            + "; ".join(" ".join(check_line(row).split()) for row in missed)
+            + ". The solve would steer by this engine, so nothing is sized or written; "
+              "--no-engine sizes without the engine point")
+
+
 def size(block, budget=BUDGET, workers=5, log=print, cache=None, from_engine=True, solve_budget=None):
     """The searched point of a block, as a Sizing; its result is None where no feasible
     point was found. A cache serves bench runs of decks already run. The search starts
-    from the engine point within the budgets; without it (from_engine false), or where
-    no pair is accepted, from the start point."""
+    from the engine point within the budgets, once the engine's check at the start
+    table has passed (EngineMissed where it misses); without it (from_engine false),
+    or where no pair is accepted, from the start point."""
+    if from_engine:
+        engine_gate(block, log)
     folder = tempfile.TemporaryDirectory(prefix="lirtas-size-")
     inl_tt = inl_target(block)
     started = time.monotonic()
@@ -567,7 +580,8 @@ class Screen:
 
     @property
     def label(self):
-        return f"{self.pair[0]}:{self.pair[2]}, M1 x{self.pair[1]}"
+        a, units, b = self.pair
+        return pair_label(a, b, units)
 
     @property
     def order(self):
@@ -652,8 +666,13 @@ def solve_pairs(block, start_text, workers=2, budget=SOLVE_BUDGET, folder=None, 
     return best, solutions, table_text(block, text, point_of(block, devices, **best.sizes)), screens
 
 
+def pair_label(a, b, units):
+    """a:b, M1 xN: a pair as the solve and its log name it."""
+    return f"{a}:{b}, M1 x{units}"
+
+
 def label_of(block, text):
-    """a:b, M1 xN of a table, as the solve names its pair."""
+    """The label of a table's pair."""
     devices = parse(text, "table", block)
     roles = block.devices
-    return f"{devices[roles.m4].fingers}:{devices[block.mirror.input].fingers}, M1 x{devices[roles.m1].series}"
+    return pair_label(devices[roles.m4].fingers, devices[block.mirror.input].fingers, devices[roles.m1].series)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import InputError
-from .topology import GRID_UM, W_MIN, check
+from .topology import GRID_UM, W_MIN, check, on_grid
 
 KITS        = ("sky130",)
 KINDS       = ("nfet", "pfet")
@@ -37,10 +37,10 @@ def _number(table, key, where):
 
 
 def _on_grid(value, key, where):
-    steps = round(value / GRID_UM)
-    if abs(steps * GRID_UM - value) > 1e-9:
+    snapped = on_grid(value)
+    if abs(snapped - value) > 1e-9:
         raise InputError(f"{where}: '{key}' = {value} is off the {GRID_UM} um grid")
-    return round(steps * GRID_UM, 3)
+    return snapped
 
 
 def parse(text, source, block):

@@ -9,8 +9,8 @@ import numpy as np
 from scipy.optimize import minimize
 
 from . import InputError
+from .topology import GRID_UM as GRID, on_grid
 
-GRID       = 0.005       # um, size grid
 STEP_GRIDS = 2           # central differences span at least this many grid steps a side
 REL_STEP   = 0.01        # relative, least step of a difference
 MAX_ITER   = 30          # SLSQP iterations a box
@@ -71,8 +71,8 @@ class Solution:
         return self.success and self.feasible
 
 
-def snapped(sizes, grid=GRID):
-    return {name: round(round(value / grid) * grid, 6) for name, value in sizes.items()}
+def snapped(sizes):
+    return {name: on_grid(value) for name, value in sizes.items()}
 
 
 class Counted:

@@ -2,6 +2,7 @@
 #  topology.py    device connections of each block
 # ==============================================================================
 
+import math
 from dataclasses import dataclass
 from types import MappingProxyType
 from typing import NamedTuple
@@ -11,6 +12,13 @@ from . import ROOT, InputError
 PORTS   = ("VDD", "VSS", "OUT")
 GRID_UM = 0.005
 W_MIN   = 0.42
+
+
+def on_grid(um):
+    """A size in um snapped to the 5 nm grid; the tool's one snap."""
+    if isinstance(um, bool) or not isinstance(um, (int, float)) or not math.isfinite(um):
+        raise InputError(f"size {um!r} is not a finite number")
+    return round(round(um / GRID_UM) * GRID_UM, 6)
 
 # ------------------------------------------------------------------------------
 #  Block A core
@@ -286,7 +294,7 @@ def _check_mirror(block, devices, where):
         for name in (out, out_c):
             w = devices[name].w
             half = w / 2
-            if half < W_MIN or abs(round(half / GRID_UM) * GRID_UM - half) > 1e-9:
+            if half < W_MIN or abs(on_grid(half) - half) > 1e-9:
                 raise InputError(f"{where}: device.{name}.w: with {devices[out].fingers} and "
                                  f"{devices[inp].fingers} fingers, both odd, each unit is drawn as two halves, "
                                  f"and {w} um does not halve to {W_MIN} um or more on the {GRID_UM} um grid")

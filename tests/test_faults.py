@@ -34,7 +34,15 @@ def test_each_block_carries_the_same_faults(block):
     upper = {"tsense_n": "m2_bulk_ground", "tsense_p": "m2p_bulk_vdd"}[block]
     short = {"tsense_n": "vo1_vo2_short", "tsense_p": "vo1p_vo2p_short"}[block]
     assert {upper, upper + "_layout", upper + "_netlist", "startup_open", "startup_open_zero", short, "guard_ring_removed",
-            "k22_sign_flip"} <= names
+            "k22_sign_flip", "k22_sign_flip_check"} <= names
+
+
+@pytest.mark.parametrize("block", ["tsense_n", "tsense_p"])
+def test_engine_check_fault_runs_the_check_at_the_start_table(block):
+    # the check that 'lirtas size' runs before its solve, not at the sized table
+    fault = FAULTS[f"{block}:k22_sign_flip_check"]
+    assert "build" not in fault and fault["patch"] == FAULTS[f"{block}:k22_sign_flip"]["patch"]
+    assert fault["command"].split()[-6:] == ["engine", block, "--sizes", f"blocks/{block}/start.toml", "--temp", "27"]
 
 
 @pytest.mark.parametrize("name", sorted(key for key, fault in FAULTS.items() if "build" in fault))

@@ -42,14 +42,16 @@ def test_width_off_the_10_nm_grid_is_clean_in_drc(tmp_path, width):
     assert "magic drc count: 0" in draw(tmp_path, width)
 
 
-def test_drawn_width_equals_the_table(tmp_path, listed_miss):
+@pytest.mark.parametrize("case, width", [("drawn_width_m2", 3.685), ("drawn_width_sized_m2", None)])
+def test_drawn_width_equals_the_table(tmp_path, listed_miss, case, width):
     """The generator centres a device, so a width off the 10 nm grid comes out
-    5 nm wider; the searched M2 of the size table is off that grid."""
+    5 nm wider: an earlier searched M2 of 3.685 um, and the M2 of the size table."""
     m2 = load(ROOT / "blocks/tsense_n/sizes.toml", resolve("tsense_n"))["M2"]
-    width = m2.w
+    width = width or m2.w
     draw(tmp_path, width)
     cell = (tmp_path / f"{Unit('nfet', width, m2.l).cell}.mag").read_text()
-    assert "magscale 1 2" in cell
+    # Magic writes 5 nm units only where a size needs them, else 10 nm
+    unit = 0.005 if "magscale 1 2" in cell else 0.01
     rect = re.search(r"<< mvnmos >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)", cell)
-    drawn = (int(rect[4]) - int(rect[2])) * 0.005
-    listed_miss("drawn_width_m2", drawn == pytest.approx(width, abs=1e-6), f"M2 drawn {drawn:.3f} um for {width} um")
+    drawn = (int(rect[4]) - int(rect[2])) * unit
+    listed_miss(case, drawn == pytest.approx(width, abs=1e-6), f"M2 drawn {drawn:.3f} um for {width} um")

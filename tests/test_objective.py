@@ -9,8 +9,9 @@ import pytest
 
 from lirtas import ROOT
 from lirtas import InputError
-from lirtas.objective import CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, scored, shifted
-from lirtas.sizer import AVT, sigma, table_text
+from lirtas.objective import (AVT, CORNERS, SHIFTS, SUPPLIES, Evaluator, judge, lower_bound, scored, shift_expression,
+                              shifted, sigma)
+from lirtas.sizer import table_text
 from lirtas.sizes import load
 from lirtas.topology import resolve
 
@@ -297,7 +298,7 @@ def test_feasible_bounded_evaluation_runs_every_run():
 
 
 def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
-    found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(BLOCK, {"M1": ("nfet", 4), "M3": ("nfet", 1)}, lambda fingers: NETLIST, tmp_path)
     deck = found.deck("search_feasible", NETLIST, seed=0)
     units = re.findall(r"(?m)^xM1_(\d+)$", NETLIST)
     assert f"@m.xdut.xm1_{max(int(k) for k in units)}.msky130" in deck
@@ -305,7 +306,7 @@ def test_deck_probes_the_bottom_unit_of_m1(tmp_path):
 
 
 def test_second_nodeset_lowers_vo3_by_0_3_v(tmp_path):
-    found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(BLOCK, {"M1": ("nfet", 4), "M3": ("nfet", 1)}, lambda fingers: NETLIST, tmp_path)
     first = re.search(r"\bdrop_vo3=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=0))
     second = re.search(r"\bdrop_vo3=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=1))
     assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
@@ -313,14 +314,14 @@ def test_second_nodeset_lowers_vo3_by_0_3_v(tmp_path):
 
 def test_second_nodeset_raises_vo3p_by_0_3_v(tmp_path):
     block = resolve("tsense_p")
-    found = Evaluator(block, {"M1P": 0.001, "M3P": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(block, {"M1P": ("pfet", 12), "M3P": ("pfet", 1)}, lambda fingers: NETLIST, tmp_path)
     first = re.search(r"\bseed_vo3p=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=0))
     second = re.search(r"\bseed_vo3p=([0-9.]+)", found.deck("tempsweep", NETLIST, seed=1))
     assert float(second[1]) - float(first[1]) == pytest.approx(0.3)
 
 
 def test_deck_without_a_vo3_nodeset_fails(tmp_path):
-    found = Evaluator(BLOCK, {"M1": 0.001, "M3": 0.001}, lambda fingers: NETLIST, tmp_path)
+    found = Evaluator(BLOCK, {"M1": ("nfet", 4), "M3": ("nfet", 1)}, lambda fingers: NETLIST, tmp_path)
     with pytest.raises(InputError, match="no .param drop_vo3 of the VO3 nodeset"):
         found.deck("startup", NETLIST, seed=1)
 
@@ -344,6 +345,42 @@ def test_sigma_by_hand():
     assert sigma("nfet", 0.42, 15, 2) == pytest.approx(AVT["nfet"] / math.sqrt(12.6), rel=1e-12)
     assert sigma("nfet", 1.0, 2.5) == pytest.approx(5.629e-3, rel=1e-3)
     assert sigma("pfet", 0.42, 5, 12) == pytest.approx(2.610e-3, rel=1e-3)
+
+
+def test_shift_follows_the_evaluated_sizes(tmp_path):
+    """Second simulation: the gate shifts that ngspice applies in one session at two
+    widths of M3, against 3 A_VT / sqrt(W L) by hand, M1's with its four units counted."""
+    from lirtas.session import Session
+    found = Evaluator(BLOCK, {"M1": ("nfet", 4), "M3": ("nfet", 1)}, lambda fingers: NETLIST, tmp_path)
+    found.session((8, 2), "current", "tt", shift=(+1, -1))
+    deck = tmp_path / "probe.sp"
+    deck.write_text("* probe\nVdd vdd 0 {vdd}\nXdut vdd 0 out tsense_n\n.control\nop\n"
+                    "let dv1 = v(xdut.vo2) - v(xdut.m1g)\nlet dv3 = v(out) - v(xdut.m3g)\nprint dv1 dv3\n.endc\n")
+    with Session("tt", deck, netlist=tmp_path / "a8b2_current_tt_+1-1.spice", folder=tmp_path / "probe") as session:
+        narrow = session.evaluate({"w_m3": 1.0, "l_m3": 2.5})
+        narrow_key = session.cache_text()
+        wide = session.evaluate({"w_m3": 4.0, "l_m3": 2.5})
+        wide_key = session.cache_text()
+    # M1: +3 x 8.9 mV um / sqrt(0.42 x 15 x 4) = +5.319 mV, the same at both widths of M3
+    assert narrow["dv1"][-1] == pytest.approx(5.319e-3, rel=1e-3)
+    assert wide["dv1"][-1] == pytest.approx(5.319e-3, rel=1e-3)
+    # M3: -3 x 8.9 mV um / sqrt(1.0 x 2.5) = -16.887 mV, and over sqrt(4.0 x 2.5) -8.443 mV
+    assert narrow["dv3"][-1] == pytest.approx(-16.887e-3, rel=1e-3)
+    assert wide["dv3"][-1] == pytest.approx(-8.443e-3, rel=1e-3)
+    # the cache key holds the shift's expression and the sizes it is taken at
+    assert narrow_key != wide_key
+    assert "Vshift3 OUT M3G {-3*0.0089/sqrt(w_m3*l_m3*1)}" in wide_key and "w_m3=4" in wide_key
+
+
+def test_shift_expression_of_block_b():
+    assert shift_expression("pfet", "M1P", 12, 1) == "{3*0.0131/sqrt(w_m1p*l_m1p*12)}"
+
+
+@pytest.mark.parametrize("kind, sign, series, field", [("nokit", 1, 1, "'nokit'"), ("nfet", 0, 1, "sign 0"),
+                                                       ("nfet", 1, 0, "series units 0")])
+def test_shift_expression_of_bad_input_fails(kind, sign, series, field):
+    with pytest.raises(InputError, match=field):
+        shift_expression(kind, "M3", series, sign)
 
 
 def test_sigma_of_an_unknown_type_fails():

@@ -337,3 +337,16 @@ def test_op_without_the_bias_at_a_second_temperature_fails(monkeypatch):
     monkeypatch.setattr(spice, "run", cut)
     with pytest.raises(spice.SimulationError, match="no cascode bias at"):
         measure(resolve("tsense_n"), "tt", 40.0, 3.3, also=(39.0, 41.0))
+
+
+def test_op_report_prints_ten_digits(tmp_path):
+    # echo gave six, and the cascode bias's curvature fell into steps of 1e-5 V/C2
+    import re
+    from lirtas.oppoint import measure
+    measure(resolve("tsense_n"), "tt", 40.0, 3.3, folder=tmp_path, also=(39.0, 41.0))
+    log = (tmp_path / "run.log").read_text()
+    printed = re.findall(r"^(vbias_at_\d|vo1|vo2|vo3|vbias|idd|m2\.gm) += +(\S+)", log, re.M)
+    assert {name for name, _ in printed} >= {"vbias_at_0", "vbias_at_1", "vo1", "vo2", "vo3", "vbias", "idd", "m2.gm"}
+    for name, value in printed:
+        mantissa = re.sub(r"[eE].*$", "", value).lstrip("-+").replace(".", "")
+        assert len(mantissa) >= 10, f"{name} printed as {value}"

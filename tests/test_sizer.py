@@ -66,11 +66,18 @@ def bowl(monkeypatch):
 
     monkeypatch.setattr(sizer, "evaluator", fake)
     monkeypatch.setattr(sizer, "solve_pairs", no_solve)
+    monkeypatch.setattr(sizer, "engine_gate", lambda block, log=print: None)
     return block
 
 
-def test_search_without_engine_starts_from_the_start_point(bowl):
+def test_search_without_engine_starts_from_the_start_point(bowl, monkeypatch):
+    import lirtas.sizer as sizer
     from lirtas.sizer import log_text, size
+
+    def no_gate(block, log=print):
+        raise AssertionError("the engine was checked")
+
+    monkeypatch.setattr(sizer, "engine_gate", no_gate)
     sizing = size(bowl, budget=60, log=lambda line: None, from_engine=False)
     phases = [phase for phase, *_ in sizing.records]
     assert phases[0] == "start" and "engine" not in phases
@@ -147,6 +154,14 @@ def test_screen_without_an_on_state_comes_last():
     from lirtas.sizer import Screen
     off = Screen((6, 3, 2), math.nan, math.nan, "no on state in the current bench")
     assert sorted([off, Screen((8, 4, 2), 9.0, 16.8)], key=lambda one: one.order)[-1] is off
+
+
+def test_screen_and_table_name_a_pair_alike():
+    from lirtas.sizer import Screen, label_of, pair_text
+    from lirtas.topology import resolve
+    block = resolve("tsense_n")
+    text = pair_text(block, block.start.read_text(), 7, 5)
+    assert label_of(block, text) == Screen((7, 5, 2), 1.0, 0.3).label == "7:2, M1 x5"
 
 
 # ------------------------------------------------------------------------------
@@ -456,3 +471,65 @@ def test_pair_whose_current_bench_is_off_has_no_operating_point(stand_in, tmp_pa
     problem, _ = budget_problem(block, block.start.read_text(), tmp_path, budget=60)
     found = solve(problem)
     assert not found.accepted and "zero state" in found.message
+
+
+# ------------------------------------------------------------------------------
+#  The engine's check before the solve
+# ------------------------------------------------------------------------------
+
+SIMULATED = (-2.0e-3, 0.5e-6)    # ngspice's dVO1/dT and d2VO1/dT2 of the stand-in, V/C and V/C2
+
+
+@pytest.fixture
+def checked_engine(monkeypatch):
+    """A stand-in engine whose d2VO1/dT2 is a set multiple of ngspice's; ngspice's
+    three points of OUT are those of a parabola with the figures of SIMULATED."""
+    import lirtas.engine as engine
+    import lirtas.sizer as sizer
+    from lirtas.topology import resolve
+    ratio = {"second": 1.0}
+    first, second = SIMULATED
+    h = engine.CHECK_STEP
+
+    def fake_engine(block, sizes, process="tt", temp=27.0, vdd=3.3, netlist=None):
+        return type("Evaluation", (), {"system": type("System", (), {
+            "first": [first], "second": [second * ratio["second"]]})()})()
+
+    def fake_outs(block, sizes, devices, process, temp, vdd, step=h):
+        return 1.0 - first * h + second * h * h / 2, 1.0, 1.0 + first * h + second * h * h / 2
+
+    def solve_reached(*args, **kwargs):
+        raise AssertionError("the solve was reached")
+
+    monkeypatch.setattr(engine, "evaluate", fake_engine)
+    monkeypatch.setattr(engine, "out_at", fake_outs)
+    monkeypatch.setattr(engine, "tempsweep_noise", lambda block, sizes, process: 0.01)
+    monkeypatch.setattr(sizer, "solve_pairs", solve_reached)
+    return resolve("tsense_n"), ratio
+
+
+def test_engine_just_past_the_check_is_refused_with_nothing_written(checked_engine, tmp_path, capsys):
+    from lirtas.cli import main
+    block, ratio = checked_engine
+    ratio["second"] = 1.1001
+    out = tmp_path / "size"
+    assert main(["size", block.name, "--no-cache", "--out", str(out)]) == 1
+    assert not out.exists()
+    error = capsys.readouterr().err
+    assert "missed d2VO1/dT2 engine" in error and "MISSED (10 %)" in error and "dVO1/dT " not in error
+
+
+def test_engine_just_inside_the_check_goes_on_to_the_solve(checked_engine, tmp_path):
+    from lirtas.cli import main
+    block, ratio = checked_engine
+    ratio["second"] = 1.0999
+    with pytest.raises(AssertionError, match="the solve was reached"):
+        main(["size", block.name, "--no-cache", "--out", str(tmp_path / "size")])
+
+
+def test_engine_under_ngspice_by_the_same_fraction_is_refused(checked_engine):
+    from lirtas.sizer import EngineMissed, engine_gate
+    block, ratio = checked_engine
+    ratio["second"] = 0.8999
+    with pytest.raises(EngineMissed, match=r"error -10\.010 %"):
+        engine_gate(block, log=lambda line: None)

@@ -7,6 +7,8 @@ import subprocess
 import pytest
 
 from lirtas import ROOT
+from lirtas.sizes import load
+from lirtas.topology import resolve
 
 
 @pytest.mark.parametrize("block", ["tsense_n", "tsense_p"])
@@ -33,6 +35,8 @@ def test_start_netlist_carries_the_start_sizes():
     subprocess.run(["make", "-s", "build/start/tsense_p/tsense_p.spice"], cwd=ROOT, check=True, capture_output=True)
     start = (ROOT / "build" / "start" / "tsense_p" / "tsense_p.spice").read_text()
     sized = (ROOT / "blocks" / "tsense_p" / "tsense_p.spice").read_text()
-    # M2P: 10 um at the start, 8.495 um searched
-    assert "w='10'" in start and "w='8.495'" not in start
-    assert "w='8.495'" in sized and "w='10'" not in sized
+    # M2P: 10 um at the start, the sized table's width searched
+    searched = load(ROOT / "blocks" / "tsense_p" / "sizes.toml", resolve("tsense_p"))["M2P"].w
+    assert searched != 10
+    assert "w='10'" in start and f"w='{searched:g}'" not in start
+    assert f"w='{searched:g}'" in sized and "w='10'" not in sized

@@ -343,3 +343,27 @@ def test_committed_block_b_netlist_pins_and_bulk():
     assert re.search(r"(?m)^xM2P\n\+ VO2P VO2P OUT OUT\s*$", text)
     for pins in re.findall(r"(?m)^xM[13]P(?:_\d+)?\n\+ (.*)$", text):
         assert pins.split()[3] == "VDD"
+
+
+# ------------------------------------------------------------------------------
+#  The 5 nm grid
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("um, snapped", [(1.4874, 1.485), (1.4876, 1.49), (0.0024, 0.0), (-0.42, -0.42)])
+def test_on_grid_takes_the_nearest_5_nm_step(um, snapped):
+    assert topology.on_grid(um) == snapped
+
+
+@pytest.mark.parametrize("um", [float("nan"), float("inf"), "1.0", True, None])
+def test_on_grid_of_no_number_fails(um):
+    with pytest.raises(InputError, match="is not a finite number"):
+        topology.on_grid(um)
+
+
+def test_every_snap_of_the_tool_is_on_grid():
+    # the session's text, the solve's sizes and the search's step give the same size
+    from lirtas.search import Coordinate
+    from lirtas.session import snap
+    from lirtas.solve import snapped
+    assert float(snap(1.4876)) == snapped({"w": 1.4876})["w"] == topology.on_grid(1.4876) == 1.49
+    assert Coordinate("w_m2", 1.24).moved(+1, 0.2) == topology.on_grid(1.24 * 1.2) == 1.49

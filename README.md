@@ -49,7 +49,7 @@ The folders follow the flow.
 | layout/       | the floor plan of both blocks in Python, which writes Magic Tcl; layout/NAME.py names each block's rows |
 | rules/        | project layout rules in KLayout Python (closed guard rings)           |
 | signoff/      | configurations, project rows of both blocks, locked limits, options, pending |
-| tests/        | pytest; tests/cases holds own inputs, tests/faults the planted faults |
+| tests/        | pytest; tests/cases holds own inputs, tests/fixtures output of other tools, tests/faults the planted faults |
 | benchmarks/   | timing of run decks and the search, the solver study, outside the tests |
 | doc/          | start-point figures, sizing, solver study, crossings, design review   |
 | build/        | everything generated and not committed                                |
@@ -84,9 +84,12 @@ and (17), the temperature derivatives of VO1, VO2 and VO3, the printed square-la
 numeric ones, the conditions (19) to (21), and the check against central differences of the
 block's figure, V(OUT) for block A and V(VDD) - V(OUT) for block B; it exits with 1 when the check
 misses its 10 %.
-`lirtas size tsense_n` runs stage 3 in ngspice sessions: the engine point, solved by SLSQP as the
-least INL that the engine predicts at tt within the search's budgets (lirtas/solve.py), then the
-coordinate search from it, and writes build/size/tsense_n/ with sizes.toml (the searched point),
+`lirtas size tsense_n` runs stage 3 in ngspice sessions. It first runs the engine's check at the
+start table, the one that `lirtas engine tsense_n --sizes blocks/tsense_n/start.toml` prints, and
+where it misses stops with the figure's line, writes nothing and exits with 1. Then it solves the
+engine point by SLSQP as the least INL that the engine predicts at tt within the search's budgets
+(lirtas/solve.py), and runs the coordinate search from it, each run under a threshold shift taking
+the shift from the sizes it is sent, and writes build/size/tsense_n/ with sizes.toml (the searched point),
 engine.toml (the engine point) and search.txt (the solve and search log). The search scores INL
 at tt against inl_tt_tool's 0.25 C less the block's guard band, blocks/tsense_n/guard.toml, and
 holds the supply current at tt, 27 C, 3.3 V to 3.0 uA; `lirtas guard tsense_n --report REPORT`
@@ -99,13 +102,15 @@ ngspice version and settings, the model section, the options line, the netlist a
 the bench deck. A run whose text was run before is served from there, so the search of a planted
 fault in sign-off's copy of the project reuses the runs it shares with the search of CI, and never
 a figure of another circuit. `--no-cache` runs every bench. `--no-engine` searches from the start
-point without the engine point (no solve), and `--out DIR` writes the tables and log to DIR
+point without the engine point (no check and no solve), and `--out DIR` writes the tables and log to DIR
 (doc/sizing.rst, section 11).
 `make start` netlists and draws the start table of each block under build/start/NAME/, and
 `signoff run signoff/start.toml -D block=tsense_p` measures it after extraction with the block's
 own benches, outside CI (doc/sizing.rst, section 10). `make crossings` runs the current and
 startup benches of both sized extractions at every corner, at -20 and 100 C and at 3.0 and 3.6 V,
-one `signoff sim` run each, into build/crossings/NAME/ (doc/crossings.rst).
+one `signoff sim` run each, into build/crossings/NAME/; a run that fails is kept only when it is
+whole and a row says missed, and `lirtas crossings build/crossings/NAME` prints the block's table
+(doc/crossings.rst).
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
 fresh runs and prints them side by side with the engine's second derivative and the INL at tt
 that the engine predicts from d2VO1/dT2 at -20, 40 and 100 C (doc/sizing.rst, sections 8 and 12). `python benchmarks/search_cost.py` times the whole search on one core beside one
