@@ -125,30 +125,33 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The latest measured run, .ci/run on a fresh clone of c7858e7 pinned to 2 cores with an empty HOME
-(2026-12-25, green in 4443 s, 74.1 minutes), is the first that solves the engine point within the
-budgets in each block's sizing and again in each k22_sign_flip rebuild. Its parts are listed below
-beside the run of d106409 (green in 4092 s), measured in the same way.
+The latest measured run, .ci/run on a fresh clone of f7e2ea9 pinned to 2 cores with an empty HOME
+(2026-12-26, green in 2891 s, 48.2 minutes), is the first in which `lirtas size` checks the engine
+before its solve, so that the rebuild of k22_sign_flip stops at that check within seconds. Its
+parts are listed below beside the run of c7858e7 (green in 4443 s), measured in the same way.
 
-| part                                      | c7858e7                                   | d106409          |
+| part                                      | f7e2ea9                                   | c7858e7          |
 |-------------------------------------------|-------------------------------------------|------------------|
-| both sizings at once (`make -j2 size`)    | 1093 s: block A 1093 s, of which its solve 605 s (89 engine evaluations); block B 996 s, its solve 390 s (32) | 1227 s: block A 955 s, block B 1227 s |
-| pytest                                    | 323 s, 1034 tests                         | 363 s, 949 tests |
-| spec and faults checks of block A         | 459 s and 755 s                           | 477 s and 507 s  |
-| spec and faults checks of block B         | 528 s and 1236 s                          | 499 s and 964 s  |
-| whole CI                                  | 4443 s                                    | 4092 s           |
+| both sizings at once (`make -j2 size`)    | 1206 s: block A 933 s, of which its solve 455 s (57 engine evaluations); block B 1198 s, its solve 532 s (42) | 1093 s: block A 1093 s, block B 996 s |
+| pytest                                    | 405 s, 1074 tests                         | 323 s, 1034 tests |
+| spec and faults checks of block A         | 478 s and 83 s                            | 459 s and 755 s  |
+| spec and faults checks of block B         | 548 s and 120 s                           | 528 s and 1236 s |
+| whole CI                                  | 2891 s                                    | 4443 s           |
 
-Block A's share is 2307 s (38.5 minutes) and block B's 2760 s (46.0 minutes), against 20 minutes
-each, and the whole run is over its 60 minutes. Each `lirtas size` prints its solve's count and
-time in the size stage. Block A's share was already 1882 s without the solve in the CI run of
-18810f7, so no count of engine evaluations fits the remainder of its 20 minutes; the count of 90
-is the most that block A's start pair took to be accepted (doc/sizing.rst, section 14). The
-sizings grew less than their solves, since the searches from the engine points end sooner (64
-and 46 evaluations against 71 and 67): block B's took less time than before. The faults checks
-grew by the rebuild of k22_sign_flip, whose flipped solves took 85 evaluations on each block
-(block A's stopped by its count, block B's accepted) and whose search on block B took 93
-evaluations in three passes, in the sign-off runs of doc/sizing.rst, section 14.6. The parts of
-the earlier runs are listed below.
+The whole run is within its 60 minutes. Each block's share, its sizing, spec check and faults
+check, is listed below against the 20 minutes that each block is held to; the two sizings shared
+the two cores.
+
+| block | sizing  | spec check | faults check | share             | limit  |
+|-------|---------|------------|--------------|-------------------|--------|
+| A     | 933 s   | 478 s      | 83 s         | 1494 s, 24.9 min  | 20 min |
+| B     | 1198 s  | 548 s      | 120 s        | 1866 s, 31.1 min  | 20 min |
+
+Both shares miss their 20 minutes, and the pending list, narrowed from the locked one, has no row
+for run time, so the misses are stated here. The faults checks fell by 672 and 1116 s, the
+rebuilds of k22_sign_flip that no longer size a block under the flipped engine. The sizings are
+the larger part of each share: each solve took about half of its sizing, and the searches ran
+1034 and 1217 bench runs.
 
 The measured times of .ci/run on a fresh clone at 50291d8, pinned to 2 cores with an empty HOME
 (2026-12-25, green in 4725 s), are listed below beside those of the CI run of 8512d18 (green in
