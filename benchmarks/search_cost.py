@@ -84,10 +84,17 @@ def main():
 
     print(f"search of {args.block}: {evaluations} evaluations, {sizing.runs} bench runs, "
           f"{sizing.solve_evaluations} engine evaluations, stopped: {sizing.result.stopped}")
+    # by part: wall time, one worker on one core
+    infeasible = [outcome for _, _, outcome, repeat in sizing.records if not repeat and not outcome.feasible]
+    print(f"{'part':28s} {'wall s':>9s} {'evaluations':>12s} {'bench runs':>11s}")
+    print(f"{'engine check and solve':28s} {sizing.solve_seconds:9.1f} {sizing.solve_evaluations:12d} {'-':>11s}")
+    print(f"{'search':28s} {sizing.seconds - sizing.solve_seconds:9.1f} {evaluations:12d} {sizing.runs:11d}")
+    print(f"{'  of it infeasible steps':28s} {'-':>9s} {len(infeasible):12d} "
+          f"{sum(outcome.runs for outcome in infeasible):11d}")
     print(f"{'':28s} {'CPU s':>9s} {'per evaluation s':>17s}")
-    print(f"{'whole search, sessions':28s} {spent:9.1f} {spent / evaluations:17.2f}")
+    print(f"{'whole sizing, sessions':28s} {spent:9.1f} {spent / evaluations:17.2f}")
     print(f"{'one full evaluation, fresh':28s} {batch:9.1f} {batch:17.2f}   ({runs} batch runs)")
-    print(f"wall time of the search {wall:.1f} s")
+    print(f"wall time of the sizing {wall:.1f} s")
     met = evaluations < AIM_EVALUATIONS and spent < AIM_SECONDS
     print(f"aim: under {AIM_EVALUATIONS} evaluations and {AIM_SECONDS:g} s of one core: "
           f"{'met' if met else 'missed'}")

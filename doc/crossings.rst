@@ -13,9 +13,10 @@ supply, and each skewed corner's ends at 3.0 and 3.6 V.
 
 Each case ran once, outside CI, on the netlist that sign-off extracts with parasitics = "rc" from
 the layout of the sized point (blocks/NAME/sizes.toml), with ngspice's KLU solver from the
-simulator options of the project. Both sized points are those of the search that takes its
-threshold shifts from the sizes of each point it evaluates (doc/sizing.rst, section 15): block A
-with M2 1.5/1.715 and M3 0.565/2.01 um, block B with M2P 7.08/3.385 and M3P 3.495/1.67 um.
+simulator options of the project. Both sized points are those of the search with its step gain
+(doc/sizing.rst, section 16): block A with M2 1.5/1.715, M3 0.565/2.01, M4 7.2 and M4C 5.335 um,
+block B with M2P 7.08/3.385, M3P 3.495/1.67, M4N 4.0, M4NC 4.8 and MBN 0.42 um. The start-up
+transient runs at reltol 3e-6 (doc/runtime.rst, section 5).
 
 Two benches ran at each case. The current bench solves one operating point with the loop nodes
 seeded, and prints idd_ua only when the supply current is 20 nA or more and the block's held node
@@ -32,8 +33,8 @@ row is missed at the case; make keeps such a run only when ``lirtas crossings --
 reads every line of it, finds the bench's figure line with its on state and the closing line, and
 finds a row that says missed. A run that stopped partway, or printed a line that is not one of
 signoff sim's, stops make. ``lirtas crossings build/crossings/NAME`` prints the tables below from
-the run files. The run of 2026-12-26, in the work tree of this change on top of main 4de6b8b with
-``taskset -c 0,1,7 make -j3 crossings``, took 129 s.
+the run files. The run of 2026-12-26, in the work tree of this change on top of main 5ba6968 with
+``taskset -c 0,1,6 make -j3 crossings``, took 132 s.
 
 2. Block A
 ==========
@@ -45,30 +46,30 @@ startup row of the specification is 100 us.
 =====  ========  =======  ==========  ============  ============  ==========  ============================
 case   corner    T (C)    VDD (V)     idd (uA)      settle (us)   on state    rows missed
 =====  ========  =======  ==========  ============  ============  ==========  ============================
-1      tt        -20      3.0         3.973         33.9          on          supply_current_stretch
-2      tt        -20      3.6         4.011         21.5          on          supply_current, supply_current_stretch
+1      tt        -20      3.0         3.974         33.7          on          supply_current_stretch
+2      tt        -20      3.6         4.011         21.4          on          supply_current, supply_current_stretch
 3      tt        100      3.0         1.486         33.1          on          supply_current_stretch
 4      tt        100      3.6         1.695         24.8          on          supply_current_stretch
-5      ss        -20      3.0         3.571         41.7          on          supply_current_stretch
-6      ss        -20      3.6         3.590         24.6          on          supply_current_stretch
+5      ss        -20      3.0         3.571         41.5          on          supply_current_stretch
+6      ss        -20      3.6         3.590         24.5          on          supply_current_stretch
 7      ss        100      3.0         1.381         38.3          on          supply_current_stretch
 8      ss        100      3.6         1.538         27.7          on          supply_current_stretch
-9      ff        -20      3.0         4.305         28.4          on          supply_current, supply_current_stretch
+9      ff        -20      3.0         4.305         28.3          on          supply_current, supply_current_stretch
 10     ff        -20      3.6         4.374         19.1          on          supply_current, supply_current_stretch
 11     ff        100      3.0         1.569         29.1          on          supply_current_stretch
 12     ff        100      3.6         1.838         22.4          on          supply_current_stretch
-13     sf        -20      3.0         3.260         35.1          on          supply_current_stretch
+13     sf        -20      3.0         3.260         35.0          on          supply_current_stretch
 14     sf        -20      3.6         3.336         22.2          on          supply_current_stretch
 15     sf        100      3.0         1.187         35.2          on          supply_current_stretch
 16     sf        100      3.6         1.439         26.4          on          supply_current_stretch
-17     fs        -20      3.0         4.729         34.5          on          supply_current, supply_current_stretch
+17     fs        -20      3.0         4.730         34.4          on          supply_current, supply_current_stretch
 18     fs        -20      3.6         4.746         21.2          on          supply_current, supply_current_stretch
-19     fs        100      3.0         1.826         31.6          on          supply_current_stretch
+19     fs        100      3.0         1.826         31.5          on          supply_current_stretch
 20     fs        100      3.6         1.989         23.1          on          supply_current_stretch
 =====  ========  =======  ==========  ============  ============  ==========  ============================
 
 No case leaves its on state or misses the startup row. The block settles slowest at ss, -20 C,
-3.0 V (41.7 us, 58.3 us inside the row), then at ss, 100 C, 3.0 V (38.3 us). Every pair of cases
+3.0 V (41.5 us, 58.5 us inside the row), then at ss, 100 C, 3.0 V (38.3 us). Every pair of cases
 settles later at 3.0 V than at 3.6 V. The lowest current, 1.187 uA at sf, 100 C, 3.0 V, is 59
 times the 20 nA floor, and the current falls with temperature at every corner.
 
@@ -78,9 +79,9 @@ the work tree, 2026-12-26), so no row of the specification binds the current at 
 there draw 4.011 to 4.746 uA, tt at 3.6 V and ff and fs at both supplies, and are marked missed;
 4 uA is not a bound on block A's current over the range. The case is kept as the listed miss
 lirtas:misses:crossings_current_a. Every case misses supply_current_stretch, the project's 1 uA
-stretch row, which block A also misses at tt, 27 C. Against the point of c7858e7 (run of the same
-day, before this change) the current at tt, -20 C, 3.0 V fell from 4.064 to 3.973 uA, and the
-settling there moved from 33.5 to 33.9 us.
+stretch row, which block A also misses at tt, 27 C. Against the point of c7858e7 (a run of the
+same day) the current at tt, -20 C, 3.0 V fell from 4.064 to 3.974 uA, and the settling there
+moved from 33.5 to 33.7 us.
 
 3. Block B
 ==========
@@ -91,34 +92,34 @@ run.
 =====  ========  =======  ==========  ============  ============  ==========  ============================
 case   corner    T (C)    VDD (V)     idd (uA)      settle (us)   on state    rows missed
 =====  ========  =======  ==========  ============  ============  ==========  ============================
-1      tt        -20      3.0         1.276         63.6          on          supply_current_stretch
-2      tt        -20      3.6         1.304         35.6          on          supply_current_stretch
-3      tt        100      3.0         0.529         50.4          on          none
-4      tt        100      3.6         0.650         36.0          on          none
-5      ss        -20      3.0         1.226         78.6          on          supply_current_stretch
-6      ss        -20      3.6         1.239         41.4          on          supply_current_stretch
-7      ss        100      3.0         0.506         58.0          on          none
-8      ss        100      3.6         0.596         40.3          on          none
-9      ff        -20      3.0         1.311         52.8          on          supply_current_stretch
-10     ff        -20      3.6         1.367         31.1          on          supply_current_stretch
-11     ff        100      3.0         0.551         44.6          on          none
-12     ff        100      3.6         0.708         32.6          on          none
-13     sf        -20      3.0         1.463         67.8          on          supply_current_stretch
-14     sf        -20      3.6         1.477         35.8          on          supply_current_stretch
-15     sf        100      3.0         0.625         47.9          on          none
-16     sf        100      3.6         0.725         34.1          on          none
-17     fs        -20      3.0         1.095         63.6          on          supply_current_stretch
-18     fs        -20      3.6         1.146         36.2          on          supply_current_stretch
-19     fs        100      3.0         0.444         54.6          on          none
-20     fs        100      3.6         0.585         38.6          on          none
+1      tt        -20      3.0         1.276         60.8          on          supply_current_stretch
+2      tt        -20      3.6         1.304         34.4          on          supply_current_stretch
+3      tt        100      3.0         0.529         49.3          on          none
+4      tt        100      3.6         0.650         35.2          on          none
+5      ss        -20      3.0         1.227         75.0          on          supply_current_stretch
+6      ss        -20      3.6         1.239         40.0          on          supply_current_stretch
+7      ss        100      3.0         0.506         56.7          on          none
+8      ss        100      3.6         0.596         39.3          on          none
+9      ff        -20      3.0         1.311         50.6          on          supply_current_stretch
+10     ff        -20      3.6         1.367         30.1          on          supply_current_stretch
+11     ff        100      3.0         0.551         43.6          on          none
+12     ff        100      3.6         0.708         31.9          on          none
+13     sf        -20      3.0         1.463         65.3          on          supply_current_stretch
+14     sf        -20      3.6         1.477         34.8          on          supply_current_stretch
+15     sf        100      3.0         0.625         47.1          on          none
+16     sf        100      3.6         0.725         33.4          on          none
+17     fs        -20      3.0         1.095         60.4          on          supply_current_stretch
+18     fs        -20      3.6         1.146         34.8          on          supply_current_stretch
+19     fs        100      3.0         0.444         53.1          on          none
+20     fs        100      3.6         0.585         37.5          on          none
 =====  ========  =======  ==========  ============  ============  ==========  ============================
 
 No case leaves its on state or misses a row of the specification; block B's highest current,
 1.477 uA at sf, -20 C, 3.6 V, is within 4 uA at every crossing. It misses supply_current_stretch
 at the ten cases at -20 C, where it draws 1.095 to 1.477 uA against 1 uA. The two crossings where
-it settles slowest are ss, -20 C, 3.0 V (78.6 us, 21.4 us inside the row) and sf, -20 C, 3.0 V
-(67.8 us), 3.9 and 3.3 us sooner than the point of 930901f. Every pair settles later at 3.0 V
-than at 3.6 V, by 12 to 37 us against block A's 7 to 17 us. The lowest current, 0.444 uA at fs,
+it settles slowest are ss, -20 C, 3.0 V (75.0 us, 25.0 us inside the row) and sf, -20 C, 3.0 V
+(65.3 us), 7.5 and 5.8 us sooner than the point of 930901f. Every pair settles later at 3.0 V
+than at 3.6 V, by 12 to 35 us against block A's 7 to 17 us. The lowest current, 0.444 uA at fs,
 100 C, 3.0 V, is 22 times the 20 nA floor.
 
 4. What the crossings do not cover

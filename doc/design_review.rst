@@ -11,7 +11,8 @@ the review of block A's first cut (section 5 of that review, rows V1 to V3, and 
 the crossings and the planted faults of block A in sections 8 and 9, and rows V4 and V5 of the
 review of block A sized (section 6 of that review) in section 10, findings E-R2, E-R3 and
 E-R5 of the review of the sizing (section 7 of that review) in section 14, and findings V10 to
-V12 and E-R7 of the review of the engine point (section 8 of that review) in section 15. Each row gives the
+V12 and E-R7 of the review of the engine point (section 8 of that review) in section 15, with
+E-R9 and E-R10 of that section in section 16. Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -762,3 +763,51 @@ the work tree (doc/sizing.rst, section 15).
        off the list. The gmin rows of signoff/pending give the new counts: block A's supply 8
        to 19 a run, 10 to 21 with sample 11; block B one at sf in its tempsweep,
        tempsweep_wide and supply decks, with and without sample 11.
+
+16. Run time
+============
+
+The rows below answer findings E-R9 and E-R10 of the review of the engine point ("lirtas design
+review, first release", section 8). E-R8 and E-R11 (block A's pairs and their start-up) come with
+the study of block A's wall. The runs are of 2026-12-26 (doc/sizing.rst, section 16, and
+doc/runtime.rst, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - E-R9
+     - high
+     - The start-up benches' transient runs at reltol 3e-6, set in benches/common/settle.sp ahead
+       of the transient, with the dc reference at the options line's 1e-6. The transient stays
+       at 300 us, the step as it was, and no row, sample, corner, temperature or bench is
+       dropped. benchmarks/startup_study.py holds settle_us within 0.2 us, the on state and
+       each verdict against the 100 us row, with bounds fixed before the runs; 1e-5 missed the
+       settle_us bound at one point and was not taken.
+     - The study of 3e-6: 280 cases on both sized extractions at the five corners and sign-off's
+       four start-up points, 20 mismatch samples of startup and startup_zero at ss, -20 C,
+       3.0 V, and the extraction with startup_open of each block at every corner and point,
+       where that fault fails its row at 65 points; every verdict equal, settle_us within
+       0.0842 us, and 12 to 17 % less time on each clean bench but block B's startup_slow
+       (6 %). In the sign-offs of section 16.4 startup_open and startup_open_zero were caught
+       on both blocks.
+   * - E-R10
+     - high
+     - The sizings run one after the other on both cores (.ci/run). A search step runs tt and
+       the current, then the working set two runs at a time, least margin first, then the
+       other figures, then every other search_feasible run, so a step is taken only after all
+       50 accept it, and a run that fails there joins the set; search.txt gives the bench runs
+       of each evaluation. A step is taken only for 0.1 % of the objective. MBP is not yet a
+       coordinate of the solve.
+     - tests/test_objective.py: a step stopped at the first working pair with a failure, in
+       each of three places; no gain at tt runs no feasibility; a step that passes the set runs
+       all 50; a failing run out of the set joins it; the first full evaluation ranks the set;
+       2 and 5 workers give the same outcome, asked runs and set. tests/test_search.py: a step
+       just under and just over the step gain. ``lirtas size NAME --workers 5`` wrote the very
+       tables and search.txt of the 2-worker runs. benchmarks/search_cost.py on one core: the
+       search fell from 509 to 282 s on block A and from 879 to 337 s on block B. README
+       section 5 gives each block's share in the CI run of this change.

@@ -1966,3 +1966,121 @@ is a review finding of its own (design review, section 8, V13).
 In these runs the faults check took 78 s on block A and 110 s on block B, against 755 and 1236 s
 in the CI run of c7858e7: k22_sign_flip's rebuild stops at the check within seconds, and
 k22_sign_flip_check was caught on both blocks. README section 5 gives the CI run of this change.
+
+16. The search's cost, and both blocks sized again
+==================================================
+
+16.1 What changed
+-----------------
+
+Three changes cut the sizing's run time; the first two alter the search, and both blocks were
+sized again with them. They are listed below.
+
+================================  ==============================================================
+part                              as built
+================================  ==============================================================
+order of a step's runs            tt and the supply current at tt, 27 C (2 runs); the working
+                                  set, the search_feasible run of least margin of each budget
+                                  at the search's first point, least margin first, two runs at
+                                  a time; the other figures (13 runs); every other
+                                  search_feasible run. The evaluation ends at the first stage
+                                  that makes the step infeasible or leaves it no gain, so a
+                                  step is taken only after all 50 runs accept it, and a run of
+                                  the last stage that fails joins the working set
+step gain                         a step is taken only when it lowers the objective by 0.1 % of
+                                  it: 1.2e-4 C of INL at tt on block B's target of 0.25 C and
+                                  3.2e-4 C on block A's, near the 1e-4 C bound of inl_c in the
+                                  study of the solver (doc/solver.rst)
+sizings in CI                     one after the other, each on both cores (.ci/run)
+================================  ==============================================================
+
+The working set's runs go two at a time whatever the count of workers, so the stages, the
+outcomes and search.txt are the same for any count: ``lirtas size NAME --workers 5`` wrote the
+very sizes.toml, engine.toml and search.txt of the committed 2-worker runs on both blocks
+(2026-12-26). search.txt now gives the bench runs of each evaluation and of the whole search.
+
+The order was first built with the other figures ahead of the working set, as the plan has it
+(score a step's objective first), and measured: it ran fewer runs but took longer, since a step
+that gains at tt and fails on the working set then ran the 13 figure runs first, among them five
+supply runs of about 3 s, against one or two feasibility runs of about 1 s. It was turned round.
+
+16.2 Cost per part
+------------------
+
+``benchmarks/search_cost.py --block NAME`` sized each block on one core with one worker and no
+bench cache, before (main f7e2ea9, with this change's search_cost.py), with the objective first
+(the first order above, without the step gain), and after (2026-12-26, each run on a core of its
+own, beside other runs). The parts are listed below; wall times are of one core.
+
+==========================  ==============  ==============  ==============  ==============  ==============  ==============
+part                        A, before       A, obj. first   A, after        B, before       B, obj. first   B, after
+==========================  ==============  ==============  ==============  ==============  ==============  ==============
+engine check and solve      467.5 s, 57     470.7 s, 57     478.3 s, 57     575.7 s, 42     586.3 s, 42     592.6 s, 42
+search                      509.0 s, 69     576.0 s, 69     282.0 s, 76     878.6 s, 73     873.2 s, 73     337.2 s, 81
+bench runs of the search    1034            947             576             1217            1217            414
+runs of infeasible steps    507 (26)        420 (26)        92 (23)         0               0               0
+whole sizing, CPU           979.6 s         1040.8 s        758.5 s         1459.5 s        1453.2 s        927.7 s
+==========================  ==============  ==============  ==============  ==============  ==============  ==============
+
+The solve is unchanged, about 8 s of one core an evaluation on block A and 14 s on block B. On
+block A the working set cuts the runs of its infeasible steps from 507 to 92; on block B no step
+is infeasible, and the step gain cuts the search from 1217 to 414 runs: of the 16 steps it took
+before, the 14 after the first two took its objective from 0.4736 to 0.4717 in all, each under
+0.1 % but one (M4NC to 4.8 um, 0.13 %), and each took all 65 runs.
+
+16.3 The sized points
+---------------------
+
+The tables of both blocks before and after are listed below, with the search's objective and INL
+at tt on the schematic from search.txt.
+
+======================  ====================  ====================  ====================  ====================
+figure                  A, f7e2ea9            A, now                B, f7e2ea9            B, now
+======================  ====================  ====================  ====================  ====================
+engine point            unchanged             unchanged             unchanged             unchanged
+mirror and cascode      M4 7.02, M4C 5.4      M4 7.2, M4C 5.335     M4N 2.63, M4NC 5.205  M4N 4.0, M4NC 4.8
+units (um)
+bias diode (um)         MBP 1.2               MBP 1.2               MBN 0.6               MBN 0.42
+search evaluations      69                    76                    73                    81
+objective               1.5254                1.5252                0.4717                0.4729
+INL at tt (C)           0.3176                0.3176                0.1179                0.1182
+======================  ====================  ====================  ====================  ====================
+
+Block A's search now keeps M4 at 7.2 um, where the step to 7.02 um gained 0.03 %, and from there
+M4C reaches 5.335 um, which M4 at 7.02 um left infeasible; its objective is 0.0002 lower. Block
+B's keeps the mirror unit, the cascode unit and MBN near the engine point's, 0.0012 higher in
+objective (0.0003 C of INL at tt).
+
+16.4 After extraction
+---------------------
+
+Both points were netlisted, drawn and signed off in copies of the work tree (``signoff run
+signoff/NAME.toml``, 2026-12-26, 2 cores each), with the start-up transient at reltol 3e-6
+(doc/runtime.rst, section 5): DRC and LVS clean, every binding and project row met, and
+k22_sign_flip_check caught. The rows are listed below beside those of section 15.5.
+
+========================  ==========  ============  ============  ============  ============
+row                       limit       A, now        A, f7e2ea9    B, now        B, f7e2ea9
+========================  ==========  ============  ============  ============  ============
+inl_tt                    0.5 C       0.304         0.304         0.127         0.127
+cal_error                 1.0 C       0.589 (sf)    0.590 (sf)    0.363 (fs)    0.363 (fs)
+cal_error_mc              1.0 C       0.734         0.747         0.486         0.532
+supply_current            4.0 uA      2.668         2.668         0.896         0.896
+supply_shift              0.5 C       0.231 (ss)    0.232 (ss)    0.068 (sf)    0.075 (sf)
+slope                     -0.4 mV/C   -1.941 (ss)   -1.941 (ss)   -2.209 (sf)   -2.209 (sf)
+startup                   100 us      41.5          41.7          75.0          78.6
+startup_zero              100 us      36.7          36.9          86.8          92.4
+startup_mc                100 us      41.8          42.4          79.2          83.4
+inl_tt_supply             0.5 C       0.312         0.312         0.128         0.128
+cal_error_supply          1.0 C       0.595         0.595         0.364         0.365
+inl_wide_stretch          0.5 C       0.703         0.703         0.430, met    0.430, met
+cal_error_wide_stretch    1.0 C       1.306         1.306         0.983, met    0.984, met
+area_stretch              2500 um2    3274          3267          2313, met     2278, met
+========================  ==========  ============  ============  ============  ============
+
+The figures of sensing move by 0.013 C or less on block A. Block B settles from the zero state at
+ss, -20 C, 3.0 V in 86.8 us against 92.4 us, 13.2 us of margin in startup_zero against 7.6, with
+M4N, M4NC and MBN near the engine point's (the search had widened MBN from 0.42 to 0.6 um in four
+steps of 0.02 to 0.04 % of its objective each). Which of the three moves the settling was not
+run apart. cal_error_mc falls from 0.532 to 0.486 C. README section 5 gives the CI run of this
+change.

@@ -27,6 +27,7 @@ CURRENT_V  = 0.1         # V of violation for each uA over CURRENT_UA
 ROOM       = 0.05        # V above VDSAT
 RESEED     = 0.3         # V, second nodeset of VO3 away from the mirror rail
 SHARE      = "startup_share"    # start-up current over I2, search_feasible
+WORKING_CHUNK = 2        # working-set runs a stage: both cores busy, the same stages for any count of workers
 
 
 def reseeded(block):
@@ -92,7 +93,7 @@ def shifted(block, netlist, dv1, dv3):
 class Evaluator:
     """Objective and feasibility of size points, in sessions kept per netlist and corner."""
 
-    def __init__(self, block, mismatch, netlists, folder=None, workers=5, cache=None, inl_tt=INL_TT):
+    def __init__(self, block, mismatch, netlists, folder=None, workers=5, cache=None, inl_tt=INL_TT, rank=None):
         self.block = block
         self.inl_tt = inl_tt                  # C, what INL at tt is scored against
         self.cache = cache
@@ -104,7 +105,8 @@ class Evaluator:
         self.workers = workers
         self.sessions = {}
         self.retries = 0
-        self.hardest = (0, 0)                 # shift of the last infeasible run
+        self.rank = rank                      # results -> working set, least margin first
+        self.working = None                   # search_feasible runs that a step meets first
 
     def deck(self, bench, text, seed):
         """The bench deck for this netlist: the unit of M1 on its rail where the deck
@@ -154,35 +156,50 @@ class Evaluator:
         return figures
 
     def outcome(self, point, bound=math.inf):
-        """Outcome of a point. With a finite bound (the objective to beat) the runs go
-        in stages and stop once the objective cannot fall below the bound or the point
-        is infeasible: tt; feasibility under the shift that last made a point
-        infeasible; the other figures; feasibility under each other shift. The
-        first stage holds the supply current at tt, 27 C, 3.3 V too."""
+        """Outcome of a point. With an infinite bound every run goes at once, and the
+        first such evaluation sets the working set. With a finite bound (the objective
+        to beat) the runs go in stages, each ending the evaluation once the point is
+        infeasible or its objective cannot fall below the bound: tt with the supply
+        current at tt, 27 C, 3.3 V; the working set's search_feasible runs, least
+        margin first, WORKING_CHUNK at a time; the other figures; every other
+        search_feasible run. A run of that last stage that fails joins the working set."""
         fingers = (int(point["a"]), int(point["b"]))
         sizes = {name: value for name, value in point.items() if name not in ("a", "b")}
+        first = [("tempsweep", "tt", (0, 0), None), ("current", "tt", (0, 0), None)]
         figures = [("tempsweep", corner, (0, 0), None) for corner in CORNERS[1:]]
         figures += [("tempsweep", "tt", shift, None) for shift in SHIFTS]
         figures += [("supply", corner, (0, 0), None) for corner in CORNERS]
-        shifts = sorted(((0, 0),) + SHIFTS, key=lambda shift: shift != self.hardest)
-        feasibility = [[("search_feasible", corner, shift, vdd) for vdd in SUPPLIES for corner in CORNERS]
-                       for shift in shifts]
+        every = [("search_feasible", corner, shift, vdd) for shift in ((0, 0),) + SHIFTS
+                 for vdd in SUPPLIES for corner in CORNERS]
+        results = {}
         if not math.isfinite(bound):
             # in full: the restoring search needs the whole violation
-            feasibility = [[job for stage in feasibility for job in stage], []]
-        results = {}
-        first = [("tempsweep", "tt", (0, 0), None), ("current", "tt", (0, 0), None)]
-        for stage in [first, feasibility[0], figures] + feasibility[1:]:
+            self.runs(fingers, sizes, first + figures + every, results)
+            if self.working is None and self.rank is not None:
+                self.working = list(self.rank({job: results[job] for job in every}))
+            return judge(results, self.inl_tt)
+
+        def ended():
+            if any(not feasible_run(key, figures_) for key, figures_ in results.items()):
+                return judge(results, self.inl_tt)
+            low = lower_bound(results, self.inl_tt)
+            if low >= bound:
+                return Outcome(low, True, f"no gain: {low:.4f} or more after {len(results)} runs", runs=len(results))
+            return None
+
+        working = self.working or []
+        chunks = [working[k:k + WORKING_CHUNK] for k in range(0, len(working), WORKING_CHUNK)]
+        # the working set before the other figures: its runs are the cheap ones
+        for stage in [first] + chunks + [figures]:
             self.runs(fingers, sizes, stage, results)
-            if math.isfinite(bound):
-                failed = [key for key, figures in results.items() if not feasible_run(key, figures)]
-                if failed:
-                    self.hardest = min(failed, key=str)[2]
-                    return judge(results, self.inl_tt)
-                low = lower_bound(results, self.inl_tt)
-                if low >= bound:
-                    return Outcome(low, True, f"no gain: {low:.4f} or more after {len(results)} runs",
-                                   runs=len(results))
+            outcome = ended()
+            if outcome is not None:
+                return outcome
+        rest = [job for job in every if job not in results]
+        self.runs(fingers, sizes, rest, results)
+        failed = [job for job in rest if not feasible_run(job, results[job])]
+        if failed and self.working is not None:
+            self.working += sorted(failed, key=str)
         return judge(results, self.inl_tt)
 
     def runs(self, fingers, sizes, jobs, results):

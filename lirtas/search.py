@@ -14,6 +14,7 @@ STEP_LIMITS = (0.5, 2.0) # next step after a gain, as a multiple of the last
 GAIN_HOLD   = 0.10       # a gain of 10 % of the objective keeps the step as it is
 MAX_STEP    = 0.40       # relative
 PASS_GAIN   = 0.01       # a pass gaining less than 1 % of the objective ends the search
+STEP_GAIN   = 0.001      # a step is taken only for 0.1 % of the objective, near inl_c's 1e-4 C of noise
 BUDGET      = 200        # evaluations, a count
 
 
@@ -127,9 +128,10 @@ def search(evaluate, coordinates, budget=BUDGET, pass_gain=PASS_GAIN, target=-ma
     return Result(dict(point), best, len(log), passes, log, stopped)
 
 
-def walk(coordinate, point, best, run, pass_number, goal=-math.inf):
+def walk(coordinate, point, best, run, pass_number, goal=-math.inf, step_gain=STEP_GAIN):
     """One coordinate for one pass; returns the best objective after it, at once
-    when it reaches goal."""
+    when it reaches goal. A step is taken when it lowers the objective by
+    step_gain of it or more; a smaller gain lies within the figures' own noise."""
     step = coordinate.step
     halvings = 0
     while True:
@@ -139,8 +141,9 @@ def walk(coordinate, point, best, run, pass_number, goal=-math.inf):
             if target is None:
                 continue
             candidate = dict(point, **{coordinate.name: target})
-            outcome, record = run(candidate, pass_number, coordinate.name, best)
-            if outcome.feasible and math.isfinite(outcome.objective) and outcome.objective < best:
+            needed = best * (1 - step_gain) if best > 0 else best
+            outcome, record = run(candidate, pass_number, coordinate.name, needed)
+            if outcome.feasible and math.isfinite(outcome.objective) and outcome.objective < needed:
                 change = (best - outcome.objective) / best
                 record.accepted = True
                 best = outcome.objective

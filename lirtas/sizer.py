@@ -88,8 +88,21 @@ def evaluator(block, folder, workers=5, cache=None, text=None, inl_tt=INL_TT):
             written[fingers] = netlisted(block, path)
         return written[fingers]
 
-    return (Evaluator(block, mismatch, netlists, Path(folder) / "sessions", workers, cache, inl_tt),
+    return (Evaluator(block, mismatch, netlists, Path(folder) / "sessions", workers, cache, inl_tt,
+                      rank=ranked(block)),
             devices, start_text)
+
+
+def ranked(block):
+    """The search's working set from the search_feasible runs of a full evaluation:
+    the run of least margin of each budget, as the solve takes it, least first."""
+    names = room_names(block)
+
+    def rank(results):
+        per_run = {job: run_margins(job, figures, names) for job, figures in results.items()}
+        return sorted(working_set(per_run), key=lambda job: (min(per_run[job].values()), str(job)))
+
+    return rank
 
 
 def with_input(block, point, fingers):
@@ -159,11 +172,11 @@ def size(block, budget=BUDGET, workers=5, log=print, cache=None, from_engine=Tru
     from the engine point within the budgets, once the engine's check at the start
     table has passed (EngineMissed where it misses); without it (from_engine false),
     or where no pair is accepted, from the start point."""
+    started = time.monotonic()
     if from_engine:
         engine_gate(block, log)
     folder = tempfile.TemporaryDirectory(prefix="lirtas-size-")
     inl_tt = inl_target(block)
-    started = time.monotonic()
     solutions, screens, best, text = [], [], None, block.start.read_text()
     if from_engine:
         best, solutions, text, screens = solve_pairs(block, text, workers, solve_budget or SOLVE_BUDGET,
@@ -271,8 +284,8 @@ def log_text(block, sizing):
         chosen = min((s for s in sizing.solutions if s.accepted), key=lambda s: s.predicted, default=None)
         lines.append(f"Engine point: pair {chosen.label}, predicted {chosen.predicted:.4f} C" if chosen else
                      "Engine point: no pair accepted; the search restores feasibility from the start point")
-    lines += ["", "Evaluations: number, phase, pass, coordinate, value, outcome ('*' taken, "
-              "'=' measured before, not run again)", ""]
+    lines += ["", "Evaluations: number, phase, pass, coordinate, value, mark ('*' taken, "
+              "'=' measured before, not run again), bench runs, outcome", ""]
     logs = {"restore": list(sizing.restored.log) if sizing.restored else [],
             "search": list(sizing.result.log) if sizing.result else []}
     per_pass = {}
@@ -284,14 +297,15 @@ def log_text(block, sizing):
         pass_number = record.pass_number if record else 0
         if phase == "search" and not repeat:
             per_pass[pass_number] = per_pass.get(pass_number, 0) + 1
+        runs = "-" if repeat else str(outcome.runs)
         lines.append(f"  {number:4d} {phase:8s} {pass_number:2d}  {coordinate:6s} {step:>7s} "
-                     f"{'=' if repeat else mark} {describe(outcome)}")
+                     f"{'=' if repeat else mark} {runs:>3s}  {describe(outcome)}")
     lines += ["", "Evaluations of the search per pass (pass 0 is its start point)", ""]
     lines += [f"  pass {k:2d}  {count:4d}" for k, count in sorted(per_pass.items())]
     stopped = sizing.result.stopped if sizing.result else (sizing.restored.stopped if sizing.restored else "")
     lines += ["", f"Stopped: {stopped}",
               f"Evaluations: {sum(1 for *_, repeat in sizing.records if not repeat)} "
-              f"(engine evaluations {sizing.solve_evaluations})", ""]
+              f"(engine evaluations {sizing.solve_evaluations}), bench runs {sizing.runs}", ""]
     if sizing.feasible:
         lines.append("Searched point: " + "  ".join(f"{k} {v:g}" for k, v in sizing.result.point.items())
                      + f"  objective {sizing.result.objective:.4f}")

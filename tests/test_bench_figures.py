@@ -146,11 +146,13 @@ COMMON_INCLUDE = re.compile(r"\.include \$ROOT/benches/common/(\w+)\.sp$")
 SETTING = re.compile(r'^set (\w+)(?: = (?:"([^"]*)"|\( (.*) \)|(\S+)))?$')
 
 
-def rule_breaks(lines):
-    """Lines that sign-off would not take as written: kit, option and include lines,
-    less the includes of the common control files."""
+def rule_breaks(lines, allowed=()):
+    """Lines outside the project's rules: kit, option and include lines, less the
+    includes of the common control files and the lines allowed."""
     found = []
     for line in lines:
+        if line.strip() in allowed:
+            continue
         include = COMMON_INCLUDE.match(line)
         if include:
             if not (COMMON / f"{include[1]}.sp").is_file():
@@ -212,7 +214,20 @@ def test_common_files_hold_control_lines_only(path):
     code = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
     assert code[0] == ".control" and code[-1] == ".endc"
     assert [line for line in code if line.startswith(".")] == [".control", ".endc"]
-    assert rule_breaks(code) == []
+    assert rule_breaks(code, TRANSIENT_TOLERANCE.get(path.name, ())) == []
+
+
+# the start-up transient's own tolerance (doc/runtime.rst, section 5)
+TRANSIENT_TOLERANCE = {"settle.sp": ("option reltol=3e-6",)}
+
+
+def test_transient_tolerance_stands_after_the_reference_and_before_the_transient():
+    # the dc reference of the settling keeps the options line's reltol
+    code = [line.strip() for line in (COMMON / "settle.sp").read_text().split("\n")
+            if line.strip() and not line.lstrip().startswith("*")]
+    at = code.index("option reltol=3e-6")
+    assert code[at + 1] == "tran $transient" and code.index("op") < at
+    assert [line for line in code if line.startswith("option")] == ["option reltol=3e-6"]
 
 
 def test_rule_breaks():

@@ -220,8 +220,8 @@ def test_lower_bound_never_exceeds_the_objective():
 class Canned(Evaluator):
     """An evaluator that answers each run from a table of figures, no ngspice."""
 
-    def __init__(self, results):
-        super().__init__(BLOCK, {"M1": 0.01, "M3": 0.01}, None, workers=2)
+    def __init__(self, results, workers=2, rank=None):
+        super().__init__(BLOCK, {"M1": ("nfet", 4), "M3": ("nfet", 1)}, None, workers=workers, rank=rank)
         self.table = results
         self.asked = []
 
@@ -232,52 +232,108 @@ class Canned(Evaluator):
 
 POINT = {"a": 8, "b": 2, "w_m2": 1.0}
 FEASIBILITY = len(CORNERS) * len(SUPPLIES) * (1 + len(SHIFTS))
+FIGURES = 2 + len(CORNERS) - 1 + len(SHIFTS) + len(CORNERS)       # tt and current, then the rest
+WORKING = [("search_feasible", "fs", (1, 1), 3.0), ("search_feasible", "sf", (-1, -1), 3.0),
+           ("search_feasible", "ss", (0, 0), 3.6)]
 
 
-def test_bounded_evaluation_stops_at_the_first_infeasible_shift():
+def feasibility_asked(canned):
+    return [key for key in canned.asked if key[0] == "search_feasible"]
+
+
+@pytest.mark.parametrize("failing, asked", [(0, 2), (1, 2), (2, 3)])
+def test_bounded_evaluation_stops_at_the_first_working_pair_with_a_failure(failing, asked):
     results = healthy()
-    results[("search_feasible", "ss", (-1, 1), 3.0)]["room_m1"] = [-0.001]
+    results[WORKING[failing]]["room_m1"] = [-0.001]
     canned = Canned(results)
+    canned.working = list(WORKING)
     outcome = canned.outcome(POINT, bound=1.0)
-    assert not outcome.feasible and "shift (-1, 1)" in outcome.reason
-    feasibility = [key for key in canned.asked if key[0] == "search_feasible"]
-    # unshifted, (1, 1), (1, -1), then (-1, 1): four of five shifts
-    assert len(feasibility) == 4 * len(CORNERS) * len(SUPPLIES)
-    assert canned.hardest == (-1, 1)
+    assert not outcome.feasible and outcome.reason.startswith("M1 headroom -0.001 V")
+    # tt and the current, then the working set two runs at a time up to the pair that fails
+    assert len(canned.asked) == 2 + asked
+    assert set(feasibility_asked(canned)[:2]) == set(WORKING[:2]) and feasibility_asked(canned)[2:] == WORKING[2:asked]
 
 
-def test_next_evaluation_runs_the_hardest_shift_first():
-    results = healthy()
-    results[("search_feasible", "fs", (-1, -1), 3.0)]["room_m4c"] = [0.01]
-    canned = Canned(results)
-    canned.outcome(POINT, bound=1.0)
-    canned.asked = []
-    outcome = canned.outcome(POINT, bound=1.0)
-    assert not outcome.feasible
-    feasibility = [key for key in canned.asked if key[0] == "search_feasible"]
-    assert {key[2] for key in feasibility} == {(-1, -1)}
+def test_step_without_gain_at_tt_runs_no_feasibility():
+    canned = Canned(healthy(inl_tt=0.4, inl=0.6, shift=0.2))
+    canned.working = list(WORKING)
+    outcome = canned.outcome(POINT, bound=0.7)
+    assert outcome.feasible and outcome.reason.startswith("no gain: 0.8000 or more after 2 runs")
+    assert feasibility_asked(canned) == []
 
 
-def test_zero_state_under_a_shift_ends_before_the_shifted_feasibility():
+def test_step_without_gain_at_the_corners_runs_only_the_working_set():
+    # 0.4 after tt, 0.8 once the worst corner is in
+    canned = Canned(healthy(inl_tt=0.2, inl=0.8, shift=0.2))
+    canned.working = list(WORKING)
+    outcome = canned.outcome(POINT, bound=0.7)
+    assert outcome.feasible and outcome.reason.startswith("no gain: 0.8000")
+    assert sorted(feasibility_asked(canned), key=str) == sorted(WORKING, key=str)
+    assert len(canned.asked) == FIGURES + len(WORKING)
+
+
+def test_zero_state_among_the_figures_ends_before_the_other_feasibility_runs():
     results = healthy()
     results[("tempsweep", "tt", (1, -1), None)]["on_state"] = [0]
     canned = Canned(results)
+    canned.working = list(WORKING)
     outcome = canned.outcome(POINT, bound=1.0)
     assert not outcome.feasible and "zero state" in outcome.reason
-    # tt, the unshifted feasibility, then the figures
-    assert {key[2] for key in canned.asked if key[0] == "search_feasible"} == {(0, 0)}
-    assert canned.hardest == (1, -1)
+    assert sorted(feasibility_asked(canned), key=str) == sorted(WORKING, key=str)
 
 
-def test_hardest_shift_runs_before_the_other_figures():
-    results = healthy()
-    results[("search_feasible", "sf", (1, 1), 3.0)]["idd_min_na"] = [5.0]
-    canned = Canned(results)
-    canned.hardest = (1, 1)
+def test_step_that_passes_the_working_set_runs_every_other_run():
+    canned = Canned(healthy(inl_tt=0.4, inl=0.6, shift=0.2))
+    canned.working = list(WORKING)
     outcome = canned.outcome(POINT, bound=1.0)
-    assert not outcome.feasible
-    assert canned.asked[:2] == [("tempsweep", "tt", (0, 0), None), ("current", "tt", (0, 0), None)]
-    assert len(canned.asked) == 2 + len(CORNERS) * len(SUPPLIES)
+    assert outcome.feasible and outcome.objective == pytest.approx(0.8)
+    asked = feasibility_asked(canned)
+    assert len(canned.asked) == len(healthy()) and set(asked[:2]) == set(WORKING[:2]) and asked[2] == WORKING[2]
+
+
+def test_run_out_of_the_working_set_that_fails_joins_it():
+    results = healthy()
+    broken = ("search_feasible", "tt", (1, -1), 3.6)
+    results[broken]["room_m4"] = [0.049]
+    canned = Canned(results)
+    canned.working = list(WORKING)
+    outcome = canned.outcome(POINT, bound=1.0)
+    assert not outcome.feasible and outcome.reason.startswith("M4 headroom 0.049 V")
+    assert canned.working == WORKING + [broken]
+    canned.asked = []
+    canned.outcome(POINT, bound=1.0)
+    asked = feasibility_asked(canned)
+    assert set(asked[:2]) == set(WORKING[:2]) and set(asked[2:]) == {WORKING[2], broken}
+
+
+def test_first_full_evaluation_sets_the_working_set_by_its_rank():
+    seen = {}
+
+    def rank(results):
+        seen.update(results)
+        return list(reversed(WORKING))
+
+    canned = Canned(healthy(), rank=rank)
+    canned.outcome(POINT)
+    assert canned.working == list(reversed(WORKING))
+    assert len(seen) == FEASIBILITY and all(key[0] == "search_feasible" for key in seen)
+    canned.outcome(dict(POINT, w_m2=1.1))
+    assert canned.working == list(reversed(WORKING))
+
+
+@pytest.mark.parametrize("broken", [None, WORKING[2], ("search_feasible", "ff", (-1, 1), 3.0)])
+def test_two_and_five_workers_give_the_same_outcome(broken):
+    outcomes = []
+    for workers in (2, 5):
+        results = healthy()
+        if broken:
+            results[broken]["room_m5"] = [0.0]
+        canned = Canned(results, workers=workers)
+        canned.working = list(WORKING)
+        found = canned.outcome(POINT, bound=1.0)
+        outcomes.append((found.feasible, found.objective if found.feasible else found.reason, found.runs,
+                         sorted(canned.asked, key=str), canned.working))
+    assert outcomes[0] == outcomes[1]
 
 
 def test_unbounded_evaluation_runs_every_feasibility_run():
@@ -285,16 +341,10 @@ def test_unbounded_evaluation_runs_every_feasibility_run():
     results[("search_feasible", "ss", (1, 1), 3.0)]["room_m1"] = [-0.2]
     results[("search_feasible", "fs", (-1, -1), 3.6)]["room_m4"] = [0.0]
     canned = Canned(results)
+    canned.working = list(WORKING)
     outcome = canned.outcome(POINT)
-    assert len([key for key in canned.asked if key[0] == "search_feasible"]) == FEASIBILITY
+    assert len(feasibility_asked(canned)) == FEASIBILITY
     assert outcome.violation == pytest.approx(0.2 + 0.05)
-
-
-def test_feasible_bounded_evaluation_runs_every_run():
-    canned = Canned(healthy(inl_tt=0.4, inl=0.6, shift=0.2))
-    outcome = canned.outcome(POINT, bound=1.0)
-    assert outcome.feasible and outcome.objective == pytest.approx(0.8)
-    assert len(canned.asked) == len(healthy())
 
 
 def test_deck_probes_the_bottom_unit_of_m1(tmp_path):

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from lirtas.search import BUDGET, Coordinate, Outcome, search
+from lirtas.search import BUDGET, STEP_GAIN, Coordinate, Outcome, search
 
 
 def widths(**values):
@@ -118,10 +118,10 @@ def test_bounded_search_passes_the_objective_to_beat():
         return Outcome(1.0 + (point["w2"] - 1.2) ** 2)
     result = search(evaluate, widths(w2=1.0), bounded=True)
     assert bounds[0] == math.inf
-    # each bound is the best objective found before the candidate
+    # each bound is the best objective found before the candidate, less the step gain
     best = math.inf
     for record, bound in zip(result.log, bounds):
-        assert bound == best
+        assert bound == pytest.approx(best * (1 - STEP_GAIN), rel=1e-12) if math.isfinite(best) else bound == best
         if record.accepted:
             best = record.outcome.objective
 
@@ -151,3 +151,15 @@ def test_gain_keeps_walking_the_coordinate():
     result = search(lambda point: Outcome(0.01 + 0.01 * abs(point["w2"] - 3.0)), widths(w2=1.0))
     first_pass = [record for record in result.log if record.pass_number == 1 and record.accepted]
     assert len(first_pass) >= 3
+
+
+@pytest.mark.parametrize("gain, taken", [(STEP_GAIN * 0.99, False), (STEP_GAIN * 1.01, True)])
+def test_step_is_taken_only_for_the_step_gain(gain, taken):
+    # the objective falls by gain of itself at the first step up, and rises anywhere else
+    def evaluate(point, bound):
+        if point["w2"] == 1.0:
+            return Outcome(1.0)
+        return Outcome(1.0 - gain if point["w2"] == pytest.approx(1.2) else 2.0)
+    result = search(evaluate, widths(w2=1.0), bounded=True)
+    assert (result.point["w2"] == pytest.approx(1.2)) is taken
+    assert result.objective == (pytest.approx(1.0 - gain) if taken else 1.0)

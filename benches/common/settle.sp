@@ -12,7 +12,10 @@ let onstate = (idd ge 20e-9) and (held ge 0.3)
 set reference = "$&reference"
 set onstate = "$&onstate"
 
-* transient from the deck's initial state
+* transient from the deck's initial state; the options line's reltol of 1e-6
+* holds the dc reference above, and 3e-6 held every start-up figure within
+* the bounds of benchmarks/startup_study.py (doc/runtime.rst, section 5)
+option reltol=3e-6
 tran $transient
 let vout = $reading
 let held = $held_node
