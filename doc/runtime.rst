@@ -16,11 +16,13 @@ document keeps the earlier ones and what was tried.
 
 The parts of each run are listed below, newest first. A share adds the block's sizing, spec check
 and faults check; where both sizings ran at once on the 2 cores, each sizing's own time is given
-and the two overlap.
+and the two overlap. From b5c8891 they run in turn, each on both cores.
 
 ========  ==========  =======  ======================  =======  ==============  ==============  ================  ================
 commit    date        whole    sizings                 pytest   A spec, faults  B spec, faults  A share           B share
 ========  ==========  =======  ======================  =======  ==============  ==============  ================  ================
+b5c8891   2026-12-26  2287 s   in turn: A 360 s,       363 s    417, 77 s       468, 107 s      854 s, 14.2 min   1017 s, 17.0 min
+                               B 442 s
 f7e2ea9   2026-12-26  2891 s   at once: A 933 s,       405 s    478, 83 s       548, 120 s      1494 s, 24.9 min  1866 s, 31.1 min
                                B 1198 s
 4de6b8b   2026-12-25  4745 s   at once: 1161 s         357 s    485, 790 s      568, 1337 s     about 2436 s      about 3066 s

@@ -125,33 +125,27 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The latest measured run, .ci/run on a fresh clone of f7e2ea9 pinned to 2 cores with an empty HOME
-(2026-12-26, green in 2891 s, 48.2 minutes), is the first in which `lirtas size` checks the engine
-before its solve, so that the rebuild of k22_sign_flip stops at that check within seconds. Its
-parts are listed below beside the run of c7858e7 (green in 4443 s), measured in the same way.
+The latest measured run, .ci/run on a fresh clone of b5c8891 pinned to 2 cores with an empty HOME
+(2026-12-26), was green in 2287 s (38.1 minutes), within its 60 minutes. The two sizings ran one
+after the other, each on both cores. Its parts are listed below.
 
-| part                                      | f7e2ea9                                   | c7858e7          |
-|-------------------------------------------|-------------------------------------------|------------------|
-| both sizings at once (`make -j2 size`)    | 1206 s: block A 933 s, of which its solve 455 s (57 engine evaluations); block B 1198 s, its solve 532 s (42) | 1093 s: block A 1093 s, block B 996 s |
-| pytest                                    | 405 s, 1074 tests                         | 323 s, 1034 tests |
-| spec and faults checks of block A         | 478 s and 83 s                            | 459 s and 755 s  |
-| spec and faults checks of block B         | 548 s and 120 s                           | 528 s and 1236 s |
-| whole CI                                  | 2891 s                                    | 4443 s           |
+| part                                      | time                                                   |
+|-------------------------------------------|--------------------------------------------------------|
+| tools, venvs, netlists, both layouts      | 46 s                                                   |
+| sizing of block A                         | 360 s, of which its solve 235 s (57 engine evaluations); search 76 evaluations, 576 bench runs |
+| sizing of block B                         | 442 s, of which its solve 303 s (42); search 81 evaluations, 414 bench runs |
+| pytest                                    | 363 s, 1084 tests                                      |
+| spec and faults checks of block A         | 417 s and 77 s                                         |
+| spec and faults checks of block B         | 468 s and 107 s                                        |
+| whole CI                                  | 2287 s                                                 |
 
-The whole run is within its 60 minutes. Each block's share, its sizing, spec check and faults
-check, is listed below against the 20 minutes that each block is held to; the two sizings shared
-the two cores.
+Each block's share, its sizing, spec check and faults check, is listed below against the 20
+minutes that each block is held to.
 
 | block | sizing  | spec check | faults check | share             | limit  |
 |-------|---------|------------|--------------|-------------------|--------|
-| A     | 933 s   | 478 s      | 83 s         | 1494 s, 24.9 min  | 20 min |
-| B     | 1198 s  | 548 s      | 120 s        | 1866 s, 31.1 min  | 20 min |
+| A     | 360 s   | 417 s      | 77 s         | 854 s, 14.2 min   | 20 min |
+| B     | 442 s   | 468 s      | 107 s        | 1017 s, 17.0 min  | 20 min |
 
-Both shares miss their 20 minutes, and the pending list, narrowed from the locked one, has no row
-for run time, so the misses are stated here. The faults checks fell by 672 and 1116 s, the
-rebuilds of k22_sign_flip that no longer size a block under the flipped engine. The sizings are
-the larger part of each share: each solve took about half of its sizing, and the searches ran
-1034 and 1217 bench runs.
-
-doc/runtime.rst keeps the earlier runs, the cost of each bench in sign-off and what was tried for
-run time.
+Both shares are within their 20 minutes. doc/runtime.rst keeps the earlier runs, the cost of each
+bench in sign-off and what was tried for run time.
