@@ -20,7 +20,7 @@ CASES   := $(foreach case,mirror_1_1 mirror_2_1 mirror_3_2 mirror_3_1 mirror_8_7
            $(foreach case,tsense_p_odd_rows,$(case)/tsense_p)
 
 .SECONDEXPANSION:
-.PHONY: all venv size netlist layout rules cases start crossings signoff test clean
+.PHONY: all venv size netlist layout rules cases start crossings draws signoff test clean
 
 all: size netlist layout signoff
 
@@ -120,6 +120,22 @@ build/crossings/%.txt: $(NETLISTS) $(LAYOUTS)
 	    --at temp=$(word 3,$(subst _, ,$(*F))) --at vdd=$(word 4,$(subst _, ,$(*F))) \
 	    --samples 0 -j 1 --out build/crossings/$* > $@.part || $(VENV)/bin/python -m lirtas crossings --check --missed $@.part
 	$(VENV)/bin/python -m lirtas crossings --check $@.part
+	mv $@.part $@
+
+# Mismatch draws of the start-up from the powered zero state: 200 samples of
+# the kit's mismatch at ss and sf, -20 C, 3.0 V, seeds 38001 to 38200, on the
+# extraction that make crossings took (doc/sizing.rst, section 17). Each target
+# is build/draws/BLOCK/BENCH_CORNER.txt; a run that fails stops make.
+DRAW_CORNERS := ss sf
+DRAWS := $(foreach block,$(BLOCKS),$(foreach corner,$(DRAW_CORNERS),build/draws/$(block)/startup_zero_$(corner).txt))
+
+draws: $(DRAWS)
+
+build/draws/%.txt: build/crossings/$$(*D)/startup_ss_-20_3.0.txt
+	mkdir -p $(@D)
+	$(VENV)/bin/python -m lirtas draw $(*D) $(patsubst %_$(lastword $(subst _, ,$(*F))),%,$(*F)) \
+	    --corner $(lastword $(subst _, ,$(*F))) --temp -20 --vdd 3.0 --samples 200 --workers $(WORKERS) \
+	    --cell build/crossings/$(*D)/startup_ss_-20_3.0/netlists/$(*D).spice > $@.part
 	mv $@.part $@
 
 # ------------------------------------------------------------------------------

@@ -15,8 +15,9 @@ Each case ran once, outside CI, on the netlist that sign-off extracts with paras
 the layout of the sized point (blocks/NAME/sizes.toml), with ngspice's KLU solver from the
 simulator options of the project. Both sized points are those of the search with its step gain
 (doc/sizing.rst, section 16): block A with M2 1.5/1.715, M3 0.565/2.01, M4 7.2 and M4C 5.335 um,
-block B with M2P 7.08/3.385, M3P 3.495/1.67, M4N 4.0, M4NC 4.8 and MBN 0.42 um. The start-up
-transient runs at reltol 3e-6 (doc/runtime.rst, section 5).
+and block B from its start table with MBP of 24 units (doc/sizing.rst, section 17), M2P 8.87/2.8,
+M3P 4.2/2.195, M4N 4.0, M4NC 4.8 and MBN 0.42 um. The start-up transient runs at reltol 3e-6
+(doc/runtime.rst, section 5).
 
 Two benches ran at each case. The current bench solves one operating point with the loop nodes
 seeded, and prints idd_ua only when the supply current is 20 nA or more and the block's held node
@@ -33,8 +34,9 @@ row is missed at the case; make keeps such a run only when ``lirtas crossings --
 reads every line of it, finds the bench's figure line with its on state and the closing line, and
 finds a row that says missed. A run that stopped partway, or printed a line that is not one of
 signoff sim's, stops make. ``lirtas crossings build/crossings/NAME`` prints the tables below from
-the run files. The run of 2026-12-26, in the work tree of this change on top of main 5ba6968 with
-``taskset -c 0,1,6 make -j3 crossings``, took 132 s.
+the run files. Block A's cases ran on 2026-12-26 in the work tree on top of main 5ba6968 with
+``taskset -c 0,1,6 make -j3 crossings`` (132 s for both blocks), and block B's again the same day
+on its point of section 17, with ``make -j2`` on two cores.
 
 2. Block A
 ==========
@@ -92,35 +94,35 @@ run.
 =====  ========  =======  ==========  ============  ============  ==========  ============================
 case   corner    T (C)    VDD (V)     idd (uA)      settle (us)   on state    rows missed
 =====  ========  =======  ==========  ============  ============  ==========  ============================
-1      tt        -20      3.0         1.276         60.8          on          supply_current_stretch
-2      tt        -20      3.6         1.304         34.4          on          supply_current_stretch
-3      tt        100      3.0         0.529         49.3          on          none
-4      tt        100      3.6         0.650         35.2          on          none
-5      ss        -20      3.0         1.227         75.0          on          supply_current_stretch
-6      ss        -20      3.6         1.239         40.0          on          supply_current_stretch
-7      ss        100      3.0         0.506         56.7          on          none
-8      ss        100      3.6         0.596         39.3          on          none
-9      ff        -20      3.0         1.311         50.6          on          supply_current_stretch
-10     ff        -20      3.6         1.367         30.1          on          supply_current_stretch
-11     ff        100      3.0         0.551         43.6          on          none
-12     ff        100      3.6         0.708         31.9          on          none
-13     sf        -20      3.0         1.463         65.3          on          supply_current_stretch
-14     sf        -20      3.6         1.477         34.8          on          supply_current_stretch
-15     sf        100      3.0         0.625         47.1          on          none
-16     sf        100      3.6         0.725         33.4          on          none
-17     fs        -20      3.0         1.095         60.4          on          supply_current_stretch
-18     fs        -20      3.6         1.146         34.8          on          supply_current_stretch
-19     fs        100      3.0         0.444         53.1          on          none
-20     fs        100      3.6         0.585         37.5          on          none
+1      tt        -20      3.0         1.307         32.1          on          supply_current_stretch
+2      tt        -20      3.6         1.338         19.7          on          supply_current_stretch
+3      tt        100      3.0         0.538         24.0          on          none
+4      tt        100      3.6         0.662         18.2          on          none
+5      ss        -20      3.0         1.256         38.5          on          supply_current_stretch
+6      ss        -20      3.6         1.270         22.1          on          supply_current_stretch
+7      ss        100      3.0         0.514         26.6          on          none
+8      ss        100      3.6         0.607         19.6          on          none
+9      ff        -20      3.0         1.344         27.4          on          supply_current_stretch
+10     ff        -20      3.6         1.403         17.8          on          supply_current_stretch
+11     ff        100      3.0         0.560         21.9          on          none
+12     ff        100      3.6         0.721         17.1          on          none
+13     sf        -20      3.0         1.498         34.2          on          supply_current_stretch
+14     sf        -20      3.6         1.513         20.0          on          supply_current_stretch
+15     sf        100      3.0         0.635         24.4          on          none
+16     sf        100      3.6         0.739         18.2          on          none
+17     fs        -20      3.0         1.123         30.9          on          supply_current_stretch
+18     fs        -20      3.6         1.177         18.9          on          supply_current_stretch
+19     fs        100      3.0         0.451         23.9          on          none
+20     fs        100      3.6         0.595         18.7          on          none
 =====  ========  =======  ==========  ============  ============  ==========  ============================
 
 No case leaves its on state or misses a row of the specification; block B's highest current,
-1.477 uA at sf, -20 C, 3.6 V, is within 4 uA at every crossing. It misses supply_current_stretch
-at the ten cases at -20 C, where it draws 1.095 to 1.477 uA against 1 uA. The two crossings where
-it settles slowest are ss, -20 C, 3.0 V (75.0 us, 25.0 us inside the row) and sf, -20 C, 3.0 V
-(65.3 us), 7.5 and 5.8 us sooner than the point of 930901f. Every pair settles later at 3.0 V
-than at 3.6 V, by 12 to 35 us against block A's 7 to 17 us. The lowest current, 0.444 uA at fs,
-100 C, 3.0 V, is 22 times the 20 nA floor.
+1.513 uA at sf, -20 C, 3.6 V, is within 4 uA at every crossing. It misses supply_current_stretch
+at the ten cases at -20 C, where it draws 1.123 to 1.513 uA against 1 uA. The two crossings where
+it settles slowest are ss, -20 C, 3.0 V (38.5 us, 61.5 us inside the row) and sf, -20 C, 3.0 V
+(34.2 us), against 75.0 and 65.3 us with MBP of 48 units and 82.5 and 71.1 us at the point of
+930901f. Every pair settles later at 3.0 V than at 3.6 V, by 5 to 16 us against block A's 7 to
+17 us. The lowest current, 0.451 uA at fs, 100 C, 3.0 V, is 22 times the 20 nA floor.
 
 4. What the crossings do not cover
 ==================================
@@ -131,9 +133,8 @@ sign-off, which sweep -20 to 100 C at every corner and VDD from 3.0 to 3.6 V at 
 
 The cases run without mismatch. The searches bounded the sized points by headroom at the slow and
 cold ends under a 3 sigma threshold shift of M1 and M3, and no shift is applied here. Mismatch is
-covered by the cal_error_mc and startup_mc rows of sign-off. Block B's settling from the powered
-zero state under mismatch is a review finding of its own (design review, section 8, V13) and was
-not run here.
+covered by the cal_error_mc and startup_mc rows of sign-off. Settling from the powered zero state
+under mismatch is the draw of ``make draws`` on both blocks (doc/sizing.rst, section 17).
 
 The start-up cases begin from a 10 us ramp. Start-up from the powered zero state at constant VDD
 and after a 10 ms ramp are the startup_zero and startup_slow rows of sign-off, which run at every

@@ -12,7 +12,7 @@ the crossings and the planted faults of block A in sections 8 and 9, and rows V4
 review of block A sized (section 6 of that review) in section 10, findings E-R2, E-R3 and
 E-R5 of the review of the sizing (section 7 of that review) in section 14, and findings V10 to
 V12 and E-R7 of the review of the engine point (section 8 of that review) in section 15, with
-E-R9 and E-R10 of that section in section 16. Each row gives the
+E-R9 and E-R10 of that section in section 16 and V13 in section 17. Each row gives the
 fix as built in block A and the test or run that shows it, or the row of signoff/pending that holds
 it while the part is not built. Runs named "sign-off run" are ``signoff run signoff/tsense_n.toml``
 on the extracted netlist, and "schematic run" is ``signoff sim signoff/tsense_n.toml BENCH
@@ -811,3 +811,35 @@ doc/runtime.rst, section 5).
        tables and search.txt of the 2-worker runs. benchmarks/search_cost.py on one core: the
        search fell from 509 to 282 s on block A and from 879 to 337 s on block B. README
        section 5 gives each block's share in the CI run of this change.
+
+17. Start-up from the zero state under mismatch
+===============================================
+
+The row below answers finding V13 of the review of the engine point ("lirtas design review, first
+release", section 8). The runs are of 2026-12-26 (doc/sizing.rst, section 17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 47
+
+   * - id
+     - severity
+     - fix as built
+     - test, run or pending row
+   * - V13
+     - high
+     - ``make draws`` runs ``lirtas draw`` on both sized extractions: 200 samples of the kit's
+       mismatch at ss and sf, -20 C, 3.0 V, seeds 38001 to 38200, worst, mean and sigma printed,
+       every sample past the row, in the zero state or failed named. The probed transient placed
+       block B's settling in the cascode bias: VBN, charged by MBP alone, holds the cascodes and
+       the loop off. Block B's start table takes MBP of 24 units with one unit of MBN (48 and
+       two before), and block B was sized again from it.
+     - The draws at b5c8891: block B 96.5 us at ss and 84.8 us at sf at worst, within the row.
+       After the change: block B 47.8 and 42.5 us, block A 37.5 and 30.5 us, every sample of
+       both within the 70 us aim, so no listed miss is written. Block B's sign-off in a copy of
+       the work tree: every binding and project row met, startup_zero 42.5 us (86.8 before),
+       startup 38.5 us, startup_mc 39.6 us. tests/test_draw.py: the worst in either order, a
+       sample just past 100 us, zero-state and failed runs named, bad input refused, and a
+       sample against the bench run alone with its seed. The fault startup_open now survives
+       spec:startup (the block starts on the ramp without its injector) and stands on
+       signoff/pending; startup_open_zero is caught.

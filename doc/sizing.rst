@@ -2084,3 +2084,141 @@ M4N, M4NC and MBN near the engine point's (the search had widened MBN from 0.42 
 steps of 0.02 to 0.04 % of its objective each). Which of the three moves the settling was not
 run apart. cal_error_mc falls from 0.532 to 0.486 C. README section 5 gives the CI run of this
 change.
+
+17. Start-up from the zero state under mismatch
+===============================================
+
+17.1 The draw
+-------------
+
+``make draws`` runs ``lirtas draw NAME startup_zero`` on each block's sized extraction (the one
+that ``make crossings`` took): 200 samples of the kit's mismatch section at ss and at sf, -20 C,
+3.0 V, seeds 38001 to 38200, one ngspice thread a run and one run folder a worker. It prints each
+sample, the worst, mean and sigma of settle_us, and every sample past the 100 us of
+startup_zero, in the zero state or whose run failed; a failed run stops make. The draws of the
+points of b5c8891 (2026-12-26, 2 workers) are listed below.
+
+======  ======  =============================  ============  ===========  ==========
+block   corner  worst settle_us                mean          sigma        past 100 us
+======  ======  =============================  ============  ===========  ==========
+A       ss      37.464 us (seed 38150)         36.723 us     0.333 us     0
+A       sf      30.511 us (seed 38150)         29.471 us     0.278 us     0
+B       ss      96.509 us (seed 38144)         87.259 us     2.982 us     0
+B       sf      84.800 us (seed 38093)         76.898 us     2.552 us     0
+======  ======  =============================  ============  ===========  ==========
+
+Every sample settled within the row, so no listed miss was written; block B's worst left 3.5 us
+of the row, and the review's draw on the point of 4de6b8b had one sample past it (100.82 us).
+
+17.2 What sets block B's settling
+---------------------------------
+
+The transient of startup_zero on block B's extraction at ss, -20 C, 3.0 V (b5c8891), probed at
+the nodes of the core, is listed below; VDD - OUT is block B's reading.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========
+t (us)  VDD-OUT     VO2P        VO3P        VBN         SN          IDD (uA)
+======  ==========  ==========  ==========  ==========  ==========  ==========
+1       0.189       1.725       -0.011      -0.085      0.245       0.113
+10      0.294       1.705       0.499       -0.055      0.324       0.124
+20      0.328       1.699       0.839       0.026       0.359       0.131
+40      0.363       1.694       1.512       0.296       0.385       0.134
+60      0.382       1.691       2.186       0.543       0.404       0.137
+70      0.391       1.672       2.519       0.647       0.723       0.154
+80      0.507       1.394       2.842       0.777       2.969       0.106
+90      1.241       0.494       0.905       1.235       3.000       1.227
+======  ==========  ==========  ==========  ==========  ==========  ==========
+
+From the zero state the injector holds VO2P near 1.7 V and the block draws about 0.13 uA, but the
+NMOS cascodes M4NC and M5NC, whose gates are VBN, stay off until VBN rises, so the mirror cannot
+take the current that M1P feeds VO3P, which climbs at 34 mV/us. VBN is charged by MBP alone, a
+chain of 48 units of 0.42/5 um with its gate on VO2P, at about 12 mV/us; once it nears 0.8 V the
+cascodes conduct, SN swings to VDD, the injector turns off and the loop settles within 10 us. So
+the cascode bias node sets the settling, not the injector. The attempts on the schematic at ss
+and sf, -20 C, 3.0 V, with the full evaluation of the search at the sized point (feasible or its
+first failure), are listed below.
+
+===================================  =========  =========  =========  ===============================
+change from the sized table          zero, ss   zero, sf   ramp, ss   search's evaluation
+===================================  =========  =========  =========  ===============================
+none (MBP x48, MBN 0.42/20 x2)       78.2 us    68.9 us    73.7 us    feasible, INL at tt 0.1182 C
+MSI 1.0 um wide                      76.7 us    67.8 us    73.5 us    feasible
+MSI 2.0 um wide                      76.4 us    67.4 us    73.6 us    feasible
+MSI 4.0 um wide                      75.8 us    66.7 us    73.5 us    feasible
+MBP x24                              38.4 us    34.0 us    37.1 us    M4C room -0.033 V, sf, 3.0 V
+MBP x24, MBN x4                      43.2 us    38.4 us    41.1 us    M4C room -0.192 V, sf, 3.0 V
+MBP x12, MBN x8                      27.8 us    24.5 us    19.7 us    M4C room -0.364 V, ff, 3.0 V
+MBP x32, MBN 0.63 um wide            53.6 us    47.2 us    52.3 us    feasible, 0.1181 C
+MBP x24, MBN 0.84 um wide            42.0 us    37.0 us    40.1 us    feasible, 0.1181 C
+MBP x24, MBN x1                      36.9 us    32.9 us    35.6 us    feasible, 0.1182 C
+===================================  =========  =========  =========  ===============================
+
+A wider injector changes nothing. Halving MBP's units doubles the bias current and halves the
+settling, and MBN must double its W/L with it to keep VBN: with more units in series the cascodes
+lose their room. MBP of 24 units with one unit of MBN was taken into block B's start table; the
+supply current at tt, 27 C of the start table rose from 0.854 to 0.893 uA, and the engine's check
+there reads -2.447 % (from -2.890 %).
+
+17.3 Block B sized again
+------------------------
+
+Block B was sized again from the moved start table (``lirtas size tsense_p``, 2026-12-26, 249 s
+on 2 cores): the solve accepted the start pair after 33 evaluations at 0.1154 C predicted, and the
+search ran 43 evaluations and 212 bench runs, to W2P 8.87/2.8 and W3P 4.2/2.195 um with M4NC at
+4.8 um, 0.1186 C of INL at tt on the schematic. guard.toml was written again from the moved start
+table's sign-off run (``signoff run signoff/start.toml -D block=tsense_p --only drc,lvs,pex,spec``):
+INL at tt 0.2438 C extracted against 0.2516 C on the schematic, a negative shift, so the target
+stays 0.25 C. The transient of the same bench on the new extraction is listed below.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========
+t (us)  VDD-OUT     VO2P        VO3P        VBN         SN          IDD (uA)
+======  ==========  ==========  ==========  ==========  ==========  ==========
+1       0.210       1.725       -0.011      -0.093      0.246       0.113
+10      0.314       1.704       0.511       0.098       0.333       0.128
+20      0.348       1.699       0.852       0.350       0.357       0.132
+30      0.367       1.695       1.191       0.581       0.377       0.136
+40      0.551       1.312       1.444       0.832       2.979       0.152
+50      1.257       0.511       0.904       1.220       3.000       1.256
+======  ==========  ==========  ==========  ==========  ==========  ==========
+
+VBN now climbs at about 24 mV/us and the loop catches near 40 us. Block B was signed off in a copy
+of the work tree (2026-12-26, 2 cores); the rows are listed below beside those of section 16.4.
+
+========================  ==========  ============  ============
+row                       limit       B, MBP x24    B, MBP x48
+========================  ==========  ============  ============
+inl_tt                    0.5 C       0.130         0.127
+cal_error                 1.0 C       0.369 (fs)    0.363 (fs)
+cal_error_mc              1.0 C       0.490         0.486
+supply_current            4.0 uA      0.916         0.896
+supply_shift              0.5 C       0.068 (sf)    0.068 (sf)
+slope                     -0.4 mV/C   -2.185 (sf)   -2.209 (sf)
+startup                   100 us      38.5          75.0
+startup_zero              100 us      42.5          86.8
+startup_mc                100 us      39.6          79.2
+inl_tt_supply             0.5 C       0.131         0.128
+cal_error_supply          1.0 C       0.371         0.364
+inl_wide_stretch          0.5 C       0.438, met    0.430, met
+cal_error_wide_stretch    1.0 C       1.020         0.983, met
+area_stretch              2500 um2    1913, met     2313, met
+========================  ==========  ============  ============
+
+Every binding and project row stays met, and the start-up rows halve. INL at tt rises by 0.003 C,
+and cal_error_wide_stretch, a stretch row, is now missed by 0.020 C at fs. The fault startup_open
+is no longer caught by spec:startup: with the faster bias the block starts on the ramp with the
+injector's drain open, within 40.1 us at every point of the row, so it stands on signoff/pending;
+startup_open_zero, the same patch, is caught by startup_zero. The draws of both blocks at their
+committed points are listed below (``make draws``, 2026-12-26).
+
+======  ======  =============================  ============  ===========  ==========
+block   corner  worst settle_us                mean          sigma        past 100 us
+======  ======  =============================  ============  ===========  ==========
+A       ss      37.463 us (seed 38150)         36.722 us     0.334 us     0
+A       sf      30.519 us (seed 38150)         29.474 us     0.279 us     0
+B       ss      47.827 us (seed 38141)         42.758 us     1.551 us     0
+B       sf      42.462 us (seed 38141)         38.163 us     1.342 us     0
+======  ======  =============================  ============  ===========  ==========
+
+Both blocks are within the 70 us aim at their worst: block B with 22.2 us to spare at ss, block A
+with 32.5 us. Block A's draws differ from those of section 17.1 by up to 0.008 us on the same
+sizes; the two took separate extractions, and the cause was not run apart.

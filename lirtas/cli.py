@@ -96,6 +96,16 @@ def guard(args):
     return 0
 
 
+def draw(args):
+    from .draw import draw as run, summary, text
+    samples = run(args.block, args.bench, args.cell, args.corner, args.temp, args.vdd, args.samples, args.workers,
+                  args.folder)
+    found = summary(samples, args.bench)
+    print(text(args.block, args.bench, args.corner, args.temp, args.vdd, samples, found), end="")
+    # a run that failed is a draw that cannot be judged
+    return 1 if found.failed else 0
+
+
 def crossings(args):
     from .crossings import read, table
     if args.check:
@@ -164,6 +174,17 @@ def main(argv=None):
     one.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     one.add_argument("--out", help="write here instead of blocks/BLOCK/guard.toml")
     one.set_defaults(run=guard)
+    one = commands.add_parser("draw", help="a mismatch draw of a start-up bench on one netlist, its worst printed")
+    one.add_argument("block")
+    one.add_argument("bench", help="startup or startup_zero")
+    one.add_argument("--cell", required=True, help="the block's netlist, as a rule its extraction")
+    one.add_argument("--corner", default="ss")
+    one.add_argument("--temp", type=float, default=-20.0)
+    one.add_argument("--vdd", type=float, default=3.0)
+    one.add_argument("--samples", type=int, default=200)
+    one.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one run folder each")
+    one.add_argument("--folder", help="run folders here (default: temporary)")
+    one.set_defaults(run=draw)
     one = commands.add_parser("crossings", help="table of a block's crossing runs, or one run checked whole")
     one.add_argument("path", help="build/crossings/BLOCK, or one run file with --check")
     one.add_argument("--check", action="store_true", help="check one run file: every line read, the run whole")

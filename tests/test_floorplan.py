@@ -186,7 +186,9 @@ def test_folded_columns_are_odd_and_turn_at_their_ends():
     assert full % 2 == 1
     # MBP runs down the first column and up the second, turning at the bottom
     units = {device.name: device for device in drawn.placed}
-    turn = [(units[f"MBP_{k}"], units[f"MBP_{k + 1}"]) for k in range(47)
+    count = sum(1 for name in units if name.startswith("MBP_"))
+    assert count == load(ROOT / "blocks/tsense_p/sizes.toml", resolve("tsense_p"))["MBP"].series
+    turn = [(units[f"MBP_{k}"], units[f"MBP_{k + 1}"]) for k in range(count - 1)
             if units[f"MBP_{k}"].x != units[f"MBP_{k + 1}"].x]
     assert len(turn) == 1
     left, right = sorted(turn[0], key=lambda device: device.x)

@@ -290,13 +290,16 @@ def test_bench_seeds_need_the_deck(monkeypatch, tmp_path):
 
 
 def test_block_b_branches_by_hand():
-    """I2 = 4 I1 through the 4:1 mirror, the bias copy I1/4 through four times the units
-    of M1P, and the supply current the sum of the branches and of the drain-to-bulk
-    currents, 0.88 nA of M3P's impact ionisation at the sized point."""
+    """I2 = 4 I1 through the 4:1 mirror, the bias copy I1 times the units of M1P over
+    those of MBP (12 over 24, a half), and the supply current the sum of the branches
+    and of the drain-to-bulk currents, M3P's impact ionisation at the sized point."""
+    from lirtas.sizes import load
+    devices = load(BLOCK_B.table, BLOCK_B)
     nodes, result = measure(BLOCK_B, "tt", 27, 3.3)
     current = branches(BLOCK_B, nodes, result)
     assert current["i2"] / current["i1"] == pytest.approx(4.0, rel=0.01)
-    assert current["bias"] / current["i1"] == pytest.approx(0.25, rel=0.02)
+    assert devices["M1P"].series / devices["MBP"].series == 0.5
+    assert current["bias"] / current["i1"] == pytest.approx(0.5, rel=0.02)
     total = current["i1"] + current["i2"] + current["bias"] + current["startup"] + current["injector"]
     total += sum(abs(unit.isub) for unit in result)
     assert total == pytest.approx(current["total"], rel=1e-4)

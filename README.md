@@ -110,7 +110,10 @@ own benches, outside CI (doc/sizing.rst, section 10). `make crossings` runs the 
 startup benches of both sized extractions at every corner, at -20 and 100 C and at 3.0 and 3.6 V,
 one `signoff sim` run each, into build/crossings/NAME/; a run that fails is kept only when it is
 whole and a row says missed, and `lirtas crossings build/crossings/NAME` prints the block's table
-(doc/crossings.rst).
+(doc/crossings.rst). `make draws` runs `lirtas draw NAME startup_zero` on both extractions that
+`make crossings` took: 200 samples of the kit's mismatch at ss and sf, -20 C, 3.0 V, with the
+project's seeds 38001 to 38200, into build/draws/NAME/, and prints each sample, the worst, mean
+and sigma, and every sample past the row (doc/sizing.rst, section 17).
 `lirtas report tsense_n` measures the start, engine and searched points with the same benches in
 fresh runs and prints them side by side with the engine's second derivative and the INL at tt
 that the engine predicts from d2VO1/dT2 at -20, 40 and 100 C (doc/sizing.rst, sections 8 and 12). `python benchmarks/search_cost.py` times the whole search on one core beside one
