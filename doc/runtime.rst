@@ -21,6 +21,8 @@ and the two overlap. From b5c8891 they run in turn, each on both cores.
 ========  ==========  =======  ======================  =======  ==============  ==============  ================  ================
 commit    date        whole    sizings                 pytest   A spec, faults  B spec, faults  A share           B share
 ========  ==========  =======  ======================  =======  ==============  ==============  ================  ================
+eef7980   2026-12-26  1927 s   in turn: A 391 s,       342 s    392, 79 s       323, 82 s       862 s, 14.4 min   665 s, 11.1 min
+                               B 260 s
 b5c8891   2026-12-26  2287 s   in turn: A 360 s,       363 s    417, 77 s       468, 107 s      854 s, 14.2 min   1017 s, 17.0 min
                                B 442 s
 f7e2ea9   2026-12-26  2891 s   at once: A 933 s,       405 s    478, 83 s       548, 120 s      1494 s, 24.9 min  1866 s, 31.1 min
@@ -96,6 +98,9 @@ start-up transient at reltol 1e-5     settle_us 0.2051 us off at one point, past
                                       bound (section 5); not taken
 start-up transient at reltol 3e-6     every figure within its bound; 12 to 17 % less time on the
                                       clean start-up runs (section 5); taken
+block B's bias branch at twice its    made for its settling (doc/sizing.rst, section 17); measured
+current (eef7980)                     with it, block B's spec check 468 to 323 s and its sizing
+                                      442 to 260 s (33 and 43 evaluations against 42 and 81)
 ====================================  ===========================================================
 
 5. Start-up benches at a looser transient tolerance

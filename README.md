@@ -128,27 +128,27 @@ and holds each printed figure to its bound (doc/solver.rst).
 
 ## 5. Run time
 
-The latest measured run, .ci/run on a fresh clone of b5c8891 pinned to 2 cores with an empty HOME
-(2026-12-26), was green in 2287 s (38.1 minutes), within its 60 minutes. The two sizings ran one
+The latest measured run, .ci/run on a fresh clone of eef7980 pinned to 2 cores with an empty HOME
+(2026-12-26), was green in 1927 s (32.1 minutes), within its 60 minutes. The two sizings ran one
 after the other, each on both cores. Its parts are listed below.
 
 | part                                      | time                                                   |
 |-------------------------------------------|--------------------------------------------------------|
-| tools, venvs, netlists, both layouts      | 46 s                                                   |
-| sizing of block A                         | 360 s, of which its solve 235 s (57 engine evaluations); search 76 evaluations, 576 bench runs |
-| sizing of block B                         | 442 s, of which its solve 303 s (42); search 81 evaluations, 414 bench runs |
-| pytest                                    | 363 s, 1084 tests                                      |
-| spec and faults checks of block A         | 417 s and 77 s                                         |
-| spec and faults checks of block B         | 468 s and 107 s                                        |
-| whole CI                                  | 2287 s                                                 |
+| tools, venvs, netlists, both layouts      | 52 s                                                   |
+| sizing of block A                         | 391 s, of which its solve 247 s (57 engine evaluations); search 76 evaluations, 576 bench runs |
+| sizing of block B                         | 260 s, of which its solve 201 s (33); search 43 evaluations, 212 bench runs |
+| pytest                                    | 342 s, 1094 tests                                      |
+| spec and faults checks of block A         | 392 s and 79 s                                         |
+| spec and faults checks of block B         | 323 s and 82 s                                         |
+| whole CI                                  | 1927 s                                                 |
 
 Each block's share, its sizing, spec check and faults check, is listed below against the 20
 minutes that each block is held to.
 
 | block | sizing  | spec check | faults check | share             | limit  |
 |-------|---------|------------|--------------|-------------------|--------|
-| A     | 360 s   | 417 s      | 77 s         | 854 s, 14.2 min   | 20 min |
-| B     | 442 s   | 468 s      | 107 s        | 1017 s, 17.0 min  | 20 min |
+| A     | 391 s   | 392 s      | 79 s         | 862 s, 14.4 min   | 20 min |
+| B     | 260 s   | 323 s      | 82 s         | 665 s, 11.1 min   | 20 min |
 
 Both shares are within their 20 minutes. doc/runtime.rst keeps the earlier runs, the cost of each
 bench in sign-off and what was tried for run time.
