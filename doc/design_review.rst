@@ -194,7 +194,8 @@ The findings of the budgets pass are listed below.
 5. Findings after the review
 ============================
 
-The finding below came from reading the fixed plan against a sized point.
+The findings below came from reading the fixed plan against a sized point (R1) and from runs of
+the sized blocks under a load and a supply that no bench holds (R2).
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +217,10 @@ The finding below came from reading the fixed plan against a sized point.
        value in absolute terms (doc/sizing.rst, section 8.2). tests/test_engine.py:
        test_check_limit_in_both_directions, test_noise_above_the_bound_fails_the_check; the 80 C
        check on the new start point is the listed miss lirtas:misses:engine_check_start_80c.
+   * - R2
+     - medium
+     - README's opening paragraph states the supply and the OUT load under which every row holds.
+     - None: no bench draws DC current from OUT, loads it with more capacitance or ripples VDD.
 
 6. Cases of the second review
 =============================

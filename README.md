@@ -6,7 +6,12 @@ the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is t
 start point, the sizes found by the tool's search, its netlist, benches and layout are in this
 repository. Block B (tsense_p), the PMOS counterpart, is sized by the same tool from its own start
 point, and has the same views. Both sized blocks meet every binding row of the specification
-after extraction (doc/sizing.rst, sections 8 and 9). signoff/pending lists every open item.
+after extraction (doc/sizing.rst, sections 8 and 9). Every row holds on a steady supply of 3.0 to
+3.6 V, with OUT loaded by 1 pF to VSS and carrying no DC current, the load of every bench. OUT is a
+high-impedance node, so a DC load current on it moves the reading, and a larger capacitance slows
+start-up and can take it past the 100 us of the startup row. Ripple on VDD is rectified at the
+output device and can move the mean reading past the 1.0 C of the cal_error row, so VDD must be
+filtered. signoff/pending lists every open item.
 
 ## 1. Set-up
 
