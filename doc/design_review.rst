@@ -219,7 +219,8 @@ the sized blocks under a load and a supply that no bench holds (R2).
        check on the new start point is the listed miss lirtas:misses:engine_check_start_80c.
    * - R2
      - medium
-     - README's opening paragraph states the supply and the OUT load under which every row holds.
+     - README's opening paragraph states the supply and the OUT load under which the binding rows
+       hold.
      - None: no bench draws DC current from OUT, loads it with more capacitance or ripples VDD.
 
 6. Cases of the second review

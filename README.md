@@ -6,7 +6,7 @@ the sizing on blocks in the SKY130 5 V devices at 3.3 V. Block A (tsense_n) is t
 start point, the sizes found by the tool's search, its netlist, benches and layout are in this
 repository. Block B (tsense_p), the PMOS counterpart, is sized by the same tool from its own start
 point, and has the same views. Both sized blocks meet every binding row of the specification
-after extraction (doc/sizing.rst, sections 8 and 9). Every row holds on a steady supply of 3.0 to
+after extraction (doc/sizing.rst, sections 8 and 9). These rows hold on a steady supply of 3.0 to
 3.6 V, with OUT loaded by 1 pF to VSS and carrying no DC current, the load of every bench. OUT is a
 high-impedance node, so a DC load current on it moves the reading, and a larger capacitance slows
 start-up and can take it past the 100 us of the startup row. Ripple on VDD is rectified at the
